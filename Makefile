@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGN := designs/widlar_peaking.toml
+ARRAYS := wp_nmos_mirror wp_pmos_mirror
+CONFIGS := widlar_peaking wilson_widlar
+SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
+
+.PHONY: all netlists cells layouts signoff test clean
+
+all: signoff
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# Netlists for sign-off go to build/cells, and [[rebuilt]] compares them with the committed cells/
+build/cells/%.spice: $(DESIGN) $(SOURCES) $(VENV)/ready
+	$(BIN)/lazslope netlist $* --out build/cells
+
+build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/ready
+	$(BIN)/lazslope layout $* --out build/gds
+
+netlists: $(ARRAYS:%=build/cells/%.spice)
+
+layouts: $(ARRAYS:%=build/gds/%.gds)
+
+# Rewrite the committed netlists after a change of the design or the writer
+cells: $(VENV)/ready
+	for cell in $(ARRAYS); do $(BIN)/lazslope netlist $$cell --out cells || exit 1; done
+
+signoff: netlists layouts
+	@set -o pipefail; status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml | tee build/$$config.signoff.txt || status=1; \
+	done; \
+	echo; \
+	for config in $(CONFIGS); do tail -n 1 build/$$config.signoff.txt; done; \
+	exit $$status
+
+test: $(VENV)/ready
+	$(BIN)/python -m pytest -q
+
+clean:
+	rm -rf build

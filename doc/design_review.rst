@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan of lazslope was reviewed once before any design work (Design review of the architecture). This
+table carries its findings R1 to R13 into the project. For each finding it gives the failing case in short,
+the fix that the plan now holds, and the test or run that must cover it. A covering test or run that does not
+exist yet is marked *not built*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 28 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Widlar-peaking sensor drawn without M5, so the thresholds cancel and only the zero-current state exists
+       at the thesis' operating point
+     - blocker
+     - M5 stacked under M1, lower loop as relation (5.1), published predictor with X of (5.7)
+     - the sizing study's first schematic sweep (*not built*); the published predictor's test on relation
+       (5.17) (*not built*)
+   * - R2
+     - a 2 kΩ peaking resistor drops 11.6 mV and gives m = 0.03 instead of about 70
+     - blocker
+     - the drop on R4 is VSG3(I2) - VSG4(I1), some hundreds of millivolts; no R4 value is taken from the
+       thesis, and the slope's sign follows from the sizing
+     - a test of the peaking mirror alone that reproduces the loop predictor's m within 5 % (*not built*)
+   * - R3
+     - scaling R1 alone never brings dQ/dT at 42.5 °C to zero, and no random sizing met slope and
+       nonlinearity together
+     - blocker
+     - sizing solves two continuous parameters together, a missing root is a sizing failure with its reason,
+       and feasibility is shown by schematic sweeps at tt, ss_res_bcs and ff_res_wcs first
+     - the sizing study's feasibility table (*not built*); a sizing test whose case has no root (*not built*)
+   * - R4
+     - a 6 µA design at tt draws 8.6 to 9.7 µA at ss with bcs resistors
+     - major
+     - tt target of (8 µA - largest pull-up current) over the largest corner factor, about 5 µA with rhigh,
+       and rejection of a candidate that misses a budget at any corner
+     - spec row supply_current at all fifteen corners (row written, its op bench *not built*); a sizing test
+       with a candidate just over 8 µA at one corner (*not built*)
+   * - R5
+     - three units in two rows put the centroid 0.33 µm off centre against the check's 0.05 µm
+     - major
+     - every mirror device has an even unit count, half in each row, and the tolerance stays 0.05 µm
+     - the design reader and the pattern function refuse an odd count (tests/test_design.py,
+       tests/test_pattern.py, built); the layout check's tests with a centroid just inside and just outside
+       0.05 µm (*not built*); a sizing test that refuses an odd count (*not built*)
+   * - R6
+     - a square-law fit on weak-inversion points gives VT 0.399 V against the model's 0.564 V
+     - major
+     - VT and β from strong-inversion points only, points with gm/ID above 10 /V refused, VT held to the
+       model's vth within 10 mV
+     - fit tests with a weak-inversion point that must be refused and a strong-inversion point that must agree
+       with vth (*not built*)
+   * - R7
+     - a predictor without body effect and drain conductance was 11.5 % off the slope and showed 0 %/V line
+       sensitivity
+     - major
+     - the loop predictor runs on tables of each unit's current against VGS, VDS, VSB and temperature at every
+       corner, held within 5 % of schematic sweeps
+     - spec row slope_prediction (row written, its predict bench *not built*); the sizing's final schematic
+       sweeps (*not built*)
+   * - R8
+     - a planted change to the generated design is undone by re-sizing, or stays inside every margin
+     - major
+     - designs/\*.toml is compared with a fresh sizing under [[rebuilt]], and the fault's build remakes
+       netlist and layout only
+     - the fault peaking_resistor_half_design (*not built*)
+   * - R9
+     - the operating point finds the ON state with no start-up at all, so DC benches cannot show a dead
+       start-up
+     - major
+     - the startup bench is the only guard, and also requires the injector under 1 nA and the pull-up under
+       0.3 µA after settling
+     - spec row startup (row written, its bench *not built*); the fault startup_removed (*not built*)
+   * - R10
+     - node A of the Wilson-Widlar sensor sits at VOUT + VGS2, about 1.3 V, not at VGS1
+     - minor
+     - node A is given for each sensor, and MS2 is sized for the lower one at ss and -40 °C
+     - spec row startup of both cells (rows written, benches *not built*)
+   * - R11
+     - relation (3.11) gives 4.068, 3.869 or 3.31 mV/°C depending on where kµn is taken
+     - minor
+     - kµn and kµnµn from relation (2.9) at 300 K, and a tolerance of 0.5 % of 4.0793 mV/°C
+     - the published predictor's reproduction test (*not built*)
+   * - R12
+     - fitting at the design's current density needs the sizing that the fit feeds
+     - minor
+     - the fit covers a grid of geometries and current densities, and the design's values are read off it
+     - a fit test that reads a value between grid points (*not built*)
+   * - R13
+     - a representative sizing needs 1.40 to 1.75 V, worst at ss_res_bcs and 125 °C, not when cold
+     - minor
+     - the minimum-supply target holds at every corner at both -40 and 125 °C
+     - spec row min_supply (row written, its vddmin bench *not built*)
+
+The spec rows named here are written in both configurations, and each fails until its bench exists. They
+stand in signoff/pending with that reason.

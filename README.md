@@ -1,0 +1,48 @@
+# lazslope
+
+lazslope sizes on-chip temperature sensor front ends built from two cross-connected current mirrors, and takes
+each sensor through netlist, layout and sign-off on IHP SG13G2. It uses the kit's 3.3 V MOS devices
+(sg13_hv_nmos, sg13_hv_pmos) and its rsil, rppd and rhigh resistors. Two sensors are planned, the Widlar-peaking
+sensor (cell widlar_peaking) and the Wilson-Widlar sensor (cell wilson_widlar), each with a voltage output that
+falls or rises linearly with temperature.
+
+So far the repository holds the two mirror arrays of the Widlar-peaking sensor, wp_nmos_mirror (M1, M5, M2) and
+wp_pmos_mirror (M3, M4). Their unit counts come from designs/widlar_peaking.toml, which is a provisional sizing
+written by hand. doc/mirror_arrays.rst describes the arrays.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make test` | the tests (pytest) |
+
+`make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer.
+The package also has a command line of its own:
+
+    lazslope netlist wp_nmos_mirror     # cells/wp_nmos_mirror.spice
+    lazslope layout wp_nmos_mirror      # build/gds/wp_nmos_mirror.gds
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 or newer | the package and its tests |
+| KLayout, with the IHP SG13G2 kit under `$PDK_ROOT` | drawing the layouts with the kit's device PCells (library SG13_dev) |
+| ngspice | simulation of the benches |
+| `signoff` | the project's sign-off: it runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches |
+
+The last line of a `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in signoff/pending with its reason, and `SIGNOFF FAIL` means that
+something failed that is not listed there.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| lazslope/ | the Python package: design reader, netlist writer, layout generators |
+| designs/ | sized designs, one TOML file per sensor |
+| cells/ | schematic netlists, written by lazslope.netlist |
+| signoff/ | sign-off configurations, the copied limits and the pending list |
+| doc/ | design notes, the review table and run times |
+| tests/ | tests, with the inputs they use in tests/cases |

@@ -54,3 +54,12 @@ def test_layout_fails_when_klayout_cannot_load_the_pcells(tmp_path, monkeypatch,
     error = capsys.readouterr().err
     assert "SG13_dev" in error and "klayout failed" in error
     assert not (out / "wp_nmos_mirror.gds").exists()
+
+
+@pytest.mark.parametrize("case", sorted(path.stem for path in (CASES.parent / "layout").glob("*.toml")))
+def test_layout_variants_draw(case, tmp_path):
+    source = CASES.parent / "layout" / f"{case}.toml"
+    for cell in ("wp_nmos_mirror", "wp_pmos_mirror"):
+        assert cli.main(["netlist", cell, "--design", str(source), "--out", str(tmp_path)]) == 0
+        assert cli.main(["layout", cell, "--design", str(source), "--out", str(tmp_path)]) == 0
+        assert (tmp_path / f"{cell}.gds").stat().st_size > 1000

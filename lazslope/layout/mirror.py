@@ -8,7 +8,6 @@ from .pattern import DUMMY, common_centroid
 from .rules import GRID, LAYERS, RULES
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
-RING_NET = netlist.RING_NET
 
 # Array spacings in um, each above the rule it keeps
 UNIT_GAP = 0.80        # Activ to Activ along a row, room for two Via1 pads and the pSD of a PMOS unit
@@ -35,14 +34,23 @@ def box(left, bottom, right, top):
 
 
 @dataclasses.dataclass
-class UnitShape:
-    """Where a unit cell's terminals lie, in um in the cell's own frame (row A, gate bar above)."""
+class UnitCell:
+    """A unit cell and where its terminals lie, in um in its own frame, with the gate bar above the Activ."""
     cell: object
-    active: tuple           # left, bottom, right, top of the Activ
+    width: float            # of the Activ
+    height: float
     columns: list           # (x centre, 'S' or 'D') of each source and drain Metal1 column
     gate_x: float
-    gate_pad: tuple
-    top: float              # upper edge of the gate bar
+    gate_pad: tuple         # left, bottom, right, top
+    bar_top: float
+
+
+@dataclasses.dataclass
+class Channels:
+    """Track heights of each net above and below the middle, and the upper edge of the lower row's Activ."""
+    upper: dict
+    lower: dict
+    lower_top: float
 
 
 class Array:
@@ -51,7 +59,6 @@ class Array:
         self.name = name
         self.devices = devices
         self.kind = kind
-        self.unit = devices[0].unit
         self.cell = layout.create_cell(name)
         self.layers = {key: layout.layer(*value) for key, value in LAYERS.items()}
 
@@ -68,8 +75,15 @@ class Array:
         self.shape("Via1", x - half, y - half, x + half, y + half)
         self.shape("Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
+    def stub(self, x, start, end, width):
+        """A Metal1 line from a terminal at height start to the track at height end, with its via."""
+        low, high = sorted((start, end))
+        self.shape("Metal1", x - width / 2, low - (PAD / 2 if end < start else 0), x + width / 2,
+                   high + (PAD / 2 if end > start else 0))
+        self.via(x, end)
+
     def unit_cell(self, name, pcell):
-        """A unit transistor: the kit's PCell with a GatPoly bar over its fingers and a contacted gate pad."""
+        """The kit's PCell with a GatPoly bar over its fingers and a contacted gate pad on the bar."""
         cell = self.layout.create_cell(name)
         cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
         um = self.layout.dbu
@@ -80,12 +94,10 @@ class Array:
 
         fingers = boxes("GatPoly")
         active = db.Region(pcell.begin_shapes_rec(self.layers["Activ"])).bbox()
-        active = (active.left * um, active.bottom * um, active.right * um, active.top * um)
         columns = [((left + right) / 2, "SD"[index % 2]) for index, (left, _, right, _) in enumerate(boxes("Metal1"))]
 
         # Bar over the finger ends
-        finger_top = fingers[0][3]
-        bottom = finger_top - 0.01
+        bottom = fingers[0][3] - 0.01
         self.shape("GatPoly", fingers[0][0], bottom, fingers[-1][2], bottom + BAR_HEIGHT, cell)
 
         # Gate contacts at the bar's centre
@@ -102,98 +114,90 @@ class Array:
         pad = (first - enclosure, low - enclosure, first + count * size + (count - 1) * space + enclosure,
                low + size + enclosure)
         self.shape("Metal1", *pad, cell)
-        return UnitShape(cell, active, columns, centre, pad, bottom + BAR_HEIGHT)
+        return UnitCell(cell, active.width() * um, active.height() * um, columns, centre, pad, bottom + BAR_HEIGHT)
 
-    def build(self):
-        unit = self.unit
-        pcell = self.layout.create_cell(PCELLS[self.kind], "SG13_dev", {
-            "w": f"{unit.width_um:g}u", "l": f"{unit.length_um:g}u", "ng": str(unit.fingers)})
-        shapes = {name: self.unit_cell(f"{self.name}_{name}", pcell) for name in [d.name for d in self.devices] + [DUMMY]}
-        rows = common_centroid([(device.name, device.units) for device in self.devices])
-        sample = shapes[DUMMY]
-        width = sample.active[2] - sample.active[0]
-        height = sample.active[3] - sample.active[1]
-        above = sample.top - sample.active[3]
-        pitch = width + UNIT_GAP
-        count = len(self.devices)
-
-        # Vertical stack from the upper row's Activ down
-        upper = 0.0
-        gate_tracks_upper = [upper + height + above + CHANNEL_GAP + index * TRACK_PITCH for index in range(count)]
+    def channels(self, unit):
+        """Tracks of every net: gate channels outside the rows, drain-source channels between them."""
+        above = unit.bar_top - unit.height
+        gates = [f"{device.name}_G" for device in self.devices]
         drain_source = [f"{device.name}_{terminal}" for device in self.devices for terminal in "DS"]
-        tracks_upper = {net: upper - CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(drain_source)}
-        tracks_lower = {net: upper - CHANNEL_GAP - (len(drain_source) + index) * TRACK_PITCH
-                        for index, net in enumerate(drain_source)}
-        lower_top = min(tracks_lower.values()) - CHANNEL_GAP
-        lower = lower_top - height
-        gate_tracks_lower = [lower - above - CHANNEL_GAP - index * TRACK_PITCH for index in range(count)]
-        for index, device in enumerate(self.devices):
-            tracks_upper[f"{device.name}_G"] = gate_tracks_upper[index]
-            tracks_lower[f"{device.name}_G"] = gate_tracks_lower[index]
+        upper = {net: unit.height + above + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(gates)}
+        upper |= {net: -CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(drain_source)}
+        lower = {net: -CHANNEL_GAP - (len(drain_source) + index) * TRACK_PITCH for index, net in enumerate(drain_source)}
+        lower_top = min(lower.values()) - CHANNEL_GAP
+        lower |= {net: lower_top - unit.height - above - CHANNEL_GAP - index * TRACK_PITCH
+                  for index, net in enumerate(gates)}
+        return Channels(upper, lower, lower_top)
 
-        # Units, and the stubs from their terminals to the tracks
-        reach = {net: [] for net in tracks_upper}
-        plates = []
+    def place(self, rows, units, channels):
+        """Units in their rows, with stubs to the tracks. Returns each net's stub positions and the dummies."""
+        pitch = units[DUMMY].width + UNIT_GAP
+        stubs = {net: [] for net in channels.upper}
+        dummies = []
         for row, names in enumerate(rows):
+            # The lower row is the upper one mirrored about its Activ's upper edge
+            if row == 0:
+                tracks, height, mirror = channels.upper, lambda y: y, db.Trans.R0
+            else:
+                tracks, height, mirror = channels.lower, lambda y: channels.lower_top - y, db.Trans.M0
             for column, name in enumerate(names):
-                shape = shapes[name]
+                unit = units[name]
                 x = column * pitch
-                if row == 0:
-                    self.cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(nm(x), nm(upper))))
-                    place = lambda y: upper + y
-                else:
-                    self.cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(db.Trans.M0, nm(x), nm(lower_top))))
-                    place = lambda y: lower_top - y
+                self.cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(mirror, nm(x), nm(height(0)))))
                 if name == DUMMY:
-                    plates.append((x + shape.columns[0][0] - RULES["M1.a"] / 2, x + shape.columns[-1][0] + RULES["M1.a"] / 2,
-                                   place(0), row))
+                    half = RULES["M1.a"] / 2
+                    dummies.append((x + unit.columns[0][0] - half, x + unit.columns[-1][0] + half, height(0), row))
                     continue
-                tracks = tracks_upper if row == 0 else tracks_lower
-                for centre, terminal in shape.columns:
+                for centre, terminal in unit.columns:
                     net = f"{name}_{terminal}"
-                    self.stub(x + centre, place(OVERLAP), tracks[net], RULES["M1.a"])
-                    reach[net].append(x + centre)
-                gate = f"{name}_G"
-                pad_width = shape.gate_pad[2] - shape.gate_pad[0]
-                edge = place(shape.gate_pad[3] - OVERLAP)
-                self.stub(x + shape.gate_x, edge, tracks[gate], min(pad_width, PAD))
-                reach[gate].append(x + shape.gate_x)
+                    self.stub(x + centre, height(OVERLAP), tracks[net], RULES["M1.a"])
+                    stubs[net].append(x + centre)
+                net = f"{name}_G"
+                width = min(unit.gate_pad[2] - unit.gate_pad[0], PAD)
+                self.stub(x + unit.gate_x, height(unit.gate_pad[3] - OVERLAP), tracks[net], width)
+                stubs[net].append(x + unit.gate_x)
+        return stubs, dummies
 
-        # Joins between the rows beside the array, and the tracks out to them
-        right = (len(rows[0]) - 1) * pitch + width + UNIT_GAP + PAD / 2
+    def join(self, channels, stubs, right):
+        """Metal1 lines beside the array join each net's two tracks, and the tracks run out to them."""
         nets = [f"{device.name}_{terminal}" for device in self.devices for terminal in netlist.TERMINALS]
         for index, net in enumerate(nets):
             x = right + index * TRACK_PITCH
-            high, low = tracks_upper[net], tracks_lower[net]
+            high, low = channels.upper[net], channels.lower[net]
             self.shape("Metal1", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+            start = min(stubs[net]) - PAD / 2 - RULES["M2.c1"]
             for y in (high, low):
                 self.via(x, y)
-                start = min(reach[net]) - PAD / 2 - RULES["M2.c1"]
                 self.shape("Metal2", start, y - TRACK_WIDTH / 2, x + PAD / 2 + RULES["M2.c1"], y + TRACK_WIDTH / 2)
-            self.label("Metal2", net, min(reach[net]), high)
+            self.label("Metal2", net, min(stubs[net]), high)
+
+    def build(self):
+        unit = self.devices[0].unit
+        pcell = self.layout.create_cell(PCELLS[self.kind], "SG13_dev", {
+            "w": f"{unit.width_um:g}u", "l": f"{unit.length_um:g}u", "ng": str(unit.fingers)})
+        names = [device.name for device in self.devices] + [DUMMY]
+        units = {name: self.unit_cell(f"{self.name}_{name}", pcell) for name in names}
+        rows = common_centroid([(device.name, device.units) for device in self.devices])
+
+        channels = self.channels(units[DUMMY])
+        stubs, dummies = self.place(rows, units, channels)
+        self.join(channels, stubs, len(rows[0]) * (units[DUMMY].width + UNIT_GAP) + PAD / 2)
 
         inside = self.cell.bbox()
         ring = self.ring(inside)
 
         # Dummies tied to the ring through Metal1 plates
-        for left, right_edge, edge, row in plates:
+        for left, right, edge, row in dummies:
             if row == 0:
-                self.shape("Metal1", left, edge, right_edge, ring[3] - RING_WIDTH / 2)
+                self.shape("Metal1", left, edge, right, ring[3] - RING_WIDTH / 2)
             else:
-                self.shape("Metal1", left, ring[1] + RING_WIDTH / 2, right_edge, edge)
+                self.shape("Metal1", left, ring[1] + RING_WIDTH / 2, right, edge)
 
+        # One thick-oxide region over every unit
         um = self.layout.dbu
-        oxide = (inside.left * um - THICK_OXIDE_MARGIN, inside.bottom * um - THICK_OXIDE_MARGIN,
-                 inside.right * um + THICK_OXIDE_MARGIN, inside.top * um + THICK_OXIDE_MARGIN)
-        self.shape("ThickGateOx", *oxide)
+        self.shape("ThickGateOx", inside.left * um - THICK_OXIDE_MARGIN, inside.bottom * um - THICK_OXIDE_MARGIN,
+                   inside.right * um + THICK_OXIDE_MARGIN, inside.top * um + THICK_OXIDE_MARGIN)
         return self.cell
-
-    def stub(self, x, start, end, width):
-        """A Metal1 line from a terminal at height start to the track at height end, with its via."""
-        low, high = sorted((start, end))
-        self.shape("Metal1", x - width / 2, low - (PAD / 2 if end < start else 0), x + width / 2,
-                   high + (PAD / 2 if end > start else 0))
-        self.via(x, end)
 
     def ring(self, inside):
         """A closed guard ring round the box inside, tied to the ring's net. Returns its outer edges in um."""
@@ -214,7 +218,8 @@ class Array:
         else:
             self.cell.shapes(self.layers["NWell"]).insert(outer.enlarged(nm(WELL_MARGIN)))
 
-        # Contacts along the middle of each side, clear of the corners
+        # Contacts along the band's centre line. The top and bottom rows run into the corners, so the side rows
+        # stop a contact space short of them.
         size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
         middle = RING_WIDTH / 2
         for low, high, fixed, horizontal in ((left, right, bottom + middle, True), (left, right, top - middle, True),
@@ -227,13 +232,13 @@ class Array:
             count = int((high - low + RULES["Cnt.b"]) / pitch + 1e-9)
             start = (low + high) / 2 - (count * pitch - RULES["Cnt.b"]) / 2
             for index in range(count):
-                a = start + index * pitch
+                along = start + index * pitch
                 if horizontal:
-                    self.shape("Cont", a, fixed - size / 2, a + size, fixed + size / 2)
+                    self.shape("Cont", along, fixed - size / 2, along + size, fixed + size / 2)
                 else:
-                    self.shape("Cont", fixed - size / 2, a, fixed + size / 2, a + size)
+                    self.shape("Cont", fixed - size / 2, along, fixed + size / 2, along + size)
 
-        net = RING_NET[self.kind]
+        net = netlist.RING_NET[self.kind]
         y = (bottom + top) / 2
         self.cell.shapes(self.layers["Metal1.label"]).insert(db.Text(net, db.Trans(nm(left + middle), nm(y))))
         self.shape("Metal1.pin", left, y - middle, left + RING_WIDTH, y + middle)

@@ -1,0 +1,176 @@
+Mirror arrays of the Widlar-peaking sensor
+==========================================
+
+The Widlar-peaking sensor has two current mirrors. Its NMOS mirror holds the diode stack M5 and M1 of the left
+branch and the output device M2 of the right branch. Its PMOS mirror is the peaking source, with M3 in the right
+branch and M4 in the left. Each mirror is drawn as one array of equal unit transistors in its own cell,
+wp_nmos_mirror and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their
+terminals, so every device terminal is a port of its array.
+
+Both cells are built from designs/widlar_peaking.toml. The sizes in that file are provisional and were written
+by hand. The generators take any unit transistor and any even unit counts.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - net
+   * - wp_nmos_mirror
+     - M1_D, M1_G, M1_S
+     - drain, gate and source of M1
+   * -
+     - M5_D, M5_G, M5_S
+     - drain, gate and source of M5
+   * -
+     - M2_D, M2_G, M2_S
+     - drain, gate and source of M2
+   * -
+     - VSS
+     - guard ring, substrate, every NMOS bulk and the dummies
+   * - wp_pmos_mirror
+     - M3_D, M3_G, M3_S
+     - drain, gate and source of M3
+   * -
+     - M4_D, M4_G, M4_S
+     - drain, gate and source of M4
+   * -
+     - VDD
+     - guard ring, NWell, every PMOS bulk and the dummies
+
+The ports are in this order in cells/wp_nmos_mirror.spice and cells/wp_pmos_mirror.spice, which
+lazslope.netlist writes from the design. Each unit is its own instance there, and no instance has m=.
+
+Units and their pattern
+-----------------------
+
+A unit is the kit's nmosHV or pmosHV PCell with the design's width, length and finger count. We add a GatPoly
+bar across the ends of its fingers and a contacted Metal1 pad on the bar, so that the gate is reached from one
+side only. The dummies are the same unit.
+
+The units sit in two rows. Every device puts half of its units in each row, spread evenly along the upper row,
+and the lower row is the upper one reversed. A unit in column c of the upper row is then matched by one in
+column n - 1 - c of the lower row, so each device's centroid lies exactly at the array centre for any even
+counts. Every row has one dummy at each end. With the current design the rows are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - upper row
+     - lower row
+   * - wp_nmos_mirror
+     - dummy M2 M5 M1 M2 M5 M2 dummy
+     - dummy M2 M5 M2 M1 M5 M2 dummy
+   * - wp_pmos_mirror
+     - dummy M4 M3 M4 M4 dummy
+     - dummy M4 M4 M3 M4 dummy
+
+Wiring
+------
+
+The upper row faces its gates up and its drains and sources down, and the lower row is its mirror image. Each
+row therefore has a gate channel on its outer side and a drain-source channel towards the middle. Every channel
+has one Metal2 track for each net of the row, and each terminal reaches its track on a Metal1 stub with a Via1
+at the end. Metal1 stubs only cross Metal2 tracks, never another stub, so no net can short to another. Beside
+the array on the right, one vertical Metal1 line for each net joins its track in the upper channel to its track
+in the lower channel.
+
+The dummies have no stubs. A Metal1 plate over each dummy joins its gate pad, source and drain and runs on to
+the guard ring.
+
+Each terminal port is labelled on its Metal2 track in the upper row's channel, at the track's left end. The
+ring's net is labelled on the left side of the Metal1 ring.
+
+Guard rings and wells
+---------------------
+
+The NMOS array is closed by a p+ substrate ring (Activ under pSD) with a row of contacts and Metal1 all round,
+tied to VSS. The PMOS array sits in one NWell, closed by an n+ ring tied to VDD, and the NWell reaches 0.62 µm
+past the ring. In both arrays one ThickGateOx shape covers all units, 1 µm inside the ring.
+
+The kit's rules that the generator needs stand in one table in lazslope/layout/rules.py, each under the rule's
+name. The array's own spacings in lazslope/layout/mirror.py are chosen above them.
+
+Sign-off
+--------
+
+These figures come from the run of .ci/run on commit 309f315 on this machine (8 cores), in its
+``signoff run signoff/widlar_peaking.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - drc
+     - lvs
+     - pex wiring capacitance
+     - area
+   * - wp_nmos_mirror
+     - no violation
+     - 16 devices and 10 ports match
+     - 149.5 fF
+     - 1460.7 µm²
+   * - wp_pmos_mirror
+     - no violation
+     - 12 devices and 7 ports match
+     - 71.3 fF
+     - 821.6 µm²
+
+LVS drops the dummies on both sides, since their terminals are shorted, and merges each device's units.
+
+To try the generators beyond the committed design, we drew the six designs in tests/cases/layout/ on commit
+954eab4 and ran ``signoff run signoff/widlar_peaking.toml --only drc,lvs`` on each. These runs are not part of
+CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - NMOS unit (W/L, fingers)
+     - PMOS unit (W/L, fingers)
+     - units of M1, M5, M2, M3, M4
+     - drc and lvs
+     - area of the NMOS and PMOS arrays
+   * - smallest
+     - 0.3/0.45 µm, 1
+     - 0.3/0.4 µm, 1
+     - 2, 2, 2, 2, 2
+     - pass
+     - 309 and 223 µm²
+   * - narrow_fingers
+     - 0.9/0.45 µm, 3
+     - 0.6/0.4 µm, 2
+     - 8, 2, 2, 4, 2
+     - pass
+     - 626 and 304 µm²
+   * - fingers_odd
+     - 10/1 µm, 2
+     - 6/0.8 µm, 3
+     - 2, 4, 6, 2, 6
+     - pass
+     - 1037 and 630 µm²
+   * - equal_counts
+     - 12/1.5 µm, 4
+     - 12/1.5 µm, 4
+     - 6, 6, 6, 6, 6
+     - pass
+     - 2286 and 1498 µm²
+   * - wide_units
+     - 20/2 µm, 4
+     - 8/2 µm, 4
+     - 4, 4, 4, 2, 4
+     - pass
+     - 2444 and 1068 µm²
+   * - large_counts
+     - 40/8 µm, 8
+     - 24/3 µm, 6
+     - 4, 20, 8, 10, 2
+     - pass
+     - 32147 and 3831 µm²
+
+Each case was run in a fresh clone with the case copied over designs/widlar_peaking.toml, then ``make cells
+layouts`` and the signoff command above. The test suite draws every case too, but does not sign it off.

@@ -98,8 +98,8 @@ name. The array's own spacings in lazslope/layout/mirror.py are chosen above the
 Sign-off
 --------
 
-These figures come from the run of .ci/run on commit 309f315 on this machine (8 cores), in its
-``signoff run signoff/widlar_peaking.toml``.
+These figures come from the report of ``signoff run signoff/widlar_peaking.toml`` in the run of .ci/run on
+commit d755094 on this machine.
 
 .. list-table::
    :header-rows: 1

@@ -7,8 +7,9 @@ branch and M4 in the left. Each mirror is drawn as one array of equal unit trans
 wp_nmos_mirror and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their
 terminals, so every device terminal is a port of its array.
 
-Both cells are built from designs/widlar_peaking.toml. The sizes in that file are provisional and were written
-by hand. The generators take any unit transistor and any even unit counts.
+Both cells are built from designs/widlar_peaking.toml. The sizes in that file are a provisional choice, not a
+result of lazslope's sizing, which does not exist yet. The generators take any unit transistor and any even
+unit counts.
 
 Ports
 -----

@@ -71,7 +71,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (designs.DesignError, ValueError) as error:
+    except ValueError as error:
         print(f"lazslope: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,7 +22,7 @@ def test_good_case_values():
     assert read.devices["M4"].unit.model == "sg13_hv_pmos"
 
 
-@pytest.mark.parametrize("case", ["finger_at_limit", "length_at_limit"])
+@pytest.mark.parametrize("case", ["finger_at_limit", "length_at_limit", "pmos_length_at_limit"])
 def test_values_at_the_limit_pass(case):
     design.read(CASES / f"{case}.toml")
 
@@ -35,6 +35,7 @@ def test_values_at_the_limit_pass(case):
     ("units_missing", ["[device.M5]", "no key 'units'"]),
     ("finger_narrow", ["[unit.nmos]", "0.29", "0.3"]),
     ("length_short", ["[unit.nmos]", "length_um", "0.45", "0.44"]),
+    ("pmos_length_short", ["[unit.pmos]", "length_um", "0.4", "0.39"]),
     ("garbled", ["not valid TOML", "line 26"]),
     ("key_unknown", ["[unit.nmos]", "unknown key 'finger'"]),
     ("device_missing", ["[device.M4]", "wp_pmos_mirror"]),

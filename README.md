@@ -7,8 +7,8 @@ sensor (cell widlar_peaking) and the Wilson-Widlar sensor (cell wilson_widlar), 
 falls or rises linearly with temperature.
 
 So far the repository holds the two mirror arrays of the Widlar-peaking sensor, wp_nmos_mirror (M1, M5, M2) and
-wp_pmos_mirror (M3, M4). Their unit counts come from designs/widlar_peaking.toml, which is a provisional sizing
-written by hand. doc/mirror_arrays.rst describes the arrays.
+wp_pmos_mirror (M3, M4). Their unit counts come from designs/widlar_peaking.toml, which holds a provisional sizing
+until the sizing tool writes that file. doc/mirror_arrays.rst describes the arrays.
 
 ## Commands
 

@@ -76,7 +76,7 @@ Wiring
 The upper row faces its gates up and its drains and sources down, and the lower row is its mirror image. Each
 row therefore has a gate channel on its outer side and a drain-source channel towards the middle. Every channel
 has one Metal2 track for each net of the row, and each terminal reaches its track on a Metal1 stub with a Via1
-at the end. Metal1 stubs only cross Metal2 tracks, never another stub, so no net can short to another. Beside
+at the end. A stub crosses Metal2 tracks but never another stub, and LVS confirms that no two nets touch. Beside
 the array on the right, one vertical Metal1 line for each net joins its track in the upper channel to its track
 in the lower channel.
 

@@ -2,14 +2,16 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+# The package runs from the working tree, so that a copy of the project (a planted fault) runs its own code
+LAZSLOPE := $(BIN)/python -m lazslope
 DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 
-.PHONY: all netlists cells layouts signoff test clean
+.PHONY: all netlists cells layouts check-layout signoff test clean
 
-all: signoff
+all: check-layout signoff
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,10 +20,10 @@ $(VENV)/ready: pyproject.toml
 
 # Netlists for sign-off go to build/cells, and [[rebuilt]] compares them with the committed cells/
 build/cells/%.spice: $(DESIGN) $(SOURCES) $(VENV)/ready
-	$(BIN)/lazslope netlist $* --out build/cells
+	$(LAZSLOPE) netlist $* --out build/cells
 
 build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/ready
-	$(BIN)/lazslope layout $* --out build/gds
+	$(LAZSLOPE) layout $* --out build/gds
 
 netlists: $(ARRAYS:%=build/cells/%.spice)
 
@@ -29,7 +31,10 @@ layouts: $(ARRAYS:%=build/gds/%.gds)
 
 # Rewrite the committed netlists after a change of the design or the writer
 cells: $(VENV)/ready
-	for cell in $(ARRAYS); do $(BIN)/lazslope netlist $$cell --out cells || exit 1; done
+	for cell in $(ARRAYS); do $(LAZSLOPE) netlist $$cell --out cells || exit 1; done
+
+check-layout: layouts
+	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
 
 signoff: netlists layouts
 	@set -o pipefail; status=0; \

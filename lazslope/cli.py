@@ -7,6 +7,7 @@ import sys
 
 from . import design as designs
 from . import netlist
+from .layout import check
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGNS = {"widlar_peaking": "designs/widlar_peaking.toml"}
@@ -52,6 +53,18 @@ def run_layout(arguments):
     step(f"wrote {target}")
 
 
+def run_check_layout(arguments):
+    failed = []
+    for path in arguments.gds:
+        for report in check.check(path, cells=arguments.cell):
+            print("\n".join(report.lines()), flush=True)
+            if not report.passed:
+                failed.append(f"{report.array} ({'; '.join(report.faults)})")
+    if failed:
+        raise check.CheckError(f"the layout check failed for {', '.join(failed)}")
+    step("layout check passed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lazslope", description="Temperature sensor front ends on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +80,13 @@ def main(argv=None):
     command.add_argument("--design", help="the design file (default: the cell's own)")
     command.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     command.set_defaults(run=run_layout)
+
+    command = commands.add_parser("check-layout", help="check the mirror arrays of a finished GDS: centroids, "
+                                                      "dummies and guard rings")
+    command.add_argument("gds", nargs="+")
+    command.add_argument("--cell", action="append", help="an array that must be in the file (default: every "
+                                                         "array found, at least one)")
+    command.set_defaults(run=run_check_layout)
 
     arguments = parser.parse_args(argv)
     try:

@@ -8,26 +8,33 @@ falls or rises linearly with temperature.
 
 So far the repository holds the two mirror arrays of the Widlar-peaking sensor, wp_nmos_mirror (M1, M5, M2) and
 wp_pmos_mirror (M3, M4). Their unit counts come from designs/widlar_peaking.toml, which holds a provisional sizing
-until the sizing tool writes that file. doc/mirror_arrays.rst describes the arrays.
+until the sizing tool writes that file. A layout check of our own reads the drawn arrays back from GDS and
+confirms that every device is common-centroid, that each row ends in dummies and that each array is closed by
+its guard ring. doc/mirror_arrays.rst describes the arrays and the check.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest) |
 
-`make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer.
-The package also has a command line of its own:
+`make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
+`make check-layout` draws both arrays and runs the layout check on them. The package also has a command line of
+its own:
 
-    lazslope netlist wp_nmos_mirror     # cells/wp_nmos_mirror.spice
-    lazslope layout wp_nmos_mirror      # build/gds/wp_nmos_mirror.gds
+    lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
+    lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
+    lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
+
+The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
+holds none of the mirror arrays, fails too.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 or newer | the package and its tests |
+| Python 3.11 or newer | the package and its tests, with the klayout module from PyPI for the layout check |
 | KLayout, with the IHP SG13G2 kit under `$PDK_ROOT` | drawing the layouts with the kit's device PCells (library SG13_dev) |
 | ngspice | simulation of the benches |
 | `signoff` | the project's sign-off: it runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches |
@@ -40,9 +47,9 @@ something failed that is not listed there.
 
 | path | holds |
 |---|---|
-| lazslope/ | the Python package: design reader, netlist writer, layout generators |
+| lazslope/ | the Python package: design reader, netlist writer, layout generators, layout check |
 | designs/ | sized designs, one TOML file per sensor |
 | cells/ | schematic netlists, written by lazslope.netlist |
 | signoff/ | sign-off configurations, the copied limits and the pending list |
 | doc/ | design notes, the review table and run times |
-| tests/ | tests, with the inputs they use in tests/cases |
+| tests/ | tests, with the inputs they use in tests/cases and the planted faults in tests/faults |

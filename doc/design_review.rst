@@ -48,7 +48,7 @@ exist yet is marked *not built*.
      - every mirror device has an even unit count, half in each row, and the tolerance stays 0.05 µm
      - the design reader and the pattern function refuse an odd count (tests/test_design.py,
        tests/test_pattern.py, built); the layout check's tests with a centroid just inside and just outside
-       0.05 µm (*not built*); a sizing test that refuses an odd count (*not built*)
+       0.05 µm (tests/test_layout_check.py, built); a sizing test that refuses an odd count (*not built*)
    * - R6
      - a square-law fit on weak-inversion points gives VT 0.399 V against the model's 0.564 V
      - major

@@ -96,6 +96,76 @@ past the ring. In both arrays one ThickGateOx shape covers all units, 1 µm insi
 The kit's rules that the generator needs stand in one table in lazslope/layout/rules.py, each under the rule's
 name. The array's own spacings in lazslope/layout/mirror.py are chosen above them.
 
+Layout check
+------------
+
+The layout check confirms what the pattern promises, from the finished GDS alone. ``lazslope check-layout`` (and
+``make check-layout``, which CI runs on both arrays) reads the file with the klayout module and judges every
+mirror array in it. It uses none of the generator's data, only the cell names that tie a unit to its device.
+
+A unit is an instance, in the array cell, of a unit cell named after the array and a device (wp_nmos_mirror_M1)
+or the dummy (wp_nmos_mirror_dummy). Its gate is the GatPoly over Activ in that cell. Units whose gates overlap
+in height form a row. The array centre is the middle of the box round all gates, dummies included, and a
+device's centroid is the area-weighted centroid of its gates. For each array the check prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - gives
+   * - array centre
+     - the middle of the box round all unit gates, in µm
+   * - one line per device
+     - its units, its centroid and its distance from the array centre, in µm
+   * - row 1, row 2
+     - the units of each row from left to right, upper row first
+   * - guard ring
+     - its implant, its well, the units it closes round, its contacts and the labels on its Metal1
+   * - worst
+     - the device furthest from the centre
+   * - fault
+     - one line for each fault, and then PASS or FAIL for the array
+
+The check fails an array when
+
+- a device's centroid lies more than 0.05 µm from the array centre,
+- a row does not end in a dummy on each side,
+- a device of the array has no unit, a unit cell has no gate, or gate area lies outside every unit cell,
+- no Activ outside the units forms a closed ring whose opening holds every unit,
+- the ring is of the wrong implant (an NMOS array needs pSD over the whole ring and no NWell, a PMOS array an
+  n+ ring inside NWell),
+- a side of the ring has no contact, or a contact has no Metal1 over it,
+- the Metal1 on the ring's contacts carries no label of the ring's net (VSS or VDD) or a label of another net.
+
+Where two rings are nested, the innermost is judged. A missing or unreadable GDS, a file with none of the arrays,
+or an array named with ``--cell`` that the file does not hold fails the command as well. The check does not look
+at how the dummies are wired, and it reads labels on the Metal1 label layer (8/25) only.
+
+The tests draw small arrays of their own with klayout.db (tests/cases/check/arrays.py), one for each fault
+above, with units moved so that a centroid lies 0.04, 0.05, 0.051 and 0.06 µm off centre. One centroid is
+compared with a hand calculation from the unit coordinates.
+
+Two faults are planted in copies of the project by signoff's faults check, each a patch to the generator in
+tests/faults/. In ``signoff run signoff/widlar_peaking.toml`` on commit 36b637f the check caught both, and the
+figures below are from that run's fault logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted change
+     - the check reports
+   * - mirror_off_centroid
+     - one unit of M1 moves to the right end of the upper row of wp_nmos_mirror
+     - M1 off centre by 9.720 µm, M5 by 1.620 µm and M2 by 2.160 µm, since the units after M1 move one column
+       left
+   * - guard_ring_removed
+     - the NMOS array loses its ring's Activ, pSD, contacts and label, keeping the Metal1 band
+     - no guard ring
+
+On the committed design both arrays pass in the run of .ci/run on commit 36b637f, with every centroid at the
+array centre to the nm.
+
 Sign-off
 --------
 

@@ -130,7 +130,8 @@ The check fails an array when
 
 - a device's centroid lies more than 0.05 µm from the array centre,
 - a row does not end in a dummy on each side,
-- a device of the array has no unit, a unit cell has no gate, or gate area lies outside every unit cell,
+- a device of the array has no unit, a unit cell has no gate, two units overlap, or gate area lies outside
+  every unit cell,
 - no Activ outside the units forms a closed ring whose opening holds every unit,
 - the ring is of the wrong implant (an NMOS array needs pSD over the whole ring and no NWell, a PMOS array an
   n+ ring inside NWell),

@@ -180,6 +180,12 @@ def test_a_gate_outside_the_units_fails(tmp_path):
     assert any(fault.startswith("gate area outside every unit cell") for fault in report.faults)
 
 
+def test_units_on_top_of_each_other_fail(tmp_path):
+    # A's upper unit moves one pitch right, onto B's
+    report = run(tmp_path, shift={(0, 1): 3.0})
+    assert "unit gates overlap, so two units stand in one place" in report.faults
+
+
 def test_an_array_without_units_fails(tmp_path):
     report = run(tmp_path, rows=((), ()), ring="none")
     assert report.faults == ["no unit transistor found in the array"]

@@ -159,11 +159,13 @@ class ArrayCheck:
                 placed = gate.transformed(transform)
                 units.append(UnitShape(name, placed, active.transformed(transform), placed.bbox()))
 
-        # Gates drawn outside the unit cells
-        gates = self.region("GatPoly") & self.region("Activ")
+        # Units on top of each other, and gates drawn outside the unit cells
         inside = db.Region()
         for unit in units:
             inside += unit.gate
+        if inside.merged().area() < sum(unit.gate.area() for unit in units):
+            self.fault("unit gates overlap, so two units stand in one place")
+        gates = self.region("GatPoly") & self.region("Activ")
         stray = gates - inside
         if not stray.is_empty():
             box = stray.bbox()

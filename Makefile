@@ -8,10 +8,12 @@ DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
+FIT_SOURCES := $(wildcard lazslope/fit/*.py)
+COEFFICIENTS := data/tc/sg13g2.toml
 
-.PHONY: all netlists cells layouts check-layout signoff test clean
+.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables signoff test clean
 
-all: check-layout signoff
+all: check-layout check-fit tables signoff
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,6 +37,28 @@ cells: $(VENV)/ready
 
 check-layout: layouts
 	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
+
+# Rewrite the committed coefficients after a change of the fit or of the kit
+fit: $(VENV)/ready
+	$(LAZSLOPE) fit --out $(COEFFICIENTS)
+
+# The committed coefficients must be the ones that the fit writes now
+check-fit: $(VENV)/ready
+	$(LAZSLOPE) fit --out build/tc/sg13g2.toml
+	@diff -u $(COEFFICIENTS) build/tc/sg13g2.toml > build/tc/changes.diff || \
+	  { head -n 40 build/tc/changes.diff; echo "check-fit: $(COEFFICIENTS) differs from the fit; run make fit"; exit 1; }
+	@echo "check-fit: $(COEFFICIENTS) is what the fit writes"
+
+# Tables and plots of doc/device_data.rst, from the committed coefficients
+fit-report: $(VENV)/ready
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[doc]'
+	$(LAZSLOPE) fit-report --coefficients $(COEFFICIENTS) --out doc/device_data
+
+tables: build/tables/done
+
+build/tables/done: $(wildcard designs/*.toml) $(FIT_SOURCES) $(VENV)/ready
+	$(LAZSLOPE) tables --out build/tables
+	touch $@
 
 signoff: netlists layouts
 	@set -o pipefail; status=0; \

@@ -6,7 +6,9 @@ import subprocess
 import sys
 
 from . import design as designs
-from . import netlist
+from . import fit, netlist
+from .fit import kit as kits
+from .fit import report, tables
 from .layout import check
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -65,6 +67,35 @@ def run_check_layout(arguments):
     step("layout check passed")
 
 
+def run_tables(arguments):
+    kit = kits.kit(arguments.kit)
+    corners = arguments.corner or list(kits.MOS_CORNERS)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise kits.FitError(f"--jobs must be 1 or more, not {arguments.jobs}")
+    sources = arguments.design or sorted(str(path) for path in pathlib.Path("designs").glob("*.toml"))
+    if not sources:
+        raise designs.DesignError("no design files in designs/; give one with --design")
+    for unit in tables.units(sources):
+        step(f"simulating {tables.describe(unit)} at {', '.join(corners)}")
+        for path in tables.build(unit, corners, pathlib.Path(arguments.out) / "run", arguments.out, kit,
+                                 workers=arguments.jobs):
+            step(f"wrote {path}")
+
+
+def run_fit(arguments):
+    corners = arguments.corner or list(fit.MOS_CORNERS)
+    resistor_corners = arguments.resistor_corner or list(fit.RESISTOR_CORNERS)
+    step(f"fitting {arguments.kit} at MOS corners {', '.join(corners)} and resistor corners "
+         f"{', '.join(resistor_corners)}")
+    fit.fit(arguments.out, arguments.kit, corners, resistor_corners, folder=arguments.folder, workers=arguments.jobs)
+    step(f"wrote {arguments.out}")
+
+
+def run_fit_report(arguments):
+    for path in report.write(arguments.coefficients, arguments.out, arguments.kit, workers=arguments.jobs):
+        step(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lazslope", description="Temperature sensor front ends on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -87,6 +118,31 @@ def main(argv=None):
     command.add_argument("--cell", action="append", help="an array that must be in the file (default: every "
                                                          "array found, at least one)")
     command.set_defaults(run=run_check_layout)
+
+    command = commands.add_parser("tables", help="simulate the drain current tables of the designs' unit "
+                                                "transistors at every MOS corner")
+    command.add_argument("--design", action="append", help="a design file (default: every designs/*.toml)")
+    command.add_argument("--out", default="build/tables", help="folder for KIT/UNIT/CORNER.npz")
+    command.add_argument("--corner", action="append", help="a MOS corner (default: tt, ss, ff, sf and fs)")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--kit", default="sg13g2", help="the kit under PDK_ROOT")
+    command.set_defaults(run=run_tables)
+
+    command = commands.add_parser("fit", help="fit the temperature coefficients of the kit's devices with ngspice")
+    command.add_argument("--kit", default="sg13g2")
+    command.add_argument("--out", default="data/tc/sg13g2.toml")
+    command.add_argument("--corner", action="append", help="a MOS corner (default: all five)")
+    command.add_argument("--resistor-corner", action="append", help="a resistor corner (default: all three)")
+    command.add_argument("--folder", default="build/fit", help="run folders of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.set_defaults(run=run_fit)
+
+    command = commands.add_parser("fit-report", help="write the coefficient tables and the plots of the device data")
+    command.add_argument("--kit", default="sg13g2")
+    command.add_argument("--coefficients", default="data/tc/sg13g2.toml")
+    command.add_argument("--out", default="doc/device_data")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.set_defaults(run=run_fit_report)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,0 +1,409 @@
+import json
+import math
+import os
+import pathlib
+import re
+
+import numpy
+import pytest
+
+from lazslope import cli
+from lazslope.design import DesignError
+from lazslope.fit import kit as kits
+from lazslope.fit import ngspice, tables
+from lazslope.fit.kit import FitError
+from lazslope.fit.tables import VDS, VGS, VSB, Table, TableError
+
+NMOS = ("sg13_hv_nmos", 4.0, 5.0, 1)
+PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1)
+
+# A few temperatures keep the builds to seconds. Each temperature is a run of its own, so the values are those of a
+# full table.
+TEMPERATURES_C = (35.0, 40.0, 45.0, 50.0)
+
+# Largest difference between the table and a direct operating point
+TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kits.kit("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory, sg13g2):
+    folder = tmp_path_factory.mktemp("tables")
+    tables.build(NMOS, ["tt"], folder / "run-nmos", folder / "out", sg13g2, workers=2, temperatures_c=TEMPERATURES_C)
+    tables.build(PMOS, ["tt"], folder / "run-pmos", folder / "out", sg13g2, workers=2, temperatures_c=(40, 45))
+    return folder / "out"
+
+
+@pytest.fixture(scope="module")
+def nmos(out):
+    return tables.table(out, "sg13g2", NMOS, "tt")
+
+
+@pytest.fixture(scope="module")
+def pmos(out):
+    return tables.table(out, "sg13g2", PMOS, "tt")
+
+
+def operating_point(kit, unit, bias, folder):
+    """Current into the drain at one bias, from a deck that ties every node to ground through its own source."""
+    model, width_um, length_um, fingers = unit
+    vgs, vds, vsb, temperature_c = bias
+
+    # The PMOS sits in a well at 3.3 V, so its current into the drain is negative
+    if model == "sg13_hv_nmos":
+        bulk, source, gate, drain = 0.0, vsb, vsb + vgs, vsb + vds
+    else:
+        bulk, source = 3.3, 3.3 - vsb
+        gate, drain = source - vgs, source - vds
+    deck = "\n".join(["* operating point", *kit.libraries(mos="tt"),
+                      f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}",
+                      f"Vb b 0 dc {bulk:.6f}", f"Vs s 0 dc {source:.6f}", f"Vg g 0 dc {gate:.6f}",
+                      f"Vd d 0 dc {drain:.6f}", f".temp {temperature_c}", ".option abstol=1e-17",
+                      ".control", "set numdgt=10", "op", "let id = -i(Vd)", "print id", ".endc", ".end"]) + "\n"
+    output, = ngspice.run([ngspice.Job("operating point", deck)], kit, folder, workers=1)
+    match = re.search(r"^id = (\S+)$", output, flags=re.MULTILINE)
+    assert match, output
+    return float(match.group(1))
+
+
+def test_units_are_sorted_and_each_once():
+    paths = ["designs/widlar_peaking.toml", "tests/cases/layout/wide_units.toml", "tests/cases/design/good.toml"]
+    expected = (("sg13_hv_nmos", 4.0, 5.0, 1), ("sg13_hv_nmos", 20.0, 2.0, 4), ("sg13_hv_pmos", 2.0, 5.0, 1),
+                ("sg13_hv_pmos", 8.0, 2.0, 4))
+    assert tables.units(paths) == expected
+    assert tables.units(paths[::-1]) == expected
+
+
+def test_units_of_a_garbled_design_fail():
+    with pytest.raises(DesignError, match="not valid TOML"):
+        tables.units(["designs/widlar_peaking.toml", "tests/cases/design/garbled.toml"])
+
+
+def test_a_table_holds_its_axes_and_metadata(out, nmos):
+    assert nmos.path == out / "sg13g2/sg13_hv_nmos_w4_l5_ng1/tt.npz"
+    assert nmos.currents.shape == (133, 20, 8, 4)
+    assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.3 and nmos.vgs[1] == 0.025
+    assert tuple(nmos.vds) == VDS and tuple(nmos.vsb) == VSB and tuple(nmos.temperature_c) == TEMPERATURES_C
+    assert nmos.metadata["generator"].startswith("lazslope.fit.tables")
+    assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "corner")} == {
+        "kit": "sg13g2", "model": "sg13_hv_nmos", "width_um": 4.0, "length_um": 5.0, "fingers": 1, "corner": "tt"}
+    assert not [path.name for path in nmos.path.parent.iterdir() if path.name != "tt.npz"]
+
+
+def test_grid_points_read_back_as_stored(nmos):
+    for index in ((0, 0, 0, 0), (132, 17, 7, 3), (40, 11, 2, 1), (16, 5, 6, 2)):
+        bias = (VGS[index[0]], VDS[index[1]], VSB[index[2]], TEMPERATURES_C[index[3]])
+        assert nmos.current(*bias) == pytest.approx(nmos.currents[index], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("axis, low, high, middle", [
+    (0, 0.4, 0.425, 0.41), (0, 0.8, 0.825, 0.8123), (0, 2.0, 2.025, 2.0125),
+    (1, 1.0, 1.25, 1.234), (2, 0.2, 0.4, 0.317), (3, 40.0, 45.0, 41.7), (3, 45.0, 50.0, 47.5)])
+def test_a_value_between_grid_points_lies_between_its_neighbours(nmos, axis, low, high, middle):
+    bias = [0.6, 1.0, 0.4, 40.0]
+    values = []
+    for value in (low, middle, high):
+        bias[axis] = value
+        values.append(nmos.current(*bias))
+    assert min(values[0], values[2]) < values[1] < max(values[0], values[2])
+
+
+def test_below_the_first_vds_the_current_falls_in_proportion(nmos):
+    assert nmos.current(0.8, 0.0025, 0.0, 40.0) == pytest.approx(nmos.current(0.8, 0.005, 0.0, 40.0) / 2, abs=0)
+    assert nmos.current(0.8, 0.0, 0.0, 40.0) == 0.0
+
+
+@pytest.mark.parametrize("unit, bias", [
+    (NMOS, (0.8123, 1.234, 0.317, 41.7)),
+    (NMOS, (0.41, 1.234, 0.317, 41.7)),
+    (NMOS, (1.2037, 0.07, 0.517, 37.9)),
+    (NMOS, (0.9, 0.011, 0.1, 37.9)),
+    (PMOS, (0.8123, 1.234, 0.317, 41.7)),
+    (PMOS, (0.41, 1.234, 0.317, 41.7)),
+    (PMOS, (1.2037, 0.13, 0.9, 43.2)),
+    (PMOS, (1.1, 0.011, 0.1, 43.2)),
+    (NMOS, (0.8123, 1.234, 0.4, 41.7)),
+    (NMOS, (0.41, 1.234, 0.4, 41.7)),
+    (PMOS, (0.8123, 1.234, 0.4, 41.7)),
+    (PMOS, (0.41, 1.234, 0.4, 41.7)),
+], ids=lambda value: value[0] if isinstance(value[0], str) else "-".join(f"{number:g}" for number in value))
+def test_the_table_matches_a_direct_operating_point(out, sg13g2, tmp_path, unit, bias):
+    table = tables.table(out, sg13g2, unit, "tt")
+    direct = operating_point(sg13g2, unit, bias, tmp_path / "run")
+    magnitude = direct if unit == NMOS else -direct
+    assert magnitude > 0
+    assert table.current(*bias) == pytest.approx(magnitude, rel=TOLERANCE, abs=0)
+
+
+def test_the_pmos_table_holds_rising_magnitudes(pmos):
+    assert numpy.all(pmos.currents > 0)
+    assert pmos.current(1.5, 1.0, 0.0, 40.0) > pmos.current(1.2, 1.0, 0.0, 40.0) > 1e-7
+    assert pmos.current(1.5, 2.0, 0.0, 40.0) > pmos.current(1.5, 1.0, 0.0, 40.0)
+
+
+@pytest.mark.parametrize("bias, name", [
+    ((-0.001, 1.0, 0.4, 40.0), "VGS"), ((3.301, 1.0, 0.4, 40.0), "VGS"),
+    ((0.8, -0.001, 0.4, 40.0), "VDS"), ((0.8, 3.301, 0.4, 40.0), "VDS"),
+    ((0.8, 1.0, -0.001, 40.0), "VSB"), ((0.8, 1.0, 1.601, 40.0), "VSB"),
+    ((0.8, 1.0, 0.4, 34.99), "temperature"), ((0.8, 1.0, 0.4, 50.01), "temperature")])
+def test_a_bias_just_outside_the_axes_fails(nmos, bias, name):
+    with pytest.raises(TableError, match=f"{name} = .* is outside the table"):
+        nmos.current(*bias)
+
+
+def test_a_bias_on_the_ends_of_the_axes_is_read(nmos):
+    for bias in ((0.0, 3.3, 0.0, 35.0), (3.3, 0.005, 1.6, 50.0)):
+        assert nmos.current(*bias) > 0
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.8", None, True])
+def test_a_bias_that_is_no_number_fails(nmos, value):
+    with pytest.raises(TableError, match="is not a number"):
+        nmos.current(value, 1.0, 0.4, 40.0)
+
+
+def rewrite(arrays, **changes):
+    changed = dict(arrays)
+    for name, value in changes.items():
+        if value is None:
+            del changed[name]
+        else:
+            changed[name] = value
+    return changed
+
+
+def metadata(arrays, **changes):
+    held = json.loads(str(arrays["metadata"]))
+    for key, value in changes.items():
+        if value is None:
+            del held[key]
+        else:
+            held[key] = value
+    return numpy.array(json.dumps(held))
+
+
+def negative(arrays, value):
+    current = arrays["current"].copy()
+    current[70, 3, 2, 1] = value
+    return current
+
+
+GARBLED = {
+    "wrong shape": lambda arrays: rewrite(arrays, current=arrays["current"][:-1]),
+    "negative current": lambda arrays: rewrite(arrays, current=negative(arrays, -1e-9)),
+    "zero current": lambda arrays: rewrite(arrays, current=negative(arrays, 0.0)),
+    "current not a number": lambda arrays: rewrite(arrays, current=negative(arrays, math.nan)),
+    "current of integers": lambda arrays: rewrite(arrays, current=numpy.ones(arrays["current"].shape, dtype=int)),
+    "axis falling": lambda arrays: rewrite(arrays, vds=arrays["vds"][::-1].copy()),
+    "axis repeated": lambda arrays: rewrite(arrays, vsb=numpy.array([0.0, 0.2, 0.2, 0.6, 0.8, 1.0, 1.3, 1.6])),
+    "first vds at zero": lambda arrays: rewrite(arrays, vds=numpy.array([0.0, *VDS[1:]])),
+    "array missing": lambda arrays: rewrite(arrays, temperature_c=None),
+    "array extra": lambda arrays: rewrite(arrays, spare=numpy.zeros(3)),
+    "metadata missing": lambda arrays: rewrite(arrays, metadata=None),
+    "metadata key missing": lambda arrays: rewrite(arrays, metadata=metadata(arrays, corner=None)),
+    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=2)),
+    "metadata generator": lambda arrays: rewrite(arrays, metadata=metadata(arrays, generator="by hand")),
+    "metadata model": lambda arrays: rewrite(arrays, metadata=metadata(arrays, model="sg13_lv_nmos")),
+    "metadata fingers": lambda arrays: rewrite(arrays, metadata=metadata(arrays, fingers=1.5)),
+    "metadata not json": lambda arrays: rewrite(arrays, metadata=numpy.array("{kit: sg13g2")),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_a_garbled_table_fails(nmos, tmp_path, case):
+    with numpy.load(nmos.path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    path = tmp_path / "tt.npz"
+    numpy.savez(path, **GARBLED[case](arrays))
+    with pytest.raises(TableError, match=re.escape(str(path))):
+        Table.load(path)
+
+
+@pytest.mark.parametrize("case", ["half", "empty", "random bytes", "single array"])
+def test_a_file_that_is_no_table_fails(nmos, tmp_path, case):
+    path = tmp_path / "tt.npz"
+    if case == "half":
+        data = nmos.path.read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+    elif case == "empty":
+        path.write_bytes(b"")
+    elif case == "random bytes":
+        path.write_bytes(numpy.random.default_rng(7).bytes(4096))
+    else:
+        with open(path, "wb") as stream:
+            numpy.save(stream, nmos.currents)
+    with pytest.raises(TableError, match=f"{re.escape(str(path))}: not a readable table"):
+        Table.load(path)
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(TableError, match="no such table"):
+        Table.load(tmp_path / "tt.npz")
+
+
+@pytest.mark.parametrize("unit, corner", [(("sg13_hv_nmos", 3.0, 5.0, 1), "tt"), (NMOS, "ss")])
+def test_a_unit_or_corner_without_a_table_fails(out, unit, corner):
+    with pytest.raises(TableError, match=f"no table for sg13_hv_nmos w={unit[1]:g} l=5 ng=1 at {corner} in .*; "
+                                         f"make tables builds"):
+        tables.table(out, "sg13g2", unit, corner)
+
+
+def test_a_table_under_another_name_fails(nmos, tmp_path):
+    path = tables.path_of(tmp_path, "sg13g2", NMOS, "ss")
+    path.parent.mkdir(parents=True)
+    path.write_bytes(nmos.path.read_bytes())
+    with pytest.raises(TableError, match="holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not .* at ss"):
+        tables.table(tmp_path, "sg13g2", NMOS, "ss")
+
+
+def sweep(temperature, vsb, vds, currents=None):
+    currents = currents or [f"{(1 + step) * 1e-12 * (1 + vds) * (1 + 10 * vsb):.6g}" for step in range(len(VGS))]
+    return f"sweep {temperature:g} {vsb:g} {vds:g} {' '.join(currents)}"
+
+
+def output(lines=None):
+    lines = lines if lines is not None else [sweep(40, vsb, vds) for vsb in VSB for vds in VDS]
+    return "\n".join(["Doing analysis at TEMP = 40.000000 and TNOM = 27.000000", "", *lines, ""])
+
+
+def test_a_run_is_parsed_into_its_places():
+    currents = tables.parse(output(), NMOS, "tt", 40.0)
+    assert currents.shape == (133, 20, 8)
+    assert currents[10, VDS.index(1.25), VSB.index(0.4)] == pytest.approx(11e-12 * 2.25 * 5, abs=0)
+    assert currents[0, 0, 0] == pytest.approx(1.005e-12, rel=1e-12)
+
+
+def good():
+    return [sweep(40, vsb, vds) for vsb in VSB for vds in VDS]
+
+
+def replace(index, line):
+    lines = good()
+    lines[index] = line
+    return lines
+
+
+def numbers(values):
+    return [f"{value:g}" for value in values]
+
+
+BAD_RUNS = {
+    "a sweep missing": (good()[:-1], "printed no value .* at VSB = 1.6 V, VDS = 3.3 V"),
+    "nothing": ([], "printed no value .* and 159 more sweeps"),
+    "a sweep twice": (good() + [good()[5]], "twice"),
+    "132 currents": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132))), "132 currents instead of 133"),
+    "134 currents": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 134))), "134 currents instead of 133"),
+    "a zero": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132 + [0]))), "a current of 0 A"),
+    "a negative": (replace(3, sweep(40, 0, 0.15, numbers([-1e-17] + [1e-9] * 132))), "a current of -1e-17 A"),
+    "not a number": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132 + [math.nan]))), "a current of nan A"),
+    "unreadable": (replace(3, sweep(40, 0, 0.15, ["1.2.3"] * 133)), "no sweep of numbers"),
+    "another vds": (replace(3, sweep(40, 0, 0.16)), "not asked for"),
+    "another temperature": (replace(3, sweep(45, 0, 0.15)), "not asked for"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_RUNS)
+def test_a_bad_run_fails(case):
+    lines, message = BAD_RUNS[case]
+    with pytest.raises(FitError) as error:
+        tables.parse(output(lines), NMOS, "tt", 40.0)
+    assert "sg13_hv_nmos w=4 l=5 ng=1 at tt, 40 C" in str(error.value)
+    assert re.search(message, str(error.value))
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    def install(script):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        (folder / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+        (folder / "ngspice").chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return install
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 1", "ngspice failed with exit status 1 for sg13_hv_nmos w=4 l=5 ng=1 at tt"),
+    ("exit 0", "ngspice printed no value for sg13_hv_nmos w=4 l=5 ng=1 at tt")])
+def test_a_failed_or_silent_ngspice_fails_the_build(sg13g2, tmp_path, fake_ngspice, script, message):
+    fake_ngspice(script)
+    old = tables.path_of(tmp_path / "out", "sg13g2", NMOS, "tt")
+    old.parent.mkdir(parents=True)
+    old.write_bytes(b"the table of an earlier build")
+    with pytest.raises(FitError, match=message):
+        tables.build(NMOS, ["tt"], tmp_path / "run", tmp_path / "out", sg13g2, workers=1, temperatures_c=(40, 45))
+    assert [path.name for path in old.parent.iterdir()] == ["tt.npz"]
+    assert old.read_bytes() == b"the table of an earlier build"
+
+
+def test_a_write_cut_short_leaves_no_file(tmp_path, monkeypatch):
+    def cut(stream, **arrays):
+        stream.write(b"PK\x03\x04 half a table")
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(numpy, "savez_compressed", cut)
+    path = tmp_path / "sg13g2/unit/tt.npz"
+    with pytest.raises(KeyboardInterrupt):
+        tables._write(path, {"current": numpy.ones(3)})
+    assert list(path.parent.iterdir()) == []
+
+
+def test_the_kit_nokit_fails():
+    with pytest.raises(FitError, match="unknown kit 'nokit'"):
+        kits.kit("nokit")
+
+
+@pytest.mark.parametrize("corners, message", [
+    (["tt", "xx"], "MOS corner 'xx' is not in"), (["tt_mismatch"], "not at 'tt_mismatch'"), ([], "no corner")])
+def test_a_corner_without_a_table_fails(sg13g2, tmp_path, corners, message):
+    with pytest.raises(FitError, match=message):
+        tables.build(NMOS, corners, tmp_path / "run", tmp_path / "out", sg13g2)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("unit, temperatures, message", [
+    (("sg13_lv_nmos", 4.0, 5.0, 1), (40, 45), "built for sg13_hv_nmos, sg13_hv_pmos only"),
+    (NMOS, (40,), "two or more and rising"), (NMOS, (45, 40), "two or more and rising"),
+    (NMOS, (40, 40), "two or more and rising")])
+def test_a_wrong_unit_or_temperature_list_fails(sg13g2, tmp_path, unit, temperatures, message):
+    with pytest.raises(FitError, match=message):
+        tables.build(unit, ["tt"], tmp_path / "run", tmp_path / "out", sg13g2, temperatures_c=temperatures)
+
+
+def test_the_command_builds_every_design_at_every_corner(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def build(unit, corners, folder, out, kit, workers=None):
+        calls.append((unit, tuple(corners), kit.name, workers))
+        return [tables.path_of(out, kit.name, unit, corner) for corner in corners]
+
+    monkeypatch.setattr(tables, "build", build)
+    assert cli.main(["tables", "--out", str(tmp_path), "--jobs", "2"]) == 0
+    units = tables.units(sorted(pathlib.Path("designs").glob("*.toml")))
+    assert NMOS in units and PMOS in units
+    assert calls == [(unit, kits.MOS_CORNERS, "sg13g2", 2) for unit in units]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"lazslope: simulating {tables.describe(units[0])} at tt, ss, ff, sf, fs"
+    assert lines[1] == f"lazslope: wrote {tables.path_of(tmp_path, 'sg13g2', units[0], 'tt')}"
+    assert len(lines) == 6 * len(units)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit"], "unknown kit 'nokit'"), (["--corner", "xx"], "MOS corner 'xx' is not in"),
+    (["--jobs", "0"], "--jobs must be 1 or more"), (["--design", "tests/cases/design/garbled.toml"], "TOML")])
+def test_the_command_with_a_wrong_argument_fails(tmp_path, capsys, arguments, message):
+    assert cli.main(["tables", "--out", str(tmp_path), *arguments]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_command_fails_when_ngspice_prints_nothing(tmp_path, fake_ngspice, capsys):
+    fake_ngspice("exit 0")
+    out = tmp_path / "out"
+    assert cli.main(["tables", "--out", str(out), "--corner", "ss", "--jobs", "2"]) == 1
+    assert "ngspice printed no value for sg13_hv_nmos w=4 l=5 ng=1 at ss" in capsys.readouterr().err
+    assert not (out / "sg13g2").exists()

@@ -55,7 +55,9 @@ exist yet is marked *not built*.
      - VT and β from strong-inversion points only, points with gm/ID above 10 /V refused, VT held to the
        model's vth within 10 mV
      - fit tests with a weak-inversion point that must be refused and a strong-inversion point that must agree
-       with vth (*not built*)
+       with vth (built, tests/test_fit.py). The NMOS agrees. The PMOS does not, because its square-law VT lies
+       32 to 64 mV below the model's vth at every point of the grid, and its test stands as a listed miss
+       (Device data, section Checks against a second source)
    * - R7
      - a predictor without body effect and drain conductance was 11.5 % off the slope and showed 0 %/V line
        sensitivity
@@ -91,7 +93,7 @@ exist yet is marked *not built*.
      - fitting at the design's current density needs the sizing that the fit feeds
      - minor
      - the fit covers a grid of geometries and current densities, and the design's values are read off it
-     - a fit test that reads a value between grid points (*not built*)
+     - a fit test that reads a value between grid points (built, tests/test_fit.py)
    * - R13
      - a representative sizing needs 1.40 to 1.75 V, worst at ss_res_bcs and 125 °C, not when cold
      - minor

@@ -30,3 +30,26 @@ check, which redraws both arrays in a copy of the project for each of the two pl
 configuration has no layout and no bench yet, so it only compares the lock and lists its open rows. Of .ci/run,
 the tests take 50 s on 8 cores and 56 s on two, most of it in drawing the six layout variants, and the Python
 environment is set up anew in each run.
+
+Device data
+-----------
+
+``make`` now also runs the fit again to compare it with the committed coefficients, and builds the device tables.
+Both were timed at commit bfbef62 in the working tree, each command alone on the machine, in the same two ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 8 cores
+     - 2 cores
+   * - ``lazslope fit``, all corners (200 transistor and 9 resistor runs)
+     - 13.5 s
+     - 33.4 s
+   * - ``lazslope tables``, two units at five corners (340 runs)
+     - 39.5 s
+     - 143.3 s
+
+The fit is short because a transistor run is only 210 operating points. A table run sweeps VGS at 160 pairs of
+VDS and VSB for each of 34 temperatures, so a table costs about 30 s of one core per unit and corner. The tables
+grow with the number of distinct units in designs/, and each further unit adds about 75 s on two cores.

@@ -6,26 +6,36 @@ each sensor through netlist, layout and sign-off on IHP SG13G2. It uses the kit'
 sensor (cell widlar_peaking) and the Wilson-Widlar sensor (cell wilson_widlar), each with a voltage output that
 falls or rises linearly with temperature.
 
-So far the repository holds the two mirror arrays of the Widlar-peaking sensor, wp_nmos_mirror (M1, M5, M2) and
-wp_pmos_mirror (M3, M4). Their unit counts come from designs/widlar_peaking.toml, which holds a provisional sizing
-until the sizing tool writes that file. A layout check of our own reads the drawn arrays back from GDS and
-confirms that every device is common-centroid, that each row ends in dummies and that each array is closed by
-its guard ring. doc/mirror_arrays.rst describes the arrays and the check.
+So far the repository holds the device data, the two mirror arrays of the Widlar-peaking sensor and their layout
+check. lazslope.fit measures the temperature coefficients of the kit's transistors and resistors with ngspice at
+every corner and writes them to data/tc/sg13g2.toml, which is committed. It also builds tables of the drain
+current of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
+doc/device_data.rst describes the fit and its results.
+
+The arrays wp_nmos_mirror (M1, M5, M2) and wp_pmos_mirror (M3, M4) take their unit counts from
+designs/widlar_peaking.toml, which holds a provisional sizing until the sizing tool writes that file. A layout
+check of our own reads the drawn arrays back from GDS and confirms that every device is common-centroid, that
+each row ends in dummies and that each array is closed by its guard ring. doc/mirror_arrays.rst describes the
+arrays and the check.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest) |
 
 `make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
-`make check-layout` draws both arrays and runs the layout check on them. The package also has a command line of
+`make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
+after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
+`make fit-report` rewrites the tables and plots of doc/device_data.rst. The package also has a command line of
 its own:
 
     lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
+    lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
+    lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
 holds none of the mirror arrays, fails too.
@@ -34,9 +44,9 @@ holds none of the mirror arrays, fails too.
 
 | tool | used for |
 |---|---|
-| Python 3.11 or newer | the package and its tests, with the klayout module from PyPI for the layout check |
+| Python 3.11 or newer | the package and its tests, with NumPy and the klayout module from PyPI, and matplotlib for the plots of `make fit-report` |
 | KLayout, with the IHP SG13G2 kit under `$PDK_ROOT` | drawing the layouts with the kit's device PCells (library SG13_dev) |
-| ngspice | simulation of the benches |
+| ngspice | the fit, the device tables and the benches, with the kit's compiled PSP and R3 models |
 | `signoff` | the project's sign-off: it runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches |
 
 The last line of a `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
@@ -47,7 +57,8 @@ something failed that is not listed there.
 
 | path | holds |
 |---|---|
-| lazslope/ | the Python package: design reader, netlist writer, layout generators, layout check |
+| lazslope/ | the Python package: design reader, netlist writer, layout generators, layout check, device fit |
+| data/tc/ | the fitted temperature coefficients, written by `make fit` |
 | designs/ | sized designs, one TOML file per sensor |
 | cells/ | schematic netlists, written by lazslope.netlist |
 | signoff/ | sign-off configurations, the copied limits and the pending list |

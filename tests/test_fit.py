@@ -19,7 +19,7 @@ def tc():
 
 
 def operating_points(folder, model, corner, length, width, currents, temperatures):
-    """A second simulation of a diode-connected device, written apart from the fit: (T, I) -> (VGS, vth)."""
+    """A second simulation of a diode-connected device, written apart from the fit: (T, I) -> (VGS, vth, gm, gmb)."""
     kit = kits.kit()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit())
@@ -29,8 +29,9 @@ def operating_points(folder, model, corner, length, width, currents, temperature
     for temperature in temperatures:
         for current in currents:
             lines += [f"option temp={temperature}", f"alter I1 dc = {current!r}", "op",
-                      f"let threshold = @n.x1.n{model}[vth]", f"echo at {temperature} {current!r}",
-                      "print v(g) threshold"]
+                      f"let threshold = @n.x1.n{model}[vth]", f"let gm = @n.x1.n{model}[gm]",
+                      f"let gmb = @n.x1.n{model}[gmb]", f"echo at {temperature} {current!r}",
+                      "print v(g) threshold gm gmb"]
     (folder / "diode.cir").write_text("\n".join(lines + [".endc", ".end"]) + "\n")
     output = subprocess.run(["ngspice", "-b", "diode.cir"], cwd=folder, capture_output=True, text=True,
                             check=True).stdout
@@ -39,15 +40,15 @@ def operating_points(folder, model, corner, length, width, currents, temperature
         if line.startswith("at "):
             key = tuple(float(value) for value in line.split()[1:])
             points[key] = {}
-        match = re.fullmatch(r"(v\(g\)|threshold) = (\S+)", line.strip())
+        match = re.fullmatch(r"(v\(g\)|threshold|gm|gmb) = (\S+)", line.strip())
         if match and key:
             points[key][match.group(1)] = abs(float(match.group(2)))
     assert len(points) == len(currents) * len(temperatures)
-    return {key: (value["v(g)"], value["threshold"]) for key, value in points.items()}
+    return {key: tuple(value[name] for name in ("v(g)", "threshold", "gm", "gmb")) for key, value in points.items()}
 
 
 def two_point(points, temperature, low, high, squares):
-    (vgs_low, _), (vgs_high, _) = points[(temperature, low)], points[(temperature, high)]
+    vgs_low, vgs_high = points[(temperature, low)][0], points[(temperature, high)][0]
     slope = (math.sqrt(high) - math.sqrt(low)) / (vgs_high - vgs_low)
     return vgs_low - math.sqrt(low) / slope, slope ** 2 / squares
 
@@ -96,38 +97,27 @@ def test_points_that_do_not_rise_are_refused():
 def test_a_weak_inversion_point_from_ngspice_is_refused(tmp_path):
     currents = (0.072e-6, 0.088e-6)
     points = operating_points(tmp_path, "sg13_hv_nmos", "tt", 5, 30, currents, (27,))
-    diodes = []
-    for current in currents:
-        vgs, threshold = points[(27.0, current)]
-        diodes.append(mos.Point(27.0, current, vgs, threshold, 0.0, 0.0))
-
-    # gm from the two points themselves, as the fit would see them
-    gm = (currents[1] - currents[0]) / (diodes[1].vgs - diodes[0].vgs)
-    diodes = [mos.Point(27.0, d.current, d.vgs, d.vth, gm * d.current / sum(currents) * 2, 0.3 * gm) for d in diodes]
-    assert diodes[0].gm_id > 10
+    low, high = (mos.Point(27.0, current, *points[(27.0, current)]) for current in currents)
+    assert low.gm_id > 10 and high.gm_id > 10
     with pytest.raises(FitError, match="refused"):
-        mos.square_law(diodes[0], diodes[1], 6.0, "weak inversion")
+        mos.square_law(low, high, 6.0, "weak inversion")
 
 
 # Second sources
 
-def test_nmos_vt_agrees_with_the_model_vth_at_the_fit_bias(tc, tmp_path):
-    length, width, density = 5.0, 3.0, 5.0
-    low, high = (density * 1e-6 * width / length * (1 + sign * mos.SPREAD) for sign in (-1, 1))
-    points = operating_points(tmp_path, "sg13_hv_nmos", "tt", length, width, (low, high), (27,))
-    threshold = (points[(27.0, low)][1] + points[(27.0, high)][1]) / 2
-    vt = tc.mos("sg13_hv_nmos", "tt", length, width, density).vt(27.0)
-    assert abs(vt - threshold) < 0.010
+PMOS_VT_MISS = pytest.mark.xfail(strict=True, reason="the square-law VT of sg13_hv_pmos lies 32 to 64 mV below the "
+                                                     "model's vth at every point of the grid, so the 10 mV check is "
+                                                     "a listed miss")
 
 
-@pytest.mark.xfail(strict=True, reason="the square-law VT of sg13_hv_pmos lies 32 to 64 mV below the model's vth "
-                                       "at every point of the grid, so the 10 mV check is a listed miss")
-def test_pmos_vt_agrees_with_the_model_vth_at_the_fit_bias(tc, tmp_path):
-    length, width, density = 5.0, 3.0, 2.5
+@pytest.mark.parametrize("model, density", [("sg13_hv_nmos", 5.0),
+                                            pytest.param("sg13_hv_pmos", 2.5, marks=PMOS_VT_MISS)])
+def test_vt_agrees_with_the_model_vth_at_the_fit_bias(tc, tmp_path, model, density):
+    length, width = 5.0, 3.0
     low, high = (density * 1e-6 * width / length * (1 + sign * mos.SPREAD) for sign in (-1, 1))
-    points = operating_points(tmp_path, "sg13_hv_pmos", "tt", length, width, (low, high), (27,))
+    points = operating_points(tmp_path, model, "tt", length, width, (low, high), (27,))
     threshold = (points[(27.0, low)][1] + points[(27.0, high)][1]) / 2
-    vt = tc.mos("sg13_hv_pmos", "tt", length, width, density).vt(27.0)
+    vt = tc.mos(model, "tt", length, width, density).vt(27.0)
     assert abs(vt - threshold) < 0.010
 
 

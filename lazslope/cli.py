@@ -4,6 +4,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tempfile
 
 from . import design as designs
 from . import fit, netlist
@@ -46,9 +47,14 @@ def run_layout(arguments):
     target = pathlib.Path(arguments.out) / f"{arguments.cell}.gds"
     target.unlink(missing_ok=True)
     step(f"drawing {arguments.cell} from {source}")
-    done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "lazslope/layout/generate.py"), "-rd", f"root={ROOT}",
-                           "-rd", f"design={source}", "-rd", f"cell={arguments.cell}", "-rd", f"gds={target}"],
-                          env=dict(os.environ, KLAYOUT_PATH=str(technology)), capture_output=True, text=True)
+
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+    # deletes them again, so two drawings at once (the planted faults of sign-off) race. Each gets a folder.
+    with tempfile.TemporaryDirectory(prefix="lazslope-klayout-") as scratch:
+        done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "lazslope/layout/generate.py"), "-rd", f"root={ROOT}",
+                               "-rd", f"design={source}", "-rd", f"cell={arguments.cell}", "-rd", f"gds={target}"],
+                              env=dict(os.environ, KLAYOUT_PATH=str(technology), TMPDIR=scratch),
+                              capture_output=True, text=True)
     if done.returncode or not target.exists():
         sys.stderr.write(done.stdout + done.stderr)
         raise designs.DesignError(f"klayout failed to draw {arguments.cell}")

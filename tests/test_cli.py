@@ -63,3 +63,19 @@ def test_layout_variants_draw(case, tmp_path):
         assert cli.main(["netlist", cell, "--design", str(source), "--out", str(tmp_path)]) == 0
         assert cli.main(["layout", cell, "--design", str(source), "--out", str(tmp_path)]) == 0
         assert (tmp_path / f"{cell}.gds").stat().st_size > 1000
+
+
+def test_each_drawing_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    folders = []
+    run = cli.subprocess.run
+
+    def record(command, env, **options):
+        folders.append(pathlib.Path(env["TMPDIR"]))
+        assert folders[-1].is_dir() and not list(folders[-1].iterdir())
+        return run(command, env=env, **options)
+
+    monkeypatch.setattr(cli.subprocess, "run", record)
+    assert cli.main(["layout", "wp_pmos_mirror", "--out", str(tmp_path)]) == 0
+    assert cli.main(["layout", "wp_pmos_mirror", "--out", str(tmp_path)]) == 0
+    assert len(set(folders)) == 2
+    assert not any(folder.exists() for folder in folders)

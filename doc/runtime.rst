@@ -53,3 +53,6 @@ Both were timed at commit bfbef62 in the working tree, each command alone on the
 The fit is short because a transistor run is only 210 operating points. A table run sweeps VGS at 160 pairs of
 VDS and VSB for each of 34 temperatures, so a table costs about 30 s of one core per unit and corner. The tables
 grow with the number of distinct units in designs/, and each further unit adds about 75 s on two cores.
+
+With both steps, the whole of .ci/run at commit f2bb760 took 117 s on 8 cores and 238 s on two, each in a fresh
+clone with an empty HOME.

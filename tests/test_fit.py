@@ -225,7 +225,7 @@ def damage(text, how):
         index = next(k for k, line in enumerate(lines) if "density_ua = 6.5" in line)
         return "".join(lines[:index] + lines[index + 1:])
     if how == "nan":
-        return text.replace("bex = ", "bex = nan, was = ", 1).replace(", was = ", ", gm_id_max_x = ", 1)
+        return re.sub(r"bex = [^,]+", "bex = nan", text, count=1)
     if how == "text":
         return re.sub(r"beta_a_v2 = [^,]+", 'beta_a_v2 = "big"', text, count=1)
     if how == "coefficients":
@@ -235,11 +235,14 @@ def damage(text, how):
     raise ValueError(how)
 
 
-@pytest.mark.parametrize("how", ["truncated", "header", "point", "nan", "text", "coefficients", "temperatures"])
-def test_damaged_coefficients_fail(tmp_path, how):
+@pytest.mark.parametrize("how, message", [("truncated", "not valid TOML"), ("header", "generator"),
+                                          ("point", "does not hold the grid"), ("nan", "bex holds nan"),
+                                          ("text", "beta_a_v2 holds 'big'"), ("coefficients", "vt_v must hold 4"),
+                                          ("temperatures", "temperatures are not the fit's")])
+def test_damaged_coefficients_fail(tmp_path, how, message):
     path = tmp_path / "sg13g2.toml"
     path.write_text(damage(COEFFICIENTS.read_text(), how))
-    with pytest.raises(data.TcError):
+    with pytest.raises(data.TcError, match=message):
         data.load(path)
 
 

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from lazslope import cli
-from lazslope.fit import FitError, data, fit, kit as kits, mos, resistor
+from lazslope.fit import FitError, data, fit, kit as kits, mos, ngspice, resistor
 from lazslope.fit.coefficients import Polynomial
 
 COEFFICIENTS = pathlib.Path("data/tc/sg13g2.toml")
@@ -330,3 +330,16 @@ def test_an_unknown_corner_fails_before_any_run(tmp_path, corners, message):
 def test_a_kit_without_models_fails(tmp_path):
     with pytest.raises(FitError, match="does not exist"):
         kits.kit("sg13g2", pdk_root=str(tmp_path))
+
+
+def test_a_run_clears_only_its_own_worker_folders(tmp_path):
+    keep = tmp_path / "notes.txt"
+    keep.write_text("kept")
+    (tmp_path / "worker-0").mkdir()
+    (tmp_path / "worker-0" / "stale.cir").write_text("old deck")
+    command = fake_ngspice(tmp_path / "bin", "echo done\n")
+    outputs = ngspice.run([ngspice.Job("probe", "* probe\n.end\n")], kits.kit(), tmp_path, workers=1,
+                          ngspice=command)
+    assert outputs == ["done\n"]
+    assert keep.read_text() == "kept"
+    assert not (tmp_path / "worker-0" / "stale.cir").exists()

@@ -34,7 +34,8 @@ def _start(base, counter, lock, spiceinit):
         index = counter.value
         counter.value += 1
     _folder = pathlib.Path(base) / f"worker-{index}"
-    _folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(_folder, ignore_errors=True)
+    _folder.mkdir(parents=True)
     (_folder / ".spiceinit").write_text(spiceinit)
 
 
@@ -61,8 +62,7 @@ def run(jobs, kit, folder, workers=None, ngspice="ngspice"):
     if not executable:
         raise FitError(f"{ngspice} is not on PATH; the fit needs ngspice")
     folder = pathlib.Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     workers = min(workers or workers_default(), max(1, len(jobs)))
     context = multiprocessing.get_context("fork")
     counter = context.Value("i", 0)

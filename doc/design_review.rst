@@ -56,7 +56,8 @@ exist yet is marked *not built*.
        model's vth within 10 mV
      - fit tests with a weak-inversion point that must be refused and a strong-inversion point that must agree
        with vth (built, tests/test_fit.py). The NMOS agrees. The PMOS does not, because its square-law VT lies
-       32 to 64 mV below the model's vth at every point of the grid, and its test stands as a listed miss
+       32 to 64 mV below the model's vth at every point of the grid (make fit at commit bfbef62), and its test
+       stands as a listed miss
        (Device data, section Checks against a second source)
    * - R7
      - a predictor without body effect and drain conductance was 11.5 % off the slope and showed 0 %/V line

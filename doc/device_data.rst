@@ -25,7 +25,8 @@ and a mobility exponent near -2 (finding R6 of the design review). The fit there
 at every point and refuses a point whose gm/ID is above 10 /V with an error that names the device, corner,
 current and temperature. It never fits such a point. The densities are chosen so that no point of the grid comes
 near that limit. gm/ID is largest for the shortest device at ff and -40 °C, and an NMOS density of 4 µA per
-square already exceeded it there. We also record an inversion coefficient for every point, estimated from gm/ID
+square already exceeded it there (10.45 /V in a survey of the grid run beside commit bfbef62, whose script was
+not kept). We also record an inversion coefficient for every point, estimated from gm/ID
 and the slope factor n = 1 + gmb/gm. The table of fit points below gives both over all corners and temperatures.
 
 VT(T) is fitted with the cubic, which gives kVT and kVTVT. The mobility follows µ(T) = µ0·(T/T0)^BEX
@@ -102,7 +103,8 @@ ngspice run of VGS sweeps, with ABSTOL lowered to 1e-16 A so that a sweep stays 
 
 The reader works on log(ID), because the current is exponential in VGS below threshold. Along each axis it lays a
 monotone cubic (Fritsch and Carlson) through the four nearest points. A linear reading was 1.2 % off for the NMOS
-and 5.9 % for the PMOS halfway between two VSB points, where the body effect bends the curve. Below the first
+and 5.9 % for the PMOS halfway between two VSB points, where the body effect bends the curve, in the operating
+point tests of tests/test_tables.py run on the linear reader before commit bfbef62. Below the first
 VDS point the current is scaled towards zero in proportion to VDS. A bias outside the axes fails, and so does a
 table that is missing, truncated, garbled or of the wrong shape.
 
@@ -179,18 +181,19 @@ The PMOS miss
 -------------
 
 The square-law VT of sg13_hv_pmos does not reach the model's vth within 10 mV anywhere. We tried three ways
-of taking it at W/L = 3/5 µm, tt and 27 °C, where the model's vth is 0.688 V:
+of taking it at tt and 27 °C, with probe scripts run beside commit bfbef62 and not kept in the repository. At
+W/L = 3/5 µm the model's vth is 0.688 V.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - closest VT less vth
-   * - diode-connected, 0.6 to 3 µA per square (inversion coefficient 4 to 46)
-     - -47 mV
-   * - diode-connected, 0.1 to 50 µA per square (inversion coefficient 1 to 830)
-     - -46 mV, near an inversion coefficient of 40, and worse on both sides
-   * - drain held at VSD = 1.65 V instead of the diode, 1.2 to 5 µA per square
+   * - diode-connected, W/L = 3/5 µm, 0.6 to 3 µA per square (inversion coefficient 4 to 46)
+     - -48 mV
+   * - diode-connected, W/L = 2/5 and 10/10 µm, 0.1 to 50 µA per square (inversion coefficient 1 to 830)
+     - -47 mV, at inversion coefficients of 30 to 75, and worse on both sides
+   * - W/L = 3/5 µm with the drain held at VSD = 1.65 V instead of the diode, 1.2 to 5 µA per square
      - -42 mV
 
 The model's vth of this device is close to its zero-bias vto, while the extrapolated square law of its

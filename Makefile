@@ -6,6 +6,7 @@ BIN := $(VENV)/bin
 LAZSLOPE := $(BIN)/python -m lazslope
 DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
+NETLISTS := $(ARRAYS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 FIT_SOURCES := $(wildcard lazslope/fit/*.py)
@@ -27,13 +28,13 @@ build/cells/%.spice: $(DESIGN) $(SOURCES) $(VENV)/ready
 build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/ready
 	$(LAZSLOPE) layout $* --out build/gds
 
-netlists: $(ARRAYS:%=build/cells/%.spice)
+netlists: $(NETLISTS:%=build/cells/%.spice)
 
 layouts: $(ARRAYS:%=build/gds/%.gds)
 
 # Rewrite the committed netlists after a change of the design or the writer
 cells: $(VENV)/ready
-	for cell in $(ARRAYS); do $(LAZSLOPE) netlist $$cell --out cells || exit 1; done
+	for cell in $(NETLISTS); do $(LAZSLOPE) netlist $$cell --out cells || exit 1; done
 
 check-layout: layouts
 	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
@@ -69,7 +70,8 @@ signoff: netlists layouts
 	for config in $(CONFIGS); do tail -n 1 build/$$config.signoff.txt; done; \
 	exit $$status
 
-test: $(VENV)/ready
+# The loop predictor's tests read the device tables
+test: $(VENV)/ready tables
 	$(BIN)/python -m pytest -q
 
 clean:

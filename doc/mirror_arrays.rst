@@ -1,8 +1,8 @@
 Mirror arrays of the Widlar-peaking sensor
 ==========================================
 
-The Widlar-peaking sensor has two current mirrors. Its NMOS mirror holds the diode stack M5 and M1 of the left
-branch and the output device M2 of the right branch. Its PMOS mirror is the peaking source, with M3 in the right
+The Widlar-peaking sensor has two current mirrors. Its NMOS mirror holds the diode stack M5, M6 and M1 of the
+left branch and the output device M2 of the right branch. Its PMOS mirror is the peaking source, with M3 in the right
 branch and M4 in the left. Each mirror is drawn as one array of equal unit transistors in its own cell,
 wp_nmos_mirror and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their
 terminals, so every device terminal is a port of its array.
@@ -26,6 +26,9 @@ Ports
    * -
      - M5_D, M5_G, M5_S
      - drain, gate and source of M5
+   * -
+     - M6_D, M6_G, M6_S
+     - drain, gate and source of M6
    * -
      - M2_D, M2_G, M2_S
      - drain, gate and source of M2
@@ -64,8 +67,8 @@ counts. Every row has one dummy at each end. With the current design the rows ar
      - upper row
      - lower row
    * - wp_nmos_mirror
-     - dummy M2 M5 M1 M2 M5 M2 dummy
-     - dummy M2 M5 M2 M1 M5 M2 dummy
+     - dummy M2 M5 M6 M1 M2 M5 M6 M2 dummy
+     - dummy M2 M6 M5 M2 M1 M6 M5 M2 dummy
    * - wp_pmos_mirror
      - dummy M4 M3 M4 M4 dummy
      - dummy M4 M4 M3 M4 dummy
@@ -196,7 +199,7 @@ LVS drops the dummies on both sides, since their terminals are shorted, and merg
 
 To try the generators beyond the committed design, we drew the six designs in tests/cases/layout/ on commit
 954eab4 and ran ``signoff run signoff/widlar_peaking.toml --only drc,lvs`` on each. These runs are not part of
-CI.
+CI, and they were made before M6 joined the NMOS array.
 
 .. list-table::
    :header-rows: 1

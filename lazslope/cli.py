@@ -16,10 +16,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGNS = {"widlar_peaking": "designs/widlar_peaking.toml"}
 
 
-def design_of(cell):
-    if cell not in designs.ARRAYS:
-        raise designs.DesignError(f"{cell!r} is not built yet; the cells are {', '.join(designs.ARRAYS)}")
-    return DESIGNS[designs.ARRAYS[cell][0]]
+def design_of(cell, built=tuple(designs.ARRAYS)):
+    arrays = {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}
+    owner = arrays[cell][0] if cell in arrays else cell
+    if cell not in built or owner not in DESIGNS:
+        built = [name for name in built if (arrays[name][0] if name in arrays else name) in DESIGNS]
+        raise designs.DesignError(f"{cell!r} is not built yet; the cells are {', '.join(built)}")
+    return DESIGNS[owner]
 
 
 def step(text):
@@ -27,7 +30,7 @@ def step(text):
 
 
 def run_netlist(arguments):
-    source = arguments.design or design_of(arguments.cell)
+    source = arguments.design or design_of(arguments.cell, netlist.cells())
     target = netlist.write(arguments.cell, source, arguments.out)
     step(f"wrote {target} from {source}")
 

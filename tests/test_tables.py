@@ -72,8 +72,8 @@ def operating_point(kit, unit, bias, folder):
 
 def test_units_are_sorted_and_each_once():
     paths = ["designs/widlar_peaking.toml", "tests/cases/layout/wide_units.toml", "tests/cases/design/good.toml"]
-    expected = (("sg13_hv_nmos", 4.0, 5.0, 1), ("sg13_hv_nmos", 20.0, 2.0, 4), ("sg13_hv_pmos", 2.0, 5.0, 1),
-                ("sg13_hv_pmos", 8.0, 2.0, 4))
+    expected = (("sg13_hv_nmos", 4.0, 5.0, 1), ("sg13_hv_nmos", 20.0, 2.0, 4), ("sg13_hv_pmos", 0.3, 10.0, 1),
+                ("sg13_hv_pmos", 2.0, 5.0, 1), ("sg13_hv_pmos", 8.0, 2.0, 4))
     assert tables.units(paths) == expected
     assert tables.units(paths[::-1]) == expected
 
@@ -85,8 +85,8 @@ def test_units_of_a_garbled_design_fail():
 
 def test_a_table_holds_its_axes_and_metadata(out, nmos):
     assert nmos.path == out / "sg13g2/sg13_hv_nmos_w4_l5_ng1/tt.npz"
-    assert nmos.currents.shape == (133, 20, 8, 4)
-    assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.3 and nmos.vgs[1] == 0.025
+    assert nmos.currents.shape == (len(VGS), len(VDS), len(VSB), 4)
+    assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.6 and nmos.vgs[1] == 0.025
     assert tuple(nmos.vds) == VDS and tuple(nmos.vsb) == VSB and tuple(nmos.temperature_c) == TEMPERATURES_C
     assert nmos.metadata["generator"].startswith("lazslope.fit.tables")
     assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "corner")} == {
@@ -146,9 +146,9 @@ def test_the_pmos_table_holds_rising_magnitudes(pmos):
 
 
 @pytest.mark.parametrize("bias, name", [
-    ((-0.001, 1.0, 0.4, 40.0), "VGS"), ((3.301, 1.0, 0.4, 40.0), "VGS"),
-    ((0.8, -0.001, 0.4, 40.0), "VDS"), ((0.8, 3.301, 0.4, 40.0), "VDS"),
-    ((0.8, 1.0, -0.001, 40.0), "VSB"), ((0.8, 1.0, 1.601, 40.0), "VSB"),
+    ((-0.001, 1.0, 0.4, 40.0), "VGS"), ((3.601, 1.0, 0.4, 40.0), "VGS"),
+    ((0.8, -0.001, 0.4, 40.0), "VDS"), ((0.8, 3.601, 0.4, 40.0), "VDS"),
+    ((0.8, 1.0, -0.001, 40.0), "VSB"), ((0.8, 1.0, 2.401, 40.0), "VSB"),
     ((0.8, 1.0, 0.4, 34.99), "temperature"), ((0.8, 1.0, 0.4, 50.01), "temperature")])
 def test_a_bias_just_outside_the_axes_fails(nmos, bias, name):
     with pytest.raises(TableError, match=f"{name} = .* is outside the table"):
@@ -156,7 +156,7 @@ def test_a_bias_just_outside_the_axes_fails(nmos, bias, name):
 
 
 def test_a_bias_on_the_ends_of_the_axes_is_read(nmos):
-    for bias in ((0.0, 3.3, 0.0, 35.0), (3.3, 0.005, 1.6, 50.0)):
+    for bias in ((0.0, 3.6, 0.0, 35.0), (3.6, 0.005, 2.4, 50.0)):
         assert nmos.current(*bias) > 0
 
 
@@ -199,7 +199,7 @@ GARBLED = {
     "current not a number": lambda arrays: rewrite(arrays, current=negative(arrays, math.nan)),
     "current of integers": lambda arrays: rewrite(arrays, current=numpy.ones(arrays["current"].shape, dtype=int)),
     "axis falling": lambda arrays: rewrite(arrays, vds=arrays["vds"][::-1].copy()),
-    "axis repeated": lambda arrays: rewrite(arrays, vsb=numpy.array([0.0, 0.2, 0.2, 0.6, 0.8, 1.0, 1.3, 1.6])),
+    "axis repeated": lambda arrays: rewrite(arrays, vsb=numpy.array([0.0, 0.2, 0.2, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4])),
     "first vds at zero": lambda arrays: rewrite(arrays, vds=numpy.array([0.0, *VDS[1:]])),
     "array missing": lambda arrays: rewrite(arrays, temperature_c=None),
     "array extra": lambda arrays: rewrite(arrays, spare=numpy.zeros(3)),
@@ -272,7 +272,7 @@ def output(lines=None):
 
 def test_a_run_is_parsed_into_its_places():
     currents = tables.parse(output(), NMOS, "tt", 40.0)
-    assert currents.shape == (133, 20, 8)
+    assert currents.shape == (len(VGS), len(VDS), len(VSB))
     assert currents[10, VDS.index(1.25), VSB.index(0.4)] == pytest.approx(11e-12 * 2.25 * 5, abs=0)
     assert currents[0, 0, 0] == pytest.approx(1.005e-12, rel=1e-12)
 
@@ -292,15 +292,15 @@ def numbers(values):
 
 
 BAD_RUNS = {
-    "a sweep missing": (good()[:-1], "printed no value .* at VSB = 1.6 V, VDS = 3.3 V"),
-    "nothing": ([], "printed no value .* and 159 more sweeps"),
+    "a sweep missing": (good()[:-1], "printed no value .* at VSB = 2.4 V, VDS = 3.6 V"),
+    "nothing": ([], "printed no value .* and 209 more sweeps"),
     "a sweep twice": (good() + [good()[5]], "twice"),
-    "132 currents": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132))), "132 currents instead of 133"),
-    "134 currents": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 134))), "134 currents instead of 133"),
-    "a zero": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132 + [0]))), "a current of 0 A"),
-    "a negative": (replace(3, sweep(40, 0, 0.15, numbers([-1e-17] + [1e-9] * 132))), "a current of -1e-17 A"),
-    "not a number": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * 132 + [math.nan]))), "a current of nan A"),
-    "unreadable": (replace(3, sweep(40, 0, 0.15, ["1.2.3"] * 133)), "no sweep of numbers"),
+    "one current short": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1)))), "144 currents instead of 145"),
+    "one current over": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) + 1)))), "146 currents instead of 145"),
+    "a zero": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [0]))), "a current of 0 A"),
+    "a negative": (replace(3, sweep(40, 0, 0.15, numbers([-1e-17] + [1e-9] * (len(VGS) - 1)))), "a current of -1e-17 A"),
+    "not a number": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [math.nan]))), "a current of nan A"),
+    "unreadable": (replace(3, sweep(40, 0, 0.15, ["1.2.3"] * len(VGS))), "no sweep of numbers"),
     "another vds": (replace(3, sweep(40, 0, 0.16)), "not asked for"),
     "another temperature": (replace(3, sweep(45, 0, 0.15)), "not asked for"),
 }

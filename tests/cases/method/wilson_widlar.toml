@@ -1,0 +1,67 @@
+# Loop predictor case: a Wilson-Widlar sensor with the units of the committed Widlar-peaking design, so that the
+# same device tables serve both. Its values only make the loop settle at a few microamperes.
+cell = "wilson_widlar"
+
+[unit.nmos]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+
+[unit.pmos]
+model = "sg13_hv_pmos"
+width_um = 2.0
+length_um = 5.0
+fingers = 1
+
+[unit.pullup]
+model = "sg13_hv_pmos"
+width_um = 0.3
+length_um = 10.0
+fingers = 1
+
+[device.M1]
+unit = "nmos"
+units = 2
+
+[device.M2]
+unit = "nmos"
+units = 2
+
+[device.M3]
+unit = "pmos"
+units = 4
+
+[device.M4]
+unit = "pmos"
+units = 2
+
+[device.MS1]
+unit = "nmos"
+units = 2
+
+[device.MS2]
+unit = "nmos"
+units = 2
+
+[device.MS3]
+unit = "pullup"
+units = 1
+
+[resistor.R1a]
+model = "rppd"
+width_um = 1.0
+length_um = 80.0
+strips = 20
+
+[resistor.R1b]
+model = "rhigh"
+width_um = 1.0
+length_um = 20.0
+strips = 4
+
+[resistor.R2]
+model = "rppd"
+width_um = 1.0
+length_um = 20.0
+strips = 10

@@ -12,7 +12,7 @@ every corner and writes them to data/tc/sg13g2.toml, which is committed. It also
 current of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
 doc/device_data.rst describes the fit and its results.
 
-The arrays wp_nmos_mirror (M1, M5, M2) and wp_pmos_mirror (M3, M4) take their unit counts from
+The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) take their unit counts from
 designs/widlar_peaking.toml, which holds a provisional sizing until the sizing tool writes that file. A layout
 check of our own reads the drawn arrays back from GDS and confirms that every device is common-centroid, that
 each row ends in dummies and that each array is closed by its guard ring. doc/mirror_arrays.rst describes the

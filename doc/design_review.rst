@@ -21,7 +21,7 @@ exist yet is marked *not built*.
      - blocker
      - M5 stacked under M1, lower loop as relation (5.1), published predictor with X of (5.7)
      - the sizing study's first schematic sweep (*not built*); the published predictor's test on relation
-       (5.17) (*not built*)
+       (5.17), which gives 2.594 mV/°C for Table 5.1's 2.6107 mV/°C (built, tests/test_method_published.py)
    * - R2
      - a 2 kΩ peaking resistor drops 11.6 mV and gives m = 0.03 instead of about 70
      - blocker
@@ -65,8 +65,10 @@ exist yet is marked *not built*.
      - major
      - the loop predictor runs on tables of each unit's current against VGS, VDS, VSB and temperature at every
        corner, held within 5 % of schematic sweeps
-     - spec row slope_prediction (row written, its predict bench *not built*); the sizing's final schematic
-       sweeps (*not built*)
+     - the loop predictor against ngspice temperature sweeps of the schematic at tt, ss_res_bcs and
+       ff_res_wcs, within 2 mV and 5 % (built, tests/test_method_loop.py, see Design method); spec row
+       slope_prediction (row written, its predict bench *not built*); the sizing's final schematic sweeps
+       (*not built*)
    * - R8
      - a planted change to the generated design is undone by re-sizing, or stays inside every margin
      - major
@@ -89,7 +91,7 @@ exist yet is marked *not built*.
      - relation (3.11) gives 4.068, 3.869 or 3.31 mV/°C depending on where kµn is taken
      - minor
      - kµn and kµnµn from relation (2.9) at 300 K, and a tolerance of 0.5 % of 4.0793 mV/°C
-     - the published predictor's reproduction test (*not built*)
+     - the published predictor's reproduction test, 4.068 mV/°C (built, tests/test_method_published.py)
    * - R12
      - fitting at the design's current density needs the sizing that the fit feeds
      - minor

@@ -1,0 +1,215 @@
+Design method
+=============
+
+Both sensors are two current mirrors connected in a loop. The lower loop fixes VOUT as the root of a loop
+equation, and its slope Q = dVOUT/dT follows from the first and second order temperature coefficients of the
+devices. The design method of Design of New Integrated Analog Temperature Sensors in CMOS Technology (sections
+3.2 and 5.2) solves that equation with square-law devices, differentiates the root, and places the slope's
+extremum with the condition dQ/dT = 0. lazslope.method holds three predictors of VOUT, Q and dQ/dT and a solver
+for that condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - predictor
+     - entry points
+     - what it models
+   * - published
+     - ``published.wilson_widlar``, ``published.widlar``
+     - the thesis' relations exactly as printed
+   * - exact
+     - ``exact.wilson_widlar``, ``exact.widlar``
+     - the same square-law loops, with exact derivatives, the third diode, the tap and body effect
+   * - loop
+     - ``loop.widlar_peaking``, ``loop.wilson_widlar``
+     - both loops of the drawn schematic on the device tables, start-up included
+
+The published and exact predictors take a mapping of the thesis' symbols in SI units, all at the temperature of
+evaluation: vtn, mu_n_cox (µn·Cox in A/V²), m, r1, a1, a2 and a5 (W/L of M1, M2 and M5), and the coefficient
+pairs k_vtn and k_vtnvtn, k_mun and k_munmun, k_m and k_mm, k_r1 and k_r1r1 of relations (2.2) and (2.3). They
+return VOUT in V, Q in V/K and dQ/dT in V/K². A missing or unknown key, a value that is not a finite number, and a
+resistance, ratio, threshold or size that is zero or negative fail with the key's name. The thesis writes
+ID = (µn·Cox/2)·(W/L)·(VGS - VT)², so mu_n_cox is twice the β of our device data.
+
+Published predictor
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - sensor
+     - VOUT
+     - Q
+     - dQ/dT
+   * - Wilson-Widlar (``wilson_widlar``)
+     - root (3.9) of (3.6), with A = 1/(U·m·R1), U = µn·Cox·a1 and Y of (3.7)
+     - (3.11)
+     - left-hand side of (3.16)
+   * - Widlar (``widlar``)
+     - root (5.11) with X of (5.7), or of (5.23) without a5, Z of (5.10) and D = m·R1·µn·Cox
+     - (5.17)
+     - left-hand side of (5.22)
+
+Both take the + root, as the thesis does. An optional a6 adds our third diode to X in the same way as M5. The
+published Wilson-Widlar predictor has no tap, so for a tapped design its result is multiplied by the constant
+gain 1 + R1b/R1a.
+
+The printed relations have flaws, and this predictor keeps them so that it describes the thesis' own rows.
+
+- Relation (3.10) drops a factor VTn from the first term of dY/dT. Relation (3.11) is therefore not the
+  derivative of (3.9) and is not consistent in its units. Against the exact slope it adds
+  (1/Y)·A·(kVTn - k)·(1 - VTn), with k = kµn + km + kR1, so the printed slope is too high while VTn is below 1 V
+  and too low above it.
+- Relation (3.16) is not the derivative of (3.11), because its two 1/Y terms have the wrong sign.
+- Relation (5.9) has 2·X² in its bracket where (5.10) and (5.11) have X². We follow (5.10) and (5.11), which are
+  what the thesis evaluates.
+- In (5.22) the text prints the second to fourth terms without a denominator, but (5.20), from which they come,
+  has m·R1·W under all three, and only that reading gives them the units of the other terms. We read them over
+  D. The squared bracket of (5.22) stands over Z² where the derivative has Z³, and we keep Z² as printed.
+  Relation (5.17) is the exact derivative of (5.11), but (5.22) is not the derivative of (5.17).
+
+Exact predictor
+---------------
+
+The exact predictor solves the same loops without the printed simplifications, and takes Q and dQ/dT exactly
+from the root. Each temperature-dependent input X follows X(T0 + t) = X0·exp(kX·t + kXX·t²/2), which has the
+coefficients kX and kXX at T0. The loop equation f(V, T) = 0 is written once and evaluated on numbers that carry
+their first and second partial derivatives in T and V, so the chain rule gives f_T, f_V and the second partials
+to rounding error. Then Q = -f_T/f_V and dQ/dT = -(f_TT + 2·f_TV·Q + f_VV·Q²)/f_V. The derivatives are not
+written out as formulas. They are checked against central differences of the predictor's own root in the tests.
+
+- Wilson-Widlar: the root of (3.5), VTn + sqrt(2·V1/(U·m·R1a)) = V1, which keeps the factor VTn of (3.10).
+  With the tap (r1b, k_r1b, k_r1br1b) r1 is R1a and VOUT = V1·(1 + R1b/R1a), whose two resistors carry their own
+  coefficients.
+- Widlar-peaking: the lower loop VGS5(I1) + VGS6(I1) + VGS1(I1) = VGS2(I2) + I2·R1 with I2 = VOUT/R1 and
+  I1 = I2/m, solved by bisection. With gamma and phi, VT = VTn + γ·(sqrt(φ + VSB) - sqrt(φ)) on M6, M1 and M2,
+  so that VT1 + VT5 + VT6 - VT2(VOUT) takes the place of VTn. The root kept is the one of the unsquared loop,
+  which for X < 0 is the smaller root of the quadratic. Without M6 and body effect it is (5.11) with Z of (5.10).
+  Without M5 the thresholds cancel and VOUT = 2·X²/D, where section 5.6 of the thesis keeps VTn.
+
+Both square-law predictors leave out weak inversion, drain conductance and the dependence of VT and µn on the
+size of each device, and they take the ratio m and its coefficients as inputs. The exact one holds γ and φ
+constant in temperature.
+
+Loop predictor
+--------------
+
+The loop predictor solves both loops of the drawn schematic together, at one corner, temperature and supply.
+Each transistor carries its units' table current at its own VGS, VDS and VSB, so weak inversion, body effect and
+drain conductance come from the kit's models, and no device is assumed saturated. The resistors come from the
+device data at their resistor corner and temperature. The start-up is solved with the loop. The pull-up MS3
+meets the sense device MS2 at the injector's gate, and the injector's current is added to the left branch. The
+injector sits below VGS = 0, where the tables end, so its current there is extended from the first cell of its
+table. That is the only extrapolation.
+
+The zero-current state satisfies both loops too, and without a working start-up a second stable state sits at
+leakage currents. The predictor therefore scans the right-branch current I2 from 1 fA to 1 mA, and takes the
+stable crossing of the loop residual at the highest current. A case without one fails with its reason, and so do
+a corner that is not one of the fifteen, a missing table and a bias beyond the tables.
+
+It returns the node voltages, the current of every device, I1, I2 and the supply current, start-up included. The
+sweeps compute the figures exactly as the benches define them: the least-squares slope and nonlinearity from
+-40 to 125 °C in 2.5 °C steps, the line sensitivity as the steepest 50 mV step from 2.7 to 3.6 V, and the
+minimum supply from sweeps of 10 mV at -40 and 125 °C. Its Q and dQ/dT are central differences over 2.5 °C, so
+the flat-slope solver runs on it as well. A resistor may be given another value in ohms at 27 °C, which keeps
+the temperature dependence of its strips.
+
+The tables hold each device's drain current. Current that leaves a drain through the substrate, by junction
+leakage, gate-induced drain leakage or impact ionization, is therefore counted as if it went on through the
+source. The predictor also leaves out the wiring, mismatch and the resistors' dependence on their voltage to the
+substrate.
+
+We compared it with ngspice on the schematic of the committed design, in the runs of tests/test_method_loop.py at
+commit 751d7d7. The bounds are 2 mV on VOUT, 5 % on the slope and 2 % on the currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - loop predictor
+     - ngspice
+     - difference
+   * - VOUT from -40 to 125 °C, tt
+     - slope 0.4849 mV/°C
+     - slope 0.4844 mV/°C
+     - at most 0.168 mV, slope +0.12 %
+   * - VOUT from -40 to 125 °C, ss_res_bcs
+     - slope 0.8715 mV/°C
+     - slope 0.8692 mV/°C
+     - at most 0.481 mV, slope +0.26 %
+   * - VOUT from -40 to 125 °C, ff_res_wcs
+     - slope 0.2386 mV/°C
+     - slope 0.2389 mV/°C
+     - at most 0.046 mV, slope -0.15 %
+   * - supply current, tt, 27 °C
+     - 5.1105 µA
+     - 5.1107 µA
+     - -0.004 %
+   * - I1 and I2, tt, 27 °C
+     - 1.3718 nA and 2.0976 µA
+     - 1.3722 nA and 2.0976 µA
+     - -0.03 % and -0.002 %
+   * - line sensitivity, tt, 125 °C
+     - 0.1305 %/V
+     - 0.1316 %/V
+     - -0.8 %
+   * - line sensitivity, ff_res_wcs, -40 °C
+     - 0.1687 %/V
+     - 0.0984 %/V
+     - +71 %, a listed miss
+   * - Wilson-Widlar test case, tt, 27 °C
+     - 0.91470 V, 6.382 µA
+     - 0.91442 V, 6.378 µA
+     - 0.28 mV, +0.07 %
+
+The line sensitivity at ff_res_wcs and -40 °C is the one miss. There, with VDD at 3.6 V, M2 carries 1.21 µA at
+VDS = 2.1 V, and part of its drain current is impact ionization current that leaves through the substrate. The
+predictor sends it on through R1, so VOUT rises by 0.07 mV too much over the sweep and the steepest step grows.
+The test stays in as a strict expected failure. Tables of the source current beside the drain current would let
+the predictor follow each device's current downstream and close the gap.
+
+The provisional design in designs/widlar_peaking.toml only makes the loop settle. Its slope of about 0.5 mV/°C
+and its nonlinearity of about 5 % at tt are far from the specification, and the sizing will replace it.
+
+Flat slope
+----------
+
+``solve.flat_slope(predictor, inputs, name, low, high)`` finds the value of one named continuous input, R1 for
+example, between low and high at which dQ/dT = 0, with the other inputs held. It takes any predictor that
+returns dQ/dT. The search is a bisection with a fixed number of halvings. A bracket in which dQ/dT keeps one
+sign fails and gives the value at both ends, and so does a name that is not an input.
+
+Worked example
+--------------
+
+The thesis' Wilson-Widlar sensor of Table 3.1 (NTC column) has µn = 388 cm²/Vs, Cox = εox/tox with
+εox = 3.45e-13 F/cm and tox = 11 nm, VTn = 0.82 V with dVTn/dT = -1.5 mV/K, kR = -2.84e-3/K and
+kRR = 7.36e-6/K² (the NTC resistor), km = 0.21411e-3/K, m = 2, R1 = 80 kΩ and W1/L1 = 1/5. Relation (2.9) at
+300 K gives kµn = -6.052e-3/K and kµnµn = 0.0177e-3/K². The thesis gives no kmm, so we take it as zero, and a
+constant dVTn/dT makes kVTnVTn = -kVTn². Then µn·Cox = 121.7 µA/V², A = 0.2568 V, Y = 0.6979 V and
+VOUT = 1.7747 V in both predictors. The figures of this section are the predictors' results at commit e62e09c,
+and the tests of the method pin them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - published
+     - exact
+     - thesis, Table 3.1
+   * - Q
+     - 4.068 mV/°C
+     - 3.615 mV/°C
+     - 4.0793 mV/°C (analytic)
+   * - dQ/dT
+     - -26.4 µV/K²
+     - +18.4 µV/K²
+     - not printed
+
+The published slope is 0.27 % below the thesis' analytic value, and tests/test_method_published.py holds it
+within 0.5 %. The dropped factor accounts for the whole difference between the two slopes. The printed dQ/dT has
+the opposite sign of the exact one, so at this point (3.16) cannot place the flat slope. In R1, the exact
+condition falls through zero between 1 MΩ and 10 MΩ, while the printed one stays negative from 10 kΩ to 10 MΩ.
+The Widlar sensor of Table 5.1 (NTC column, m = 2, R1 = 90 kΩ, W1 = 10 µm, W2 = 20 µm, W5 = 1.18 µm, L = 5 µm,
+km = 0.0945e-3/K) gives 2.594 mV/°C from (5.17) against the printed 2.6107 mV/°C. The thesis' printed inputs
+are kept in tests/fixtures/thesis/printed.toml with the place each is printed.

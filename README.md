@@ -13,17 +13,24 @@ current of each unit transistor for the loop predictor, and measures the current
 doc/device_data.rst describes the fit and its results.
 
 The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) take their unit counts from
-designs/widlar_peaking.toml, which holds a provisional sizing until the sizing tool writes that file. A layout
+designs/widlar_peaking.toml, which holds a provisional sizing until the sizing tool writes that file. The same
+file holds the resistors R1 and R4 and the start-up, and lazslope.netlist writes the whole sensor from it into
+cells/widlar_peaking.spice. A layout
 check of our own reads the drawn arrays back from GDS and confirms that every device is common-centroid, that
 each row ends in dummies and that each array is closed by its guard ring. doc/mirror_arrays.rst describes the
 arrays and the check.
+
+lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
+the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
+predictor (both loops of the drawn schematic solved on the device tables) and a solver for dQ/dT = 0.
+doc/method.rst describes them and how each was checked.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
-| `make test` | the tests (pytest) |
+| `make test` | the tests (pytest), after building the device tables that the loop predictor reads |
 
 `make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
 `make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
@@ -57,10 +64,10 @@ something failed that is not listed there.
 
 | path | holds |
 |---|---|
-| lazslope/ | the Python package: design reader, netlist writer, layout generators, layout check, device fit |
+| lazslope/ | the Python package: design reader, netlist writer, layout generators, layout check, device fit, design method |
 | data/tc/ | the fitted temperature coefficients, written by `make fit` |
 | designs/ | sized designs, one TOML file per sensor |
 | cells/ | schematic netlists, written by lazslope.netlist |
 | signoff/ | sign-off configurations, the copied limits and the pending list |
 | doc/ | design notes, the review table and run times |
-| tests/ | tests, with the inputs they use in tests/cases and the planted faults in tests/faults |
+| tests/ | tests, with the inputs they use in tests/cases, the thesis' printed values in tests/fixtures and the planted faults in tests/faults |

@@ -56,3 +56,12 @@ grow with the number of distinct units in designs/, and each further unit adds a
 
 With both steps, the whole of .ci/run at commit f2bb760 took 117 s on 8 cores and 238 s on two, each in a fresh
 clone with an empty HOME.
+
+Design method
+-------------
+
+The wired design added the start-up's pull-up as a third unit, and the table axes grew to 3.6 V and a VSB of
+2.4 V, so a table now holds about 1.4 times the points. ``make test`` builds the tables first, because the loop
+predictor's tests read them and compare it with ngspice. The whole of .ci/run took 172 s on 8 cores at commit
+3b85c44 and 356 s on two cores at commit bbb4e22, each in a fresh clone with an empty HOME. The tests took 65 s
+and 67 s of that. The two-core run shared the machine with other work on the remaining six cores.

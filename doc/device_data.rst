@@ -5,7 +5,7 @@ The design method works with square-law transistors and resistors whose first an
 coefficients are known, as in Design of New Integrated Analog Temperature Sensors in CMOS Technology, section
 2.2. We do not take these coefficients from the model cards. lazslope.fit measures them with ngspice on the
 kit's own models, at every corner, and writes them to data/tc/sg13g2.toml. The loop predictor needs more than a
-square law, so the same package also builds tables of the drain current of each unit transistor.
+square law, so the same package also builds tables of the drain and bulk currents of each unit transistor.
 
 All coefficients follow the thesis' definitions, kX = (1/X)·dX/dT and kXX = dkX/dT (relations (2.2) and
 (2.3)). Every quantity is simulated from -40 to 125 °C in 5 °C steps, fitted with a cubic in (T - 27 °C), and
@@ -79,9 +79,9 @@ whose ratio does not move at all. We take the step of the ratio instead, which i
 Device tables
 -------------
 
-The loop predictor reads the drain current of each unit transistor against VGS, VDS, VSB and temperature.
-``make tables`` builds one table per unit of the designs in designs/ and per MOS corner into build/tables/. The
-tables are large, so they are never committed.
+The loop predictor reads the drain and bulk currents of each unit transistor against VGS, VDS, VSB and
+temperature. ``make tables`` builds one table per unit of the designs in designs/ and per MOS corner into
+build/tables/. The tables are large, so they are never committed.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,12 @@ tables are large, so they are never committed.
 
 The PMOS is stored in magnitudes, so that its VGS, VDS and VSB mean VSG, VSD and VBS. Each temperature is one
 ngspice run of VGS sweeps, with ABSTOL lowered to 1e-16 A so that a sweep stays accurate down to picoamperes.
+
+The bulk current is the part of the drain current that leaves through the bulk instead of the source, mostly
+junction leakage and, at a high VDS, impact ionization. The source current is the drain current less the bulk
+current. We store the bulk current because it is positive at every point of the grid, so the reader works on its
+logarithm as on that of the drain current, while the source current turns negative where a reverse-biased source
+junction leaks more than the channel carries.
 
 The reader works on log(ID), because the current is exponential in VGS below threshold. Along each axis it lays a
 monotone cubic (Fritsch and Carlson) through the four nearest points. A linear reading was 1.2 % off for the NMOS

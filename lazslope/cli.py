@@ -128,7 +128,7 @@ def main(argv=None):
                                                          "array found, at least one)")
     command.set_defaults(run=run_check_layout)
 
-    command = commands.add_parser("tables", help="simulate the drain current tables of the designs' unit "
+    command = commands.add_parser("tables", help="simulate the drain and bulk current tables of the designs' unit "
                                                 "transistors at every MOS corner")
     command.add_argument("--design", action="append", help="a design file (default: every designs/*.toml)")
     command.add_argument("--out", default="build/tables", help="folder for KIT/UNIT/CORNER.npz")

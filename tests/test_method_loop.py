@@ -26,10 +26,6 @@ LINE_FLOOR_PCT_V = 0.02
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# The tables hold the drain current, so impact ionization in M2 into the substrate reaches R1 in the predictor
-DRAIN_TO_SUBSTRATE = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the tables hold each device's drain current, so M2's impact ionization current into the "
-    "substrate is counted in R1; at ff_res_wcs and -40 C the predictor gives 0.169 %/V against 0.098 %/V"))
 LINES = (("tt", 125.0), ("ff_res_wcs", -40.0))
 
 
@@ -115,7 +111,7 @@ def test_widlar_peaking_currents_against_ngspice(simulated):
     assert point.i2 == pytest.approx(printed(output, "m2"), rel=CURRENT)
 
 
-@pytest.mark.parametrize("corner, temperature", [LINES[0], pytest.param(*LINES[1], marks=DRAIN_TO_SUBSTRATE)])
+@pytest.mark.parametrize("corner, temperature", LINES)
 def test_line_sensitivity_against_ngspice(simulated, corner, temperature):
     supplies, vout = swept(simulated[f"line {corner} {temperature:g}"], len(loop.LINE_VDD))
     assert supplies == pytest.approx(loop.LINE_VDD)
@@ -129,10 +125,10 @@ def test_line_sensitivity_against_ngspice(simulated, corner, temperature):
 
 def test_the_state_keeps_both_branches_and_the_supply_current():
     point = loop.widlar_peaking(DESIGN, "tt", 27.0)
-    currents, nodes = point.currents, point.nodes
-    assert point.vout == pytest.approx(point.i2 * point.resistances["R1"], rel=1e-12)
+    currents, sources, nodes = point.currents, point.source_currents, point.nodes
+    assert point.vout == pytest.approx(sources["M2"] * point.resistances["R1"], rel=1e-12)
     assert nodes["D"] - nodes["E"] == pytest.approx(point.i2 * point.resistances["R4"], rel=1e-12)
-    assert point.i1 == pytest.approx(currents["M4"] + currents["MS1"], rel=1e-12)
+    assert point.i1 == pytest.approx(currents["M4"] + sources["MS1"], rel=1e-12)
     assert point.idd == pytest.approx(currents["M3"] + currents["M4"] + currents["MS1"] + currents["MS3"], rel=1e-12)
     assert nodes["VSS"] < nodes["N5"] < nodes["N6"] < nodes["A"] < nodes["VDD"]
     assert point.stable_states == 1
@@ -141,11 +137,43 @@ def test_the_state_keeps_both_branches_and_the_supply_current():
 
 def test_the_wilson_widlar_state_keeps_its_tap_and_degeneration():
     point = loop.wilson_widlar(WILSON, "tt", 27.0)
-    nodes, resistances = point.nodes, point.resistances
-    assert nodes["G1"] == pytest.approx(point.i2 * resistances["R1a"], rel=1e-12)
-    assert point.vout == pytest.approx(point.i2 * (resistances["R1a"] + resistances["R1b"]), rel=1e-12)
-    assert nodes["VDD"] - nodes["S3"] == pytest.approx(point.currents["M3"] * resistances["R2"], rel=1e-9)
+    nodes, resistances, sources = point.nodes, point.resistances, point.source_currents
+    assert nodes["G1"] == pytest.approx(sources["M2"] * resistances["R1a"], rel=1e-12)
+    assert point.vout == pytest.approx(sources["M2"] * (resistances["R1a"] + resistances["R1b"]), rel=1e-12)
+    assert nodes["VDD"] - nodes["S3"] == pytest.approx(sources["M3"] * resistances["R2"], rel=1e-9)
+    assert point.i1 == pytest.approx(point.currents["M3"] + sources["MS1"], rel=1e-12)
     assert point.idd == pytest.approx(sum(point.currents[name] for name in ("M3", "M4", "MS1", "MS3")), rel=1e-12)
+    assert 0 < point.currents["M3"] - sources["M3"] < 1e-3 * sources["M3"]
+
+
+# At ff_res_wcs and -40 C, M2 loses about 0.23 nA of 1.2 uA to the substrate at 3.6 V and less than a thousandth
+# of that at 2.7 V, and R1 sees only what is left
+@pytest.mark.parametrize("vdd, low, high", [(3.6, 1e-4, 3e-4), (2.7, 0.0, 1e-6)])
+def test_r1_takes_the_source_current_of_m2(vdd, low, high):
+    point = loop.widlar_peaking(DESIGN, "ff_res_wcs", -40.0, vdd)
+    lost = 1 - point.vout / (point.i2 * point.resistances["R1"])
+    assert low < lost < high
+    assert point.source_currents["M2"] == pytest.approx(point.vout / point.resistances["R1"], rel=1e-12)
+
+
+def test_a_source_current_of_m2_at_or_below_zero_leaves_no_vout():
+    # At 125 C, VOUT = 1 V and VDS = 10 mV the source junction of M2 leaks 1.5 pA, so at I2 = 1 pA the source
+    # current is -0.5 pA, while at 2 pA and above something is left
+    sensor = loop.sensor(DESIGN, "tt")
+    currents = numpy.array([1e-12, 1e-6])
+    state = numpy.full(2, loop.ON)
+    vout, _, source = sensor._output(numpy.full(2, 1.01), 0.0, numpy.zeros(2, dtype=bool), numpy.log(currents),
+                                     1.0 / currents, numpy.full(2, 125.0), numpy.full(2, 3.6), state)
+    assert list(state) == [loop.BELOW, loop.ON]
+    assert source[0] < 0 < source[1] < currents[1]
+    assert vout[1] == pytest.approx(source[1] * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("predictor, design", [(loop.widlar_peaking, DESIGN), (loop.wilson_widlar, WILSON)])
+def test_vout_that_has_not_settled_fails(monkeypatch, predictor, design):
+    monkeypatch.setattr(loop, "PASSES", 1)
+    with pytest.raises(MethodError, match="VOUT still moved by .* V in the last of 1 passes of M2's source current"):
+        predictor(design, "ff_res_wcs", -40.0, 3.6)
 
 
 def test_a_resistor_override_is_taken_in_ohms_at_27_c():
@@ -213,16 +241,30 @@ def test_the_scan_takes_the_highest_stable_crossing_or_the_edge_above_it(residua
 
 # Device tables read many at a time
 
-def test_the_characteristic_gives_the_table_current():
+@pytest.mark.parametrize("terminal", ["drain", "source", "bulk"])
+def test_the_characteristic_gives_the_table_current(terminal):
     solver = loop.sensor(DESIGN, "tt")
     characteristic = solver.devices["M2"].characteristic
     table = Table.load(characteristic.path)
-    vgs = numpy.array([0.0, 0.3125, 0.7, 1.234, 3.6, 2.0, 0.55, 1.1, 0.01])
-    vds = numpy.array([0.005, 0.003, 1.0, 3.6, 0.2, 0.0771, 2.2, 0.9, 0.0])
-    vsb = numpy.array([0.0, 0.1, 2.4, 0.5, 1.7, 0.0, 1.15, 0.0, 0.3])
-    temperatures = numpy.array([-40.0, 125.0, 27.0, 3.3, 47.5, 111.0, -38.0, 125.0, 60.0])
-    expected = [table.current(*bias) for bias in zip(vgs, vds, vsb, temperatures)]
-    assert numpy.exp(characteristic.log_current(vgs, vds, vsb, temperatures)) == pytest.approx(expected, rel=1e-12)
+    vgs = numpy.array([0.0, 0.3125, 0.7, 1.234, 3.6, 2.0, 0.55, 1.1, 0.01, 0.05])
+    vds = numpy.array([0.005, 0.003, 1.0, 3.6, 0.2, 0.0771, 2.2, 0.9, 0.0, 0.012])
+    vsb = numpy.array([0.0, 0.1, 2.4, 0.5, 1.7, 0.0, 1.15, 0.0, 0.3, 2.1])
+    temperatures = numpy.array([-40.0, 125.0, 27.0, 3.3, 47.5, 111.0, -38.0, 125.0, 60.0, 118.0])
+    expected = [table.current(*bias, terminal=terminal) for bias in zip(vgs, vds, vsb, temperatures)]
+    currents = characteristic.current(vgs, vds, vsb, temperatures, terminal=terminal)
+    assert currents == pytest.approx(expected, rel=1e-9, abs=1e-30)
+    if terminal != "source":
+        logs = characteristic.log_current(vgs, vds, vsb, temperatures, terminal=terminal)
+        assert numpy.exp(logs) == pytest.approx(expected, rel=1e-12)
+    else:
+        # The last bias is leakage at a high VSB, where more leaves the source junction than the channel carries
+        assert currents[-1] < 0
+
+
+def test_the_characteristic_has_no_logarithm_of_the_source_current():
+    characteristic = loop.sensor(DESIGN, "tt").devices["M2"].characteristic
+    with pytest.raises(TableError, match="the terminal 'source' has no logarithm; read drain or bulk"):
+        characteristic.log_current(1.0, 1.0, 0.0, 27.0, terminal="source")
 
 
 def test_below_vgs_zero_the_current_goes_on_with_the_first_cell():
@@ -236,6 +278,18 @@ def test_below_vgs_zero_the_current_goes_on_with_the_first_cell():
     assert at(-0.5) == pytest.approx(at(0.0) - 0.5 * slope, rel=1e-12)
     with pytest.raises(TableError, match="VGS = -0.5 V is outside the table"):
         characteristic.log_current(-0.5, 1.8, 0.0, 27.0)
+
+
+def test_below_vgs_zero_the_bulk_current_goes_on_the_same_way_and_the_source_current_follows():
+    characteristic = loop.sensor(DESIGN, "tt").devices["MS1"].characteristic
+
+    def at(vgs, terminal):
+        return float(characteristic.log_current(vgs, 1.8, 0.0, 27.0, extend=True, terminal=terminal))
+
+    slope = max((at(0.025, "bulk") - at(0.0, "bulk")) / 0.025, 0.0)
+    assert at(-0.5, "bulk") == pytest.approx(at(0.0, "bulk") - 0.5 * slope, rel=1e-12)
+    source = characteristic.current(-0.5, 1.8, 0.0, 27.0, extend=True, terminal="source")
+    assert source == pytest.approx(math.exp(at(-0.5, "drain")) - math.exp(at(-0.5, "bulk")), rel=1e-9)
 
 
 def test_below_vgs_zero_a_first_cell_tilted_by_interpolation_is_held_flat():

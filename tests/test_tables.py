@@ -21,8 +21,11 @@ PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1)
 # full table.
 TEMPERATURES_C = (35.0, 40.0, 45.0, 50.0)
 
-# Largest difference between the table and a direct operating point
+# Largest difference between the table and a direct operating point, for the drain and source currents and for
+# the bulk current. A tenth of M2's bulk current moves the loop predictor's line sensitivity at ff_res_wcs and
+# -40 C by about 0.006 %/V, under a third of the floor of its check against ngspice.
 TOLERANCE = 0.01
+BULK_TOLERANCE = 0.1
 
 
 @pytest.fixture(scope="module")
@@ -49,11 +52,12 @@ def pmos(out):
 
 
 def operating_point(kit, unit, bias, folder):
-    """Current into the drain at one bias, from a deck that ties every node to ground through its own source."""
+    """Currents into the drain and out of the source at one bias, from a deck that ties every node to ground
+    through its own source."""
     model, width_um, length_um, fingers = unit
     vgs, vds, vsb, temperature_c = bias
 
-    # The PMOS sits in a well at 3.3 V, so its current into the drain is negative
+    # The PMOS sits in a well at 3.3 V, so its current into the drain and out of the source are negative
     if model == "sg13_hv_nmos":
         bulk, source, gate, drain = 0.0, vsb, vsb + vgs, vsb + vds
     else:
@@ -63,11 +67,15 @@ def operating_point(kit, unit, bias, folder):
                       f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}",
                       f"Vb b 0 dc {bulk:.6f}", f"Vs s 0 dc {source:.6f}", f"Vg g 0 dc {gate:.6f}",
                       f"Vd d 0 dc {drain:.6f}", f".temp {temperature_c}", ".option abstol=1e-17",
-                      ".control", "set numdgt=10", "op", "let id = -i(Vd)", "print id", ".endc", ".end"]) + "\n"
+                      ".control", "set numdgt=10", "op", "let id = -i(Vd)", "let is = i(Vs)", "print id is",
+                      ".endc", ".end"]) + "\n"
     output, = ngspice.run([ngspice.Job("operating point", deck)], kit, folder, workers=1)
-    match = re.search(r"^id = (\S+)$", output, flags=re.MULTILINE)
-    assert match, output
-    return float(match.group(1))
+    currents = []
+    for name in ("id", "is"):
+        match = re.search(rf"^{name} = (\S+)$", output, flags=re.MULTILINE)
+        assert match, output
+        currents.append(float(match.group(1)))
+    return tuple(currents)
 
 
 def test_units_are_sorted_and_each_once():
@@ -85,10 +93,10 @@ def test_units_of_a_garbled_design_fail():
 
 def test_a_table_holds_its_axes_and_metadata(out, nmos):
     assert nmos.path == out / "sg13g2/sg13_hv_nmos_w4_l5_ng1/tt.npz"
-    assert nmos.currents.shape == (len(VGS), len(VDS), len(VSB), 4)
+    assert nmos.currents.shape == nmos.bulk_currents.shape == (len(VGS), len(VDS), len(VSB), 4)
     assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.6 and nmos.vgs[1] == 0.025
     assert tuple(nmos.vds) == VDS and tuple(nmos.vsb) == VSB and tuple(nmos.temperature_c) == TEMPERATURES_C
-    assert nmos.metadata["generator"].startswith("lazslope.fit.tables")
+    assert nmos.metadata["generator"].startswith("lazslope.fit.tables") and nmos.metadata["format"] == 2
     assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "corner")} == {
         "kit": "sg13g2", "model": "sg13_hv_nmos", "width_um": 4.0, "length_um": 5.0, "fingers": 1, "corner": "tt"}
     assert not [path.name for path in nmos.path.parent.iterdir() if path.name != "tt.npz"]
@@ -98,6 +106,22 @@ def test_grid_points_read_back_as_stored(nmos):
     for index in ((0, 0, 0, 0), (132, 17, 7, 3), (40, 11, 2, 1), (16, 5, 6, 2)):
         bias = (VGS[index[0]], VDS[index[1]], VSB[index[2]], TEMPERATURES_C[index[3]])
         assert nmos.current(*bias) == pytest.approx(nmos.currents[index], rel=1e-12, abs=0)
+        assert nmos.current(*bias, terminal="bulk") == pytest.approx(nmos.bulk_currents[index], rel=1e-12, abs=0)
+        assert nmos.current(*bias, terminal="source") == pytest.approx(
+            nmos.currents[index] - nmos.bulk_currents[index], rel=1e-9, abs=0)
+
+
+def test_the_bulk_current_rises_with_vds_and_the_source_current_can_turn_negative(nmos):
+    # Impact ionization at VGS = 0.8 V, and source junction leakage above the channel at VSB = 2 V and VDS = 5 mV
+    assert nmos.current(0.8, 3.6, 0.0, 40.0, terminal="bulk") > 1e3 * nmos.current(0.8, 1.0, 0.0, 40.0, terminal="bulk")
+    assert 0 < nmos.current(0.8, 3.6, 0.0, 40.0, terminal="source") < nmos.current(0.8, 3.6, 0.0, 40.0)
+    assert nmos.current(0.0, 0.005, 2.0, 50.0, terminal="source") < 0
+
+
+@pytest.mark.parametrize("terminal", ["gate", "Drain", None])
+def test_an_unknown_terminal_fails(nmos, terminal):
+    with pytest.raises(TableError, match=f"the terminal {re.escape(repr(terminal))} is none of drain, source, bulk"):
+        nmos.current(0.8, 1.0, 0.4, 40.0, terminal=terminal)
 
 
 @pytest.mark.parametrize("axis, low, high, middle", [
@@ -112,9 +136,11 @@ def test_a_value_between_grid_points_lies_between_its_neighbours(nmos, axis, low
     assert min(values[0], values[2]) < values[1] < max(values[0], values[2])
 
 
-def test_below_the_first_vds_the_current_falls_in_proportion(nmos):
-    assert nmos.current(0.8, 0.0025, 0.0, 40.0) == pytest.approx(nmos.current(0.8, 0.005, 0.0, 40.0) / 2, abs=0)
-    assert nmos.current(0.8, 0.0, 0.0, 40.0) == 0.0
+@pytest.mark.parametrize("terminal", ["drain", "source", "bulk"])
+def test_below_the_first_vds_the_current_falls_in_proportion(nmos, terminal):
+    half = nmos.current(0.8, 0.0025, 0.0, 40.0, terminal=terminal)
+    assert half == pytest.approx(nmos.current(0.8, 0.005, 0.0, 40.0, terminal=terminal) / 2, rel=1e-12, abs=0)
+    assert nmos.current(0.8, 0.0, 0.0, 40.0, terminal=terminal) == 0.0
 
 
 @pytest.mark.parametrize("unit, bias", [
@@ -133,14 +159,31 @@ def test_below_the_first_vds_the_current_falls_in_proportion(nmos):
 ], ids=lambda value: value[0] if isinstance(value[0], str) else "-".join(f"{number:g}" for number in value))
 def test_the_table_matches_a_direct_operating_point(out, sg13g2, tmp_path, unit, bias):
     table = tables.table(out, sg13g2, unit, "tt")
-    direct = operating_point(sg13g2, unit, bias, tmp_path / "run")
+    direct, _ = operating_point(sg13g2, unit, bias, tmp_path / "run")
     magnitude = direct if unit == NMOS else -direct
     assert magnitude > 0
     assert table.current(*bias) == pytest.approx(magnitude, rel=TOLERANCE, abs=0)
 
 
+# Off the grid in every axis, in the last VDS cell and in the middle of the wide cell from 2 to 2.5 V, where the
+# bulk current rises steeply. At 3.45 V the NMOS loses 1.8 % of its drain current to the bulk, more than the
+# tolerance, so a source current read as the drain current fails.
+@pytest.mark.parametrize("unit, bias", [
+    (NMOS, (0.8123, 3.45, 0.317, 41.7)), (NMOS, (0.8123, 2.3, 0.317, 41.7)),
+    (PMOS, (1.2037, 3.45, 0.317, 41.7)), (PMOS, (0.8123, 2.3, 0.317, 41.7))],
+    ids=lambda value: value[0] if isinstance(value[0], str) else "-".join(f"{number:g}" for number in value))
+def test_the_source_and_bulk_currents_match_a_direct_operating_point(out, sg13g2, tmp_path, unit, bias):
+    table = tables.table(out, sg13g2, unit, "tt")
+    drain, source = operating_point(sg13g2, unit, bias, tmp_path / "run")
+    if unit == PMOS:
+        drain, source = -drain, -source
+    assert 0 < source < drain
+    assert table.current(*bias, terminal="source") == pytest.approx(source, rel=TOLERANCE, abs=0)
+    assert table.current(*bias, terminal="bulk") == pytest.approx(drain - source, rel=BULK_TOLERANCE, abs=0)
+
+
 def test_the_pmos_table_holds_rising_magnitudes(pmos):
-    assert numpy.all(pmos.currents > 0)
+    assert numpy.all(pmos.currents > 0) and numpy.all(pmos.bulk_currents > 0)
     assert pmos.current(1.5, 1.0, 0.0, 40.0) > pmos.current(1.2, 1.0, 0.0, 40.0) > 1e-7
     assert pmos.current(1.5, 2.0, 0.0, 40.0) > pmos.current(1.5, 1.0, 0.0, 40.0)
 
@@ -186,8 +229,8 @@ def metadata(arrays, **changes):
     return numpy.array(json.dumps(held))
 
 
-def negative(arrays, value):
-    current = arrays["current"].copy()
+def negative(arrays, value, name="current"):
+    current = arrays[name].copy()
     current[70, 3, 2, 1] = value
     return current
 
@@ -198,6 +241,11 @@ GARBLED = {
     "zero current": lambda arrays: rewrite(arrays, current=negative(arrays, 0.0)),
     "current not a number": lambda arrays: rewrite(arrays, current=negative(arrays, math.nan)),
     "current of integers": lambda arrays: rewrite(arrays, current=numpy.ones(arrays["current"].shape, dtype=int)),
+    "bulk wrong shape": lambda arrays: rewrite(arrays, bulk_current=arrays["bulk_current"][:, :-1]),
+    "bulk negative": lambda arrays: rewrite(arrays, bulk_current=negative(arrays, -1e-15, "bulk_current")),
+    "bulk zero": lambda arrays: rewrite(arrays, bulk_current=negative(arrays, 0.0, "bulk_current")),
+    "bulk not a number": lambda arrays: rewrite(arrays, bulk_current=negative(arrays, math.inf, "bulk_current")),
+    "bulk missing": lambda arrays: rewrite(arrays, bulk_current=None),
     "axis falling": lambda arrays: rewrite(arrays, vds=arrays["vds"][::-1].copy()),
     "axis repeated": lambda arrays: rewrite(arrays, vsb=numpy.array([0.0, 0.2, 0.2, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4])),
     "first vds at zero": lambda arrays: rewrite(arrays, vds=numpy.array([0.0, *VDS[1:]])),
@@ -205,7 +253,7 @@ GARBLED = {
     "array extra": lambda arrays: rewrite(arrays, spare=numpy.zeros(3)),
     "metadata missing": lambda arrays: rewrite(arrays, metadata=None),
     "metadata key missing": lambda arrays: rewrite(arrays, metadata=metadata(arrays, corner=None)),
-    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=2)),
+    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=3)),
     "metadata generator": lambda arrays: rewrite(arrays, metadata=metadata(arrays, generator="by hand")),
     "metadata model": lambda arrays: rewrite(arrays, metadata=metadata(arrays, model="sg13_lv_nmos")),
     "metadata fingers": lambda arrays: rewrite(arrays, metadata=metadata(arrays, fingers=1.5)),
@@ -220,6 +268,19 @@ def test_a_garbled_table_fails(nmos, tmp_path, case):
     path = tmp_path / "tt.npz"
     numpy.savez(path, **GARBLED[case](arrays))
     with pytest.raises(TableError, match=re.escape(str(path))):
+        Table.load(path)
+
+
+@pytest.mark.parametrize("held", [1, 3])
+def test_a_table_of_another_format_fails_on_its_format(nmos, tmp_path, held):
+    # A table of format 1 holds no bulk current, and it must fail on its format rather than on its arrays
+    with numpy.load(nmos.path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    if held == 1:
+        del arrays["bulk_current"]
+    path = tmp_path / "tt.npz"
+    numpy.savez(path, **rewrite(arrays, metadata=metadata(arrays, format=held)))
+    with pytest.raises(TableError, match=f"format {held} is not 2; make tables builds it again"):
         Table.load(path)
 
 
@@ -260,25 +321,39 @@ def test_a_table_under_another_name_fails(nmos, tmp_path):
         tables.table(tmp_path, "sg13g2", NMOS, "ss")
 
 
-def sweep(temperature, vsb, vds, currents=None):
-    currents = currents or [f"{(1 + step) * 1e-12 * (1 + vds) * (1 + 10 * vsb):.6g}" for step in range(len(VGS))]
-    return f"sweep {temperature:g} {vsb:g} {vds:g} {' '.join(currents)}"
+def sweep(temperature, vsb, vds, currents=None, terminal="drain"):
+    scale = 1e-12 if terminal == "drain" else 1e-16
+    currents = currents or [f"{(1 + step) * scale * (1 + vds) * (1 + 10 * vsb):.6g}" for step in range(len(VGS))]
+    return f"{terminal} {temperature:g} {vsb:g} {vds:g} {' '.join(currents)}"
+
+
+def bulk(temperature, vsb, vds, currents=None):
+    return sweep(temperature, vsb, vds, currents, terminal="bulk")
+
+
+def good():
+    return [line for vsb in VSB for vds in VDS for line in (sweep(40, vsb, vds), bulk(40, vsb, vds))]
 
 
 def output(lines=None):
-    lines = lines if lines is not None else [sweep(40, vsb, vds) for vsb in VSB for vds in VDS]
+    lines = lines if lines is not None else good()
     return "\n".join(["Doing analysis at TEMP = 40.000000 and TNOM = 27.000000", "", *lines, ""])
 
 
 def test_a_run_is_parsed_into_its_places():
-    currents = tables.parse(output(), NMOS, "tt", 40.0)
-    assert currents.shape == (len(VGS), len(VDS), len(VSB))
+    currents, bulk_currents = tables.parse(output(), NMOS, "tt", 40.0)
+    assert currents.shape == bulk_currents.shape == (len(VGS), len(VDS), len(VSB))
     assert currents[10, VDS.index(1.25), VSB.index(0.4)] == pytest.approx(11e-12 * 2.25 * 5, abs=0)
     assert currents[0, 0, 0] == pytest.approx(1.005e-12, rel=1e-12)
+    assert bulk_currents[10, VDS.index(1.25), VSB.index(0.4)] == pytest.approx(11e-16 * 2.25 * 5, abs=0)
 
 
-def good():
-    return [sweep(40, vsb, vds) for vsb in VSB for vds in VDS]
+def test_the_two_lines_of_a_sweep_may_come_in_either_order():
+    lines = good()
+    lines[0], lines[1] = lines[1], lines[0]
+    swapped, expected = (tables.parse(output(run), NMOS, "tt", 40.0) for run in (lines, good()))
+    for parsed, held in zip(swapped, expected):
+        assert numpy.array_equal(parsed, held)
 
 
 def replace(index, line):
@@ -287,22 +362,43 @@ def replace(index, line):
     return lines
 
 
+def without(index):
+    lines = good()
+    del lines[index]
+    return lines
+
+
 def numbers(values):
     return [f"{value:g}" for value in values]
 
 
+# Lines 10 and 11 are the drain and bulk lines of the sweep at VSB = 0 V and VDS = 0.15 V
 BAD_RUNS = {
-    "a sweep missing": (good()[:-1], "printed no value .* at VSB = 2.4 V, VDS = 3.6 V"),
-    "nothing": ([], "printed no value .* and 209 more sweeps"),
-    "a sweep twice": (good() + [good()[5]], "twice"),
-    "one current short": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1)))), "144 currents instead of 145"),
-    "one current over": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) + 1)))), "146 currents instead of 145"),
-    "a zero": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [0]))), "a current of 0 A"),
-    "a negative": (replace(3, sweep(40, 0, 0.15, numbers([-1e-17] + [1e-9] * (len(VGS) - 1)))), "a current of -1e-17 A"),
-    "not a number": (replace(3, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [math.nan]))), "a current of nan A"),
-    "unreadable": (replace(3, sweep(40, 0, 0.15, ["1.2.3"] * len(VGS))), "no sweep of numbers"),
-    "another vds": (replace(3, sweep(40, 0, 0.16)), "not asked for"),
-    "another temperature": (replace(3, sweep(45, 0, 0.15)), "not asked for"),
+    "a sweep missing": (good()[:-2], "printed no value .* at VSB = 2.4 V, VDS = 3.6 V of the drain current and 1 "
+                                     "more sweep$"),
+    "a bulk sweep missing": (without(11), "printed no value .* at VSB = 0 V, VDS = 0.15 V of the bulk current$"),
+    "nothing": ([], "printed no value .* of the drain current and 419 more sweeps"),
+    "a sweep twice": (good() + [good()[10]], "the drain sweep at VSB = 0 V, VDS = 0.15 V twice"),
+    "a bulk sweep twice": (good() + [good()[11]], "the bulk sweep at VSB = 0 V, VDS = 0.15 V twice"),
+    "one current short": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1)))),
+                          "144 drain currents instead of 145"),
+    "one current over": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) + 1)))),
+                         "146 drain currents instead of 145"),
+    "one bulk current short": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1)))),
+                               "144 bulk currents instead of 145"),
+    "a zero": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [0]))), "a drain current of 0 A"),
+    "a negative": (replace(10, sweep(40, 0, 0.15, numbers([-1e-17] + [1e-9] * (len(VGS) - 1)))),
+                   "a drain current of -1e-17 A"),
+    "not a number": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [math.nan]))),
+                     "a drain current of nan A"),
+    "a bulk zero": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1) + [0]))), "a bulk current of 0 A"),
+    "a bulk negative": (replace(11, bulk(40, 0, 0.15, numbers([-2e-17] + [1e-15] * (len(VGS) - 1)))),
+                        "a bulk current of -2e-17 A"),
+    "unreadable": (replace(10, sweep(40, 0, 0.15, ["1.2.3"] * len(VGS))), "no sweep of numbers"),
+    "bulk unreadable": (replace(11, bulk(40, 0, 0.15, ["1e-15"] * (len(VGS) - 1) + ["-"])), "no sweep of numbers"),
+    "another vds": (replace(10, sweep(40, 0, 0.16)), "not asked for"),
+    "another temperature": (replace(10, sweep(45, 0, 0.15)), "not asked for"),
+    "bulk at another vds": (replace(11, bulk(40, 0, 0.16)), "not asked for"),
 }
 
 

@@ -28,9 +28,18 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4)
 # VGS = 2.4 V, which only the transient fallback had hidden, and at 1e-18 A a PMOS sweep prints a negative current.
 ABSTOL_A = 1e-16
 
-FORMAT = 1
+FORMAT = 2
 GENERATOR = "lazslope.fit.tables"
 AXES = ("vgs", "vds", "vsb", "temperature_c")
+
+# A table holds the drain current and the bulk current, the part of the drain current that leaves through the
+# bulk instead of the source, and the source current is their difference. We store the bulk current because it
+# is positive at every point of the grid, while the source current turns negative at a few mV of VDS and some VSB,
+# where the source junction leaks more than the channel carries. ngspice also prints the bulk current to six digits
+# where it is a few parts in 1e4 of the drain current, which the difference of two printed currents cannot resolve.
+TERMINALS = ("drain", "bulk")
+ARRAYS = {"drain": "current", "bulk": "bulk_current"}
+READINGS = ("drain", "source", "bulk")
 METADATA = ("kit", "model", "width_um", "length_um", "fingers", "corner", "format", "generator")
 
 
@@ -62,36 +71,43 @@ def _words(values):
 
 
 def deck(unit, corner, temperature_c, kit):
-    """One temperature of a table: a VGS sweep at every VSB and VDS, one tagged line of currents per sweep."""
+    """One temperature of a table: a VGS sweep at every VSB and VDS, with a tagged line of drain currents and one
+    of bulk currents per sweep."""
     model, width_um, length_um, fingers = unit
 
-    # The PMOS sees every bias negated and its drain current flows into Vd, so both devices print magnitudes
-    sign, current = ("", "-i(Vd)") if model == "sg13_hv_nmos" else ("-", "i(Vd)")
+    # The PMOS sees every bias negated and its drain current flows into Vd, so both devices print magnitudes.
+    # Vd and Vg return to node s, so Vs carries the bulk current, and Vsource measures the source current.
+    if model == "sg13_hv_nmos":
+        sign, current, bulk = "", "-i(Vd)", "i(Vsource) - i(Vd)"
+    else:
+        sign, current, bulk = "-", "i(Vd)", "i(Vd) - i(Vsource)"
     lines = [f"* table of {describe(unit)} at {corner}, {temperature_c:g} C", *kit.libraries(mos=corner),
-             f"XM1 d g s 0 {model} w={width_um:g}u l={length_um:g}u ng={fingers}",
+             f"XM1 d g inner 0 {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vsource s inner dc 0",
              "Vs s 0 dc 0", "Vg g s dc 0", "Vd d s dc 0", f".option abstol={ABSTOL_A:g}",
              ".control", simulator.NO_TRANSIENT, f"option temp={temperature_c:g}",
              f"foreach vsb {_words(VSB)}", f"alter Vs dc = {sign}$vsb",
              f"foreach vds {_words(VDS)}", f"alter Vd dc = {sign}$vds",
-             f"dc Vg 0 {sign}{VGS[-1]:g} {sign}{VGS[1]:g}", f"let id = {current}",
-             f"echo sweep {temperature_c:g} $vsb $vds $&id",
+             f"dc Vg 0 {sign}{VGS[-1]:g} {sign}{VGS[1]:g}", f"let id = {current}", f"let ib = {bulk}",
+             f"echo drain {temperature_c:g} $vsb $vds $&id", f"echo bulk {temperature_c:g} $vsb $vds $&ib",
              "end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def parse(output, unit, corner, temperature_c):
-    """The currents of one run as an array (VGS, VDS, VSB). Every sweep must be printed once and whole."""
+    """The drain and bulk currents of one run as two arrays (VGS, VDS, VSB). Every sweep must be printed once and
+    whole for each terminal."""
     where = f"{describe(unit)} at {corner}, {temperature_c:g} C"
     expected = {(float(temperature_c), vsb, vds): (i, j) for j, vsb in enumerate(VSB) for i, vds in enumerate(VDS)}
-    currents = numpy.zeros((len(VGS), len(VDS), len(VSB)))
-    found = set()
+    currents = {terminal: numpy.zeros((len(VGS), len(VDS), len(VSB))) for terminal in TERMINALS}
+    found = {terminal: set() for terminal in TERMINALS}
     for line in output.splitlines():
         words = line.split()
-        if not words or words[0] != "sweep":
+        if not words or words[0] not in TERMINALS:
             continue
+        terminal = words[0]
         if len(words) != 4 + len(VGS):
-            raise FitError(f"ngspice printed {len(words) - 4} currents instead of {len(VGS)} for {where}: "
-                           f"{line[:80]}")
+            raise FitError(f"ngspice printed {len(words) - 4} {terminal} currents instead of {len(VGS)} for "
+                           f"{where}: {line[:80]}")
         try:
             values = [float(word) for word in words[1:]]
         except ValueError:
@@ -99,22 +115,24 @@ def parse(output, unit, corner, temperature_c):
         key = tuple(values[:3])
         if key not in expected:
             raise FitError(f"ngspice printed a sweep that was not asked for {where}: {line[:80]}")
-        if key in found:
-            raise FitError(f"ngspice printed the sweep at VSB = {key[1]:g} V, VDS = {key[2]:g} V twice for {where}")
+        if key in found[terminal]:
+            raise FitError(f"ngspice printed the {terminal} sweep at VSB = {key[1]:g} V, VDS = {key[2]:g} V twice "
+                           f"for {where}")
         sweep = numpy.array(values[3:])
         if not numpy.all(numpy.isfinite(sweep) & (sweep > 0)):
             bad = sweep[~(numpy.isfinite(sweep) & (sweep > 0))][0]
-            raise FitError(f"ngspice printed a current of {bad:g} A at VSB = {key[1]:g} V, VDS = {key[2]:g} V "
-                           f"for {where}; a table holds positive currents only")
-        found.add(key)
-        currents[(slice(None), *expected[key])] = sweep
+            raise FitError(f"ngspice printed a {terminal} current of {bad:g} A at VSB = {key[1]:g} V, "
+                           f"VDS = {key[2]:g} V for {where}; a table holds positive currents only")
+        found[terminal].add(key)
+        currents[terminal][(slice(None), *expected[key])] = sweep
 
-    missing = [key for key in expected if key not in found]
+    missing = [(terminal, key) for terminal in TERMINALS for key in expected if key not in found[terminal]]
     if missing:
-        _, vsb, vds = missing[0]
-        more = f" and {len(missing) - 1} more sweeps" if len(missing) > 1 else ""
-        raise FitError(f"ngspice printed no value for {where} at VSB = {vsb:g} V, VDS = {vds:g} V{more}")
-    return currents
+        terminal, (_, vsb, vds) = missing[0]
+        more = {1: "", 2: " and 1 more sweep"}.get(len(missing), f" and {len(missing) - 1} more sweeps")
+        raise FitError(f"ngspice printed no value for {where} at VSB = {vsb:g} V, VDS = {vds:g} V of the "
+                       f"{terminal} current{more}")
+    return currents["drain"], currents["bulk"]
 
 
 def _write(path, arrays):
@@ -156,17 +174,17 @@ def build(unit, corners, folder, out, kit, workers=None, ngspice="ngspice", temp
     tables = {}
     for corner in corners:
         sweeps = [parse(next(outputs), unit, corner, temperature) for temperature in temperatures_c]
-        tables[corner] = numpy.stack(sweeps, axis=-1)
+        tables[corner] = [numpy.stack(currents, axis=-1) for currents in zip(*sweeps)]
 
     written = []
-    for corner, currents in tables.items():
+    for corner, (currents, bulk_currents) in tables.items():
         metadata = {"kit": kit.name, "model": model, "width_um": float(width_um), "length_um": float(length_um),
                     "fingers": int(fingers), "corner": corner, "format": FORMAT,
                     "generator": f"{GENERATOR}, ngspice dc sweeps at abstol = {ABSTOL_A:g} A"}
         path = path_of(out, kit.name, unit, corner)
         _write(path, {"vgs": numpy.array(VGS), "vds": numpy.array(VDS), "vsb": numpy.array(VSB),
                       "temperature_c": numpy.array(temperatures_c), "current": currents,
-                      "metadata": numpy.array(json.dumps(metadata))})
+                      "bulk_current": bulk_currents, "metadata": numpy.array(json.dumps(metadata))})
         written.append(path)
     return written
 
@@ -201,7 +219,7 @@ def _metadata(path, array):
 
 @dataclasses.dataclass(frozen=True, eq=False)
 class Table:
-    """Drain current magnitudes of one unit at one corner, on the grid (VGS, VDS, VSB, temperature)."""
+    """Drain and bulk current magnitudes of one unit at one corner, on the grid (VGS, VDS, VSB, temperature)."""
     path: pathlib.Path
     metadata: dict
     vgs: numpy.ndarray
@@ -209,6 +227,7 @@ class Table:
     vsb: numpy.ndarray
     temperature_c: numpy.ndarray
     currents: numpy.ndarray
+    bulk_currents: numpy.ndarray
 
     @classmethod
     def load(cls, path):
@@ -223,12 +242,15 @@ class Table:
                 arrays = {name: archive[name] for name in archive.files}
         except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{path}: not a readable table, {error}") from None
-        if set(arrays) != {*AXES, "current", "metadata"}:
-            raise TableError(f"{path}: the arrays are {', '.join(sorted(arrays))}, not {', '.join(AXES)}, current "
-                             f"and metadata")
 
-        metadata = _metadata(path, arrays["metadata"])
-        for name in (*AXES, "current"):
+        # The metadata is read first, so that a table of an older format fails on its format
+        metadata = _metadata(path, arrays["metadata"]) if "metadata" in arrays else None
+        currents = tuple(ARRAYS[terminal] for terminal in TERMINALS)
+        if set(arrays) != {*AXES, *currents, "metadata"}:
+            raise TableError(f"{path}: the arrays are {', '.join(sorted(arrays))}, not {', '.join(AXES)}, "
+                             f"{', '.join(currents)} and metadata")
+
+        for name in (*AXES, *currents):
             if arrays[name].dtype.kind != "f":
                 raise TableError(f"{path}: the array {name} holds {arrays[name].dtype}, not numbers")
         for name in AXES:
@@ -240,14 +262,15 @@ class Table:
         if not arrays["vds"][0] > 0:
             raise TableError(f"{path}: the first VDS must be above 0 V, not {arrays['vds'][0]:g} V")
         shape = tuple(len(arrays[name]) for name in AXES)
-        currents = arrays["current"]
-        if currents.shape != shape:
-            raise TableError(f"{path}: the current has the shape {currents.shape}, not {shape}")
-        if not numpy.all(numpy.isfinite(currents)):
-            raise TableError(f"{path}: a current is not a number")
-        if not numpy.all(currents > 0):
-            raise TableError(f"{path}: a current is zero or negative, {currents.min():g} A")
-        return cls(path, metadata, *(arrays[name] for name in AXES), currents)
+        for terminal in TERMINALS:
+            values = arrays[ARRAYS[terminal]]
+            if values.shape != shape:
+                raise TableError(f"{path}: the {terminal} current has the shape {values.shape}, not {shape}")
+            if not numpy.all(numpy.isfinite(values)):
+                raise TableError(f"{path}: a {terminal} current is not a number")
+            if not numpy.all(values > 0):
+                raise TableError(f"{path}: a {terminal} current is zero or negative, {values.min():g} A")
+        return cls(path, metadata, *(arrays[name] for name in AXES), *(arrays[name] for name in currents))
 
     def _position(self, axis, value, name, unit):
         if not axis[0] <= value <= axis[-1]:
@@ -256,8 +279,12 @@ class Table:
         index = min(int(numpy.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
         return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
-    def current(self, vgs, vds, vsb, temperature_c):
-        """Drain current magnitude in A, a monotone cubic in log(current) along each axis. Never extrapolates."""
+    def current(self, vgs, vds, vsb, temperature_c, terminal="drain"):
+        """Current magnitude in A at the drain, the source or the bulk. The drain and bulk currents are each a
+        monotone cubic in log(current) along each axis, and the source current is their difference, which is
+        negative where the source takes in more leakage than the channel carries. Never extrapolates."""
+        if terminal not in READINGS:
+            raise TableError(f"{self.path}: the terminal {terminal!r} is none of {', '.join(READINGS)}")
         for name, value in (("VGS", vgs), ("VDS", vds), ("VSB", vsb), ("temperature", temperature_c)):
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise TableError(f"{self.path}: {name} = {value!r} is not a number")
@@ -273,14 +300,21 @@ class Table:
         positions = [self._position(self.vgs, vgs, "VGS", "V"), self._position(self.vds, vds, "VDS", "V"),
                      self._position(self.vsb, vsb, "VSB", "V"),
                      self._position(self.temperature_c, temperature_c, "temperature", "C")]
+        if terminal == "drain":
+            return scale * self._interpolate(self.currents, positions)
+        bulk = self._interpolate(self.bulk_currents, positions)
+        if terminal == "bulk":
+            return scale * bulk
+        return scale * (self._interpolate(self.currents, positions) - bulk)
 
+    def _interpolate(self, currents, positions):
         # Up to four nodes per axis around the cell, reduced one axis at a time
         axes = (self.vgs, self.vds, self.vsb, self.temperature_c)
         windows = [(max(index - 1, 0), min(index + 3, len(axis))) for axis, (index, _) in zip(axes, positions)]
-        block = numpy.log(self.currents[tuple(slice(low, high) for low, high in windows)])
+        block = numpy.log(currents[tuple(slice(low, high) for low, high in windows)])
         for axis, (index, fraction), (low, high) in zip(axes, positions, windows):
             block = _hermite(axis[low:high], index - low, fraction, block)
-        return scale * math.exp(float(block))
+        return math.exp(float(block))
 
 
 def _slopes(nodes, values, at):

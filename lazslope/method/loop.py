@@ -1,8 +1,10 @@
 """The loop predictor: both loops of a sensor solved together on the device tables.
 
 Every transistor carries its units' table current at its own VGS, VDS and VSB, so weak inversion, body effect
-and drain conductance come with the tables, and no device is assumed saturated. Resistors come from the device
-data at the resistor corner and temperature. The figures are computed as the benches compute them.
+and drain conductance come with the tables, and no device is assumed saturated. Where a device's source feeds a
+node or a resistor of the loop, we take its source current, the drain current less the bulk current, because
+current lost to the bulk never reaches them. Resistors come from the device data at the resistor corner and
+temperature. The figures are computed as the benches compute them.
 """
 import collections.abc
 import dataclasses
@@ -51,13 +53,19 @@ WIDTH = 1e-13
 STEPS = 80
 NANOVOLT = 1e-9
 
+# Passes of VOUT = IS(M2)·R. Each pass shrinks the change of VOUT about 500 times, from half a millivolt in the
+# first, so the fourth moves it by picovolts. The last pass must move it by less than a nanovolt.
+PASSES = 4
+
 # Scan point states
 ON, BELOW, ABOVE, OUTSIDE = 0, 1, 2, 3
 
 
 @dataclasses.dataclass(frozen=True)
 class OperatingPoint:
-    """One solved state of a sensor. Voltages in V against VSS, currents in A, resistances in ohms."""
+    """One solved state of a sensor. Voltages in V against VSS, currents in A, resistances in ohms. currents
+    holds the drain current of every device, source_currents the source current of the devices whose source
+    feeds a node or a resistor of the loop."""
     cell: str
     corner: str
     temperature_c: float
@@ -68,6 +76,7 @@ class OperatingPoint:
     idd: float
     nodes: dict
     currents: dict
+    source_currents: dict
     resistances: dict
     stable_states: int
 
@@ -297,11 +306,24 @@ class Characteristic:
         self.axes = (table.vgs, table.vds, table.vsb, table.temperature_c)
         self._axes = [_Axis(nodes, name, unit) for nodes, name, unit in
                       zip(self.axes, ("VGS", "VDS", "VSB", "temperature"), ("V", "V", "V", "C"))]
-        self.logs = numpy.log(table.currents).ravel()
+        self.logs = {"drain": numpy.log(table.currents).ravel(), "bulk": numpy.log(table.bulk_currents).ravel()}
         self.strides = numpy.cumprod([1, *table.currents.shape[:0:-1]])[::-1]
 
-    def log_current(self, vgs, vds, vsb, temperature_c, extend=False):
-        """ln of the drain current magnitude in A for arrays of biases. VDS = 0 gives -inf."""
+    def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        """ln of the drain or bulk current magnitude in A for arrays of biases. VDS = 0 gives -inf."""
+        if terminal not in self.logs:
+            raise TableError(f"{self.path}: the terminal {terminal!r} has no logarithm; read drain or bulk")
+        return self._logs(vgs, vds, vsb, temperature_c, extend, (terminal,))[0]
+
+    def current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        """Current magnitude in A at the drain, the source or the bulk for arrays of biases. The source current
+        is the drain current less the bulk current, and can be negative where leakage takes over."""
+        if terminal == "source":
+            drain, bulk = self._logs(vgs, vds, vsb, temperature_c, extend, ("drain", "bulk"))
+            return numpy.exp(drain) - numpy.exp(bulk)
+        return numpy.exp(self.log_current(vgs, vds, vsb, temperature_c, extend, terminal))
+
+    def _logs(self, vgs, vds, vsb, temperature_c, extend, terminals):
         vgs, vds, vsb, temperature_c = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float)
                                                                  for value in (vgs, vds, vsb, temperature_c)))
         if extend:
@@ -311,14 +333,17 @@ class Characteristic:
                 # extend ln(ID) with the slope of the first VGS cell, the only extrapolation of the predictor,
                 # because the injector's off current adds to the picoamperes of the cold left branch. Where the
                 # first cell is flat with leakage, interpolation between nodes can tilt it a little the wrong
-                # way, so the slope is held at zero or above.
+                # way, so the slope is held at zero or above. The bulk current is extended the same way.
                 start, step = self.axes[0][0], self.axes[0][1]
-                at_start = self.log_current(numpy.maximum(vgs, start), vds, vsb, temperature_c)
-                at_step = self.log_current(numpy.full(vgs.shape, step), vds, vsb, temperature_c)
-                with numpy.errstate(invalid="ignore"):
-                    slope = numpy.maximum((at_step - at_start) / (step - start), 0.0)
-                    extended = at_start + (vgs - start) * slope
-                return numpy.where(below, numpy.where(numpy.isfinite(at_start), extended, at_start), at_start)
+                at_start = self._logs(numpy.maximum(vgs, start), vds, vsb, temperature_c, False, terminals)
+                at_step = self._logs(numpy.full(vgs.shape, step), vds, vsb, temperature_c, False, terminals)
+                extended = []
+                for first, second in zip(at_start, at_step):
+                    with numpy.errstate(invalid="ignore"):
+                        slope = numpy.maximum((second - first) / (step - start), 0.0)
+                        line = first + (vgs - start) * slope
+                    extended.append(numpy.where(below, numpy.where(numpy.isfinite(first), line, first), first))
+                return extended
 
         # The current vanishes at VDS = 0, so below the first VDS it falls in proportion to VDS
         first_vds = self.axes[1][0]
@@ -337,10 +362,13 @@ class Characteristic:
             shape = [-1, 1, 1, 1, 1]
             shape[position + 1] = 4
             flat = flat + (axis.windows[index] * stride).reshape(shape)
-        block = self.logs[flat]
-        for axis, (index, fraction) in zip(self._axes, places):
-            block = axis.reduce(index, fraction, block)
-        return block.reshape(vgs.shape) + scale
+        results = []
+        for terminal in terminals:
+            block = self.logs[terminal][flat]
+            for axis, (index, fraction) in zip(self._axes, places):
+                block = axis.reduce(index, fraction, block)
+            results.append(block.reshape(vgs.shape) + scale)
+        return results
 
 
 class Device:
@@ -349,13 +377,14 @@ class Device:
     def __init__(self, name, characteristic, units):
         self.name = name
         self.characteristic = characteristic
+        self.units = units
         self.log_units = math.log(units)
 
-    def log_current(self, vgs, vds, vsb, temperature_c, extend=False):
-        return self.characteristic.log_current(vgs, vds, vsb, temperature_c, extend) + self.log_units
+    def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        return self.characteristic.log_current(vgs, vds, vsb, temperature_c, extend, terminal) + self.log_units
 
-    def current(self, vgs, vds, vsb, temperature_c, extend=False):
-        return numpy.exp(self.log_current(vgs, vds, vsb, temperature_c, extend))
+    def current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        return self.units * self.characteristic.current(vgs, vds, vsb, temperature_c, extend, terminal)
 
 
 # Root searches over many points at once
@@ -544,7 +573,8 @@ class Sensor:
     # Start-up
 
     def _startup(self, va, vdd, temperature_c, which):
-        """V(INJECT) where the pull-up MS3 meets the sense device MS2, and the currents of MS3 and MS1."""
+        """V(INJECT) where the pull-up MS3 meets the sense device MS2, the current of MS3, and the drain and
+        source currents of MS1, whose source feeds node A."""
         pullup, sense, injector = self.devices["MS3"], self.devices["MS2"], self.devices["MS1"]
 
         def balance(v, subset):
@@ -560,8 +590,10 @@ class Sensor:
         inject[over] = high[over]
         va, vdd, temperature_c = va[which], vdd[which], temperature_c[which]
         i_ms3 = pullup.current(vdd, vdd - inject, 0.0, temperature_c)
-        i_ms1 = injector.current(inject - va, _positive(vdd - va), va, temperature_c, extend=True)
-        return inject, i_ms3, i_ms1
+        bias = (inject - va, _positive(vdd - va), va, temperature_c)
+        i_ms1 = injector.current(*bias, extend=True)
+        source_ms1 = injector.current(*bias, extend=True, terminal="source")
+        return inject, i_ms3, i_ms1, source_ms1
 
     def _node_a(self, drain, vout, log_i2, t, vdd, state):
         """Node A, the gate of M2, where M2 carries I2 from its drain voltage to VOUT. Marks the points whose
@@ -576,6 +608,45 @@ class Sensor:
         state[(state == ON) & (va > self.limits["vsb"][1])] = OUTSIDE
         return va
 
+    def _output(self, drain, floor, over, log_i2, resistance, t, vdd, state):
+        """VOUT, node A and the source current of M2, where M2 carries I2 into its drain and the resistance
+        under VOUT takes what leaves its source.
+
+        M2's bulk current makes its source current a little less than I2 and depends on VOUT, so we start from
+        VOUT = I2·R and take a fixed number of passes. Each pass marks state as the upper device leaves it:
+        ABOVE where the right branch needs floor or more above VOUT, OUTSIDE where VOUT leaves the tables, and
+        ABOVE where the upper device cannot carry I2 at all (over) or its drain sits at or below VOUT. Then it
+        solves node A and takes the new VOUT. A source current of zero or below leaves no VOUT and marks BELOW.
+        """
+        m2 = self.devices["M2"]
+        vsb_max = self.limits["vsb"][1]
+        vout = numpy.exp(log_i2) * resistance
+        source = numpy.full(len(vout), numpy.nan)
+        start = state.copy()
+        for _ in range(PASSES):
+            previous = vout
+            trial = start.copy()
+            trial[(trial == ON) & (floor >= vdd - previous)] = ABOVE
+            trial[(trial == ON) & (previous > vsb_max)] = OUTSIDE
+            trial[(trial == ON) & (over | (drain <= previous))] = ABOVE
+            va = self._node_a(drain, previous, log_i2, t, vdd, trial)
+            on = numpy.flatnonzero(trial == ON)
+            source[on] = m2.current(va[on] - previous[on], drain[on] - previous[on], previous[on], t[on],
+                                    terminal="source")
+            empty = on[~(source[on] > 0)]
+            start[empty] = trial[empty] = BELOW
+            on = numpy.flatnonzero(trial == ON)
+            vout = previous.copy()
+            vout[on] = source[on] * resistance[on]
+
+        moved = numpy.abs(vout - previous)
+        if not numpy.all(moved[on] <= NANOVOLT):
+            worst = on[numpy.argmax(moved[on])]
+            raise MethodError(f"VOUT still moved by {moved[worst]:g} V in the last of {PASSES} passes of M2's "
+                              f"source current at {t[worst]:g} C and VDD = {vdd[worst]:g} V")
+        state[:] = trial
+        return vout, va, source
+
     # Widlar-peaking sensor
 
     def _widlar_peaking(self, log_i2, p, report=False):
@@ -584,30 +655,28 @@ class Sensor:
         t, vdd = p["temperature_c"], p["vdd"]
         size = len(log_i2)
         i2 = numpy.exp(log_i2)
-        vout = i2 * p["R1"]
         drop = i2 * p["R4"]
         state = numpy.full(size, ON)
         residual = numpy.full(size, numpy.nan)
-        state[drop >= vdd - vout] = ABOVE
-        state[(state == ON) & (vout > vsb_max)] = OUTSIDE
+        state[drop >= vdd] = ABOVE
 
         # Peaking input M3 at I2, with VSD3 = VSG3 - I2·R4
         vsg3, _, over = _root(lambda v, w: m3.log_current(v, v - drop[w], 0.0, t[w]) - log_i2[w],
-                              drop, vdd - vout, state == ON, "VSG3")
-        state[over] = ABOVE
+                              drop, vdd, state == ON, "VSG3")
         vsd3 = _positive(vsg3 - drop)
         ve = vdd - vsg3
 
-        # Lower mirror output M2 at I2 sets node A
-        va = self._node_a(ve, vout, log_i2, t, vdd, state)
+        # Lower mirror output M2 at I2 sets node A, and R1 takes its source current
+        vout, va, source_m2 = self._output(ve, drop, over, log_i2, p["R1"], t, vdd, state)
 
         # Start-up and peaking output M4 feed the left branch
         on = numpy.flatnonzero(state == ON)
-        inject, i_ms3, i_ms1, i_m4 = (numpy.full(size, numpy.nan) for _ in range(4))
-        inject[on], i_ms3[on], i_ms1[on] = self._startup(va, vdd, t, on)
+        inject, i_ms3, i_ms1, source_ms1, i_m4 = (numpy.full(size, numpy.nan) for _ in range(5))
+        inject[on], i_ms3[on], i_ms1[on], source_ms1[on] = self._startup(va, vdd, t, on)
         i_m4[on] = m4.current(vsd3[on], _positive(vdd[on] - va[on]), 0.0, t[on])
-        i1 = i_m4 + i_ms1
-        log_i1 = numpy.log(i1)
+        i1 = i_m4 + source_ms1
+        with numpy.errstate(invalid="ignore"):
+            log_i1 = numpy.log(i1)
 
         # Diode stack M5, M6 under M1. A stack that cannot carry I1 below node A needs more than A has.
         vn5, _, over = _root(lambda v, w: m5.log_current(v, v, 0.0, t[w]) - log_i1[w], 0.0, va, state == ON,
@@ -631,7 +700,8 @@ class Sensor:
                  "INJECT": inject}
         currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
                     "MS3": i_ms3}
-        return residual, state, nodes, currents, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
+        sources = {"M2": source_m2, "MS1": source_ms1}
+        return residual, state, nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
 
     # Wilson-Widlar sensor
 
@@ -641,44 +711,45 @@ class Sensor:
         t, vdd = p["temperature_c"], p["vdd"]
         size = len(log_i2)
         i2 = numpy.exp(log_i2)
-        vg1 = i2 * p["R1a"]
-        vout = vg1 + i2 * p["R1b"]
         state = numpy.full(size, ON)
         residual = numpy.full(size, numpy.nan)
-        state[vout >= vdd] = ABOVE
-        state[(state == ON) & (vout > vsb_max)] = OUTSIDE
 
         # Upper mirror input M4, a diode at I2
-        vsg4, _, over = _root(lambda v, w: m4.log_current(v, v, 0.0, t[w]) - log_i2[w], 0.0, vdd - vout,
-                              state == ON, "VSG4")
-        state[over] = ABOVE
+        vsg4, _, over = _root(lambda v, w: m4.log_current(v, v, 0.0, t[w]) - log_i2[w], 0.0, vdd, state == ON,
+                              "VSG4")
         vb = vdd - vsg4
 
-        # Pass device M2 at I2 sets node A
-        va = self._node_a(vb, vout, log_i2, t, vdd, state)
+        # Pass device M2 at I2 sets node A, and R1b and R1a take its source current
+        vout, va, source_m2 = self._output(vb, 0.0, over, log_i2, p["R1a"] + p["R1b"], t, vdd, state)
+        vg1 = source_m2 * p["R1a"]
 
-        # Upper mirror output M3 with its source degenerated by R2: x = I1·R2 is also its VBS
+        # Upper mirror output M3 with its source degenerated by R2: x = IS(M3)·R2 is also its VBS
         r2 = p["R2"]
         top = numpy.minimum(numpy.minimum(vsg4, _positive(vdd - va)), vsb_max)
+
+        def source_m3(x, w):
+            return m3.current(_positive(vsg4[w] - x), _positive(vdd[w] - x - va[w]), x, t[w], terminal="source")
+
         with numpy.errstate(divide="ignore"):
-            drop, _, over = _root(lambda x, w: numpy.log(x / r2[w])
-                                  - m3.log_current(_positive(vsg4[w] - x), _positive(vdd[w] - x - va[w]), x,
-                                                   t[w]),
+            drop, _, over = _root(lambda x, w: numpy.log(x / r2[w]) - numpy.log(numpy.maximum(source_m3(x, w), 0.0)),
                                   0.0, top, state == ON, "the drop on R2")
         state[over] = OUTSIDE
         on = numpy.flatnonzero(state == ON)
-        i_m3 = drop / r2
+        i_m3 = numpy.full(size, numpy.nan)
+        i_m3[on] = m3.current(_positive(vsg4[on] - drop[on]), _positive(vdd[on] - drop[on] - va[on]), drop[on], t[on])
 
         # Start-up, and M1 sinking the left branch at node A
-        inject, i_ms3, i_ms1 = (numpy.full(size, numpy.nan) for _ in range(3))
-        inject[on], i_ms3[on], i_ms1[on] = self._startup(va, vdd, t, on)
-        i1 = i_m3 + i_ms1
-        residual[on] = numpy.log(i1[on]) - m1.log_current(vg1[on], va[on], 0.0, t[on])
+        inject, i_ms3, i_ms1, source_ms1 = (numpy.full(size, numpy.nan) for _ in range(4))
+        inject[on], i_ms3[on], i_ms1[on], source_ms1[on] = self._startup(va, vdd, t, on)
+        i1 = i_m3 + source_ms1
+        with numpy.errstate(invalid="ignore"):
+            residual[on] = numpy.log(i1[on]) - m1.log_current(vg1[on], va[on], 0.0, t[on])
         if not report:
             return residual, state
         nodes = {"VDD": vdd, "VOUT": vout, "A": va, "B": vb, "G1": vg1, "S3": vdd - drop, "INJECT": inject}
         currents = {"M1": i1, "M2": i2, "M3": i_m3, "M4": i2, "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
-        return residual, state, nodes, currents, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
+        sources = {"M2": source_m2, "M3": drop / r2, "MS1": source_ms1}
+        return residual, state, nodes, currents, sources, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
 
     # The on state
 
@@ -768,10 +839,10 @@ class Sensor:
             reasons[index] = lost(index)
         which = numpy.flatnonzero(good & numpy.isfinite(log_i2))
         subset = {name: values[which] for name, values in parameters.items()}
-        residual, state, nodes, currents, i1, i2, idd = evaluate(log_i2[which], subset, report=True)
+        residual, state, nodes, currents, sources, i1, i2, idd = evaluate(log_i2[which], subset, report=True)
         results = list(reasons)
         for place, index in enumerate(which):
-            values = [nodes[name][place] for name in nodes] + [currents[name][place] for name in currents]
+            values = [group[name][place] for group in (nodes, currents, sources) for name in group]
             if state[place] != ON or not numpy.isfinite([residual[place], *values]).all():
                 results[index] = lost(index)
                 continue
@@ -780,6 +851,7 @@ class Sensor:
                 float(nodes["VOUT"][place]), float(i1[place]), float(i2[place]), float(idd[place]),
                 {"VSS": 0.0, **{name: float(values[place]) for name, values in nodes.items()}},
                 {name: float(values[place]) for name, values in currents.items()},
+                {name: float(values[place]) for name, values in sources.items()},
                 {name: float(values[index]) for name, values in parameters.items() if name in self.resistors},
                 int(stable[index]))
         return results
@@ -854,12 +926,12 @@ def widlar_peaking(design, corner, temperature_c, vdd=NOMINAL_VDD, *, tables=TAB
                    resistances=None):
     """The on state of a Widlar-peaking sensor at one corner, temperature and supply.
 
-    The right branch carries I2 through M3, R4, M2 and R1, so VOUT = I2·R1, and the upper loop gives
-    VSG4 = VSG3(I2) - I2·R4. The left branch carries I1 = I(M4) + I(MS1) through M1, M6 and M5, and the lower
-    loop closes where that stack, with its drains and body effect as drawn, sits at the node A that M2 needs.
-    The zero-current state solves the loops too. The on state is the stable solution of the highest I2, found
-    by a scan of I2 and refined by regula falsi, as Sensor.solve describes. resistances overrides R1 or R4 in
-    ohms at 27 C (see Sensor).
+    The right branch carries I2 through M3, R4 and M2, and R1 takes what leaves the source of M2, so
+    VOUT = IS(M2)·R1, a little below I2·R1. The upper loop gives VSG4 = VSG3(I2) - I2·R4. The left branch
+    carries I1 = I(M4) + IS(MS1) through M1, M6 and M5, and the lower loop closes where that stack, with its
+    drains and body effect as drawn, sits at the node A that M2 needs. The zero-current state solves the loops
+    too. The on state is the stable solution of the highest I2, found by a scan of I2 and refined by regula
+    falsi, as Sensor.solve describes. resistances overrides R1 or R4 in ohms at 27 C (see Sensor).
     """
     sensor = Sensor(design, "widlar_peaking", corner, tables, coefficients, resistances)
     return sensor.points([temperature_c], [vdd])[0]
@@ -869,10 +941,10 @@ def wilson_widlar(design, corner, temperature_c, vdd=NOMINAL_VDD, *, tables=TABL
                   resistances=None):
     """The on state of a Wilson-Widlar sensor at one corner, temperature and supply.
 
-    I2 runs through the diode M4, M2, R1b and R1a, so VOUT = I2·(R1a + R1b) and V(G1) = I2·R1a. M3, with its
-    source on S3 = VDD - I1·R2, drives I1 into node A, and M1 at V(G1) must sink I1 and the injector's
-    current. The on state is found as for widlar_peaking. resistances overrides R1a, R1b or R2 in ohms at
-    27 C (see Sensor).
+    I2 runs through the diode M4 and M2, and R1b and R1a take the source current of M2, so
+    VOUT = IS(M2)·(R1a + R1b) and V(G1) = IS(M2)·R1a. M3, with its source on S3 = VDD - IS(M3)·R2, drives its
+    drain current into node A, and M1 at V(G1) must sink that and the source current of the injector. The on
+    state is found as for widlar_peaking. resistances overrides R1a, R1b or R2 in ohms at 27 C (see Sensor).
     """
     sensor = Sensor(design, "wilson_widlar", corner, tables, coefficients, resistances)
     return sensor.points([temperature_c], [vdd])[0]

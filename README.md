@@ -9,7 +9,7 @@ falls or rises linearly with temperature.
 So far the repository holds the device data, the two mirror arrays of the Widlar-peaking sensor and their layout
 check. lazslope.fit measures the temperature coefficients of the kit's transistors and resistors with ngspice at
 every corner and writes them to data/tc/sg13g2.toml, which is committed. It also builds tables of the drain
-current of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
+and bulk currents of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
 doc/device_data.rst describes the fit and its results.
 
 The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) take their unit counts from

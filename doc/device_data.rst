@@ -91,8 +91,8 @@ build/tables/. The tables are large, so they are never committed.
    * - VGS
      - 0 to 3.6 V in 25 mV steps
    * - VDS
-     - 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0,
-       3.3 and 3.6 V
+     - 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5,
+       2.75, 3.0, 3.3 and 3.6 V
    * - VSB
      - 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0 and 2.4 V
    * - temperature

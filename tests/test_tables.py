@@ -377,7 +377,7 @@ BAD_RUNS = {
     "a sweep missing": (good()[:-2], "printed no value .* at VSB = 2.4 V, VDS = 3.6 V of the drain current and 1 "
                                      "more sweep$"),
     "a bulk sweep missing": (without(11), "printed no value .* at VSB = 0 V, VDS = 0.15 V of the bulk current$"),
-    "nothing": ([], "printed no value .* of the drain current and 419 more sweeps"),
+    "nothing": ([], "printed no value .* of the drain current and 459 more sweeps"),
     "a sweep twice": (good() + [good()[10]], "the drain sweep at VSB = 0 V, VDS = 0.15 V twice"),
     "a bulk sweep twice": (good() + [good()[11]], "the bulk sweep at VSB = 0 V, VDS = 0.15 V twice"),
     "one current short": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1)))),

@@ -19,8 +19,8 @@ from .kit import MOS_CORNERS, MOS_MODELS, FitError
 # Bias axes in volts. For the PMOS they hold VSG, VSD and VBS, so that every axis and current is positive.
 # VGS and VDS reach the highest supply of 3.6 V, and VSB the source of the start-up's injector at node A.
 VGS = tuple(round(0.025 * step, 3) for step in range(145))
-VDS = (0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.3,
-       3.6)
+VDS = (0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75,
+       3.0, 3.3, 3.6)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4)
 
 # Each sweep point starts from the last, so with the default ABSTOL of 1 pA a point where the device carries a few pA

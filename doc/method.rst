@@ -114,13 +114,15 @@ minimum supply from sweeps of 10 mV at -40 and 125 °C. Its Q and dQ/dT are cent
 the flat-slope solver runs on it as well. A resistor may be given another value in ohms at 27 °C, which keeps
 the temperature dependence of its strips.
 
-The tables hold each device's drain current. Current that leaves a drain through the substrate, by junction
-leakage, gate-induced drain leakage or impact ionization, is therefore counted as if it went on through the
-source. The predictor also leaves out the wiring, mismatch and the resistors' dependence on their voltage to the
-substrate.
+The tables hold each device's drain current and bulk current. Where a device's source feeds a node or a
+resistor of the loop, the predictor takes its source current, the drain current less the bulk current. This
+matters for M2, which at a high VDS loses impact ionization current into the substrate, so that R1 carries a
+little less than M3 delivers. The predictor leaves out the wiring, mismatch and the resistors' dependence on
+their voltage to the substrate.
 
 We compared it with ngspice on the schematic of the committed design, in the runs of tests/test_method_loop.py at
-commit 751d7d7. The bounds are 2 mV on VOUT, 5 % on the slope and 2 % on the currents.
+commit 19ad2f2. The bounds are 2 mV on VOUT, 5 % on the slope, 2 % on the currents and 10 % on the line
+sensitivity.
 
 .. list-table::
    :header-rows: 1
@@ -132,15 +134,15 @@ commit 751d7d7. The bounds are 2 mV on VOUT, 5 % on the slope and 2 % on the cur
    * - VOUT from -40 to 125 °C, tt
      - slope 0.4849 mV/°C
      - slope 0.4844 mV/°C
-     - at most 0.168 mV, slope +0.12 %
+     - at most 0.166 mV, slope +0.12 %
    * - VOUT from -40 to 125 °C, ss_res_bcs
      - slope 0.8715 mV/°C
      - slope 0.8692 mV/°C
-     - at most 0.481 mV, slope +0.26 %
+     - at most 0.480 mV, slope +0.26 %
    * - VOUT from -40 to 125 °C, ff_res_wcs
      - slope 0.2386 mV/°C
      - slope 0.2389 mV/°C
-     - at most 0.046 mV, slope -0.15 %
+     - at most 0.052 mV, slope -0.13 %
    * - supply current, tt, 27 °C
      - 5.1105 µA
      - 5.1107 µA
@@ -152,21 +154,22 @@ commit 751d7d7. The bounds are 2 mV on VOUT, 5 % on the slope and 2 % on the cur
    * - line sensitivity, tt, 125 °C
      - 0.1305 %/V
      - 0.1316 %/V
-     - -0.8 %
+     - -0.9 %
    * - line sensitivity, ff_res_wcs, -40 °C
-     - 0.1687 %/V
+     - 0.0989 %/V
      - 0.0984 %/V
-     - +71 %, a listed miss
+     - +0.5 %
    * - Wilson-Widlar test case, tt, 27 °C
      - 0.91470 V, 6.382 µA
      - 0.91442 V, 6.378 µA
      - 0.28 mV, +0.07 %
 
-The line sensitivity at ff_res_wcs and -40 °C is the one miss. There, with VDD at 3.6 V, M2 carries 1.21 µA at
-VDS = 2.1 V, and part of its drain current is impact ionization current that leaves through the substrate. The
-predictor sends it on through R1, so VOUT rises by 0.07 mV too much over the sweep and the steepest step grows.
-The test stays in as a strict expected failure. Tables of the source current beside the drain current would let
-the predictor follow each device's current downstream and close the gap.
+Before the tables held the bulk current, the line sensitivity at ff_res_wcs and -40 °C was 0.1687 %/V against
+ngspice's 0.0984 %/V (commit 751d7d7). There, with VDD at 3.6 V, M2 carries 1.21 µA at VDS = 2.1 V, and the
+impact ionization current that leaves it through the substrate was sent on through R1. With the bulk current
+the figure came to 0.1087 %/V (commit 4cffec4). Most of what remained came from M4's drain current between the
+VDS points of 2.0 and 2.5 V, where the interpolation read up to 0.06 % high, so the tables gained VDS points at
+2.25 and 2.75 V.
 
 The provisional design in designs/widlar_peaking.toml only makes the loop settle. Its slope of about 0.5 mV/°C
 and its nonlinearity of about 5 % at tt are far from the specification, and the sizing will replace it.

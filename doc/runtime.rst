@@ -65,3 +65,6 @@ The wired design added the start-up's pull-up as a third unit, and the table axe
 predictor's tests read them and compare it with ngspice. The whole of .ci/run took 172 s on 8 cores at commit
 3b85c44 and 356 s on two cores at commit bbb4e22, each in a fresh clone with an empty HOME. The tests took 65 s
 and 67 s of that. The two-core run shared the machine with other work on the remaining six cores.
+
+The tables then gained the bulk current and two VDS points. At commit b0f41f6 the whole of .ci/run took 214 s on
+8 cores and 458 s on two, with nothing else running, and the tests took 70 s and 71 s of that.

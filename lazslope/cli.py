@@ -17,7 +17,7 @@ DESIGNS = {"widlar_peaking": "designs/widlar_peaking.toml"}
 
 
 def design_of(cell, built=tuple(designs.ARRAYS)):
-    arrays = {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}
+    arrays = designs.EVERY_ARRAY
     owner = arrays[cell][0] if cell in arrays else cell
     if cell not in built or owner not in DESIGNS:
         built = [name for name in built if (arrays[name][0] if name in arrays else name) in DESIGNS]

@@ -14,6 +14,7 @@ UNDRAWN_ARRAYS = {
     "ww_nmos_mirror": ("wilson_widlar", "nmos", ("M1", "M2")),
     "ww_pmos_mirror": ("wilson_widlar", "pmos", ("M3", "M4")),
 }
+EVERY_ARRAY = {**ARRAYS, **UNDRAWN_ARRAYS}
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
@@ -81,7 +82,7 @@ class Design:
 
     def array(self, name):
         """The devices of one mirror array, in array order."""
-        cell, _, names = {**ARRAYS, **UNDRAWN_ARRAYS}[name]
+        cell, _, names = EVERY_ARRAY[name]
         if cell != self.cell:
             raise DesignError(f"{self.path}: the array {name} belongs to {cell}, not to {self.cell}")
         return [self.devices[device] for device in names]
@@ -179,7 +180,7 @@ def read(path):
         if key not in data:
             raise DesignError(f"{path}: no key '{key}'")
     cell = data["cell"]
-    arrays = {**ARRAYS, **UNDRAWN_ARRAYS}
+    arrays = EVERY_ARRAY
     in_arrays = [name for owner, _, names in arrays.values() if owner == cell for name in names]
     if not in_arrays or cell not in STARTUP:
         raise DesignError(f"{path}: cell {cell!r} is no sensor of ours")

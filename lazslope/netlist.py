@@ -26,7 +26,7 @@ SENSOR_PORTS = ("VDD", "VSS", "VOUT")
 
 def ports(design, array):
     """Port order of a mirror array: drain, gate and source of each device, then the ring's net."""
-    kind = {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}[array][1]
+    kind = designs.EVERY_ARRAY[array][1]
     return [f"{device.name}_{terminal}" for device in design.array(array) for terminal in TERMINALS] + [RING_NET[kind]]
 
 
@@ -36,7 +36,7 @@ def _size(unit):
 
 def mirror(design, array, source):
     """The schematic of one mirror array, with a unit instance per unit and the row-end dummies."""
-    kind = {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}[array][1]
+    kind = designs.EVERY_ARRAY[array][1]
     ring = RING_NET[kind]
     devices = design.array(array)
     unit = devices[0].unit
@@ -62,7 +62,7 @@ def sensor(design, source):
              f".subckt {design.cell} {' '.join(SENSOR_PORTS)}"]
 
     # Mirror arrays
-    for array, (owner, kind, names) in {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}.items():
+    for array, (owner, kind, names) in designs.EVERY_ARRAY.items():
         if owner != design.cell:
             continue
         nets = [wiring[name][index] for name in names for index in range(len(TERMINALS))]
@@ -89,7 +89,7 @@ def sensor(design, source):
 
 def cells():
     """Every cell that a netlist is written for: the mirror arrays and the sensors."""
-    return (*designs.ARRAYS, *designs.UNDRAWN_ARRAYS, *WIRING)
+    return (*designs.EVERY_ARRAY, *WIRING)
 
 
 def write(cell, design_path, folder):
@@ -97,7 +97,7 @@ def write(cell, design_path, folder):
     if cell not in cells():
         raise designs.DesignError(f"no netlist is written for {cell!r} yet; the cells are {', '.join(cells())}")
     design = designs.read(design_path)
-    arrays = {**designs.ARRAYS, **designs.UNDRAWN_ARRAYS}
+    arrays = designs.EVERY_ARRAY
     owner = arrays[cell][0] if cell in arrays else cell
     if design.cell != owner:
         raise designs.DesignError(f"{design_path}: holds {design.cell}, not {owner}")

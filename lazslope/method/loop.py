@@ -308,6 +308,7 @@ class Characteristic:
                       zip(self.axes, ("VGS", "VDS", "VSB", "temperature"), ("V", "V", "V", "C"))]
         self.logs = {"drain": numpy.log(table.currents).ravel(), "bulk": numpy.log(table.bulk_currents).ravel()}
         self.strides = numpy.cumprod([1, *table.currents.shape[:0:-1]])[::-1]
+        self.reads = 0
 
     def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
         """ln of the drain or bulk current magnitude in A for arrays of biases. VDS = 0 gives -inf."""
@@ -355,6 +356,7 @@ class Characteristic:
             scale = numpy.where(vds < first_vds, numpy.log(vds / first_vds), 0.0)
         vds = numpy.maximum(vds, first_vds)
 
+        self.reads += 1
         places = [axis.place(values.ravel(), self.path)
                   for axis, values in zip(self._axes, (vgs, vds, vsb, temperature_c))]
         flat = 0
@@ -565,6 +567,12 @@ class Sensor:
         for position, name in enumerate(("vgs", "vds", "vsb", "temperature")):
             axes = [device.characteristic.axes[position] for device in self.devices.values()]
             self.limits[name] = (max(float(axis[0]) for axis in axes), min(float(axis[-1]) for axis in axes))
+
+    @property
+    def reads(self):
+        """Table gathers made so far on the tables of this sensor's devices, by this or any other Sensor."""
+        return sum(characteristic.reads for characteristic in
+                   {id(device.characteristic): device.characteristic for device in self.devices.values()}.values())
 
     def resistance(self, name, temperatures_c):
         strip, length_um, strips, scale = self.resistors[name]

@@ -11,8 +11,11 @@ CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 FIT_SOURCES := $(wildcard lazslope/fit/*.py)
 COEFFICIENTS := data/tc/sg13g2.toml
+# The loop predictor's table reader, loaded with ctypes
+LIBRARY := build/lib/liblazslope_interpolate.so
+CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables signoff test clean
+.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library signoff test clean
 
 all: check-layout check-fit tables signoff
 
@@ -57,6 +60,12 @@ fit-report: $(VENV)/ready
 
 tables: build/tables/done
 
+library: $(LIBRARY)
+
+$(LIBRARY): lazslope/method/interpolate.c
+	mkdir -p $(@D)
+	$(CC) $(CFLAGS) -o $@ $< -lm
+
 build/tables/done: $(wildcard designs/*.toml) $(FIT_SOURCES) $(VENV)/ready
 	$(LAZSLOPE) tables --out build/tables
 	touch $@
@@ -71,7 +80,7 @@ signoff: netlists layouts
 	exit $$status
 
 # The loop predictor's tests read the device tables
-test: $(VENV)/ready tables
+test: $(VENV)/ready tables $(LIBRARY)
 	$(BIN)/python -m pytest -q
 
 clean:

@@ -21,7 +21,7 @@ from ..fit import tables as device_tables
 from ..fit.grid import REFERENCE_C
 from ..fit.kit import MOS_CORNERS, RESISTOR_CORNERS
 from ..fit.tables import TableError
-from . import MethodError, Prediction
+from . import MethodError, Prediction, reader
 
 TABLES = "build/tables"
 COEFFICIENTS = "data/tc/sg13g2.toml"
@@ -53,6 +53,17 @@ WIDTH = 1e-13
 STEPS = 80
 NANOVOLT = 1e-9
 
+# Newton steps of the points solved from a start. A step that leaves the devices' ranges is halved up to
+# HALVINGS times. The loop residual's sign narrows the bracket of ln(I2) once the other equations hold within
+# INNER, and while the bracket is open ln(I2) moves by at most U_STEP a step.
+NEWTON_STEPS = 40
+HALVINGS = 30
+INNER = 1e-6
+U_STEP = 1.0
+
+# Supplies of the minimum-supply sweep solved together, each block from the lowest supply solved before it
+CHUNK = 20
+
 # Passes of VOUT = IS(M2)·R. Each pass shrinks the change of VOUT about 500 times, from half a millivolt in the
 # first, so the fourth moves it by picovolts. The last pass must move it by less than a nanovolt.
 PASSES = 4
@@ -65,7 +76,8 @@ ON, BELOW, ABOVE, OUTSIDE = 0, 1, 2, 3
 class OperatingPoint:
     """One solved state of a sensor. Voltages in V against VSS, currents in A, resistances in ohms. currents
     holds the drain current of every device, source_currents the source current of the devices whose source
-    feeds a node or a resistor of the loop."""
+    feeds a node or a resistor of the loop. stable_states counts the stable crossings that the scan of the
+    point found, and is None where the point was solved from another point's state."""
     cell: str
     corner: str
     temperature_c: float
@@ -78,7 +90,7 @@ class OperatingPoint:
     currents: dict
     source_currents: dict
     resistances: dict
-    stable_states: int
+    stable_states: int | None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -113,7 +125,8 @@ class LineSweep:
 
 @dataclasses.dataclass(frozen=True)
 class SupplySweep:
-    """VOUT at -40 and 125 C for each supply, None where the loop has no on state in the tables."""
+    """VOUT at -40 and 125 C for each supply swept, from 3.3 V down to the first supply outside the 2 % band,
+    None where the loop has no on state in the tables."""
     vdd: tuple
     cold: tuple
     hot: tuple
@@ -232,155 +245,18 @@ def minimum_supply(vdd, cold, hot, span_c=VDDMIN_C[1] - VDDMIN_C[0], reference_v
     return lowest
 
 
-# Device tables read many biases at a time
-
-OFFSETS = numpy.arange(-1, 3)
-
-
-def _inner_slope(before, after, step_before, step_after):
-    left, right = 2 * step_after + step_before, step_after + 2 * step_before
-    slope = (left + right) / (left / before + right / after)
-    return numpy.where(before * after > 0, slope, 0.0)
-
-
-def _end_slope(first, second, near, far):
-    slope = ((2 * near + far) * first - near * second) / (near + far)
-    slope = numpy.where(numpy.sign(slope) != numpy.sign(first), 0.0, slope)
-    overshoot = (numpy.sign(first) != numpy.sign(second)) & (numpy.abs(slope) > 3 * numpy.abs(first))
-    return numpy.where(overshoot, 3 * first, slope)
-
-
-class _Axis:
-    """One axis of a table, with the window of four nodes and the three steps around each of its cells."""
-
-    def __init__(self, nodes, name, unit):
-        self.nodes = nodes
-        self.name = name
-        self.unit = unit
-        cells = numpy.arange(len(nodes) - 1)
-        self.windows = numpy.clip(cells[:, None] + OFFSETS, 0, len(nodes) - 1)
-        steps = numpy.diff(nodes[self.windows], axis=1)
-        self.before, self.step, self.after = (steps[:, column].copy() for column in range(3))
-
-    def place(self, values, path):
-        outside = ~((values >= self.nodes[0]) & (values <= self.nodes[-1]))
-        if outside.any():
-            raise TableError(f"{path}: {self.name} = {values[outside][0]:g} {self.unit} is outside the table, "
-                             f"{self.nodes[0]:g} to {self.nodes[-1]:g} {self.unit}")
-        index = numpy.searchsorted(self.nodes, values, side="right") - 1
-        index = numpy.minimum(index, len(self.nodes) - 2)
-        return index, (values - self.nodes[index]) / self.step[index]
-
-    def reduce(self, index, fraction, block):
-        """The blocks (points, 4, ...) of values at the window of each point's cell, interpolated along their
-        first node axis, with the monotone cubic of Table.current."""
-        shape = (-1,) + (1,) * (block.ndim - 2)
-        t = fraction.reshape(shape)
-        values = [block[:, column] for column in range(4)]
-        if len(self.nodes) == 2:
-            return values[1] + t * (values[2] - values[1])
-        before, step, after = (steps[index].reshape(shape) for steps in (self.before, self.step, self.after))
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            secant_before = (values[1] - values[0]) / before
-            secant = (values[2] - values[1]) / step
-            secant_after = (values[3] - values[2]) / after
-            start = _inner_slope(secant_before, secant, before, step)
-            first = index == 0
-            if first.any():
-                start = numpy.where(first.reshape(shape), _end_slope(secant, secant_after, step, after), start)
-            end = _inner_slope(secant, secant_after, step, after)
-            last = index == len(self.nodes) - 2
-            if last.any():
-                end = numpy.where(last.reshape(shape), _end_slope(secant, secant_before, step, before), end)
-        square = t * t
-        cube = square * t
-        return ((2 * cube - 3 * square + 1) * values[1] + (cube - 2 * square + t) * step * start
-                + (-2 * cube + 3 * square) * values[2] + (cube - square) * step * end)
-
-
-class Characteristic:
-    """The table of one unit, read at many biases at once. It gives the same currents as Table.current."""
-
-    def __init__(self, table):
-        self.path = table.path
-        self.axes = (table.vgs, table.vds, table.vsb, table.temperature_c)
-        self._axes = [_Axis(nodes, name, unit) for nodes, name, unit in
-                      zip(self.axes, ("VGS", "VDS", "VSB", "temperature"), ("V", "V", "V", "C"))]
-        self.logs = {"drain": numpy.log(table.currents).ravel(), "bulk": numpy.log(table.bulk_currents).ravel()}
-        self.strides = numpy.cumprod([1, *table.currents.shape[:0:-1]])[::-1]
-        self.reads = 0
-
-    def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
-        """ln of the drain or bulk current magnitude in A for arrays of biases. VDS = 0 gives -inf."""
-        if terminal not in self.logs:
-            raise TableError(f"{self.path}: the terminal {terminal!r} has no logarithm; read drain or bulk")
-        return self._logs(vgs, vds, vsb, temperature_c, extend, (terminal,))[0]
-
-    def current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
-        """Current magnitude in A at the drain, the source or the bulk for arrays of biases. The source current
-        is the drain current less the bulk current, and can be negative where leakage takes over."""
-        if terminal == "source":
-            drain, bulk = self._logs(vgs, vds, vsb, temperature_c, extend, ("drain", "bulk"))
-            return numpy.exp(drain) - numpy.exp(bulk)
-        return numpy.exp(self.log_current(vgs, vds, vsb, temperature_c, extend, terminal))
-
-    def _logs(self, vgs, vds, vsb, temperature_c, extend, terminals):
-        vgs, vds, vsb, temperature_c = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float)
-                                                                 for value in (vgs, vds, vsb, temperature_c)))
-        if extend:
-            below = vgs < self.axes[0][0]
-            if below.any():
-                # The start-up's injector sits below VGS = 0 once the loop runs, where the tables end. We
-                # extend ln(ID) with the slope of the first VGS cell, the only extrapolation of the predictor,
-                # because the injector's off current adds to the picoamperes of the cold left branch. Where the
-                # first cell is flat with leakage, interpolation between nodes can tilt it a little the wrong
-                # way, so the slope is held at zero or above. The bulk current is extended the same way.
-                start, step = self.axes[0][0], self.axes[0][1]
-                at_start = self._logs(numpy.maximum(vgs, start), vds, vsb, temperature_c, False, terminals)
-                at_step = self._logs(numpy.full(vgs.shape, step), vds, vsb, temperature_c, False, terminals)
-                extended = []
-                for first, second in zip(at_start, at_step):
-                    with numpy.errstate(invalid="ignore"):
-                        slope = numpy.maximum((second - first) / (step - start), 0.0)
-                        line = first + (vgs - start) * slope
-                    extended.append(numpy.where(below, numpy.where(numpy.isfinite(first), line, first), first))
-                return extended
-
-        # The current vanishes at VDS = 0, so below the first VDS it falls in proportion to VDS
-        first_vds = self.axes[1][0]
-        negative = ~(vds >= 0)
-        if negative.any():
-            raise TableError(f"{self.path}: VDS = {vds[negative][0]:g} V is outside the table, 0 to "
-                             f"{self.axes[1][-1]:g} V")
-        with numpy.errstate(divide="ignore"):
-            scale = numpy.where(vds < first_vds, numpy.log(vds / first_vds), 0.0)
-        vds = numpy.maximum(vds, first_vds)
-
-        self.reads += 1
-        places = [axis.place(values.ravel(), self.path)
-                  for axis, values in zip(self._axes, (vgs, vds, vsb, temperature_c))]
-        flat = 0
-        for axis, (index, _), stride, position in zip(self._axes, places, self.strides, range(4)):
-            shape = [-1, 1, 1, 1, 1]
-            shape[position + 1] = 4
-            flat = flat + (axis.windows[index] * stride).reshape(shape)
-        results = []
-        for terminal in terminals:
-            block = self.logs[terminal][flat]
-            for axis, (index, fraction) in zip(self._axes, places):
-                block = axis.reduce(index, fraction, block)
-            results.append(block.reshape(vgs.shape) + scale)
-        return results
-
+# Devices
 
 class Device:
-    """A transistor of equal units in parallel, biased in magnitudes (VSG, VSD and VBS for the PMOS)."""
+    """A transistor of equal units in parallel, biased in magnitudes (VSG, VSD and VBS for the PMOS). table is
+    the position of its unit's table among the tables of its sensor."""
 
-    def __init__(self, name, characteristic, units):
+    def __init__(self, name, characteristic, units, table):
         self.name = name
         self.characteristic = characteristic
         self.units = units
         self.log_units = math.log(units)
+        self.table = table
 
     def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
         return self.characteristic.log_current(vgs, vds, vsb, temperature_c, extend, terminal) + self.log_units
@@ -391,13 +267,14 @@ class Device:
 
 # Root searches over many points at once
 
-def _root(function, low, high, active, what):
+def _root(function, low, high, active, what, start=None):
     """For each active point, the x in [low, high] where the rising function(x, which) crosses zero.
 
-    function is called with the trial values and the indices of their points. The search is regula falsi
-    with the Illinois step, and a halving wherever an end value is infinite. Returns the roots (NaN where
-    inactive, not bracketed or where the function gave NaN) and the masks of points whose root lies below low
-    and above high.
+    function is called with the trial values and the indices of their points, and returns the values and their
+    slopes. The search takes Newton steps that stay inside the bracket, regula falsi where a Newton step would
+    leave it, and a halving where that is not finite either. It starts from start where that lies inside.
+    Returns the roots (NaN where inactive, not bracketed or where the function gave NaN) and the masks of points
+    whose root lies below low and above high.
     """
     size = len(active)
     low = numpy.broadcast_to(numpy.asarray(low, dtype=float), (size,)).copy()
@@ -412,8 +289,8 @@ def _root(function, low, high, active, what):
     # Ends of the bracket
     low_value = numpy.full(size, numpy.nan)
     high_value = numpy.full(size, numpy.nan)
-    low_value[which] = function(low[which], which)
-    high_value[which] = function(high[which], which)
+    ends, _ = function(numpy.concatenate([low[which], high[which]]), numpy.concatenate([which, which]))
+    low_value[which], high_value[which] = ends[:len(which)], ends[len(which):]
     under[which] = low_value[which] > 0
     over[which] = high_value[which] < 0
     exact_low = which[low_value[which] == 0]
@@ -422,37 +299,39 @@ def _root(function, low, high, active, what):
     roots[exact_high] = high[exact_high]
     which = which[(low_value[which] < 0) & (high_value[which] > 0)]
 
-    side = numpy.zeros(size, dtype=int)
+    trial = numpy.full(size, numpy.nan)
+    if start is not None:
+        trial[which] = numpy.broadcast_to(numpy.asarray(start, dtype=float), (size,))[which]
+    with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
+        secant = (low * high_value - high * low_value) / (high_value - low_value)
+    inside = (trial > low) & (trial < high)
+    trial = numpy.where(inside, trial, numpy.where((secant > low) & (secant < high), secant, 0.5 * (low + high)))
+
     for _ in range(STEPS):
         if not len(which):
             return roots, under, over
-        a, b = low[which], high[which]
-        value_a, value_b = low_value[which], high_value[which]
-        with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
-            trial = (a * value_b - b * value_a) / (value_b - value_a)
-        finite = numpy.isfinite(value_a) & numpy.isfinite(value_b) & (trial > a) & (trial < b)
-        trial = numpy.where(finite, trial, 0.5 * (a + b))
-        value = function(trial, which)
+        x = trial[which]
+        value, slope = function(x, which)
 
         # A point whose function has no value here has no root in the tables
         lost = numpy.isnan(value)
         if lost.any():
-            which, trial, value = which[~lost], trial[~lost], value[~lost]
+            which, x, value, slope = which[~lost], x[~lost], value[~lost], slope[~lost]
         rises = value > 0
-        falls = value < 0
-        moved = which[falls]
-        low[moved], low_value[moved] = trial[falls], value[falls]
-        stuck = moved[side[moved] == -1]
-        high_value[stuck] *= 0.5
-        side[moved] = -1
-        moved = which[rises]
-        high[moved], high_value[moved] = trial[rises], value[rises]
-        stuck = moved[side[moved] == 1]
-        low_value[stuck] *= 0.5
-        side[moved] = 1
+        low[which[~rises]], low_value[which[~rises]] = x[~rises], value[~rises]
+        high[which[rises]], high_value[which[rises]] = x[rises], value[rises]
 
-        done = (numpy.abs(value) <= RESIDUAL) | (high[which] - low[which] <= WIDTH * numpy.maximum(1, abs(trial)))
-        roots[which[done]] = trial[done]
+        a, b = low[which], high[which]
+        with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
+            newton = x - value / slope
+            secant = (a * high_value[which] - b * low_value[which]) / (high_value[which] - low_value[which])
+        inside = numpy.isfinite(newton) & (newton > a) & (newton < b)
+        step = numpy.where(inside, newton,
+                           numpy.where(numpy.isfinite(secant) & (secant > a) & (secant < b), secant, 0.5 * (a + b)))
+        scale = WIDTH * numpy.maximum(1, numpy.abs(x))
+        done = (numpy.abs(value) <= RESIDUAL) | (b - a <= scale) | (inside & (numpy.abs(newton - x) <= scale))
+        roots[which[done]] = x[done]
+        trial[which] = step
         which = which[~done]
     raise MethodError(f"the search for {what} did not converge in {STEPS} steps")
 
@@ -475,6 +354,21 @@ def _look(residual, state):
 def _positive(values):
     """Differences of node voltages that cannot be negative, cleared of rounding below zero."""
     return numpy.maximum(values, 0.0)
+
+
+def _logistic(z, vdd):
+    """A node between VSS and VDD from its unknown z, as the voltage above VSS, the voltage below VDD and the
+    derivative on z. Far from the middle z is the logarithm of the distance from the nearer rail, so a Newton
+    step on z neither crosses a rail nor stalls within millivolts of it."""
+    with numpy.errstate(over="ignore"):
+        above = vdd / (1 + numpy.exp(-z))
+        below = vdd / (1 + numpy.exp(z))
+    return above, below, above * below / vdd
+
+
+def _logit(v, vdd):
+    """The unknown z of a node at v between VSS and VDD, the inverse of _logistic."""
+    return numpy.log(v) - numpy.log(vdd - v)
 
 
 def _corner(corner):
@@ -500,7 +394,7 @@ def _cached(kind, path, load):
 def _characteristic(tables, unit, corner):
     key = (unit.model, unit.width_um, unit.length_um, unit.fingers)
     path = device_tables.path_of(tables, KIT, key, corner)
-    return _cached("table", path, lambda: Characteristic(device_tables.table(tables, KIT, key, corner)))
+    return _cached("table", path, lambda: reader.Characteristic(device_tables.table(tables, KIT, key, corner)))
 
 
 def _coefficients(coefficients):
@@ -527,11 +421,91 @@ def _number(value, what, low, high, unit):
     return float(value)
 
 
+class _Wiring:
+    """The reads of a sensor's system: for each row its device, terminal, whether VGS is extended below the
+    table, and how its VGS, VDS and VSB change with each unknown. A change is a constant factor or the name of
+    a quantity that differs from point to point, with a sign."""
+
+    def __init__(self, rows, unknowns):
+        self.rows = rows
+        self.unknowns = unknowns
+        self.template = numpy.zeros((len(rows), 3, unknowns))
+        self.named = []
+        for row, (_, _, _, changes) in enumerate(rows):
+            for axis, change in enumerate(changes):
+                for column, factor in change.items():
+                    if isinstance(factor, str):
+                        sign, name = (-1.0, factor[1:]) if factor.startswith("-") else (1.0, factor)
+                        self.named.append((row, axis, column, sign, name))
+                    else:
+                        self.template[row, axis, column] = factor
+        self.flags = numpy.array([reader.EXTEND * extend + reader.NO_VSB_DERIVATIVE * (not any(changes[2]))
+                                  for _, _, extend, changes in rows], dtype=numpy.uint8)
+        self.plans = {}
+
+    def read(self, sensor, vgs, vds, vsb, temperature_c, quantities):
+        """ln(I) of every row at the biases (rows, points), with its derivatives on the unknowns (rows, points,
+        unknowns), and a mask of the points with a row outside the tables."""
+        count = vgs.shape[1]
+        plan = self.plans.get(count)
+        if plan is None:
+            table = numpy.repeat([device.table for device, _, _, _ in self.rows], count)
+            terminal = numpy.repeat([reader.TERMINALS.index(terminal) for _, terminal, _, _ in self.rows], count)
+            units = numpy.array([device.log_units for device, _, _, _ in self.rows])[:, None]
+            plan = self.plans[count] = table, terminal, numpy.repeat(self.flags, count), units
+        table, terminal, flags, units = plan
+        values, gradients, outside = sensor.tables.read(table, terminal, flags, vgs.ravel(), vds.ravel(),
+                                                        vsb.ravel(), numpy.tile(temperature_c, len(self.rows)))
+        changes = numpy.empty((len(self.rows), count, 3, self.unknowns))
+        changes[:] = self.template[:, None]
+        for row, axis, column, sign, name in self.named:
+            changes[row, :, axis, column] = sign * quantities[name]
+        rates = numpy.einsum("rpa,rpak->rpk", gradients.reshape(len(self.rows), count, 3), changes)
+        return values.reshape(len(self.rows), count) + units, rates, outside.reshape(len(self.rows), count).any(axis=0)
+
+
+def _summed(*terms):
+    """ln of a sum of currents, each term (level, rate, sign) a current sign·exp(level) with the derivatives
+    rate of its level, and the derivatives of that logarithm. A sum at or below zero gives NaN."""
+    currents = [sign * numpy.exp(level) for level, _, sign in terms]
+    total = sum(currents)
+    change = sum(current[:, None] * rate for current, (_, rate, _) in zip(currents, terms))
+    with numpy.errstate(invalid="ignore", divide="ignore"):
+        positive = total > 0
+        return numpy.where(positive, numpy.log(numpy.where(positive, total, 1.0)), numpy.nan), change / total[:, None]
+
+
+def _solve(matrices, sides):
+    """numpy.linalg.solve for a stack of systems, each with one right-hand side (points, n) or several
+    (points, n, m), with NaN for a singular one."""
+    single = sides.ndim == 2
+    sides = sides[..., None] if single else sides
+    try:
+        results = numpy.linalg.solve(matrices, sides)
+    except numpy.linalg.LinAlgError:
+        results = numpy.full(sides.shape, numpy.nan)
+        for place, (matrix, side) in enumerate(zip(matrices, sides)):
+            try:
+                results[place] = numpy.linalg.solve(matrix, side)
+            except numpy.linalg.LinAlgError:
+                pass
+    return results[..., 0] if single else results
+
+
+def _where(temperature_c, vdd):
+    return f"at {temperature_c:g} C and VDD = {vdd:g} V"
+
+
 class Sensor:
     """One sensor design at one corner: its devices on their tables and its resistors from the device data.
 
     resistances overrides resistors by name, in ohms at 27 C. An overridden resistor keeps the temperature
     dependence of its own model and width, so it stands for the same strips with more or fewer squares.
+
+    A set of points is solved in two ways. The first point, the one nearest 27 C and 3.3 V, is found by a scan
+    of the right-branch current (scan). Every other point starts from a solved state and takes guarded Newton
+    steps on all unknowns of both loops at once, one table read per step (_newton). A point where that fails is
+    scanned too.
     """
 
     def __init__(self, design, cell, corner, tables=TABLES, coefficients=COEFFICIENTS, resistances=None):
@@ -552,64 +526,136 @@ class Sensor:
 
         if not pathlib.Path(tables).is_dir():
             raise TableError(f"{tables}: no such tables folder; make tables builds the tables of every design")
-        self.devices = {name: Device(name, _characteristic(tables, device.unit, mos), device.units)
-                        for name, device in self.design.devices.items()}
+        characteristics = {}
+        self.devices = {}
+        for name, device in self.design.devices.items():
+            characteristic = _characteristic(tables, device.unit, mos)
+            position = characteristics.setdefault(id(characteristic), (len(characteristics), characteristic))[0]
+            self.devices[name] = Device(name, characteristic, device.units, position)
+        self.tables = reader.Tables([characteristic for _, characteristic in characteristics.values()])
         data = _coefficients(coefficients)
         self.resistors = {}
         for name, item in self.design.resistors.items():
             strip = data.resistor(item.model, resistor, item.width_um)
+            polynomial = strip.polynomial(item.length_um, item.strips)
             scale = 1.0
             if name in overrides:
-                scale = overrides[name] / strip.resistance(item.length_um, REFERENCE_C, item.strips)
-            self.resistors[name] = (strip, item.length_um, item.strips, scale)
+                scale = overrides[name] / polynomial(REFERENCE_C)
+            self.resistors[name] = (polynomial, scale)
+
         # Axes that every table of the sensor holds
-        self.limits = {}
-        for position, name in enumerate(("vgs", "vds", "vsb", "temperature")):
-            axes = [device.characteristic.axes[position] for device in self.devices.values()]
-            self.limits[name] = (max(float(axis[0]) for axis in axes), min(float(axis[-1]) for axis in axes))
+        self.limits = {name: (float(axis[0]), float(axis[-1]))
+                       for name, axis in zip(("vgs", "vds", "vsb", "temperature"), self.tables.axes)}
+        if cell == "widlar_peaking":
+            self.system, self.wiring = self._widlar_peaking_system, self._widlar_peaking_wiring()
+        else:
+            self.system, self.wiring = self._wilson_widlar_system, self._wilson_widlar_wiring()
 
     @property
     def reads(self):
         """Table gathers made so far on the tables of this sensor's devices, by this or any other Sensor."""
-        return sum(characteristic.reads for characteristic in
-                   {id(device.characteristic): device.characteristic for device in self.devices.values()}.values())
+        return sum(characteristic.reads for characteristic in self.tables.characteristics)
 
     def resistance(self, name, temperatures_c):
-        strip, length_um, strips, scale = self.resistors[name]
-        return scale * numpy.array([strip.resistance(length_um, float(value), strips) for value in temperatures_c])
+        polynomial, scale = self.resistors[name]
+        temperatures, places = numpy.unique(numpy.asarray(temperatures_c, dtype=float), return_inverse=True)
+        return scale * numpy.array([polynomial(float(value)) for value in temperatures])[places.ravel()]
 
-    # Start-up
+    def _read(self, requests):
+        """ln(I) of each device with its gradient on (VGS, VDS, VSB), for requests (device, terminal, vgs, vds,
+        vsb, temperature, extend, vsb_wanted) over any number of points each, in one call. Rows outside the tables
+        read NaN."""
+        counts = [len(request[5]) for request in requests]
+        biases = [numpy.concatenate([request[position] if numpy.ndim(request[position])
+                                     else numpy.full(count, float(request[position]))
+                                     for request, count in zip(requests, counts)]) for position in range(2, 6)]
+        table = numpy.repeat([request[0].table for request in requests], counts)
+        terminal = numpy.repeat([reader.TERMINALS.index(request[1]) for request in requests], counts)
+        flags = numpy.repeat([reader.EXTEND * request[6] + reader.NO_VSB_DERIVATIVE * (not request[7])
+                              for request in requests], counts)
+        values, gradients, outside = self.tables.read(table, terminal, flags, *biases)
+        values += numpy.repeat([request[0].log_units for request in requests], counts)
+        if outside.any():
+            values[outside] = numpy.nan
+            gradients[outside] = numpy.nan
+        ends = numpy.cumsum(counts)
+        return [(values[end - count:end], gradients[end - count:end]) for end, count in zip(ends, counts)]
+
+    def _level(self, device, vgs, vds, vsb, temperature_c, terminal="drain", extend=False):
+        """ln(I) of one device over points, with its gradient."""
+        return self._read([(device, terminal, vgs, vds, vsb, temperature_c, extend, True)])[0]
+
+    def _current(self, device, vgs, vds, vsb, temperature_c, terminal="drain"):
+        """The drain or source current of one device over points, NaN outside the tables."""
+        if terminal == "source":
+            (drain, _), (bulk, _) = self._read([(device, "drain", vgs, vds, vsb, temperature_c, False, False),
+                                                (device, "bulk", vgs, vds, vsb, temperature_c, False, False)])
+            return numpy.exp(drain) - numpy.exp(bulk)
+        return numpy.exp(self._read([(device, terminal, vgs, vds, vsb, temperature_c, False, False)])[0][0])
+
+    def _along(self, device, base, direction, temperature_c, target, low, high, active, what):
+        """For each active point the v in [low, high] where ln(ID) of the device at the biases
+        base + v·direction, each (points, 3) in (VGS, VDS, VSB), rises through target. Returns the roots and
+        the masks of the points whose root lies below low and above high, as _root does."""
+        size = len(active)
+        roots = numpy.full(size, numpy.nan)
+        under = numpy.zeros(size, dtype=bool)
+        over = numpy.zeros(size, dtype=bool)
+        which = numpy.flatnonzero(active)
+        if not len(which):
+            return roots, under, over
+
+        def each(value):
+            return numpy.broadcast_to(numpy.asarray(value, dtype=float), (size,))[which]
+
+        base = numpy.broadcast_to(numpy.asarray(base, dtype=float), (size, 3))[which]
+        direction = numpy.broadcast_to(numpy.asarray(direction, dtype=float), (size, 3))[which]
+        found, states = self.tables.solve(numpy.full(len(which), device.table), numpy.zeros(len(which)),
+                                          numpy.zeros(len(which)), base, direction, each(temperature_c),
+                                          each(target) - device.log_units, each(low), each(high), STEPS, RESIDUAL,
+                                          WIDTH)
+        if (states & reader.UNSETTLED).any():
+            raise MethodError(f"the search for {what} did not converge in {STEPS} steps")
+        roots[which] = found
+        under[which] = (states & reader.ROOT_BELOW) > 0
+        over[which] = (states & reader.ROOT_ABOVE) > 0
+        return roots, under, over
+
+    # The scan: each loop solved in turn for a given right-branch current
 
     def _startup(self, va, vdd, temperature_c, which):
         """V(INJECT) where the pull-up MS3 meets the sense device MS2, the current of MS3, and the drain and
         source currents of MS1, whose source feeds node A."""
         pullup, sense, injector = self.devices["MS3"], self.devices["MS2"], self.devices["MS1"]
 
-        def balance(v, subset):
-            return (sense.log_current(va[subset], v, 0.0, temperature_c[subset])
-                    - pullup.log_current(vdd[subset], vdd[subset] - v, 0.0, temperature_c[subset]))
+        def balance(z, subset):
+            points = which[subset]
+            above, below, rate = _logistic(z, vdd[points])
+            (sensed, sense_rate), (pulled, pull_rate) = self._read([
+                (sense, "drain", va[points], above, 0.0, temperature_c[points], False, False),
+                (pullup, "drain", vdd[points], below, 0.0, temperature_c[points], False, False)])
+            return sensed - pulled, (sense_rate[:, 1] + pull_rate[:, 1]) * rate
 
         # Both ends of the bracket stay a nanovolt inside the supply, where both currents are finite
         everywhere = numpy.ones(len(which), dtype=bool)
-        low, high = numpy.full(len(which), NANOVOLT), vdd[which] - NANOVOLT
-        inject, under, over = _root(lambda v, subset: balance(v, which[subset]), low, high, everywhere,
-                                    "the start-up node INJECT")
-        inject[under] = low[under]
-        inject[over] = high[over]
+        high = _logit(vdd[which] - NANOVOLT, vdd[which])
+        z, under, over = _root(balance, -high, high, everywhere, "the start-up node INJECT")
+        z[under] = -high[under]
+        z[over] = high[over]
+        inject, below, _ = _logistic(z, vdd[which])
         va, vdd, temperature_c = va[which], vdd[which], temperature_c[which]
-        i_ms3 = pullup.current(vdd, vdd - inject, 0.0, temperature_c)
         bias = (inject - va, _positive(vdd - va), va, temperature_c)
-        i_ms1 = injector.current(*bias, extend=True)
-        source_ms1 = injector.current(*bias, extend=True, terminal="source")
-        return inject, i_ms3, i_ms1, source_ms1
+        (pulled, _), (drain, _), (bulk, _) = self._read([
+            (pullup, "drain", vdd, below, 0.0, temperature_c, False, False),
+            (injector, "drain", *bias, True, True), (injector, "bulk", *bias, True, True)])
+        return inject, numpy.exp(pulled), numpy.exp(drain), numpy.exp(drain) - numpy.exp(bulk)
 
     def _node_a(self, drain, vout, log_i2, t, vdd, state):
         """Node A, the gate of M2, where M2 carries I2 from its drain voltage to VOUT. Marks the points whose
         VGS2 lies outside the supply or whose node A lies beyond the tables."""
-        m2 = self.devices["M2"]
-        vds2 = _positive(drain - vout)
-        vgs2, under, over = _root(lambda v, w: m2.log_current(v, vds2[w], vout[w], t[w]) - log_i2[w],
-                                  0.0, vdd - vout, state == ON, "VGS2")
+        base = numpy.column_stack([numpy.zeros(len(vout)), _positive(drain - vout), vout])
+        vgs2, under, over = self._along(self.devices["M2"], base, (1.0, 0.0, 0.0), t, log_i2, 0.0, vdd - vout,
+                                        state == ON, "VGS2")
         state[under] = BELOW
         state[over] = ABOVE
         va = vout + vgs2
@@ -639,8 +685,8 @@ class Sensor:
             trial[(trial == ON) & (over | (drain <= previous))] = ABOVE
             va = self._node_a(drain, previous, log_i2, t, vdd, trial)
             on = numpy.flatnonzero(trial == ON)
-            source[on] = m2.current(va[on] - previous[on], drain[on] - previous[on], previous[on], t[on],
-                                    terminal="source")
+            source[on] = self._current(m2, va[on] - previous[on], drain[on] - previous[on], previous[on], t[on],
+                                       terminal="source")
             empty = on[~(source[on] > 0)]
             start[empty] = trial[empty] = BELOW
             on = numpy.flatnonzero(trial == ON)
@@ -655,9 +701,9 @@ class Sensor:
         state[:] = trial
         return vout, va, source
 
-    # Widlar-peaking sensor
-
-    def _widlar_peaking(self, log_i2, p, report=False):
+    def _widlar_peaking_scan(self, log_i2, p):
+        """The loop residual of the Widlar-peaking sensor at each right-branch current, with the states and the
+        unknowns of _widlar_peaking_system that each loop solved in turn gives."""
         m1, m3, m4, m5, m6 = (self.devices[name] for name in ("M1", "M3", "M4", "M5", "M6"))
         vsb_max = self.limits["vsb"][1]
         t, vdd = p["temperature_c"], p["vdd"]
@@ -666,202 +712,548 @@ class Sensor:
         drop = i2 * p["R4"]
         state = numpy.full(size, ON)
         residual = numpy.full(size, numpy.nan)
+        unknowns = numpy.full((size, 7), numpy.nan)
         state[drop >= vdd] = ABOVE
 
         # Peaking input M3 at I2, with VSD3 = VSG3 - I2·R4
-        vsg3, _, over = _root(lambda v, w: m3.log_current(v, v - drop[w], 0.0, t[w]) - log_i2[w],
-                              drop, vdd, state == ON, "VSG3")
+        zero = numpy.zeros(size)
+        vsg3, _, over = self._along(m3, numpy.column_stack([zero, -drop, zero]), (1.0, 1.0, 0.0), t, log_i2, drop,
+                                    vdd, state == ON, "VSG3")
         vsd3 = _positive(vsg3 - drop)
         ve = vdd - vsg3
 
         # Lower mirror output M2 at I2 sets node A, and R1 takes its source current
-        vout, va, source_m2 = self._output(ve, drop, over, log_i2, p["R1"], t, vdd, state)
+        vout, va, _ = self._output(ve, drop, over, log_i2, p["R1"], t, vdd, state)
 
         # Start-up and peaking output M4 feed the left branch
         on = numpy.flatnonzero(state == ON)
-        inject, i_ms3, i_ms1, source_ms1, i_m4 = (numpy.full(size, numpy.nan) for _ in range(5))
-        inject[on], i_ms3[on], i_ms1[on], source_ms1[on] = self._startup(va, vdd, t, on)
-        i_m4[on] = m4.current(vsd3[on], _positive(vdd[on] - va[on]), 0.0, t[on])
-        i1 = i_m4 + source_ms1
-        with numpy.errstate(invalid="ignore"):
+        inject, i1 = (numpy.full(size, numpy.nan) for _ in range(2))
+        inject[on], _, _, source_ms1 = self._startup(va, vdd, t, on)
+        i1[on] = self._current(m4, vsd3[on], _positive(vdd[on] - va[on]), 0.0, t[on]) + source_ms1
+        with numpy.errstate(invalid="ignore", divide="ignore"):
             log_i1 = numpy.log(i1)
 
         # Diode stack M5, M6 under M1. A stack that cannot carry I1 below node A needs more than A has.
-        vn5, _, over = _root(lambda v, w: m5.log_current(v, v, 0.0, t[w]) - log_i1[w], 0.0, va, state == ON,
-                             "VGS5")
+        diode = (1.0, 1.0, 0.0)
+        vn5, _, over = self._along(m5, 0.0, diode, t, log_i1, 0.0, va, state == ON, "VGS5")
         residual[over] = numpy.inf
         stack = (state == ON) & ~over
         state[stack & (vn5 > vsb_max)] = OUTSIDE
         stack &= state == ON
-        vgs6, _, over = _root(lambda v, w: m6.log_current(v, v, vn5[w], t[w]) - log_i1[w], 0.0,
-                              _positive(va - vn5), stack, "VGS6")
+        vgs6, _, over = self._along(m6, numpy.column_stack([zero, zero, vn5]), diode, t, log_i1, 0.0,
+                                    _positive(va - vn5), stack, "VGS6")
         residual[over] = numpy.inf
         stack &= ~over
         vn6 = vn5 + vgs6
         state[stack & (vn6 > vsb_max)] = OUTSIDE
         stack &= state == ON
         vgs1 = _positive(va - vn6)
-        residual[stack] = log_i1[stack] - m1.log_current(vgs1[stack], vgs1[stack], vn6[stack], t[stack])
-        if not report:
-            return residual, state
-        nodes = {"VDD": vdd, "VOUT": vout, "A": va, "E": ve, "D": ve + drop, "N5": vn5, "N6": vn6,
-                 "INJECT": inject}
-        currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
-                    "MS3": i_ms3}
-        sources = {"M2": source_m2, "MS1": source_ms1}
-        return residual, state, nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
+        residual[stack] = log_i1[stack] - numpy.log(self._current(m1, vgs1[stack], vgs1[stack], vn6[stack],
+                                                                  t[stack]))
+        with numpy.errstate(invalid="ignore", divide="ignore"):
+            unknowns[stack] = numpy.column_stack([log_i2, vsg3, va - vout, vout, _logit(inject, vdd), vn5,
+                                                  vgs6])[stack]
+        return residual, state, unknowns
 
-    # Wilson-Widlar sensor
-
-    def _wilson_widlar(self, log_i2, p, report=False):
+    def _wilson_widlar_scan(self, log_i2, p):
+        """The loop residual of the Wilson-Widlar sensor at each right-branch current, with the states and the
+        unknowns of _wilson_widlar_system that each loop solved in turn gives."""
         m1, m3, m4 = (self.devices[name] for name in ("M1", "M3", "M4"))
         vsb_max = self.limits["vsb"][1]
         t, vdd = p["temperature_c"], p["vdd"]
         size = len(log_i2)
-        i2 = numpy.exp(log_i2)
         state = numpy.full(size, ON)
         residual = numpy.full(size, numpy.nan)
+        unknowns = numpy.full((size, 6), numpy.nan)
 
         # Upper mirror input M4, a diode at I2
-        vsg4, _, over = _root(lambda v, w: m4.log_current(v, v, 0.0, t[w]) - log_i2[w], 0.0, vdd, state == ON,
-                              "VSG4")
+        vsg4, _, over = self._along(m4, 0.0, (1.0, 1.0, 0.0), t, log_i2, 0.0, vdd, state == ON, "VSG4")
         vb = vdd - vsg4
 
         # Pass device M2 at I2 sets node A, and R1b and R1a take its source current
         vout, va, source_m2 = self._output(vb, 0.0, over, log_i2, p["R1a"] + p["R1b"], t, vdd, state)
         vg1 = source_m2 * p["R1a"]
 
-        # Upper mirror output M3 with its source degenerated by R2: x = IS(M3)·R2 is also its VBS
+        # Upper mirror output M3 with its source degenerated by R2: the drop x = IS(M3)·R2 is also its VBS, and
+        # we solve for ln(x), because x runs over decades with the current
         r2 = p["R2"]
         top = numpy.minimum(numpy.minimum(vsg4, _positive(vdd - va)), vsb_max)
 
-        def source_m3(x, w):
-            return m3.current(_positive(vsg4[w] - x), _positive(vdd[w] - x - va[w]), x, t[w], terminal="source")
+        def degeneration(w, points):
+            x = numpy.exp(w)
+            bias = (_positive(vsg4[points] - x), _positive(vdd[points] - x - va[points]), x, t[points])
+            (drain, drain_rate), (bulk, bulk_rate) = self._read([(m3, "drain", *bias, False, True),
+                                                                 (m3, "bulk", *bias, False, True)])
+            direction = numpy.array([-1.0, -1.0, 1.0])
+            source = numpy.exp(drain) - numpy.exp(bulk)
+            rate = (numpy.exp(drain) * (drain_rate @ direction) - numpy.exp(bulk) * (bulk_rate @ direction)) * x
+            with numpy.errstate(divide="ignore", invalid="ignore"):
+                value = numpy.where(source > 0, w - numpy.log(r2[points]) - numpy.log(source), numpy.inf)
+                slope = numpy.where(source > 0, 1 - rate / source, numpy.nan)
+            return value, slope
 
         with numpy.errstate(divide="ignore"):
-            drop, _, over = _root(lambda x, w: numpy.log(x / r2[w]) - numpy.log(numpy.maximum(source_m3(x, w), 0.0)),
-                                  0.0, top, state == ON, "the drop on R2")
-        state[over] = OUTSIDE
+            log_top = numpy.log(top)
+        wide = (state == ON) & (top > 0)
+        log_drop, under, over = _root(degeneration, numpy.log(NANOVOLT * 1e-3), log_top, wide, "the drop on R2")
+        state[over | ((state == ON) & ~wide)] = OUTSIDE
+        drop = numpy.exp(log_drop)
         on = numpy.flatnonzero(state == ON)
         i_m3 = numpy.full(size, numpy.nan)
-        i_m3[on] = m3.current(_positive(vsg4[on] - drop[on]), _positive(vdd[on] - drop[on] - va[on]), drop[on], t[on])
+        i_m3[on] = self._current(m3, _positive(vsg4[on] - drop[on]), _positive(vdd[on] - drop[on] - va[on]), drop[on],
+                                 t[on])
 
         # Start-up, and M1 sinking the left branch at node A
-        inject, i_ms3, i_ms1, source_ms1 = (numpy.full(size, numpy.nan) for _ in range(4))
-        inject[on], i_ms3[on], i_ms1[on], source_ms1[on] = self._startup(va, vdd, t, on)
+        inject, source_ms1 = (numpy.full(size, numpy.nan) for _ in range(2))
+        inject[on], _, _, source_ms1[on] = self._startup(va, vdd, t, on)
         i1 = i_m3 + source_ms1
-        with numpy.errstate(invalid="ignore"):
-            residual[on] = numpy.log(i1[on]) - m1.log_current(vg1[on], va[on], 0.0, t[on])
-        if not report:
-            return residual, state
-        nodes = {"VDD": vdd, "VOUT": vout, "A": va, "B": vb, "G1": vg1, "S3": vdd - drop, "INJECT": inject}
-        currents = {"M1": i1, "M2": i2, "M3": i_m3, "M4": i2, "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
-        sources = {"M2": source_m2, "M3": drop / r2, "MS1": source_ms1}
-        return residual, state, nodes, currents, sources, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
+        with numpy.errstate(invalid="ignore", divide="ignore"):
+            residual[on] = numpy.log(i1[on]) - numpy.log(self._current(m1, vg1[on], va[on], 0.0, t[on]))
+            unknowns[on] = numpy.column_stack([log_i2, vsg4, va - vout, vout, log_drop, _logit(inject, vdd)])[on]
+        return residual, state, unknowns
 
-    # The on state
-
-    def solve(self, temperatures_c, supplies):
-        """The on state at each pair of temperature and supply. Returns one OperatingPoint or one reason text
-        for each, in order.
+    def scan(self, parameters):
+        """The on state of each point by a scan of I2, as brackets of ln(I2) with the unknowns at their upper
+        ends, the number of stable crossings and the reason for each point that has none.
 
         The zero-current state also satisfies both loops, and without a working start-up a second stable state
         sits at leakage currents. We scan I2 from 1 fA to 1 mA in half decades and evaluate the loop residual:
         the current that the left branch drives into node A against the current that the devices under A take
         at the voltage that M2 needs for I2. Where the residual turns from positive to negative, node A would
         rise below and fall above, so the state there is stable. Where the residual is still positive at the
-        last current that the right branch can carry or that the tables hold, we look again in eighths of that
+        last current that the right branch can carry or that the tables hold, we first take Newton's steps from
+        that current towards the edge, and where they find no stable crossing we look again in eighths of that
         interval, down to a few parts in 1e13 of I2. The on state is the stable crossing of the highest
-        current, refined by regula falsi. No stable crossing means no on state, and stable_states of the
-        result counts the crossings found.
+        current. No stable crossing means no on state.
         """
-        temperatures_c = numpy.asarray(temperatures_c, dtype=float)
-        supplies = numpy.asarray(supplies, dtype=float)
+        evaluate = self._widlar_peaking_scan if self.cell == "widlar_peaking" else self._wilson_widlar_scan
+        temperatures_c, supplies = parameters["temperature_c"], parameters["vdd"]
         count = len(temperatures_c)
-        evaluate = self._widlar_peaking if self.cell == "widlar_peaking" else self._wilson_widlar
-        parameters = {"temperature_c": temperatures_c, "vdd": supplies}
-        for name in self.resistors:
-            parameters[name] = self.resistance(name, temperatures_c)
-
-        # Scan, then look closer wherever the rising part runs into the edge of the right branch or the tables
         grid = numpy.linspace(math.log(SCAN_A[0]), math.log(SCAN_A[1]), SCAN_STEPS + 1)
         rows = numpy.tile(grid, (count, 1))
         pending = numpy.arange(count)
         brackets = numpy.full((count, 2), numpy.nan)
+        starts = numpy.full((count, 7 if self.cell == "widlar_peaking" else 6), numpy.nan)
         stable = numpy.zeros(count, dtype=int)
         edges = numpy.full(count, ON)
+        carried = numpy.zeros(count, dtype=bool)
         for level in range(CLOSER + 1):
             if not len(pending):
                 break
             scan = {name: numpy.repeat(values[pending], rows.shape[1]) for name, values in parameters.items()}
-            residual, state = evaluate(rows.ravel(), scan)
+            residual, state, unknowns = evaluate(rows.ravel(), scan)
             residual = residual.reshape(rows.shape)
             state = state.reshape(rows.shape)
+            unknowns = unknowns.reshape(rows.shape + (-1,))
             if not level:
-                carried = (state == ON).any(axis=1)
-            following = []
+                carried[pending] = (state == ON).any(axis=1)
+            following = {}
             for place, index in enumerate(pending):
                 found, crossing, edge = _look(residual[place], state[place])
                 stable[index] += found
                 if edge is not None:
                     edges[index] = state[place, edge + 1]
-                    following.append(numpy.linspace(rows[place, edge], rows[place, edge + 1], CLOSER_POINTS))
+                    following[index] = place, edge
                     continue
                 edges[index] = ON
                 if crossing is not None:
                     brackets[index] = rows[place, crossing], rows[place, crossing + 1]
-            pending = numpy.array([index for index in pending if edges[index] != ON], dtype=int)
-            rows = numpy.array(following).reshape(len(pending), CLOSER_POINTS)
+                    starts[index] = unknowns[place, crossing + 1]
+
+            # Before looking closer at an edge, Newton's steps from its rising side, which most often reach the
+            # crossing that the closer looks would find
+            ready = [index for index, (place, edge) in following.items()
+                     if numpy.isfinite(unknowns[place, edge]).all()]
+            if ready:
+                ends = numpy.array([rows[following[index][0], following[index][1] + numpy.arange(2)]
+                                    for index in ready])
+                inside = {name: values[ready] for name, values in parameters.items()}
+                solved, converged = self._newton([unknowns[following[index]] for index in ready], ends[:, 0],
+                                                 ends[:, 1], inside)
+                for place, index in enumerate(ready):
+                    if converged[place]:
+                        brackets[index] = ends[place]
+                        starts[index] = solved[place]
+                        stable[index] += 1
+                        edges[index] = ON
+                        del following[index]
+            pending = numpy.array(list(following), dtype=int)
+            rows = numpy.array([numpy.linspace(rows[place, edge], rows[place, edge + 1], CLOSER_POINTS)
+                                for place, edge in following.values()]).reshape(len(pending), CLOSER_POINTS)
 
         reasons = [None] * count
         for index in range(count):
             if numpy.isfinite(brackets[index, 0]):
                 continue
-            where = f"at {temperatures_c[index]:g} C and VDD = {supplies[index]:g} V"
+            where = _where(temperatures_c[index], supplies[index])
             if not carried[index]:
                 reasons[index] = (f"no on state {where}: the right branch carries no current above the leakage "
                                   f"of M2 within this supply")
             elif edges[index] == OUTSIDE:
                 reasons[index] = f"the on state {where} lies where a bias of the loop leaves the tables"
             elif edges[index] == ABOVE:
-                reasons[index] = (f"no on state {where}: the loop wants more current than the right branch can "
-                                  f"carry at this supply")
+                reasons[index] = (f"out of regulation {where}: the loop wants more current than the right branch "
+                                  f"can carry at this supply")
             else:
                 reasons[index] = (f"no on state {where}: the left branch never carries enough current to hold "
                                   f"node A where M2 needs it, so only the zero-current state is left")
+        return brackets, starts, stable, reasons
 
-        # Refine
-        good = numpy.array([reason is None for reason in reasons])
+    # Both loops at once
 
-        def falling(log_i2, which):
+    def _widlar_peaking_wiring(self):
+        U, S3, G2, VO, Z, N5, G6, VDD = range(8)
+        m = self.devices
+        stack = {VO: 1.0, G2: 1.0, N5: -1.0, G6: -1.0}
+        node_a = {G2: 1.0, VO: 1.0}
+        below_a = {G2: -1.0, VO: -1.0, VDD: 1.0}
+        injector = {Z: "rate", G2: -1.0, VO: -1.0, VDD: "share"}
+        drain2 = {S3: -1.0, VO: -1.0, VDD: 1.0}
+        return _Wiring([
+            (m["M3"], "drain", False, ({S3: 1.0}, {U: "-drop", S3: 1.0}, {})),
+            (m["M2"], "drain", False, ({G2: 1.0}, drain2, {VO: 1.0})),
+            (m["M2"], "bulk", False, ({G2: 1.0}, drain2, {VO: 1.0})),
+            (m["MS2"], "drain", False, (node_a, {Z: "rate", VDD: "share"}, {})),
+            (m["MS3"], "drain", False, ({VDD: 1.0}, {Z: "-rate", VDD: "rest"}, {})),
+            (m["M4"], "drain", False, ({U: "-drop", S3: 1.0}, below_a, {})),
+            (m["MS1"], "drain", True, (injector, below_a, node_a)),
+            (m["MS1"], "bulk", True, (injector, below_a, node_a)),
+            (m["M5"], "drain", False, ({N5: 1.0}, {N5: 1.0}, {})),
+            (m["M6"], "drain", False, ({G6: 1.0}, {G6: 1.0}, {N5: 1.0})),
+            (m["M1"], "drain", False, (stack, stack, {N5: 1.0, G6: 1.0}))], 8)
+
+    def _widlar_peaking_system(self, x, p, report=False):
+        """The residuals of the Widlar-peaking sensor's equations and their Jacobian at the unknowns
+        x = (ln I2, VSG3, VGS2, VOUT, z of INJECT, VN5, VGS6), with a mask of the points where the unknowns leave
+        the devices' ranges or the tables. The first residual is the loop residual of the scan, and the rest
+        hold each node where its devices carry their currents. The Jacobian's last column is the derivative on
+        VDD."""
+        u, vsg3, vgs2, vout, z, vn5, vgs6 = x.T
+        t, vdd, r1, r4 = p["temperature_c"], p["vdd"], p["R1"], p["R4"]
+        i2 = numpy.exp(u)
+        drop = i2 * r4
+        vsd3 = vsg3 - drop
+        ve = vdd - vsg3
+        va = vout + vgs2
+        vn6 = vn5 + vgs6
+        vgs1 = va - vn6
+        inject, top, rate = _logistic(z, vdd)
+        zero = numpy.zeros(len(u))
+        vgs = numpy.array([vsg3, vgs2, vgs2, va, vdd, vsd3, inject - va, inject - va, vn5, vgs6, vgs1])
+        vds = numpy.array([vsd3, ve - vout, ve - vout, inject, top, vdd - va, vdd - va, vdd - va, vn5, vgs6, vgs1])
+        vsb = numpy.array([zero, vout, vout, zero, zero, zero, va, va, zero, vn5, vn6])
+        levels, rates, outside = self.wiring.read(self, vgs, vds, vsb, t, {"drop": drop, "rate": rate,
+                                                                            "share": inject / vdd, "rest": top / vdd})
+        l3, l2, b2, ls2, ls3, l4, ls1, bs1, l5, l6, l1 = levels
+        r3, r2, q2, rs2, rs3, r4_, rs1, qs1, r5, r6, r1_ = rates
+
+        # Currents that add up, in logarithms with their derivatives
+        log_source2, source2_rate = _summed((l2, r2, 1), (b2, q2, -1))
+        log_i1, i1_rate = _summed((l4, r4_, 1), (ls1, rs1, 1), (bs1, qs1, -1))
+        invalid = outside | ~((vsd3 > 0) & (ve - vout > 0) & (vdd - va > 0) & (vgs2 > 0) & (vout > 0) & (vn5 > 0)
+                              & (vgs6 > 0) & (vgs1 > 0) & numpy.isfinite(log_source2) & numpy.isfinite(log_i1)
+                              & numpy.isfinite(levels).all(axis=0))
+
+        unit = numpy.eye(8)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            residuals = numpy.column_stack([log_i1 - l1, l3 - u, l2 - u, numpy.log(vout / r1) - log_source2,
+                                            ls2 - ls3, l5 - log_i1, l6 - log_i1])
+            jacobian = numpy.stack([i1_rate - r1_, r3 - unit[0], r2 - unit[0],
+                                    unit[3] / vout[:, None] - source2_rate, rs2 - rs3, r5 - i1_rate,
+                                    r6 - i1_rate], axis=1)
+        if not report:
+            return residuals, jacobian, invalid
+        source_m2 = numpy.exp(log_source2)
+        i_m4 = numpy.exp(l4)
+        i_ms1 = numpy.exp(ls1)
+        source_ms1 = i_ms1 - numpy.exp(bs1)
+        i_ms3 = numpy.exp(ls3)
+        i1 = i_m4 + source_ms1
+        nodes = {"VDD": vdd, "VOUT": source_m2 * r1, "A": va, "E": ve, "D": ve + drop, "N5": vn5, "N6": vn6,
+                 "INJECT": inject}
+        currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
+                    "MS3": i_ms3}
+        sources = {"M2": source_m2, "MS1": source_ms1}
+        return nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
+
+    def _wilson_widlar_wiring(self):
+        U, S4, G2, VO, W, Z, VDD = range(7)
+        m = self.devices
+        node_a = {G2: 1.0, VO: 1.0}
+        below_a = {G2: -1.0, VO: -1.0, VDD: 1.0}
+        injector = {Z: "rate", G2: -1.0, VO: -1.0, VDD: "share"}
+        drain2 = {S4: -1.0, VO: -1.0, VDD: 1.0}
+        degenerated = ({S4: 1.0, W: "-drop"}, {W: "-drop", G2: -1.0, VO: -1.0, VDD: 1.0}, {W: "drop"})
+        return _Wiring([
+            (m["M4"], "drain", False, ({S4: 1.0}, {S4: 1.0}, {})),
+            (m["M2"], "drain", False, ({G2: 1.0}, drain2, {VO: 1.0})),
+            (m["M2"], "bulk", False, ({G2: 1.0}, drain2, {VO: 1.0})),
+            (m["M3"], "drain", False, degenerated),
+            (m["M3"], "bulk", False, degenerated),
+            (m["MS2"], "drain", False, (node_a, {Z: "rate", VDD: "share"}, {})),
+            (m["MS3"], "drain", False, ({VDD: 1.0}, {Z: "-rate", VDD: "rest"}, {})),
+            (m["MS1"], "drain", True, (injector, below_a, node_a)),
+            (m["MS1"], "bulk", True, (injector, below_a, node_a)),
+            (m["M1"], "drain", False, ({VO: "tap"}, node_a, {}))], 7)
+
+    def _wilson_widlar_system(self, x, p, report=False):
+        """The residuals of the Wilson-Widlar sensor's equations and their Jacobian at the unknowns
+        x = (ln I2, VSG4, VGS2, VOUT, ln of the drop on R2, z of INJECT), with a mask of the points where the
+        unknowns leave the devices' ranges or the tables. The Jacobian's last column is the derivative on
+        VDD."""
+        u, vsg4, vgs2, vout, log_drop, z = x.T
+        t, vdd = p["temperature_c"], p["vdd"]
+        r1a, r1b, r2 = p["R1a"], p["R1b"], p["R2"]
+        i2 = numpy.exp(u)
+        drop = numpy.exp(log_drop)
+        vb = vdd - vsg4
+        va = vout + vgs2
+        tap = r1a / (r1a + r1b)
+        vg1 = vout * tap
+        vsg3 = vsg4 - drop
+        vsd3 = vdd - drop - va
+        inject, top, rate = _logistic(z, vdd)
+        zero = numpy.zeros(len(u))
+        vgs = numpy.array([vsg4, vgs2, vgs2, vsg3, vsg3, va, vdd, inject - va, inject - va, vg1])
+        vds = numpy.array([vsg4, vb - vout, vb - vout, vsd3, vsd3, inject, top, vdd - va, vdd - va, va])
+        vsb = numpy.array([zero, vout, vout, drop, drop, zero, zero, va, va, zero])
+        levels, rates, outside = self.wiring.read(self, vgs, vds, vsb, t, {"drop": drop, "rate": rate, "tap": tap,
+                                                                            "share": inject / vdd, "rest": top / vdd})
+        l4, l2, b2, l3, b3, ls2, ls3, ls1, bs1, l1 = levels
+        r4_, r2_, q2, r3, q3, rs2, rs3, rs1, qs1, r1_ = rates
+
+        log_source2, source2_rate = _summed((l2, r2_, 1), (b2, q2, -1))
+        log_source3, source3_rate = _summed((l3, r3, 1), (b3, q3, -1))
+        log_i1, i1_rate = _summed((l3, r3, 1), (ls1, rs1, 1), (bs1, qs1, -1))
+        invalid = outside | ~((vb - vout > 0) & (vsg3 > 0) & (vsd3 > 0) & (vdd - va > 0) & (vgs2 > 0) & (vout > 0)
+                              & numpy.isfinite(log_source2) & numpy.isfinite(log_source3) & numpy.isfinite(log_i1)
+                              & numpy.isfinite(levels).all(axis=0))
+
+        unit = numpy.eye(7)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            residuals = numpy.column_stack([log_i1 - l1, l4 - u, l2 - u, numpy.log(vout / (r1a + r1b)) - log_source2,
+                                            log_drop - numpy.log(r2) - log_source3, ls2 - ls3])
+            jacobian = numpy.stack([i1_rate - r1_, r4_ - unit[0], r2_ - unit[0],
+                                    unit[3] / vout[:, None] - source2_rate, unit[4] - source3_rate, rs2 - rs3],
+                                   axis=1)
+        if not report:
+            return residuals, jacobian, invalid
+        source_m2 = numpy.exp(log_source2)
+        i_m3 = numpy.exp(l3)
+        i_ms1 = numpy.exp(ls1)
+        source_ms1 = i_ms1 - numpy.exp(bs1)
+        i_ms3 = numpy.exp(ls3)
+        i1 = i_m3 + source_ms1
+        nodes = {"VDD": vdd, "VOUT": source_m2 * (r1a + r1b), "A": va, "B": vb, "G1": source_m2 * r1a,
+                 "S3": vdd - drop, "INJECT": inject}
+        currents = {"M1": i1, "M2": i2, "M3": i_m3, "M4": i2, "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
+        sources = {"M2": source_m2, "M3": drop / r2, "MS1": source_ms1}
+        return nodes, currents, sources, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
+
+    def _unknowns(self, point):
+        """The unknowns of the system at a solved OperatingPoint."""
+        nodes = point.nodes
+        if self.cell == "widlar_peaking":
+            return numpy.array([math.log(point.i2), point.vdd - nodes["E"], nodes["A"] - nodes["VOUT"],
+                                nodes["VOUT"], float(_logit(nodes["INJECT"], point.vdd)), nodes["N5"],
+                                nodes["N6"] - nodes["N5"]])
+        return numpy.array([math.log(point.i2), point.vdd - nodes["B"], nodes["A"] - nodes["VOUT"], nodes["VOUT"],
+                            math.log(point.vdd - nodes["S3"]), float(_logit(nodes["INJECT"], point.vdd))])
+
+    def _newton(self, x, low, high, parameters):
+        """The on state of each point by guarded Newton steps from the unknowns x, within the bracket (low, high)
+        of ln(I2). Returns the unknowns and a mask of the points that converged.
+
+        Each step reads every device of every active point once. Where the unknowns left the devices' ranges or
+        the tables, the step is halved back towards the last good state. Once the equations other than the loop
+        residual hold, the residual's sign says on which side of the on state ln(I2) lies, so the bracket
+        narrows. A step that would leave the bracket, or with an open side would change ln(I2) by more than
+        U_STEP, is replaced by a halving of the bracket or a step of U_STEP, and the other unknowns follow along
+        the tangent. A solution counts only where it is a stable crossing, with the residual falling in ln(I2).
+        """
+        x = numpy.array(x, dtype=float)
+        count, size = x.shape
+        low = numpy.broadcast_to(numpy.asarray(low, dtype=float), (count,)).copy()
+        high = numpy.broadcast_to(numpy.asarray(high, dtype=float), (count,)).copy()
+        good = numpy.full((count, size), numpy.nan)
+        step = numpy.zeros((count, size))
+        halvings = numpy.zeros(count, dtype=int)
+        converged = numpy.zeros(count, dtype=bool)
+        active = numpy.arange(count)
+        for _ in range(NEWTON_STEPS):
+            if not len(active):
+                break
+            subset = parameters if len(active) == count else {name: values[active]
+                                                              for name, values in parameters.items()}
+            residuals, jacobian, invalid = self.system(x[active], subset)
+            jacobian = jacobian[..., :size]
+
+            # Back off a step that left the devices' ranges or the tables
+            if invalid.any():
+                backable = invalid & numpy.isfinite(good[active, 0]) & (halvings[active] < HALVINGS)
+                back = active[backable]
+                step[back] *= 0.5
+                halvings[back] += 1
+                x[back] = good[back] + step[back]
+                lost = active[invalid & ~backable]
+                points = active[~invalid]
+                residuals, jacobian = residuals[~invalid], jacobian[~invalid]
+            else:
+                lost = active[:0]
+                points = active
+            good[points] = x[points]
+            halvings[points] = 0
+
+            with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
+                # The loop residual and its slope once the other equations hold at this ln(I2)
+                inner = _solve(jacobian[:, 1:, 1:], numpy.concatenate([residuals[:, 1:, None],
+                                                                         jacobian[:, 1:, :1]], axis=2))
+                reduced = residuals[:, 0] - numpy.einsum("ij,ij->i", jacobian[:, 0, 1:], inner[..., 0])
+                slope = jacobian[:, 0, 0] - numpy.einsum("ij,ij->i", jacobian[:, 0, 1:], inner[..., 1])
+                solved = numpy.abs(residuals).max(axis=1) <= RESIDUAL
+                converged[points[solved & (slope < 0)]] = True
+
+                # Narrow the bracket where the other equations nearly hold
+                now = x[points, 0]
+                near = numpy.abs(residuals[:, 1:]).max(axis=1) <= INNER
+                below = numpy.where(near & (reduced > 0), numpy.maximum(low[points], now), low[points])
+                above = numpy.where(near & (reduced < 0), numpy.minimum(high[points], now), high[points])
+                low[points], high[points] = below, above
+
+                # Newton's step on ln(I2), inside a closed bracket, or by at most U_STEP and half way to a known
+                # side, with the other unknowns following along the tangent
+                target = now - reduced / slope
+                guarded = numpy.clip(target, now - U_STEP, now + U_STEP)
+                guarded = numpy.where(guarded <= below, 0.5 * (now + below), guarded)
+                guarded = numpy.where(guarded >= above, 0.5 * (now + above), guarded)
+                inside = (target > below) & (target < above)
+                closed = numpy.isfinite(below) & numpy.isfinite(above)
+                move = numpy.where(closed, numpy.where(inside, target, 0.5 * (below + above)), guarded) - now
+                delta = numpy.column_stack([move, -inner[..., 0] - inner[..., 1] * move[:, None]])
+            stuck = ~numpy.isfinite(delta).all(axis=1) | (below >= above)
+            step[points] = delta
+            x[points] += delta
+
+            # Points that converged, that cannot go on or that never had a good state leave the steps
+            ended = numpy.zeros(count, dtype=bool)
+            ended[points[solved | stuck]] = True
+            ended[lost] = True
+            active = active[~ended[active]]
+        return good, converged
+
+    def _predicted(self, x, anchor, parameters, which):
+        """Starts for the points which from the unknowns x of the point anchor, moved along their tangent in
+        VDD, so that a line or supply sweep starts within the curvature of VOUT(VDD) of each point."""
+        at = {name: values[anchor:anchor + 1] for name, values in parameters.items()}
+        _, jacobian, invalid = self.system(x[None], at)
+        with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
+            tangent = _solve(jacobian[:, :, :-1], -jacobian[:, :, -1])[0]
+        starts = numpy.tile(x, (len(which), 1))
+        if not invalid[0] and numpy.isfinite(tangent).all():
+            starts += numpy.outer(parameters["vdd"][which] - parameters["vdd"][anchor], tangent)
+        return starts
+
+    def _states(self, x, parameters, temperatures_c, supplies, stable):
+        """OperatingPoints of solved unknowns."""
+        nodes, currents, sources, i1, i2, idd = self.system(x, parameters, report=True)
+        points = []
+        for place in range(len(x)):
+            values = [group[name][place] for group in (nodes, currents, sources) for name in group]
+            if not numpy.isfinite(values).all():
+                points.append(f"the on state {_where(temperatures_c[place], supplies[place])} could not be "
+                              f"evaluated in the tables")
+                continue
+            points.append(OperatingPoint(
+                self.cell, self.corner, float(temperatures_c[place]), float(supplies[place]),
+                float(nodes["VOUT"][place]), float(i1[place]), float(i2[place]), float(idd[place]),
+                {"VSS": 0.0, **{name: float(value[place]) for name, value in nodes.items()}},
+                {name: float(value[place]) for name, value in currents.items()},
+                {name: float(value[place]) for name, value in sources.items()},
+                {name: float(parameters[name][place]) for name in self.resistors},
+                stable[place]))
+        return points
+
+    # The on state
+
+    def solve(self, temperatures_c, supplies, start=None):
+        """The on state at each pair of temperature and supply. Returns one OperatingPoint or one reason text
+        for each, in order.
+
+        Without start, the point nearest 27 C and 3.3 V is scanned (see scan), and the others start from its
+        state. start may be a solved OperatingPoint, or one for each point, to start every point from instead.
+        A point that does not converge from its start is scanned. stable_states of a scanned point counts the
+        stable crossings that its scan found, and is None for a point solved from a start.
+        """
+        temperatures_c = numpy.asarray(temperatures_c, dtype=float)
+        supplies = numpy.asarray(supplies, dtype=float)
+        count = len(temperatures_c)
+        parameters = {"temperature_c": temperatures_c, "vdd": supplies}
+        for name in self.resistors:
+            parameters[name] = self.resistance(name, temperatures_c)
+        results = [None] * count
+        unknowns = numpy.full((count, 7 if self.cell == "widlar_peaking" else 6), numpy.nan)
+        stable = [None] * count
+
+        def scanned(which):
             subset = {name: values[which] for name, values in parameters.items()}
-            value, _ = evaluate(log_i2, subset)
-            return -value
+            brackets, starts, crossings, reasons = self.scan(subset)
+            for place, index in enumerate(which):
+                stable[index] = int(crossings[place])
+                if reasons[place] is not None:
+                    results[index] = reasons[place]
+            return brackets, starts, numpy.array([reason is None for reason in reasons], dtype=bool)
+
+        def refined(which, starts, low, high):
+            subset = {name: values[which] for name, values in parameters.items()}
+            solved, converged = self._newton(starts, low, high, subset)
+            unknowns[which[converged]] = solved[converged]
+            return converged
 
         def lost(index):
-            return (f"the on state at {temperatures_c[index]:g} C and VDD = {supplies[index]:g} V could not be "
-                    f"evaluated in the tables")
+            return (f"the on state {_where(temperatures_c[index], supplies[index])} could not be evaluated in "
+                    f"the tables")
 
-        log_i2, _, _ = _root(falling, brackets[:, 0], brackets[:, 1], good, "the on state")
-        for index in numpy.flatnonzero(good & ~numpy.isfinite(log_i2)):
-            reasons[index] = lost(index)
-        which = numpy.flatnonzero(good & numpy.isfinite(log_i2))
-        subset = {name: values[which] for name, values in parameters.items()}
-        residual, state, nodes, currents, sources, i1, i2, idd = evaluate(log_i2[which], subset, report=True)
-        results = list(reasons)
-        for place, index in enumerate(which):
-            values = [group[name][place] for group in (nodes, currents, sources) for name in group]
-            if state[place] != ON or not numpy.isfinite([residual[place], *values]).all():
-                results[index] = lost(index)
-                continue
-            results[index] = OperatingPoint(
-                self.cell, self.corner, float(temperatures_c[index]), float(supplies[index]),
-                float(nodes["VOUT"][place]), float(i1[place]), float(i2[place]), float(idd[place]),
-                {"VSS": 0.0, **{name: float(values[place]) for name, values in nodes.items()}},
-                {name: float(values[place]) for name, values in currents.items()},
-                {name: float(values[place]) for name, values in sources.items()},
-                {name: float(values[index]) for name, values in parameters.items() if name in self.resistors},
-                int(stable[index]))
+        if start is None and count:
+            # The anchor from its scan, and every other point from the anchor's state
+            distance = numpy.abs(temperatures_c - REFERENCE_C) / 165 + numpy.abs(supplies - NOMINAL_VDD) / 2.1
+            anchor = int(numpy.argmin(distance))
+            brackets, starts, found = scanned(numpy.array([anchor]))
+            order = numpy.array([anchor] + [index for index in range(count) if index != anchor], dtype=int)
+            failed = order[1:]
+            if found[0] and refined(order[:1], starts, brackets[:, 0], brackets[:, 1])[0]:
+                converged = refined(order[1:], self._predicted(unknowns[anchor], anchor, parameters, order[1:]),
+                                    -numpy.inf, numpy.inf)
+                failed = order[1:][~converged]
+            elif found[0]:
+                results[anchor] = lost(anchor)
+        elif count:
+            if isinstance(start, OperatingPoint):
+                start = [start] * count
+            if len(start) != count:
+                raise MethodError(f"{len(start)} starts were given for {count} points")
+            starts = numpy.array([self._unknowns(point) for point in start])
+            converged = refined(numpy.arange(count), starts, -numpy.inf, numpy.inf)
+            failed = numpy.flatnonzero(~converged)
+        else:
+            failed = numpy.array([], dtype=int)
+
+        # A scan where Newton's steps failed
+        if len(failed):
+            failed = numpy.sort(failed)
+            brackets, starts, found = scanned(failed)
+            if found.any():
+                converged = refined(failed[found], starts[found], brackets[found, 0], brackets[found, 1])
+                for index in failed[found][~converged]:
+                    results[index] = lost(index)
+
+        solved = numpy.array([results[index] is None for index in range(count)], dtype=bool)
+        if solved.any():
+            which = numpy.flatnonzero(solved)
+            subset = {name: values[which] for name, values in parameters.items()}
+            states = self._states(unknowns[which], subset, temperatures_c[which], supplies[which],
+                                  [stable[index] for index in which])
+            for index, state in zip(which, states):
+                results[index] = state
         return results
 
     def check(self, temperatures_c, supplies):
@@ -876,12 +1268,16 @@ class Sensor:
         return temperatures_c, supplies
 
     def points(self, temperatures_c, supplies):
-        """Operating points that must exist: the first point without an on state fails with its reason."""
+        """Operating points that must exist: the first point without an on state fails with its reason, and so
+        does a set of points of which none has one."""
         temperatures_c, supplies = self.check(temperatures_c, supplies)
         results = self.solve(temperatures_c, supplies)
-        for result in results:
-            if isinstance(result, str):
-                raise MethodError(f"{self.design.path} at {self.corner}: {result}")
+        missing = [result for result in results if isinstance(result, str)]
+        if missing and len(missing) == len(results) > 1:
+            raise MethodError(f"{self.design.path} at {self.corner}: no point of the {len(results)} has an on "
+                              f"state; the first: {missing[0]}")
+        if missing:
+            raise MethodError(f"{self.design.path} at {self.corner}: {missing[0]}")
         return results
 
     # Figures as the benches give them
@@ -905,16 +1301,48 @@ class Sensor:
         return LineSweep(float(temperature_c), LINE_VDD, vout, line_sensitivity(LINE_VDD, vout, points[-1].vout))
 
     def supply_sweep(self):
-        """VOUT at -40 and 125 C for VDD from 3.3 V down to 1.2 V in 10 mV steps, with vddmin_v of the vddmin
-        bench. A supply at which the loop has no on state in the tables, or where a bias of the on state leaves
-        the tables, counts as outside the 2 %."""
-        temperatures = [VDDMIN_C[0]] * len(VDDMIN_VDD) + [VDDMIN_C[1]] * len(VDDMIN_VDD)
-        temperatures, supplies = self.check(temperatures, VDDMIN_VDD * 2)
-        results = self.solve(temperatures, supplies)
-        cold = tuple(None if isinstance(result, str) else result.vout for result in results[:len(VDDMIN_VDD)])
-        hot = tuple(None if isinstance(result, str) else result.vout for result in results[len(VDDMIN_VDD):])
-        reasons = tuple(result for result in results if isinstance(result, str))
-        return SupplySweep(VDDMIN_VDD, cold, hot, reasons, minimum_supply(VDDMIN_VDD, cold, hot))
+        """VOUT at -40 and 125 C for VDD from 3.3 V downwards in 10 mV steps, with vddmin_v of the vddmin bench.
+
+        The sweep stops at the first supply where the slope leaves the 2 % band or where the loop has no on
+        state at either temperature, since no lower supply can change vddmin_v. Each block of CHUNK supplies
+        starts from the lowest supply solved so far. A supply that does not converge from there is scanned,
+        and one without an on state, or where a bias of the on state leaves the tables, counts as outside the
+        band.
+        """
+        self.check(VDDMIN_C, (VDDMIN_VDD[0], VDDMIN_VDD[-1]))
+        supplies, cold, hot, reasons = [], [], [], []
+        latest = None
+        reference = None
+        position = 0
+        while position < len(VDDMIN_VDD):
+            block = VDDMIN_VDD[position:position + CHUNK]
+            temperatures = [VDDMIN_C[0]] * len(block) + [VDDMIN_C[1]] * len(block)
+            if latest is None:
+                results = self.solve(temperatures, list(block) * 2)
+            else:
+                results = self.solve(temperatures, list(block) * 2,
+                                     start=[latest[0]] * len(block) + [latest[1]] * len(block))
+            for place, vdd in enumerate(block):
+                pair = results[place], results[len(block) + place]
+                supplies.append(vdd)
+                cold.append(None if isinstance(pair[0], str) else pair[0].vout)
+                hot.append(None if isinstance(pair[1], str) else pair[1].vout)
+                reasons.extend(result for result in pair if isinstance(result, str))
+                if cold[-1] is None or hot[-1] is None:
+                    if reference is None:
+                        raise MethodError(f"{self.design.path} at {self.corner}: {reasons[0]}")
+                    return SupplySweep(tuple(supplies), tuple(cold), tuple(hot), tuple(reasons),
+                                       minimum_supply(supplies, cold, hot))
+                slope = (hot[-1] - cold[-1]) / (VDDMIN_C[1] - VDDMIN_C[0])
+                if reference is None:
+                    reference = slope
+                elif abs(slope / reference - 1) > SLOPE_TOLERANCE:
+                    return SupplySweep(tuple(supplies), tuple(cold), tuple(hot), tuple(reasons),
+                                       minimum_supply(supplies, cold, hot))
+                latest = pair
+            position += len(block)
+        return SupplySweep(tuple(supplies), tuple(cold), tuple(hot), tuple(reasons),
+                           minimum_supply(supplies, cold, hot))
 
     def predict(self, temperature_c, vdd=NOMINAL_VDD, step_c=DIFFERENCE_C):
         """VOUT, its slope Q = dVOUT/dT in V/K and dQ/dT in V/K^2 from central differences of the solved VOUT.
@@ -938,8 +1366,8 @@ def widlar_peaking(design, corner, temperature_c, vdd=NOMINAL_VDD, *, tables=TAB
     VOUT = IS(M2)·R1, a little below I2·R1. The upper loop gives VSG4 = VSG3(I2) - I2·R4. The left branch
     carries I1 = I(M4) + IS(MS1) through M1, M6 and M5, and the lower loop closes where that stack, with its
     drains and body effect as drawn, sits at the node A that M2 needs. The zero-current state solves the loops
-    too. The on state is the stable solution of the highest I2, found by a scan of I2 and refined by regula
-    falsi, as Sensor.solve describes. resistances overrides R1 or R4 in ohms at 27 C (see Sensor).
+    too. The on state is the stable solution of the highest I2, found by a scan of I2, as Sensor.scan
+    describes. resistances overrides R1 or R4 in ohms at 27 C (see Sensor).
     """
     sensor = Sensor(design, "widlar_peaking", corner, tables, coefficients, resistances)
     return sensor.points([temperature_c], [vdd])[0]

@@ -1,0 +1,220 @@
+"""Device tables read at many biases at once, with the partial derivatives of ln(I) on VGS, VDS and VSB.
+
+The interpolant is the one of Table.current: a monotone cubic in ln(I) along VGS, then VDS, VSB and temperature,
+each axis with Fritsch and Carlson slopes taken from the values that the earlier axes left. Only the VGS slopes
+come straight from the table's nodes, so they are computed once when a table is loaded. The rest is done per
+row in a small C library, because numpy spends several microseconds a row on the 64 windows of each read and
+the loop predictor reads a few thousand rows per sweep.
+"""
+import ctypes
+import pathlib
+
+import numpy
+
+from ..fit.tables import TableError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+LIBRARY = ROOT / "build/lib/liblazslope_interpolate.so"
+TERMINALS = ("drain", "bulk")
+
+# Flags of a row in the library, and the states of its root searches
+EXTEND = 1
+NO_VSB_DERIVATIVE = 2
+ROOT_BELOW, ROOT_ABOVE, LOST, UNSETTLED = 1, 2, 4, 8
+
+# Partial derivatives on the bias axes, in the order of the last axis of a read's gradient
+BIASES = ("vgs", "vds", "vsb")
+
+_library = None
+
+
+def library():
+    """The interpolation library, loaded once."""
+    global _library
+    if _library is None:
+        if not LIBRARY.is_file():
+            raise TableError(f"{LIBRARY}: the interpolation library is not built; make library builds it")
+        try:
+            loaded = ctypes.CDLL(str(LIBRARY))
+        except OSError as error:
+            raise TableError(f"{LIBRARY}: the interpolation library cannot be loaded, {error}") from None
+        pointer = ctypes.c_void_p
+        loaded.lazslope_read.argtypes = [ctypes.c_int64] + [pointer] * 14
+        loaded.lazslope_read.restype = ctypes.c_int64
+        loaded.lazslope_solve.argtypes = [ctypes.c_int64] + [pointer] * 13 + [ctypes.c_int64, ctypes.c_double,
+                                                                              ctypes.c_double, pointer, pointer]
+        loaded.lazslope_solve.restype = ctypes.c_int64
+        _library = loaded
+    return _library
+
+
+def _inner_slope(before, after, step_before, step_after):
+    left, right = 2 * step_after + step_before, step_after + 2 * step_before
+    slope = (left + right) / (left / before + right / after)
+    return numpy.where(before * after > 0, slope, 0.0)
+
+
+def _end_slope(first, second, near, far):
+    slope = ((2 * near + far) * first - near * second) / (near + far)
+    slope = numpy.where(numpy.sign(slope) != numpy.sign(first), 0.0, slope)
+    overshoot = (numpy.sign(first) != numpy.sign(second)) & (numpy.abs(slope) > 3 * numpy.abs(first))
+    return numpy.where(overshoot, 3 * first, slope)
+
+
+def node_slopes(nodes, values):
+    """Slopes at every node along the first axis of values, as Table.current takes them."""
+    if len(nodes) == 2:
+        secant = (values[1] - values[0]) / (nodes[1] - nodes[0])
+        return numpy.stack([secant, secant])
+    steps = numpy.diff(nodes).reshape((-1,) + (1,) * (values.ndim - 1))
+    secants = numpy.diff(values, axis=0) / steps
+    slopes = numpy.empty_like(values)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        slopes[1:-1] = _inner_slope(secants[:-1], secants[1:], steps[:-1], steps[1:])
+    slopes[0] = _end_slope(secants[0], secants[1], steps[0], steps[1])
+    slopes[-1] = _end_slope(secants[-1], secants[-2], steps[-1], steps[-2])
+    return slopes
+
+
+class Characteristic:
+    """The table of one unit, read at many biases at once. It gives the same currents as Table.current."""
+
+    def __init__(self, table):
+        self.path = table.path
+        self.axes = tuple(numpy.ascontiguousarray(nodes, dtype=float)
+                          for nodes in (table.vgs, table.vds, table.vsb, table.temperature_c))
+        self.names = ("VGS", "VDS", "VSB", "temperature")
+        self.units = ("V", "V", "V", "C")
+        self.reads = 0
+
+        # Each record holds ln(I) and its VGS slope at both nodes of a VGS cell. A node is thus stored twice,
+        # because records that lie whole and apart are read several times faster than their parts.
+        cells = len(table.vgs) - 1
+        shape = (len(TERMINALS), len(table.vds), len(table.vsb), len(table.temperature_c), cells, 4)
+        records = numpy.empty(shape)
+        for position, currents in enumerate((table.currents, table.bulk_currents)):
+            logs = numpy.log(currents)
+            slopes = numpy.moveaxis(node_slopes(self.axes[0], logs), 0, -1)
+            logs = numpy.moveaxis(logs, 0, -1)
+            records[position, ..., 0] = logs[..., :-1]
+            records[position, ..., 1] = slopes[..., :-1]
+            records[position, ..., 2] = logs[..., 1:]
+            records[position, ..., 3] = slopes[..., 1:]
+        self.records = records
+        self.strides = numpy.array(numpy.cumprod([1, *shape[-2:0:-1]])[::-1], dtype=numpy.int64)
+        self.alone = Tables([self])
+
+    def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        """ln of the drain or bulk current magnitude in A for arrays of biases. VDS = 0 gives -inf."""
+        if terminal not in TERMINALS:
+            raise TableError(f"{self.path}: the terminal {terminal!r} has no logarithm; read drain or bulk")
+        return self._logs(vgs, vds, vsb, temperature_c, extend, (terminal,))[0]
+
+    def current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
+        """Current magnitude in A at the drain, the source or the bulk for arrays of biases. The source current
+        is the drain current less the bulk current, and can be negative where leakage takes over."""
+        if terminal == "source":
+            drain, bulk = self._logs(vgs, vds, vsb, temperature_c, extend, TERMINALS)
+            return numpy.exp(drain) - numpy.exp(bulk)
+        return numpy.exp(self.log_current(vgs, vds, vsb, temperature_c, extend, terminal))
+
+    def _logs(self, vgs, vds, vsb, temperature_c, extend, terminals):
+        biases = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float)
+                                          for value in (vgs, vds, vsb, temperature_c)))
+        shape = biases[0].shape
+        count = biases[0].size
+        rows = count * len(terminals)
+        terminal = numpy.repeat([TERMINALS.index(name) for name in terminals], count)
+        flags = numpy.full(rows, EXTEND if extend else 0)
+        values, _, outside = self.alone.read(numpy.zeros(rows), terminal, flags,
+                                                 *(numpy.tile(value.ravel(), len(terminals)) for value in biases))
+        if outside.any():
+            where = numpy.flatnonzero(outside)[0] % count
+            raise TableError(self.outside([value.ravel()[where] for value in biases], extend))
+        return [part.reshape(shape) for part in numpy.split(values, len(terminals))]
+
+    def outside(self, bias, extend=False):
+        """The reason why a bias (VGS, VDS, VSB, temperature) lies outside the table."""
+        for position, value in enumerate(bias):
+            nodes = self.axes[position]
+            low = 0.0 if position == 1 else nodes[0]
+            if position == 0 and extend and value < low:
+                continue
+            if not low <= value <= nodes[-1]:
+                return (f"{self.path}: {self.names[position]} = {value:g} {self.units[position]} is outside the "
+                        f"table, {low:g} to {nodes[-1]:g} {self.units[position]}")
+        return f"{self.path}: the bias {', '.join(f'{value:g}' for value in bias)} lies outside the table"
+
+
+class Tables:
+    """Tables that share their axes, read together: every read is one call into the library."""
+
+    def __init__(self, characteristics):
+        if not characteristics:
+            raise TableError("a read needs at least one table")
+        first = characteristics[0]
+        for other in characteristics[1:]:
+            if any(not numpy.array_equal(axis, mine) for axis, mine in zip(other.axes, first.axes)):
+                raise TableError(f"{other.path}: its axes differ from those of {first.path}, so the two cannot be "
+                                 f"read together")
+        self.characteristics = list(characteristics)
+        self.axes = first.axes
+        self.strides = first.strides
+        self.records = (ctypes.c_void_p * len(characteristics))(
+            *(characteristic.records.ctypes.data for characteristic in characteristics))
+        self.nodes = (ctypes.c_void_p * 4)(*(axis.ctypes.data for axis in first.axes))
+        self.sizes = numpy.array([len(axis) for axis in first.axes], dtype=numpy.int64)
+
+    def read(self, table, terminal, flags, vgs, vds, vsb, temperature):
+        """ln(I) of rows, each with the position of its table, of its terminal in TERMINALS and its flags
+        (EXTEND, NO_VSB_DERIVATIVE), at biases vgs, vds, vsb and temperature, all arrays over the rows. Returns
+        the values, the gradients on (vgs, vds, vsb) and the mask of rows outside their table, whose values are
+        those of the nearest bias inside and must not be used."""
+        table = numpy.ascontiguousarray(table, dtype=numpy.int64)
+        terminal = numpy.ascontiguousarray(terminal, dtype=numpy.int64)
+        flags = numpy.ascontiguousarray(flags, dtype=numpy.uint8)
+        vgs, vds, vsb, temperature = (numpy.ascontiguousarray(value, dtype=float)
+                                      for value in (vgs, vds, vsb, temperature))
+        rows = len(table)
+        if any(len(value) != rows for value in (terminal, flags, vgs, vds, vsb, temperature)):
+            raise TableError(f"a read of {rows} rows was given arrays of other lengths")
+        if rows and (table.min() < 0 or table.max() >= len(self.characteristics)):
+            raise TableError(f"a read names a table outside the {len(self.characteristics)} it holds")
+        values = numpy.empty(rows)
+        gradients = numpy.empty((rows, 3))
+        outside = numpy.empty(rows, dtype=numpy.uint8)
+        library().lazslope_read(rows, self.records, table.ctypes.data, terminal.ctypes.data, vgs.ctypes.data,
+                                vds.ctypes.data, vsb.ctypes.data, temperature.ctypes.data, flags.ctypes.data,
+                                self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, values.ctypes.data,
+                                gradients.ctypes.data, outside.ctypes.data)
+        self._count(table)
+        return values, gradients, outside.view(bool)
+
+    def solve(self, table, terminal, flags, base, direction, temperature, target, low, high, steps, residual, width):
+        """For each row the v in [low, high] where ln(I) at the biases base + v·direction rises through target,
+        each of base and direction (rows, 3) in (VGS, VDS, VSB). The search is that of loop._root, run whole in
+        the library. Returns the roots, NaN where there is none in the bracket, and the states of the rows as
+        ROOT_BELOW, ROOT_ABOVE, LOST and UNSETTLED bits."""
+        table = numpy.ascontiguousarray(table, dtype=numpy.int64)
+        terminal = numpy.ascontiguousarray(terminal, dtype=numpy.int64)
+        flags = numpy.ascontiguousarray(flags, dtype=numpy.uint8)
+        base, direction = (numpy.ascontiguousarray(value, dtype=float) for value in (base, direction))
+        temperature, target, low, high = (numpy.ascontiguousarray(value, dtype=float)
+                                          for value in (temperature, target, low, high))
+        rows = len(table)
+        if base.shape != (rows, 3) or direction.shape != (rows, 3) or any(
+                len(value) != rows for value in (terminal, flags, temperature, target, low, high)):
+            raise TableError(f"a root search of {rows} rows was given arrays of other shapes")
+        roots = numpy.empty(rows)
+        states = numpy.empty(rows, dtype=numpy.uint8)
+        library().lazslope_solve(rows, self.records, table.ctypes.data, terminal.ctypes.data, flags.ctypes.data,
+                                 self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, base.ctypes.data,
+                                 direction.ctypes.data, temperature.ctypes.data, target.ctypes.data, low.ctypes.data,
+                                 high.ctypes.data, steps, residual, width, roots.ctypes.data, states.ctypes.data)
+        self._count(table)
+        return roots, states
+
+    def _count(self, table):
+        for characteristic, used in zip(self.characteristics,
+                                        numpy.bincount(table, minlength=len(self.characteristics))):
+            characteristic.reads += bool(used)

@@ -342,8 +342,8 @@ static double along(const tables_t *tables, int64_t table, int64_t terminal, uin
 }
 
 /* For each row the v in [low, high] where ln(I) at the biases base + v·direction (rows x 3) rises through
-   target, by the search of lazslope.method.loop._root: Newton steps that stay inside the bracket, regula falsi
-   where a Newton step would leave it and a halving where that is not finite either. status holds ROOT_BELOW
+   target, by the search of lazslope.method.loop._root: Newton steps that stay inside the bracket and at least
+   halve the last move, and a halving of the bracket otherwise. status holds ROOT_BELOW
    where the root lies below low, ROOT_ABOVE where it lies above high, LOST where the table has no value on the
    way and UNSETTLED where steps ran out. Returns the number of rows that ran out of steps. */
 enum { ROOT_BELOW = 1, ROOT_ABOVE = 2, LOST = 4, UNSETTLED = 8 };
@@ -378,6 +378,7 @@ int64_t lazslope_solve(int64_t rows, const double *const *records, const int64_t
 
         double secant = (a * fb - b * fa) / (fb - fa);
         double x = isfinite(secant) && secant > a && secant < b ? secant : 0.5 * (a + b);
+        double moved = INFINITY;
         int settled = 0;
         for (int64_t step = 0; step < steps && !settled; step++) {
             double value = along(&tables, table[row], terminal[row], flags[row], line, towards, temperature[row],
@@ -396,14 +397,14 @@ int64_t lazslope_solve(int64_t rows, const double *const *records, const int64_t
             }
             double newton = x - value / slope;
             int inside = isfinite(newton) && newton > a && newton < b;
-            secant = (a * fb - b * fa) / (fb - fa);
-            double next = inside ? newton : (isfinite(secant) && secant > a && secant < b ? secant : 0.5 * (a + b));
+            double next = inside && fabs(newton - x) <= 0.5 * moved ? newton : 0.5 * (a + b);
             double scale = width * (fabs(x) > 1 ? fabs(x) : 1);
             if (fabs(value) <= residual || b - a <= scale || (inside && fabs(newton - x) <= scale)) {
                 roots[row] = x;
                 settled = 1;
                 break;
             }
+            moved = fabs(next - x);
             x = next;
         }
         if (!settled) {

@@ -61,6 +61,13 @@ HALVINGS = 30
 INNER = 1e-6
 U_STEP = 1.0
 
+# The anchor of a set of points is solved alone until its equations hold within CLOSE, and then with the rest
+CLOSE = 1e-3
+
+# Near the edge of the right branch the loop residual is so steep that rounding in the tables leaves it at about
+# 1e-6, so a point also counts as solved once Newton's steps are below SETTLED, in volts or in ln(A)
+SETTLED = 1e-9
+
 # Supplies of the minimum-supply sweep solved together, each block from the lowest supply solved before it
 CHUNK = 20
 
@@ -267,14 +274,15 @@ class Device:
 
 # Root searches over many points at once
 
-def _root(function, low, high, active, what, start=None):
+def _root(function, low, high, active, what, unit=None):
     """For each active point, the x in [low, high] where the rising function(x, which) crosses zero.
 
     function is called with the trial values and the indices of their points, and returns the values and their
-    slopes. The search takes Newton steps that stay inside the bracket, regula falsi where a Newton step would
-    leave it, and a halving where that is not finite either. It starts from start where that lies inside.
-    Returns the roots (NaN where inactive, not bracketed or where the function gave NaN) and the masks of points
-    whose root lies below low and above high.
+    slopes. The search takes Newton steps that stay inside the bracket and at least halve the last move, and
+    halves the bracket otherwise. It stops where the value is within RESIDUAL of zero, or where the bracket or
+    the Newton step is narrower than WIDTH times unit(x), which defaults to the larger of 1 and |x|. Returns the
+    roots (NaN where inactive, not bracketed or where the function gave NaN) and the masks of points whose root
+    lies below low and above high.
     """
     size = len(active)
     low = numpy.broadcast_to(numpy.asarray(low, dtype=float), (size,)).copy()
@@ -299,13 +307,11 @@ def _root(function, low, high, active, what, start=None):
     roots[exact_high] = high[exact_high]
     which = which[(low_value[which] < 0) & (high_value[which] > 0)]
 
-    trial = numpy.full(size, numpy.nan)
-    if start is not None:
-        trial[which] = numpy.broadcast_to(numpy.asarray(start, dtype=float), (size,))[which]
+    # Start at the secant of the ends
     with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
         secant = (low * high_value - high * low_value) / (high_value - low_value)
-    inside = (trial > low) & (trial < high)
-    trial = numpy.where(inside, trial, numpy.where((secant > low) & (secant < high), secant, 0.5 * (low + high)))
+    trial = numpy.where((secant > low) & (secant < high), secant, 0.5 * (low + high))
+    moved = numpy.full(size, numpy.inf)
 
     for _ in range(STEPS):
         if not len(which):
@@ -324,13 +330,13 @@ def _root(function, low, high, active, what, start=None):
         a, b = low[which], high[which]
         with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
             newton = x - value / slope
-            secant = (a * high_value[which] - b * low_value[which]) / (high_value[which] - low_value[which])
         inside = numpy.isfinite(newton) & (newton > a) & (newton < b)
-        step = numpy.where(inside, newton,
-                           numpy.where(numpy.isfinite(secant) & (secant > a) & (secant < b), secant, 0.5 * (a + b)))
-        scale = WIDTH * numpy.maximum(1, numpy.abs(x))
+        fast = inside & (numpy.abs(newton - x) <= 0.5 * moved[which])
+        step = numpy.where(fast, newton, 0.5 * (a + b))
+        scale = WIDTH * (numpy.maximum(1, numpy.abs(x)) if unit is None else unit(x))
         done = (numpy.abs(value) <= RESIDUAL) | (b - a <= scale) | (inside & (numpy.abs(newton - x) <= scale))
         roots[which[done]] = x[done]
+        moved[which] = numpy.abs(step - x)
         trial[which] = step
         which = which[~done]
     raise MethodError(f"the search for {what} did not converge in {STEPS} steps")
@@ -550,6 +556,8 @@ class Sensor:
             self.system, self.wiring = self._widlar_peaking_system, self._widlar_peaking_wiring()
         else:
             self.system, self.wiring = self._wilson_widlar_system, self._wilson_widlar_wiring()
+        # The wiring's last column is VDD, which is no unknown
+        self.size = self.wiring.unknowns - 1
 
     @property
     def reads(self):
@@ -639,7 +647,8 @@ class Sensor:
         # Both ends of the bracket stay a nanovolt inside the supply, where both currents are finite
         everywhere = numpy.ones(len(which), dtype=bool)
         high = _logit(vdd[which] - NANOVOLT, vdd[which])
-        z, under, over = _root(balance, -high, high, everywhere, "the start-up node INJECT")
+        z, under, over = _root(balance, -high, high, everywhere, "the start-up node INJECT",
+                               unit=lambda z: 1 / _logistic(z, 1.0)[2])
         z[under] = -high[under]
         z[over] = high[over]
         inject, below, _ = _logistic(z, vdd[which])
@@ -795,7 +804,8 @@ class Sensor:
         with numpy.errstate(divide="ignore"):
             log_top = numpy.log(top)
         wide = (state == ON) & (top > 0)
-        log_drop, under, over = _root(degeneration, numpy.log(NANOVOLT * 1e-3), log_top, wide, "the drop on R2")
+        log_drop, under, over = _root(degeneration, numpy.log(NANOVOLT * 1e-3), log_top, wide, "the drop on R2",
+                                      unit=lambda w: numpy.maximum(numpy.exp(-w), 1))
         state[over | ((state == ON) & ~wide)] = OUTSIDE
         drop = numpy.exp(log_drop)
         on = numpy.flatnonzero(state == ON)
@@ -833,7 +843,7 @@ class Sensor:
         rows = numpy.tile(grid, (count, 1))
         pending = numpy.arange(count)
         brackets = numpy.full((count, 2), numpy.nan)
-        starts = numpy.full((count, 7 if self.cell == "widlar_peaking" else 6), numpy.nan)
+        starts = numpy.full((count, self.size), numpy.nan)
         stable = numpy.zeros(count, dtype=int)
         edges = numpy.full(count, ON)
         carried = numpy.zeros(count, dtype=bool)
@@ -868,8 +878,8 @@ class Sensor:
                 ends = numpy.array([rows[following[index][0], following[index][1] + numpy.arange(2)]
                                     for index in ready])
                 inside = {name: values[ready] for name, values in parameters.items()}
-                solved, converged = self._newton([unknowns[following[index]] for index in ready], ends[:, 0],
-                                                 ends[:, 1], inside)
+                solved, converged, _, _ = self._newton([unknowns[following[index]] for index in ready], ends[:, 0],
+                                                       ends[:, 1], inside)
                 for place, index in enumerate(ready):
                     if converged[place]:
                         brackets[index] = ends[place]
@@ -922,12 +932,12 @@ class Sensor:
             (m["M6"], "drain", False, ({G6: 1.0}, {G6: 1.0}, {N5: 1.0})),
             (m["M1"], "drain", False, (stack, stack, {N5: 1.0, G6: 1.0}))], 8)
 
-    def _widlar_peaking_system(self, x, p, report=False):
+    def _widlar_peaking_system(self, x, p, report=False, levels=None):
         """The residuals of the Widlar-peaking sensor's equations and their Jacobian at the unknowns
         x = (ln I2, VSG3, VGS2, VOUT, z of INJECT, VN5, VGS6), with a mask of the points where the unknowns leave
-        the devices' ranges or the tables. The first residual is the loop residual of the scan, and the rest
-        hold each node where its devices carry their currents. The Jacobian's last column is the derivative on
-        VDD."""
+        the devices' ranges or the tables, and the reads. The first residual is the loop residual of the scan,
+        and the rest hold each node where its devices carry their currents. The Jacobian's last column is the
+        derivative on VDD. With report, it returns the state at x from the reads levels instead."""
         u, vsg3, vgs2, vout, z, vn5, vgs6 = x.T
         t, vdd, r1, r4 = p["temperature_c"], p["vdd"], p["R1"], p["R4"]
         i2 = numpy.exp(u)
@@ -942,6 +952,20 @@ class Sensor:
         vgs = numpy.array([vsg3, vgs2, vgs2, va, vdd, vsd3, inject - va, inject - va, vn5, vgs6, vgs1])
         vds = numpy.array([vsd3, ve - vout, ve - vout, inject, top, vdd - va, vdd - va, vdd - va, vn5, vgs6, vgs1])
         vsb = numpy.array([zero, vout, vout, zero, zero, zero, va, va, zero, vn5, vn6])
+        if report:
+            l3, l2, b2, ls2, ls3, l4, ls1, bs1, l5, l6, l1 = levels
+            source_m2 = numpy.exp(l2) - numpy.exp(b2)
+            i_m4 = numpy.exp(l4)
+            i_ms1 = numpy.exp(ls1)
+            source_ms1 = i_ms1 - numpy.exp(bs1)
+            i_ms3 = numpy.exp(ls3)
+            i1 = i_m4 + source_ms1
+            nodes = {"VDD": vdd, "VOUT": source_m2 * r1, "A": va, "E": ve, "D": ve + drop, "N5": vn5, "N6": vn6,
+                     "INJECT": inject}
+            currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
+                        "MS3": i_ms3}
+            sources = {"M2": source_m2, "MS1": source_ms1}
+            return nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
         levels, rates, outside = self.wiring.read(self, vgs, vds, vsb, t, {"drop": drop, "rate": rate,
                                                                             "share": inject / vdd, "rest": top / vdd})
         l3, l2, b2, ls2, ls3, l4, ls1, bs1, l5, l6, l1 = levels
@@ -961,20 +985,7 @@ class Sensor:
             jacobian = numpy.stack([i1_rate - r1_, r3 - unit[0], r2 - unit[0],
                                     unit[3] / vout[:, None] - source2_rate, rs2 - rs3, r5 - i1_rate,
                                     r6 - i1_rate], axis=1)
-        if not report:
-            return residuals, jacobian, invalid
-        source_m2 = numpy.exp(log_source2)
-        i_m4 = numpy.exp(l4)
-        i_ms1 = numpy.exp(ls1)
-        source_ms1 = i_ms1 - numpy.exp(bs1)
-        i_ms3 = numpy.exp(ls3)
-        i1 = i_m4 + source_ms1
-        nodes = {"VDD": vdd, "VOUT": source_m2 * r1, "A": va, "E": ve, "D": ve + drop, "N5": vn5, "N6": vn6,
-                 "INJECT": inject}
-        currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
-                    "MS3": i_ms3}
-        sources = {"M2": source_m2, "MS1": source_ms1}
-        return nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
+        return residuals, jacobian, invalid, levels
 
     def _wilson_widlar_wiring(self):
         U, S4, G2, VO, W, Z, VDD = range(7)
@@ -996,11 +1007,10 @@ class Sensor:
             (m["MS1"], "bulk", True, (injector, below_a, node_a)),
             (m["M1"], "drain", False, ({VO: "tap"}, node_a, {}))], 7)
 
-    def _wilson_widlar_system(self, x, p, report=False):
+    def _wilson_widlar_system(self, x, p, report=False, levels=None):
         """The residuals of the Wilson-Widlar sensor's equations and their Jacobian at the unknowns
         x = (ln I2, VSG4, VGS2, VOUT, ln of the drop on R2, z of INJECT), with a mask of the points where the
-        unknowns leave the devices' ranges or the tables. The Jacobian's last column is the derivative on
-        VDD."""
+        unknowns leave the devices' ranges or the tables, and the reads, as _widlar_peaking_system."""
         u, vsg4, vgs2, vout, log_drop, z = x.T
         t, vdd = p["temperature_c"], p["vdd"]
         r1a, r1b, r2 = p["R1a"], p["R1b"], p["R2"]
@@ -1017,6 +1027,19 @@ class Sensor:
         vgs = numpy.array([vsg4, vgs2, vgs2, vsg3, vsg3, va, vdd, inject - va, inject - va, vg1])
         vds = numpy.array([vsg4, vb - vout, vb - vout, vsd3, vsd3, inject, top, vdd - va, vdd - va, va])
         vsb = numpy.array([zero, vout, vout, drop, drop, zero, zero, va, va, zero])
+        if report:
+            l4, l2, b2, l3, b3, ls2, ls3, ls1, bs1, l1 = levels
+            source_m2 = numpy.exp(l2) - numpy.exp(b2)
+            i_m3 = numpy.exp(l3)
+            i_ms1 = numpy.exp(ls1)
+            source_ms1 = i_ms1 - numpy.exp(bs1)
+            i_ms3 = numpy.exp(ls3)
+            i1 = i_m3 + source_ms1
+            nodes = {"VDD": vdd, "VOUT": source_m2 * (r1a + r1b), "A": va, "B": vb, "G1": source_m2 * r1a,
+                     "S3": vdd - drop, "INJECT": inject}
+            currents = {"M1": i1, "M2": i2, "M3": i_m3, "M4": i2, "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
+            sources = {"M2": source_m2, "M3": drop / r2, "MS1": source_ms1}
+            return nodes, currents, sources, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
         levels, rates, outside = self.wiring.read(self, vgs, vds, vsb, t, {"drop": drop, "rate": rate, "tap": tap,
                                                                             "share": inject / vdd, "rest": top / vdd})
         l4, l2, b2, l3, b3, ls2, ls3, ls1, bs1, l1 = levels
@@ -1036,19 +1059,7 @@ class Sensor:
             jacobian = numpy.stack([i1_rate - r1_, r4_ - unit[0], r2_ - unit[0],
                                     unit[3] / vout[:, None] - source2_rate, unit[4] - source3_rate, rs2 - rs3],
                                    axis=1)
-        if not report:
-            return residuals, jacobian, invalid
-        source_m2 = numpy.exp(log_source2)
-        i_m3 = numpy.exp(l3)
-        i_ms1 = numpy.exp(ls1)
-        source_ms1 = i_ms1 - numpy.exp(bs1)
-        i_ms3 = numpy.exp(ls3)
-        i1 = i_m3 + source_ms1
-        nodes = {"VDD": vdd, "VOUT": source_m2 * (r1a + r1b), "A": va, "B": vb, "G1": source_m2 * r1a,
-                 "S3": vdd - drop, "INJECT": inject}
-        currents = {"M1": i1, "M2": i2, "M3": i_m3, "M4": i2, "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
-        sources = {"M2": source_m2, "M3": drop / r2, "MS1": source_ms1}
-        return nodes, currents, sources, i1, i2, i2 + i_m3 + i_ms3 + i_ms1
+        return residuals, jacobian, invalid, levels
 
     def _unknowns(self, point):
         """The unknowns of the system at a solved OperatingPoint."""
@@ -1060,9 +1071,10 @@ class Sensor:
         return numpy.array([math.log(point.i2), point.vdd - nodes["B"], nodes["A"] - nodes["VOUT"], nodes["VOUT"],
                             math.log(point.vdd - nodes["S3"]), float(_logit(nodes["INJECT"], point.vdd))])
 
-    def _newton(self, x, low, high, parameters):
+    def _newton(self, x, low, high, parameters, settle=False, tolerance=RESIDUAL):
         """The on state of each point by guarded Newton steps from the unknowns x, within the bracket (low, high)
-        of ln(I2). Returns the unknowns and a mask of the points that converged.
+        of ln(I2). Returns the unknowns, a mask of the points whose equations hold within tolerance, and for each
+        point the reads and the Jacobian there.
 
         Each step reads every device of every active point once. Where the unknowns left the devices' ranges or
         the tables, the step is halved back towards the last good state. Once the equations other than the loop
@@ -1070,12 +1082,19 @@ class Sensor:
         narrows. A step that would leave the bracket, or with an open side would change ln(I2) by more than
         U_STEP, is replaced by a halving of the bracket or a step of U_STEP, and the other unknowns follow along
         the tangent. A solution counts only where it is a stable crossing, with the residual falling in ln(I2).
+        Where rounding in the tables keeps the equations from holding to RESIDUAL, which happens within parts in
+        1e9 of the edge of the right branch, a point with settle set counts as solved once the other equations
+        nearly hold and its steps are below SETTLED or its bracket is narrower than WIDTH. Only a bracket from
+        the scan may settle, because near that edge the loop residual's own sign is lost in the rounding.
         """
         x = numpy.array(x, dtype=float)
         count, size = x.shape
         low = numpy.broadcast_to(numpy.asarray(low, dtype=float), (count,)).copy()
         high = numpy.broadcast_to(numpy.asarray(high, dtype=float), (count,)).copy()
+        settle = numpy.broadcast_to(numpy.asarray(settle, dtype=bool), (count,))
         good = numpy.full((count, size), numpy.nan)
+        reads = numpy.full((count, len(self.wiring.rows)), numpy.nan)
+        slopes = numpy.full((count, size, size + 1), numpy.nan)
         step = numpy.zeros((count, size))
         halvings = numpy.zeros(count, dtype=int)
         converged = numpy.zeros(count, dtype=bool)
@@ -1085,8 +1104,7 @@ class Sensor:
                 break
             subset = parameters if len(active) == count else {name: values[active]
                                                               for name, values in parameters.items()}
-            residuals, jacobian, invalid = self.system(x[active], subset)
-            jacobian = jacobian[..., :size]
+            residuals, jacobian, invalid, levels = self.system(x[active], subset)
 
             # Back off a step that left the devices' ranges or the tables
             if invalid.any():
@@ -1097,11 +1115,14 @@ class Sensor:
                 x[back] = good[back] + step[back]
                 lost = active[invalid & ~backable]
                 points = active[~invalid]
-                residuals, jacobian = residuals[~invalid], jacobian[~invalid]
+                residuals, jacobian, levels = residuals[~invalid], jacobian[~invalid], levels[:, ~invalid]
             else:
                 lost = active[:0]
                 points = active
             good[points] = x[points]
+            reads[points] = levels.T
+            slopes[points] = jacobian
+            jacobian = jacobian[..., :size]
             halvings[points] = 0
 
             with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
@@ -1110,8 +1131,6 @@ class Sensor:
                                                                          jacobian[:, 1:, :1]], axis=2))
                 reduced = residuals[:, 0] - numpy.einsum("ij,ij->i", jacobian[:, 0, 1:], inner[..., 0])
                 slope = jacobian[:, 0, 0] - numpy.einsum("ij,ij->i", jacobian[:, 0, 1:], inner[..., 1])
-                solved = numpy.abs(residuals).max(axis=1) <= RESIDUAL
-                converged[points[solved & (slope < 0)]] = True
 
                 # Narrow the bracket where the other equations nearly hold
                 now = x[points, 0]
@@ -1130,6 +1149,13 @@ class Sensor:
                 closed = numpy.isfinite(below) & numpy.isfinite(above)
                 move = numpy.where(closed, numpy.where(inside, target, 0.5 * (below + above)), guarded) - now
                 delta = numpy.column_stack([move, -inner[..., 0] - inner[..., 1] * move[:, None]])
+
+                # Solved where the equations hold, or where they may settle, nearly hold and the step or the
+                # bracket is below the rounding of the tables
+                small = (numpy.abs(delta) <= SETTLED * numpy.maximum(1, numpy.abs(x[points]))).all(axis=1)
+                narrow = above - below <= WIDTH * numpy.maximum(1, numpy.abs(now))
+                solved = (numpy.abs(residuals).max(axis=1) <= tolerance) | (near & settle[points] & (small | narrow))
+                converged[points[solved & (slope < 0)]] = True
             stuck = ~numpy.isfinite(delta).all(axis=1) | (below >= above)
             step[points] = delta
             x[points] += delta
@@ -1139,23 +1165,11 @@ class Sensor:
             ended[points[solved | stuck]] = True
             ended[lost] = True
             active = active[~ended[active]]
-        return good, converged
+        return good, converged, reads, slopes
 
-    def _predicted(self, x, anchor, parameters, which):
-        """Starts for the points which from the unknowns x of the point anchor, moved along their tangent in
-        VDD, so that a line or supply sweep starts within the curvature of VOUT(VDD) of each point."""
-        at = {name: values[anchor:anchor + 1] for name, values in parameters.items()}
-        _, jacobian, invalid = self.system(x[None], at)
-        with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
-            tangent = _solve(jacobian[:, :, :-1], -jacobian[:, :, -1])[0]
-        starts = numpy.tile(x, (len(which), 1))
-        if not invalid[0] and numpy.isfinite(tangent).all():
-            starts += numpy.outer(parameters["vdd"][which] - parameters["vdd"][anchor], tangent)
-        return starts
-
-    def _states(self, x, parameters, temperatures_c, supplies, stable):
-        """OperatingPoints of solved unknowns."""
-        nodes, currents, sources, i1, i2, idd = self.system(x, parameters, report=True)
+    def _states(self, x, levels, parameters, temperatures_c, supplies, stable):
+        """OperatingPoints of solved unknowns, from the reads there."""
+        nodes, currents, sources, i1, i2, idd = self.system(x, parameters, report=True, levels=levels.T)
         points = []
         for place in range(len(x)):
             values = [group[name][place] for group in (nodes, currents, sources) for name in group]
@@ -1191,7 +1205,8 @@ class Sensor:
         for name in self.resistors:
             parameters[name] = self.resistance(name, temperatures_c)
         results = [None] * count
-        unknowns = numpy.full((count, 7 if self.cell == "widlar_peaking" else 6), numpy.nan)
+        unknowns = numpy.full((count, self.size), numpy.nan)
+        reads = numpy.full((count, len(self.wiring.rows)), numpy.nan)
         stable = [None] * count
 
         def scanned(which):
@@ -1203,10 +1218,11 @@ class Sensor:
                     results[index] = reasons[place]
             return brackets, starts, numpy.array([reason is None for reason in reasons], dtype=bool)
 
-        def refined(which, starts, low, high):
+        def refined(which, starts, low, high, settle=False):
             subset = {name: values[which] for name, values in parameters.items()}
-            solved, converged = self._newton(starts, low, high, subset)
+            solved, converged, levels, _ = self._newton(starts, low, high, subset, settle)
             unknowns[which[converged]] = solved[converged]
+            reads[which[converged]] = levels[converged]
             return converged
 
         def lost(index):
@@ -1214,18 +1230,29 @@ class Sensor:
                     f"the tables")
 
         if start is None and count:
-            # The anchor from its scan, and every other point from the anchor's state
+            # The anchor from its scan, first to within CLOSE, and then every point together, the others from
+            # the anchor's state moved along its tangent in VDD
             distance = numpy.abs(temperatures_c - REFERENCE_C) / 165 + numpy.abs(supplies - NOMINAL_VDD) / 2.1
             anchor = int(numpy.argmin(distance))
             brackets, starts, found = scanned(numpy.array([anchor]))
             order = numpy.array([anchor] + [index for index in range(count) if index != anchor], dtype=int)
             failed = order[1:]
-            if found[0] and refined(order[:1], starts, brackets[:, 0], brackets[:, 1])[0]:
-                converged = refined(order[1:], self._predicted(unknowns[anchor], anchor, parameters, order[1:]),
-                                    -numpy.inf, numpy.inf)
-                failed = order[1:][~converged]
-            elif found[0]:
-                results[anchor] = lost(anchor)
+            if found[0]:
+                subset = {name: values[order[:1]] for name, values in parameters.items()}
+                close, near, _, slopes = self._newton(starts, brackets[:, 0], brackets[:, 1], subset, True, CLOSE)
+                if near[0]:
+                    with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
+                        tangent = _solve(slopes[:, :, :-1], -slopes[:, :, -1])[0]
+                    starts = close + numpy.outer(supplies[order] - supplies[anchor], numpy.nan_to_num(tangent))
+                    low = numpy.full(count, -numpy.inf)
+                    high = numpy.full(count, numpy.inf)
+                    low[0], high[0] = brackets[0]
+                    converged = refined(order, starts, low, high, settle=numpy.arange(count) == 0)
+                    failed = order[1:][~converged[1:]]
+                    if not converged[0]:
+                        results[anchor] = lost(anchor)
+                else:
+                    results[anchor] = lost(anchor)
         elif count:
             if isinstance(start, OperatingPoint):
                 start = [start] * count
@@ -1242,7 +1269,8 @@ class Sensor:
             failed = numpy.sort(failed)
             brackets, starts, found = scanned(failed)
             if found.any():
-                converged = refined(failed[found], starts[found], brackets[found, 0], brackets[found, 1])
+                converged = refined(failed[found], starts[found], brackets[found, 0], brackets[found, 1],
+                                    settle=True)
                 for index in failed[found][~converged]:
                     results[index] = lost(index)
 
@@ -1250,7 +1278,7 @@ class Sensor:
         if solved.any():
             which = numpy.flatnonzero(solved)
             subset = {name: values[which] for name, values in parameters.items()}
-            states = self._states(unknowns[which], subset, temperatures_c[which], supplies[which],
+            states = self._states(unknowns[which], reads[which], subset, temperatures_c[which], supplies[which],
                                   [stable[index] for index in which])
             for index, state in zip(which, states):
                 results[index] = state

@@ -1,7 +1,9 @@
+import dataclasses
 import math
 import pathlib
 import re
 import shutil
+import tomllib
 
 import numpy
 import pytest
@@ -15,7 +17,8 @@ from lazslope.method import MethodError, loop, solve
 
 DESIGN = pathlib.Path("designs/widlar_peaking.toml")
 WILSON = pathlib.Path("tests/cases/method/wilson_widlar.toml")
-CORNERS = ("tt", "ss_res_bcs", "ff_res_wcs")
+REFERENCE = pathlib.Path("tests/cases/method/reference_sweep_tt.toml")
+CORNERS = ("tt", "ss_res_bcs", "ff_res_wcs", "sf_res_bcs", "fs_res_wcs")
 
 # Agreement with ngspice: VOUT in V, the slope, the currents and the line sensitivity as fractions
 VOUT_V = 2e-3
@@ -219,6 +222,102 @@ def test_the_flat_slope_solver_runs_on_the_loop_predictor():
     r1, prediction = solve.flat_slope(predictor, {"R1": own}, "R1", own, 2 * own, tolerance=1e-2)
     assert own < r1 < 2 * own
     assert abs(prediction.dq_dt) < 0.1 * min(abs(value) for value in ends)
+
+
+# The solver against the one it replaced
+
+def test_the_tt_sweep_keeps_the_reference_of_the_earlier_solver():
+    reference = tomllib.loads(REFERENCE.read_text())
+    assert reference["design"] == str(DESIGN) and reference["corner"] == "tt"
+    sweep = loop.temperature_sweep(DESIGN, "tt", reference["vdd"])
+    assert sweep.temperatures_c == pytest.approx(reference["temperatures_c"])
+    assert numpy.abs(numpy.array(sweep.vout) - reference["vout"]).max() <= 10e-6
+    assert sweep.vout27_v == pytest.approx(reference["vout27"], abs=10e-6)
+
+
+# The edges of the solver
+
+def test_the_cold_on_state_is_reached_from_the_27_c_state():
+    # At ss_res_bcs the on state carries I2 = 2.645 uA at -40 C and 3.293 uA at 27 C, and a plain Newton step in
+    # ln(I2) from 27 C leaves the tables
+    solver = loop.sensor(DESIGN, "ss_res_bcs")
+    warm = solver.solve([27.0], [3.3])[0]
+    cold = solver.solve([-40.0], [3.3], start=warm)[0]
+    scanned = solver.solve([-40.0], [3.3])[0]
+    assert warm.i2 == pytest.approx(3.293e-6, rel=1e-3)
+    assert cold.stable_states is None and scanned.stable_states == 1
+    assert cold.i2 == pytest.approx(2.645e-6, rel=1e-3)
+    assert cold.vout == pytest.approx(scanned.vout, abs=1e-9)
+
+
+def test_the_start_up_node_near_its_rail_is_solved_from_mid_supply():
+    # At ss_res_bcs, -40 C and 3.3 V the injector's gate sits 12.5 mV above VSS with MS2 deep in triode
+    solver = loop.sensor(DESIGN, "ss_res_bcs")
+    scanned = solver.solve([-40.0], [3.3])[0]
+    assert scanned.nodes["INJECT"] == pytest.approx(12.55e-3, rel=1e-3)
+    middle = dataclasses.replace(scanned, nodes={**scanned.nodes, "INJECT": 1.65})
+    point = solver.solve([-40.0], [3.3], start=middle)[0]
+    assert point.stable_states is None
+    assert point.nodes["INJECT"] == pytest.approx(scanned.nodes["INJECT"], rel=1e-6)
+    assert point.vout == pytest.approx(scanned.vout, abs=1e-9)
+
+
+# With R4 at 118.9 kOhm node A rises with temperature through the tables' VSB of 2.4 V between 82.5 and 85 C
+EDGE_R4 = 118.9e3
+
+
+def test_a_point_past_the_tables_is_marked_next_to_one_just_inside():
+    solver = loop.sensor(DESIGN, "tt", resistances={"R4": EDGE_R4})
+    inside, past = solver.solve([82.5, 85.0], [3.3, 3.3])
+    assert 2.4 - 2e-3 < inside.nodes["A"] < 2.4
+    assert past == "the on state at 85 C and VDD = 3.3 V lies where a bias of the loop leaves the tables"
+    with pytest.raises(MethodError, match="at 85 C and VDD = 3.3 V lies where a bias of the loop leaves"):
+        solver.points([82.5, 85.0], [3.3, 3.3])
+
+
+def test_a_sweep_whose_every_point_leaves_the_tables_fails():
+    solver = loop.sensor(DESIGN, "tt", resistances={"R4": 0.3 * EDGE_R4})
+    with pytest.raises(MethodError, match="no point of the 68 has an on state; the first: the on state at -40 C "
+                                          "and VDD = 3.3 V lies where a bias of the loop leaves the tables"):
+        solver.temperature_sweep()
+
+
+def test_a_supply_below_the_headroom_is_out_of_regulation_also_from_a_working_state():
+    # The Wilson-Widlar case at ss_res_bcs and -40 C still regulates at 1.25 V, within parts in 1e10 of the edge
+    # of the right branch, and no longer at 1.24 V
+    solver = loop.sensor(WILSON, "ss_res_bcs")
+    working = solver.solve([-40.0], [3.3])[0]
+    for results in (solver.solve([-40.0, -40.0], [1.25, 1.24]),
+                    solver.solve([-40.0, -40.0], [1.25, 1.24], start=working)):
+        regulating, below = results
+        assert regulating.vout == pytest.approx(0.2685119, abs=1e-6)
+        assert below == ("out of regulation at -40 C and VDD = 1.24 V: the loop wants more current than the right "
+                         "branch can carry at this supply")
+
+
+def test_the_minimum_supply_sweep_stops_early_with_the_figure_of_the_full_sweep():
+    solver = loop.sensor(WILSON, "ss_res_bcs")
+    results = solver.solve([-40.0] * len(loop.VDDMIN_VDD) + [125.0] * len(loop.VDDMIN_VDD),
+                           list(loop.VDDMIN_VDD) * 2)
+    cold, hot = ([None if isinstance(result, str) else result.vout for result in half]
+                 for half in (results[:len(loop.VDDMIN_VDD)], results[len(loop.VDDMIN_VDD):]))
+    full = loop.minimum_supply(loop.VDDMIN_VDD, cold, hot)
+
+    sweep = solver.supply_sweep()
+    assert sweep.vddmin_v == full == 2.4
+    assert len(sweep.vdd) < len(loop.VDDMIN_VDD) // 2
+    assert sweep.vdd == loop.VDDMIN_VDD[:len(sweep.vdd)]
+    assert sweep.cold == pytest.approx(cold[:len(sweep.vdd)], abs=1e-9)
+
+
+def test_a_damaged_table_fails(tmp_path):
+    source = pathlib.Path(loop.TABLES) / loop.KIT
+    copy = tmp_path / loop.KIT
+    shutil.copytree(source, copy)
+    damaged = copy / "sg13_hv_nmos_w4_l5_ng1" / "tt.npz"
+    damaged.write_bytes(damaged.read_bytes()[:1000])
+    with pytest.raises(TableError, match="tt.npz: not a readable table"):
+        loop.sensor(DESIGN, "tt", tables=tmp_path)
 
 
 # The scan for the on state

@@ -265,12 +265,6 @@ class Device:
         self.log_units = math.log(units)
         self.table = table
 
-    def log_current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
-        return self.characteristic.log_current(vgs, vds, vsb, temperature_c, extend, terminal) + self.log_units
-
-    def current(self, vgs, vds, vsb, temperature_c, extend=False, terminal="drain"):
-        return self.units * self.characteristic.current(vgs, vds, vsb, temperature_c, extend, terminal)
-
 
 # Root searches over many points at once
 
@@ -589,10 +583,6 @@ class Sensor:
         ends = numpy.cumsum(counts)
         return [(values[end - count:end], gradients[end - count:end]) for end, count in zip(ends, counts)]
 
-    def _level(self, device, vgs, vds, vsb, temperature_c, terminal="drain", extend=False):
-        """ln(I) of one device over points, with its gradient."""
-        return self._read([(device, terminal, vgs, vds, vsb, temperature_c, extend, True)])[0]
-
     def _current(self, device, vgs, vds, vsb, temperature_c, terminal="drain"):
         """The drain or source current of one device over points, NaN outside the tables."""
         if terminal == "source":
@@ -795,8 +785,8 @@ class Sensor:
                                                                  (m3, "bulk", *bias, False, True)])
             direction = numpy.array([-1.0, -1.0, 1.0])
             source = numpy.exp(drain) - numpy.exp(bulk)
-            rate = (numpy.exp(drain) * (drain_rate @ direction) - numpy.exp(bulk) * (bulk_rate @ direction)) * x
             with numpy.errstate(divide="ignore", invalid="ignore"):
+                rate = (numpy.exp(drain) * (drain_rate @ direction) - numpy.exp(bulk) * (bulk_rate @ direction)) * x
                 value = numpy.where(source > 0, w - numpy.log(r2[points]) - numpy.log(source), numpy.inf)
                 slope = numpy.where(source > 0, 1 - rate / source, numpy.nan)
             return value, slope

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of lazslope was reviewed once before any design work (Design review of the architecture). This
-table carries its findings R1 to R13 into the project. For each finding it gives the failing case in short,
+The plan of lazslope was reviewed once before any design work (Design review of the architecture), and again
+after the architecture changed and after the loop predictor landed. This table carries findings R1 to R13 and
+R21 to R25 into the project. R14 to R20 concern the sizing and are not carried in yet. For each finding it gives the failing case in short,
 the fix that the plan now holds, and the test or run that must cover it. A covering test or run that does not
 exist yet is marked *not built*.
 
@@ -65,8 +66,8 @@ exist yet is marked *not built*.
      - major
      - the loop predictor runs on tables of each unit's current against VGS, VDS, VSB and temperature at every
        corner, held within 5 % of schematic sweeps
-     - the loop predictor against ngspice temperature sweeps of the schematic at tt, ss_res_bcs and
-       ff_res_wcs, within 2 mV and 5 % (built, tests/test_method_loop.py, see Design method); spec row
+     - the loop predictor against ngspice temperature sweeps of the schematic at tt, ss_res_bcs, ff_res_wcs,
+       sf_res_bcs and fs_res_wcs, within 2 mV and 5 % (built, tests/test_method_loop.py, see Design method); spec row
        slope_prediction (row written, its predict bench *not built*); the sizing's final schematic sweeps
        (*not built*)
    * - R8
@@ -102,6 +103,44 @@ exist yet is marked *not built*.
      - minor
      - the minimum-supply target holds at every corner at both -40 and 125 °C
      - spec row min_supply (row written, its vddmin bench *not built*)
+
+   * - R21
+     - at ss_res_bcs, 3.3 V, a Newton step in ln I2 from the 27 °C state reaches 8.58 µA at 125 °C and leaves
+       the tables, and a sweep lost 44 of its 67 points
+     - major
+     - every point keeps a bracket of ln I2 that the residual's sign narrows, takes Newton's steps from the
+       anchor's state only inside it or by at most a factor of e while a side is open, and is scanned where that
+       fails
+     - the on state at -40 °C from the 27 °C state at ss_res_bcs, 2.645 µA (built, tests/test_method_loop.py);
+       the benchmark's accuracy columns (built, ``make bench``, see Performance)
+   * - R22
+     - 1936 table reads of 0.38 to 1.10 ms each for a 67-point sweep, whatever the number of points
+     - major
+     - VGS slopes computed once per table, every device of every point read in one call into a C library, and
+       the scan's single-device solves run whole in that library
+     - the benchmark's reads per point and time per sweep (built, ``make bench``, see Performance)
+   * - R23
+     - a warm predictor timed against a cold ngspice, whose single runs swing by 1.7 times
+     - major
+     - both sides timed warm in one process, loads reported apart, medians of interleaved repeats with CPU
+       time beside wall time
+     - the benchmark (built, ``make bench``, see Performance)
+   * - R24
+     - a 20-point line sweep cost nearly as many reads as the temperature sweep, and the minimum-supply sweep
+       spent its work on points far below the row's figure
+     - minor
+     - the minimum-supply sweep runs from 3.3 V downwards and stops at the first supply outside the 2 % band,
+       and line points start along the tangent in VDD
+     - a test that the early stop gives the full sweep's figure on the Wilson-Widlar test case at ss_res_bcs,
+       2.4 V (built, tests/test_method_loop.py); the benchmark's reads per point (built)
+   * - R25
+     - with INJECT at 12.5 mV and a start at VDD/2, the first Newton step reaches VDS = -34 V, and the reader
+       raises for the whole sweep
+     - minor
+     - INJECT is solved through a logistic function of its unknown and the R2 drop through its logarithm, and a
+       read beyond the tables marks its point
+     - INJECT solved from VDD/2 at ss_res_bcs and -40 °C, and a point past the tables' VSB beside one just
+       inside it (built, tests/test_method_loop.py)
 
 The spec rows named here are written in both configurations, and each fails until its bench exists. They
 stand in signoff/pending with that reason.

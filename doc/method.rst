@@ -103,9 +103,10 @@ injector sits below VGS = 0, where the tables end, so its current there is exten
 table. That is the only extrapolation.
 
 The zero-current state satisfies both loops too, and without a working start-up a second stable state sits at
-leakage currents. The predictor therefore scans the right-branch current I2 from 1 fA to 1 mA, and takes the
-stable crossing of the loop residual at the highest current. A case without one fails with its reason, and so do
-a corner that is not one of the fifteen, a missing table and a bias beyond the tables.
+leakage currents. The on state is therefore the stable crossing of the loop residual at the highest right-branch
+current I2, as a scan of I2 from 1 fA to 1 mA finds it. A point without one gets its reason instead of a state,
+and so does a point whose state lies beyond the tables. A corner that is not one of the fifteen and a missing or
+damaged table fail.
 
 It returns the node voltages, the current of every device, I1, I2 and the supply current, start-up included. The
 sweeps compute the figures exactly as the benches define them: the least-squares slope and nonlinearity from
@@ -114,6 +115,43 @@ minimum supply from sweeps of 10 mV at -40 and 125 °C. Its Q and dQ/dT are cent
 the flat-slope solver runs on it as well. A resistor may be given another value in ohms at 27 °C, which keeps
 the temperature dependence of its strips.
 
+Solving a set of points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing predicts every candidate at fifteen corners, so a sweep must cost no more than the same sweep in a
+warm ngspice. A set of points is solved in two ways.
+
+- The point nearest 27 °C and 3.3 V (the anchor) is scanned. Each loop is solved in turn at 25 values of I2,
+  half a decade apart, which brackets the on state between two values of I2. Where the residual is still
+  positive at the last current that the right branch can carry, Newton's steps are taken towards that edge
+  first, and only where they find no stable crossing does the scan look closer in eighths of the interval.
+- All the other points start from the anchor's state, moved along its tangent in VDD, and take Newton's steps
+  on all unknowns of both loops at once: ln I2, the gate and drain voltages of the diodes, VOUT and the start-up
+  node. Each step reads every device of every point once. A step that leaves the devices' ranges or the tables
+  is halved back, ln I2 moves by at most a factor of e per step while its bracket is open, and the sign of the
+  loop residual (once the other equations hold) narrows that bracket. A solution counts only where it is a
+  stable crossing. A point that does not converge is scanned like the anchor.
+
+Unknowns that can sit within millivolts of a rail are solved in the logarithm of their distance from it: the
+start-up node INJECT through a logistic function of its unknown, and the drop on R2 of the Wilson-Widlar sensor
+through its logarithm. Within parts in 1e9 of the edge of the right branch, rounding in the tables holds the loop
+residual at about 1e-6, and there a scanned point also counts as solved once Newton's steps or its bracket are
+below that rounding.
+
+The minimum-supply sweep runs from 3.3 V downwards in blocks of 20 supplies, each block from the lowest supply
+solved before it, and stops at the first supply outside the 2 % band, since no lower supply can change the
+figure. ``Sensor.solve`` also takes a solved state, or one for each point, to start from, which a search can use
+to carry one candidate's state to the next.
+
+A read takes the monotone cubic of Table.current along VGS, VDS, VSB and temperature. The VGS slopes are fixed
+by the table's nodes, so they are computed once when a table is loaded, and each table is kept as records of a
+VGS cell's two values and two slopes. The rest, with the derivatives on VGS, VDS and VSB that Newton's steps use,
+is done for each row in a small C library (lazslope/method/interpolate.c, built by ``make library``), because
+numpy spent several microseconds a row on the 64 windows of each read. The library also runs whole root searches
+along a line of biases, which the scan's diode and mirror solves use. It agrees with Table.current to rounding,
+and its gradients agree with central differences to 1e-4 (tests/test_method_reader.py). A table of 145 VGS
+points is held in about 72 MB at each corner in this form.
+
 The tables hold each device's drain current and bulk current. Where a device's source feeds a node or a
 resistor of the loop, the predictor takes its source current, the drain current less the bulk current. This
 matters for M2, which at a high VDS loses impact ionization current into the substrate, so that R1 carries a
@@ -121,8 +159,9 @@ little less than M3 delivers. The predictor leaves out the wiring, mismatch and 
 their voltage to the substrate.
 
 We compared it with ngspice on the schematic of the committed design, in the runs of tests/test_method_loop.py at
-commit 19ad2f2. The bounds are 2 mV on VOUT, 5 % on the slope, 2 % on the currents and 10 % on the line
-sensitivity.
+commit 19ad2f2, and again for the temperature sweeps at all five corners with the decks of those tests at commit
+fe9d886, after the solver changed. The bounds are 2 mV on VOUT, 5 % on the slope, 2 % on the currents and 10 % on
+the line sensitivity.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +182,14 @@ sensitivity.
      - slope 0.2386 mV/°C
      - slope 0.2389 mV/°C
      - at most 0.052 mV, slope -0.13 %
+   * - VOUT from -40 to 125 °C, sf_res_bcs (commit fe9d886)
+     - slope 0.8055 mV/°C
+     - slope 0.8028 mV/°C
+     - at most 0.543 mV, slope +0.34 %
+   * - VOUT from -40 to 125 °C, fs_res_wcs (commit fe9d886)
+     - slope 0.2908 mV/°C
+     - slope 0.2908 mV/°C
+     - at most 0.016 mV, slope -0.01 %
    * - supply current, tt, 27 °C
      - 5.1105 µA
      - 5.1107 µA

@@ -23,20 +23,22 @@ arrays and the check.
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
 predictor (both loops of the drawn schematic solved on the device tables) and a solver for dQ/dT = 0.
-doc/method.rst describes them and how each was checked.
+doc/method.rst describes them and how each was checked. The loop predictor reads the tables through a small C
+library of our own, and `make bench` times it against ngspice. doc/performance.rst holds those figures.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
-| `make test` | the tests (pytest), after building the device tables that the loop predictor reads |
+| `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
 `make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
 `make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
 after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
-`make fit-report` rewrites the tables and plots of doc/device_data.rst. The package also has a command line of
-its own:
+`make fit-report` rewrites the tables and plots of doc/device_data.rst. `make library` builds the loop
+predictor's table reader into build/lib/, and `make bench` times the loop predictor against ngspice on one core,
+which takes several minutes and is no test. The package also has a command line of its own:
 
     lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
@@ -53,7 +55,8 @@ holds none of the mirror arrays, fails too.
 |---|---|
 | Python 3.11 or newer | the package and its tests, with NumPy and the klayout module from PyPI, and matplotlib for the plots of `make fit-report` |
 | KLayout, with the IHP SG13G2 kit under `$PDK_ROOT` | drawing the layouts with the kit's device PCells (library SG13_dev) |
-| ngspice | the fit, the device tables and the benches, with the kit's compiled PSP and R3 models |
+| ngspice | the fit, the device tables and the benches, with the kit's compiled PSP and R3 models; `make bench` loads its shared library, libngspice |
+| a C compiler (cc) | the loop predictor's table reader, lazslope/method/interpolate.c |
 | `signoff` | the project's sign-off: it runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches |
 
 The last line of a `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means

@@ -6,6 +6,7 @@ import subprocess
 import sys
 import tempfile
 
+from . import bench
 from . import design as designs
 from . import fit, netlist
 from .fit import kit as kits
@@ -105,6 +106,11 @@ def run_fit_report(arguments):
         step(f"wrote {path}")
 
 
+def run_bench(arguments):
+    print(bench.run(arguments.design or bench.DESIGNS, arguments.corner or bench.CORNERS, arguments.repeats,
+                    arguments.ngspice_library, not arguments.no_table_build), end="", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lazslope", description="Temperature sensor front ends on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -152,6 +158,18 @@ def main(argv=None):
     command.add_argument("--out", default="doc/device_data")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     command.set_defaults(run=run_fit_report)
+
+    command = commands.add_parser("bench", help="time the loop predictor against ngspice on the same sweeps, on one "
+                                                "core, and compare their figures")
+    command.add_argument("--repeats", type=int, default=bench.REPEATS, help="timed samples of each sweep (default: "
+                                                                            f"{bench.REPEATS})")
+    command.add_argument("--corner", action="append", help=f"a corner (default: {', '.join(bench.CORNERS)})")
+    command.add_argument("--design", action="append", help=f"a design file (default: {' and '.join(bench.DESIGNS)})")
+    command.add_argument("--no-table-build", action="store_true", help="leave out the timed table build of a new "
+                                                                       "unit, which takes minutes")
+    command.add_argument("--ngspice-library", help="the path of libngspice (default: the one that "
+                                                   "ctypes.util.find_library finds)")
+    command.set_defaults(run=run_bench)
 
     arguments = parser.parse_args(argv)
     try:

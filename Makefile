@@ -12,7 +12,7 @@ SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 FIT_SOURCES := $(wildcard lazslope/fit/*.py)
 COEFFICIENTS := data/tc/sg13g2.toml
 
-.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables signoff test clean
+.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables signoff test bench clean
 
 all: check-layout check-fit tables signoff
 
@@ -73,6 +73,10 @@ signoff: netlists layouts
 # The loop predictor's tests read the device tables
 test: $(VENV)/ready tables
 	$(BIN)/python -m pytest -q
+
+# The loop predictor against ngspice on one core, which takes several minutes
+bench: $(VENV)/ready tables
+	$(LAZSLOPE) bench
 
 clean:
 	rm -rf build

@@ -31,6 +31,7 @@ doc/method.rst describes them and how each was checked.
 |---|---|
 | `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables that the loop predictor reads |
+| `make bench` | the loop predictor timed against ngspice on the same sweeps, designs and corners, on one core, with the difference of their figures |
 
 `make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
 `make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
@@ -43,6 +44,7 @@ its own:
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
+    lazslope bench --corner tt --no-table-build            # predictor against ngspice on one core
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
 holds none of the mirror arrays, fails too.

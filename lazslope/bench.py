@@ -388,7 +388,7 @@ class Session:
         home, working = os.environ.get("HOME"), os.getcwd()
         _printed.clear()
         _exits.clear()
-        os.environ["HOME"] = str(folder)
+        os.environ["HOME"] = str(pathlib.Path(folder).resolve())
         os.chdir(folder)
         try:
             status = self.library.ngSpice_Init(_print, _status, _exit, None, None, None, None)

@@ -15,7 +15,7 @@ COEFFICIENTS := data/tc/sg13g2.toml
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library signoff test clean
+.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library signoff test bench clean
 
 all: check-layout check-fit tables signoff
 
@@ -82,6 +82,10 @@ signoff: netlists layouts
 # The loop predictor's tests read the device tables
 test: $(VENV)/ready tables $(LIBRARY)
 	$(BIN)/python -m pytest -q
+
+# The loop predictor against ngspice on one core, which takes several minutes
+bench: $(VENV)/ready tables $(LIBRARY)
+	$(LAZSLOPE) bench
 
 clean:
 	rm -rf build

@@ -45,6 +45,7 @@ which takes several minutes and is no test. The package also has a command line 
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
+    lazslope bench --corner tt --no-table-build            # predictor against ngspice on one core
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
 holds none of the mirror arrays, fails too.

@@ -91,72 +91,95 @@ def test_a_missing_library_fails(monkeypatch, tmp_path):
         reader.library()
 
 
-# Root searches along a line of biases, in the library and in Python
+# Root searches in the library
 
-def test_the_library_finds_the_roots_that_the_python_search_finds(tables):
+def bisection(function, low, high, steps=200):
+    """A plain bisection of a rising function, as the second source of the library's roots."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def test_the_library_finds_the_roots_of_a_bisection_along_a_line(tables):
     tables, _ = tables
     count = 6
     temperature = numpy.linspace(-40.0, 125.0, count)
     base = numpy.column_stack([numpy.zeros(count), numpy.zeros(count), numpy.linspace(0.0, 1.0, count)])
     direction = numpy.tile([1.0, 1.0, 0.0], (count, 1))
     target = numpy.log(numpy.geomspace(1e-12, 1e-5, count))
-    roots, states = tables.solve(numpy.zeros(count), numpy.zeros(count), numpy.zeros(count), base, direction,
-                                 temperature, target, numpy.zeros(count), numpy.full(count, 3.0), loop.STEPS,
-                                 loop.RESIDUAL, loop.WIDTH)
+    roots, levels, states = tables.solve(numpy.zeros(count), numpy.zeros(count), numpy.zeros(count), base,
+                                         direction, temperature, target, numpy.zeros(count), numpy.full(count, 3.0),
+                                         loop.STEPS, loop.RESIDUAL, loop.WIDTH)
     assert list(states) == [0] * count
+    for row in range(count):
+        def diode(v):
+            bias = [numpy.array([value]) for value in (v, v, base[row, 2], temperature[row])]
+            return read(tables, *bias)[0][0] - target[row]
 
-    def diode(v, which):
-        values, gradients, _ = read(tables, v, v, base[which, 2], temperature[which])
-        return values - target[which], gradients[:, 0] + gradients[:, 1]
-
-    expected, under, over = loop._root(diode, 0.0, 3.0, numpy.ones(count, dtype=bool), "a diode")
-    assert roots == pytest.approx(expected, abs=1e-9)
-    assert not under.any() and not over.any()
+        assert roots[row] == pytest.approx(bisection(diode, 0.0, 3.0), abs=1e-9)
+        bulk = read(tables, *(numpy.array([value]) for value in (roots[row], roots[row], base[row, 2],
+                                                                 temperature[row])), terminal=1)[0][0]
+        assert levels[row] == pytest.approx([target[row], bulk], abs=1e-9)
 
 
-def test_the_library_marks_roots_outside_the_bracket_and_lost_ones(tables):
+def test_the_library_marks_roots_outside_the_bracket_lost_ones_and_unsettled_ones(tables):
     tables, _ = tables
-    base = numpy.zeros((3, 3))
+    base = numpy.zeros((4, 3))
     base[2, 2] = 5.0
-    direction = numpy.tile([1.0, 1.0, 0.0], (3, 1))
-    target = numpy.log([1e-30, 1.0, 1e-9])
-    roots, states = tables.solve(numpy.zeros(3), numpy.zeros(3), numpy.zeros(3), base, direction, numpy.full(3, 27.0),
-                                 target, numpy.full(3, 0.1), numpy.full(3, 3.0), loop.STEPS, loop.RESIDUAL,
-                                 loop.WIDTH)
-    assert list(states) == [reader.ROOT_BELOW, reader.ROOT_ABOVE, reader.LOST]
+    direction = numpy.tile([1.0, 1.0, 0.0], (4, 1))
+    target = numpy.log([1e-30, 1.0, 1e-9, 1e-9])
+    roots, _, states = tables.solve(numpy.zeros(4), numpy.zeros(4), numpy.zeros(4), base, direction,
+                                    numpy.full(4, 27.0), target, numpy.full(4, 0.1), numpy.full(4, 3.0), 2,
+                                    loop.RESIDUAL, loop.WIDTH)
+    assert list(states) == [reader.ROOT_BELOW, reader.ROOT_ABOVE, reader.LOST, reader.UNSETTLED]
     assert numpy.isnan(roots).all()
 
 
 def test_a_search_that_runs_out_of_steps_fails(monkeypatch):
-    def slow(x, which):
-        return numpy.tanh(x - 0.3), numpy.full(len(x), numpy.nan)
-
-    monkeypatch.setattr(loop, "STEPS", 3)
-    with pytest.raises(MethodError, match="the search for a slow root did not converge in 3 steps"):
-        loop._root(slow, 0.0, 1.0, numpy.ones(1, dtype=bool), "a slow root")
+    monkeypatch.setattr(loop, "STEPS", 2)
+    with pytest.raises(MethodError, match="did not converge in 2 steps"):
+        loop.widlar_peaking(DESIGN, "tt", 27.0)
 
 
-def test_the_python_search_marks_roots_outside_the_bracket_and_lost_ones():
-    def rising(x, which):
-        shift = numpy.array([-1.0, 5.0, 0.5, math.nan])[which]
-        return x - shift, numpy.ones(len(x))
+def test_the_balance_of_two_devices_meets_a_bisection(tables):
+    # A sense device at VGS = 0.9 V to VSS against a device with VGS = 3.3 V to VDD, both with their VDS on the
+    # node between them
+    tables, _ = tables
+    vdd, temperature, target = 3.3, 27.0, math.log(2.0)
+    base = numpy.array([[[0.9, 0.0, 0.0]], [[vdd, 0.0, 0.0]]])
+    direction = numpy.tile([0.0, 1.0, 0.0], (2, 1, 1))
+    high = math.log((vdd - 1e-9) / 1e-9)
+    roots, states = tables.balance(numpy.zeros((2, 1)), numpy.zeros((2, 1)), numpy.zeros((2, 1)), base, direction,
+                                   [vdd], [temperature], [target], [-high], [high], loop.STEPS, loop.RESIDUAL,
+                                   loop.WIDTH)
+    assert states[0] == 0
 
-    roots, under, over = loop._root(rising, 0.0, 1.0, numpy.ones(4, dtype=bool), "a line")
-    assert list(under) == [True, False, False, False]
-    assert list(over) == [False, True, False, False]
-    assert numpy.isnan(roots[[0, 1, 3]]).all() and roots[2] == pytest.approx(0.5, abs=1e-12)
+    def difference(node):
+        pulled = read(tables, numpy.array([0.9]), numpy.array([node]), numpy.zeros(1), numpy.array([temperature]))
+        pushed = read(tables, numpy.array([vdd]), numpy.array([vdd - node]), numpy.zeros(1),
+                      numpy.array([temperature]))
+        return pulled[0][0] - pushed[0][0] - target
+
+    node = vdd / (1 + math.exp(-roots[0]))
+    assert node == pytest.approx(bisection(difference, 1e-9, vdd - 1e-9), abs=1e-9)
 
 
-def test_the_python_search_stops_on_the_width_in_its_own_unit(monkeypatch):
-    # A residual that rounding holds at 3e-9 never reaches RESIDUAL, so the search must stop on the width. For a
-    # logarithm of volts that is WIDTH volts, which ten steps reach, and not WIDTH in the logarithm, which they
-    # do not
-    def noisy(w, which):
-        return numpy.where(numpy.abs(w + 19.6) < 1e-6, 3e-9, w + 19.6), numpy.ones(len(w))
+def test_the_drop_of_a_degenerated_source_meets_a_bisection(tables):
+    # A device with VGS = 1.2 V and VDS = 2 V before the drop x, which is also its VSB, on 1 MOhm
+    tables, _ = tables
+    resistance, temperature = 1e6, 27.0
+    roots, states = tables.degenerate(numpy.zeros(1), numpy.zeros(1), numpy.array([[1.2, 2.0, 0.0]]),
+                                      numpy.array([[-1.0, -1.0, 1.0]]), [temperature], [math.log(resistance)],
+                                      [math.log(1e-12)], [math.log(1.2)], loop.STEPS, loop.RESIDUAL, loop.WIDTH)
+    assert states[0] == 0
 
-    monkeypatch.setattr(loop, "STEPS", 10)
-    roots, _, _ = loop._root(noisy, -30.0, 0.0, numpy.ones(1, dtype=bool), "a drop",
-                             unit=lambda w: numpy.maximum(numpy.exp(-w), 1))
-    assert roots[0] == pytest.approx(-19.6, abs=1e-6)
-    with pytest.raises(MethodError, match="the search for a drop did not converge in 10 steps"):
-        loop._root(noisy, -30.0, 0.0, numpy.ones(1, dtype=bool), "a drop")
+    def excess(x):
+        bias = [numpy.array([value]) for value in (1.2 - x, 2.0 - x, x, temperature)]
+        source = math.exp(read(tables, *bias)[0][0]) - math.exp(read(tables, *bias, terminal=1)[0][0])
+        return x / resistance - source
+
+    assert math.exp(roots[0]) == pytest.approx(bisection(excess, 1e-12, 1.2), rel=1e-9)

@@ -179,18 +179,21 @@ static double evaluate(const double *records, const int64_t strides[4], int64_t 
     double value_weights[4] = {weights[VGS][0], weights[VGS][1] * step, weights[VGS][2], weights[VGS][3] * step};
     double rate_weights[4] = {rates[VGS][0] / step, rates[VGS][1], rates[VGS][2] / step, rates[VGS][3]};
     double level1[4][4][4], rise1[4][4][4];
+    int64_t offsets[4];
+    for (int t = 0; t < temperature_count; t++)
+        offsets[t] = places[TEMPERATURE].window[temperature_first + t] * strides[3];
     for (int d = 0; d < 4; d++)
-        for (int b = 0; b < vsb_count; b++)
+        for (int b = 0; b < vsb_count; b++) {
+            const double *start = records + 4 * (terminal * strides[0] + places[VDS].window[d] * strides[1]
+                                                 + places[VSB].window[vsb_first + b] * strides[2] + cell);
             for (int t = 0; t < temperature_count; t++) {
-                const double *record = records + 4 * (terminal * strides[0] + places[VDS].window[d] * strides[1]
-                                                      + places[VSB].window[vsb_first + b] * strides[2]
-                                                      + places[TEMPERATURE].window[temperature_first + t] * strides[3]
-                                                      + cell);
+                const double *record = start + 4 * offsets[t];
                 level1[d][b][t] = record[0] * value_weights[0] + record[1] * value_weights[1]
                                   + record[2] * value_weights[2] + record[3] * value_weights[3];
                 rise1[d][b][t] = record[0] * rate_weights[0] + record[1] * rate_weights[1]
                                  + record[2] * rate_weights[2] + record[3] * rate_weights[3];
             }
+        }
 
     /* VDS */
     double level2[4][4], changes2[4][4][2];
@@ -330,87 +333,212 @@ int64_t lazslope_read(int64_t rows, const double *const *records, const int64_t 
     return marked;
 }
 
-/* ln(I) - target along a line of biases, base + v·direction, and its slope on v. NaN outside the table. */
-static double along(const tables_t *tables, int64_t table, int64_t terminal, uint8_t flags, const double base[3],
-                    const double direction[3], double temperature, double target, double v, double *slope)
+/* A root search of one row: ln(I) of one device along a line of biases, or the balance of two devices that
+   share a node between the rails */
+typedef struct {
+    const tables_t *tables;
+    int64_t table[2], terminal[2];
+    uint8_t flags[2];
+    const double *base[2], *direction[2];
+    double temperature, target, span;
+} problem_t;
+
+typedef double (*function_t)(const problem_t *problem, double v, double *slope);
+typedef double (*unit_t)(const problem_t *problem, double v);
+
+static double level(const problem_t *problem, int side, double along, double *rate)
 {
+    const double *base = problem->base[side], *direction = problem->direction[side];
     double gradient[DIRECTIONS], value;
-    int out = read_row(tables, table, terminal, flags, base[0] + v * direction[0], base[1] + v * direction[1],
-                       base[2] + v * direction[2], temperature, &value, gradient);
-    *slope = gradient[0] * direction[0] + gradient[1] * direction[1] + gradient[2] * direction[2];
-    return out ? NAN : value - target;
+    uint8_t flags = (uint8_t)(problem->flags[side] | (direction[2] == 0 ? NO_VSB_DERIVATIVE : 0));
+    int out = read_row(problem->tables, problem->table[side], problem->terminal[side], flags,
+                       base[0] + along * direction[0], base[1] + along * direction[1], base[2] + along * direction[2],
+                       problem->temperature, &value, gradient);
+    *rate = gradient[0] * direction[0] + gradient[1] * direction[1] + gradient[2] * direction[2];
+    return out ? NAN : value;
+}
+
+/* ln(I) - target at base + v·direction */
+static double line(const problem_t *problem, double v, double *slope)
+{
+    return level(problem, 0, v, slope) - problem->target;
+}
+
+static double line_unit(const problem_t *problem, double v)
+{
+    (void)problem;
+    return fabs(v) > 1 ? fabs(v) : 1;
+}
+
+/* The node sits at span·σ(z) above its lower rail and span·σ(-z) below its upper one. The first device's
+   current at base + span·σ(z)·direction against the second's at base + span·σ(-z)·direction, in logarithms. */
+static double balance(const problem_t *problem, double z, double *slope)
+{
+    double above = problem->span / (1 + exp(-z)), below = problem->span / (1 + exp(z));
+    double rate = above * below / problem->span, first, second;
+    double value = level(problem, 0, above, &first) - level(problem, 1, below, &second) - problem->target;
+    *slope = (first + second) * rate;
+    return value;
+}
+
+/* A step in z is worth span·σ(z)·σ(-z) volts, so the width is held in volts */
+static double balance_unit(const problem_t *problem, double z)
+{
+    (void)problem;
+    double above = 1 / (1 + exp(-z)), below = 1 / (1 + exp(z));
+    return 1 / (above * below);
+}
+
+/* ln(x) - ln(IS) - target, rising in w, for a device whose source current IS, the drain less the bulk current at
+   base + x·direction, returns through a resistance that drops x, with w = ln(x). VGS and VDS are held at zero
+   or above, because the top of the bracket can take them a rounding below. A source current at or below zero
+   gives +inf. */
+static double degeneration(const problem_t *problem, double w, double *slope)
+{
+    const double *base = problem->base[0], *direction = problem->direction[0];
+    double x = exp(w), bias[3], levels[2], rates[2];
+    for (int axis = 0; axis < 3; axis++) {
+        bias[axis] = base[axis] + x * direction[axis];
+        if (axis < 2 && bias[axis] < 0)
+            bias[axis] = 0;
+    }
+    for (int terminal = 0; terminal < 2; terminal++) {
+        double gradient[DIRECTIONS];
+        if (read_row(problem->tables, problem->table[0], terminal, problem->flags[0], bias[0], bias[1], bias[2],
+                     problem->temperature, &levels[terminal], gradient))
+            return NAN;
+        rates[terminal] = gradient[0] * direction[0] + gradient[1] * direction[1] + gradient[2] * direction[2];
+    }
+    double drain = exp(levels[0]), leak = exp(levels[1]), source = drain - leak;
+    if (!(source > 0)) {
+        *slope = NAN;
+        return INFINITY;
+    }
+    *slope = 1 - x * (drain * rates[0] - leak * rates[1]) / source;
+    return w - log(source) - problem->target;
+}
+
+/* A step in w is worth x volts, so the width is held in volts below 1 V */
+static double degeneration_unit(const problem_t *problem, double w)
+{
+    (void)problem;
+    double inverse = exp(-w);
+    return inverse > 1 ? inverse : 1;
+}
+
+/* The v in [a, b] where the rising function crosses zero: Newton steps that stay inside the bracket and at
+   least halve the last move, and a halving of the bracket otherwise. It stops where the value is within
+   residual of zero, or where the bracket or the Newton step is narrower than width times the unit at v. */
+enum { ROOT_BELOW = 1, ROOT_ABOVE = 2, LOST = 4, UNSETTLED = 8 };
+
+static uint8_t search(const problem_t *problem, function_t function, unit_t unit, double a, double b, int64_t steps,
+                      double residual, double width, double *root)
+{
+    double slope;
+    double fa = function(problem, a, &slope);
+    double fb = function(problem, b, &slope);
+    uint8_t status = (uint8_t)((fa > 0 ? ROOT_BELOW : 0) | (fb < 0 ? ROOT_ABOVE : 0));
+    *root = NAN;
+    if (fa == 0)
+        *root = a;
+    if (fb == 0)
+        *root = b;
+    if (!(fa < 0 && fb > 0))
+        return (uint8_t)(status | (isnan(fa) || isnan(fb) ? LOST : 0));
+
+    double secant = (a * fb - b * fa) / (fb - fa);
+    double x = isfinite(secant) && secant > a && secant < b ? secant : 0.5 * (a + b);
+    double moved = INFINITY;
+    for (int64_t step = 0; step < steps; step++) {
+        double value = function(problem, x, &slope);
+        if (isnan(value))
+            return (uint8_t)(status | LOST);
+        if (value > 0)
+            b = x;
+        else
+            a = x;
+        double newton = x - value / slope;
+        int inside = isfinite(newton) && newton > a && newton < b;
+        double next = inside && fabs(newton - x) <= 0.5 * moved ? newton : 0.5 * (a + b);
+        double scale = width * unit(problem, x);
+        if (fabs(value) <= residual || b - a <= scale || (inside && fabs(newton - x) <= scale)) {
+            *root = x;
+            return status;
+        }
+        moved = fabs(next - x);
+        x = next;
+    }
+    return (uint8_t)(status | UNSETTLED);
 }
 
 /* For each row the v in [low, high] where ln(I) at the biases base + v·direction (rows x 3) rises through
-   target, by the search of lazslope.method.loop._root: Newton steps that stay inside the bracket and at least
-   halve the last move, and a halving of the bracket otherwise. status holds ROOT_BELOW
-   where the root lies below low, ROOT_ABOVE where it lies above high, LOST where the table has no value on the
-   way and UNSETTLED where steps ran out. Returns the number of rows that ran out of steps. */
-enum { ROOT_BELOW = 1, ROOT_ABOVE = 2, LOST = 4, UNSETTLED = 8 };
-
+   target. At each root, levels holds ln(I) of the drain and of the bulk there (rows x 2). status holds
+   ROOT_BELOW where the root lies below low, ROOT_ABOVE where it lies above high, LOST where the table has no
+   value on the way and UNSETTLED where steps ran out. Returns the number of rows that ran out of steps. */
 int64_t lazslope_solve(int64_t rows, const double *const *records, const int64_t *table, const int64_t *terminal,
                        const uint8_t *flags, const double *const *nodes, const int64_t *sizes, const int64_t *strides,
                        const double *base, const double *direction, const double *temperature,
                        const double *target, const double *low, const double *high, int64_t steps,
-                       double residual, double width, double *roots, uint8_t *status)
+                       double residual, double width, double *roots, double *levels, uint8_t *status)
 {
     tables_t tables;
     prepare(&tables, records, nodes, sizes, strides);
     int64_t unsettled = 0;
     for (int64_t row = 0; row < rows; row++) {
-        const double *line = base + 3 * row, *towards = direction + 3 * row;
-        double slope, a = low[row], b = high[row];
-        double fa = along(&tables, table[row], terminal[row], flags[row], line, towards, temperature[row],
-                          target[row], a, &slope);
-        double fb = along(&tables, table[row], terminal[row], flags[row], line, towards, temperature[row],
-                          target[row], b, &slope);
-        roots[row] = NAN;
-        status[row] = (uint8_t)((fa > 0 ? ROOT_BELOW : 0) | (fb < 0 ? ROOT_ABOVE : 0));
-        if (fa == 0)
-            roots[row] = a;
-        if (fb == 0)
-            roots[row] = b;
-        if (!(fa < 0 && fb > 0)) {
-            if (isnan(fa) || isnan(fb))
-                status[row] |= LOST;
-            continue;
+        problem_t problem = {&tables, {table[row], 0}, {terminal[row], 0}, {flags[row], 0},
+                             {base + 3 * row, 0}, {direction + 3 * row, 0}, temperature[row], target[row], 0};
+        status[row] = search(&problem, line, line_unit, low[row], high[row], steps, residual, width, &roots[row]);
+        unsettled += (status[row] & UNSETTLED) != 0;
+        for (int64_t side = 0; side < 2; side++) {
+            double rate;
+            problem.terminal[0] = side;
+            levels[2 * row + side] = isnan(roots[row]) ? NAN : level(&problem, 0, roots[row], &rate);
         }
+    }
+    return unsettled;
+}
 
-        double secant = (a * fb - b * fa) / (fb - fa);
-        double x = isfinite(secant) && secant > a && secant < b ? secant : 0.5 * (a + b);
-        double moved = INFINITY;
-        int settled = 0;
-        for (int64_t step = 0; step < steps && !settled; step++) {
-            double value = along(&tables, table[row], terminal[row], flags[row], line, towards, temperature[row],
-                                 target[row], x, &slope);
-            if (isnan(value)) {
-                status[row] |= LOST;
-                settled = 1;
-                break;
-            }
-            if (value > 0) {
-                b = x;
-                fb = value;
-            } else {
-                a = x;
-                fa = value;
-            }
-            double newton = x - value / slope;
-            int inside = isfinite(newton) && newton > a && newton < b;
-            double next = inside && fabs(newton - x) <= 0.5 * moved ? newton : 0.5 * (a + b);
-            double scale = width * (fabs(x) > 1 ? fabs(x) : 1);
-            if (fabs(value) <= residual || b - a <= scale || (inside && fabs(newton - x) <= scale)) {
-                roots[row] = x;
-                settled = 1;
-                break;
-            }
-            moved = fabs(next - x);
-            x = next;
-        }
-        if (!settled) {
-            status[row] |= UNSETTLED;
-            unsettled++;
-        }
+/* For each row the z in [low, high] where the first device's ln(I) at base + span·σ(z)·direction rises through
+   the second's at its base + span·σ(-z)·direction plus target, with the states of lazslope_solve. Bases and
+   directions are rows x 3, the first device's before the second's in each argument. */
+int64_t lazslope_balance(int64_t rows, const double *const *records, const int64_t *table, const int64_t *terminal,
+                         const uint8_t *flags, const double *const *nodes, const int64_t *sizes,
+                         const int64_t *strides, const double *base, const double *direction, const double *span,
+                         const double *temperature, const double *target, const double *low, const double *high,
+                         int64_t steps, double residual, double width, double *roots, uint8_t *status)
+{
+    tables_t tables;
+    prepare(&tables, records, nodes, sizes, strides);
+    int64_t unsettled = 0;
+    for (int64_t row = 0; row < rows; row++) {
+        problem_t problem = {&tables, {table[row], table[rows + row]}, {terminal[row], terminal[rows + row]},
+                             {flags[row], flags[rows + row]}, {base + 3 * row, base + 3 * (rows + row)},
+                             {direction + 3 * row, direction + 3 * (rows + row)}, temperature[row], target[row],
+                             span[row]};
+        status[row] = search(&problem, balance, balance_unit, low[row], high[row], steps, residual, width, &roots[row]);
+        unsettled += (status[row] & UNSETTLED) != 0;
+    }
+    return unsettled;
+}
+
+/* For each row the w in [low, high] where ln(x) - ln(IS) rises through target, with x = exp(w) and IS the source
+   current of a device at base + x·direction, with the states of lazslope_solve. This is the drop x on a
+   resistance that carries the device's source current, with target the logarithm of that resistance. */
+int64_t lazslope_degenerate(int64_t rows, const double *const *records, const int64_t *table,
+                            const uint8_t *flags, const double *const *nodes, const int64_t *sizes,
+                            const int64_t *strides, const double *base, const double *direction,
+                            const double *temperature, const double *target, const double *low, const double *high,
+                            int64_t steps, double residual, double width, double *roots, uint8_t *status)
+{
+    tables_t tables;
+    prepare(&tables, records, nodes, sizes, strides);
+    int64_t unsettled = 0;
+    for (int64_t row = 0; row < rows; row++) {
+        problem_t problem = {&tables, {table[row], 0}, {0, 0}, {flags[row], 0}, {base + 3 * row, 0},
+                             {direction + 3 * row, 0}, temperature[row], target[row], 0};
+        status[row] = search(&problem, degeneration, degeneration_unit, low[row], high[row], steps, residual, width,
+                             &roots[row]);
+        unsettled += (status[row] & UNSETTLED) != 0;
     }
     return unsettled;
 }

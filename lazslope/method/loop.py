@@ -266,75 +266,7 @@ class Device:
         self.table = table
 
 
-# Root searches over many points at once
-
-def _root(function, low, high, active, what, unit=None):
-    """For each active point, the x in [low, high] where the rising function(x, which) crosses zero.
-
-    function is called with the trial values and the indices of their points, and returns the values and their
-    slopes. The search takes Newton steps that stay inside the bracket and at least halve the last move, and
-    halves the bracket otherwise. It stops where the value is within RESIDUAL of zero, or where the bracket or
-    the Newton step is narrower than WIDTH times unit(x), which defaults to the larger of 1 and |x|. Returns the
-    roots (NaN where inactive, not bracketed or where the function gave NaN) and the masks of points whose root
-    lies below low and above high.
-    """
-    size = len(active)
-    low = numpy.broadcast_to(numpy.asarray(low, dtype=float), (size,)).copy()
-    high = numpy.broadcast_to(numpy.asarray(high, dtype=float), (size,)).copy()
-    roots = numpy.full(size, numpy.nan)
-    under = numpy.zeros(size, dtype=bool)
-    over = numpy.zeros(size, dtype=bool)
-    which = numpy.flatnonzero(active)
-    if not len(which):
-        return roots, under, over
-
-    # Ends of the bracket
-    low_value = numpy.full(size, numpy.nan)
-    high_value = numpy.full(size, numpy.nan)
-    ends, _ = function(numpy.concatenate([low[which], high[which]]), numpy.concatenate([which, which]))
-    low_value[which], high_value[which] = ends[:len(which)], ends[len(which):]
-    under[which] = low_value[which] > 0
-    over[which] = high_value[which] < 0
-    exact_low = which[low_value[which] == 0]
-    exact_high = which[high_value[which] == 0]
-    roots[exact_low] = low[exact_low]
-    roots[exact_high] = high[exact_high]
-    which = which[(low_value[which] < 0) & (high_value[which] > 0)]
-
-    # Start at the secant of the ends
-    with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
-        secant = (low * high_value - high * low_value) / (high_value - low_value)
-    trial = numpy.where((secant > low) & (secant < high), secant, 0.5 * (low + high))
-    moved = numpy.full(size, numpy.inf)
-
-    for _ in range(STEPS):
-        if not len(which):
-            return roots, under, over
-        x = trial[which]
-        value, slope = function(x, which)
-
-        # A point whose function has no value here has no root in the tables
-        lost = numpy.isnan(value)
-        if lost.any():
-            which, x, value, slope = which[~lost], x[~lost], value[~lost], slope[~lost]
-        rises = value > 0
-        low[which[~rises]], low_value[which[~rises]] = x[~rises], value[~rises]
-        high[which[rises]], high_value[which[rises]] = x[rises], value[rises]
-
-        a, b = low[which], high[which]
-        with numpy.errstate(invalid="ignore", divide="ignore", over="ignore"):
-            newton = x - value / slope
-        inside = numpy.isfinite(newton) & (newton > a) & (newton < b)
-        fast = inside & (numpy.abs(newton - x) <= 0.5 * moved[which])
-        step = numpy.where(fast, newton, 0.5 * (a + b))
-        scale = WIDTH * (numpy.maximum(1, numpy.abs(x)) if unit is None else unit(x))
-        done = (numpy.abs(value) <= RESIDUAL) | (b - a <= scale) | (inside & (numpy.abs(newton - x) <= scale))
-        roots[which[done]] = x[done]
-        moved[which] = numpy.abs(step - x)
-        trial[which] = step
-        which = which[~done]
-    raise MethodError(f"the search for {what} did not converge in {STEPS} steps")
-
+# The scan for the on state
 
 def _look(residual, state):
     """One row of a scan in rising I2: the number of stable crossings, the place of the highest one, and the place
@@ -430,15 +362,18 @@ class _Wiring:
         self.rows = rows
         self.unknowns = unknowns
         self.template = numpy.zeros((len(rows), 3, unknowns))
-        self.named = []
+        named = []
         for row, (_, _, _, changes) in enumerate(rows):
             for axis, change in enumerate(changes):
                 for column, factor in change.items():
                     if isinstance(factor, str):
                         sign, name = (-1.0, factor[1:]) if factor.startswith("-") else (1.0, factor)
-                        self.named.append((row, axis, column, sign, name))
+                        named.append((row, axis, column, sign, name))
                     else:
                         self.template[row, axis, column] = factor
+        self.names = sorted({name for *_, name in named})
+        self.named = tuple(numpy.array([entry[position] for entry in named]) for position in range(4))
+        self.quantity = numpy.array([self.names.index(entry[4]) for entry in named])
         self.flags = numpy.array([reader.EXTEND * extend + reader.NO_VSB_DERIVATIVE * (not any(changes[2]))
                                   for _, _, extend, changes in rows], dtype=numpy.uint8)
         self.plans = {}
@@ -446,33 +381,26 @@ class _Wiring:
     def read(self, sensor, vgs, vds, vsb, temperature_c, quantities):
         """ln(I) of every row at the biases (rows, points), with its derivatives on the unknowns (rows, points,
         unknowns), and a mask of the points with a row outside the tables."""
-        count = vgs.shape[1]
+        rows, count = vgs.shape
         plan = self.plans.get(count)
         if plan is None:
-            table = numpy.repeat([device.table for device, _, _, _ in self.rows], count)
-            terminal = numpy.repeat([reader.TERMINALS.index(terminal) for _, terminal, _, _ in self.rows], count)
+            table = numpy.repeat(numpy.array([device.table for device, _, _, _ in self.rows], dtype=numpy.int64),
+                                 count)
+            terminal = numpy.repeat(numpy.array([reader.TERMINALS.index(terminal) for _, terminal, _, _ in self.rows],
+                                                dtype=numpy.int64), count)
             units = numpy.array([device.log_units for device, _, _, _ in self.rows])[:, None]
             plan = self.plans[count] = table, terminal, numpy.repeat(self.flags, count), units
         table, terminal, flags, units = plan
-        values, gradients, outside = sensor.tables.read(table, terminal, flags, vgs.ravel(), vds.ravel(),
-                                                        vsb.ravel(), numpy.tile(temperature_c, len(self.rows)))
-        changes = numpy.empty((len(self.rows), count, 3, self.unknowns))
+        sensor.tables.count(table)
+        values, gradients, outside = sensor.tables.gather(table, terminal, flags, vgs.ravel(), vds.ravel(),
+                                                          vsb.ravel(), numpy.tile(temperature_c, rows))
+        changes = numpy.empty((rows, count, 3, self.unknowns))
         changes[:] = self.template[:, None]
-        for row, axis, column, sign, name in self.named:
-            changes[row, :, axis, column] = sign * quantities[name]
-        rates = numpy.einsum("rpa,rpak->rpk", gradients.reshape(len(self.rows), count, 3), changes)
-        return values.reshape(len(self.rows), count) + units, rates, outside.reshape(len(self.rows), count).any(axis=0)
-
-
-def _summed(*terms):
-    """ln of a sum of currents, each term (level, rate, sign) a current sign·exp(level) with the derivatives
-    rate of its level, and the derivatives of that logarithm. A sum at or below zero gives NaN."""
-    currents = [sign * numpy.exp(level) for level, _, sign in terms]
-    total = sum(currents)
-    change = sum(current[:, None] * rate for current, (_, rate, _) in zip(currents, terms))
-    with numpy.errstate(invalid="ignore", divide="ignore"):
-        positive = total > 0
-        return numpy.where(positive, numpy.log(numpy.where(positive, total, 1.0)), numpy.nan), change / total[:, None]
+        row, axis, column, sign = self.named
+        changes[row, :, axis, column] = sign[:, None] * numpy.array([quantities[name] for name in self.names])[
+            self.quantity]
+        rates = numpy.einsum("rpa,rpak->rpk", gradients.reshape(rows, count, 3), changes)
+        return values.reshape(rows, count) + units, rates, outside.reshape(rows, count).any(axis=0)
 
 
 def _solve(matrices, sides):
@@ -594,30 +522,30 @@ class Sensor:
     def _along(self, device, base, direction, temperature_c, target, low, high, active, what):
         """For each active point the v in [low, high] where ln(ID) of the device at the biases
         base + v·direction, each (points, 3) in (VGS, VDS, VSB), rises through target. Returns the roots and
-        the masks of the points whose root lies below low and above high, as _root does."""
+        the masks of the points whose root lies below low and above high, and the source current at each root.
+        The search is Tables.solve's."""
         size = len(active)
-        roots = numpy.full(size, numpy.nan)
-        under = numpy.zeros(size, dtype=bool)
-        over = numpy.zeros(size, dtype=bool)
+        roots, source = numpy.full(size, numpy.nan), numpy.full(size, numpy.nan)
+        under, over = numpy.zeros(size, dtype=bool), numpy.zeros(size, dtype=bool)
         which = numpy.flatnonzero(active)
         if not len(which):
-            return roots, under, over
+            return roots, under, over, source
 
-        def each(value):
-            return numpy.broadcast_to(numpy.asarray(value, dtype=float), (size,))[which]
+        def each(value, shape=()):
+            return numpy.broadcast_to(numpy.asarray(value, dtype=float), (size, *shape))[which]
 
-        base = numpy.broadcast_to(numpy.asarray(base, dtype=float), (size, 3))[which]
-        direction = numpy.broadcast_to(numpy.asarray(direction, dtype=float), (size, 3))[which]
-        found, states = self.tables.solve(numpy.full(len(which), device.table), numpy.zeros(len(which)),
-                                          numpy.zeros(len(which)), base, direction, each(temperature_c),
-                                          each(target) - device.log_units, each(low), each(high), STEPS, RESIDUAL,
-                                          WIDTH)
+        count = len(which)
+        found, levels, states = self.tables.solve(
+            numpy.full(count, device.table), numpy.zeros(count), numpy.zeros(count), each(base, (3,)),
+            each(direction, (3,)), each(temperature_c), each(target) - device.log_units, each(low), each(high), STEPS,
+            RESIDUAL, WIDTH)
         if (states & reader.UNSETTLED).any():
             raise MethodError(f"the search for {what} did not converge in {STEPS} steps")
         roots[which] = found
         under[which] = (states & reader.ROOT_BELOW) > 0
         over[which] = (states & reader.ROOT_ABOVE) > 0
-        return roots, under, over
+        source[which] = device.units * (numpy.exp(levels[:, 0]) - numpy.exp(levels[:, 1]))
+        return roots, under, over, source
 
     # The scan: each loop solved in turn for a given right-branch current
 
@@ -625,24 +553,22 @@ class Sensor:
         """V(INJECT) where the pull-up MS3 meets the sense device MS2, the current of MS3, and the drain and
         source currents of MS1, whose source feeds node A."""
         pullup, sense, injector = self.devices["MS3"], self.devices["MS2"], self.devices["MS1"]
-
-        def balance(z, subset):
-            points = which[subset]
-            above, below, rate = _logistic(z, vdd[points])
-            (sensed, sense_rate), (pulled, pull_rate) = self._read([
-                (sense, "drain", va[points], above, 0.0, temperature_c[points], False, False),
-                (pullup, "drain", vdd[points], below, 0.0, temperature_c[points], False, False)])
-            return sensed - pulled, (sense_rate[:, 1] + pull_rate[:, 1]) * rate
-
-        # Both ends of the bracket stay a nanovolt inside the supply, where both currents are finite
-        everywhere = numpy.ones(len(which), dtype=bool)
-        high = _logit(vdd[which] - NANOVOLT, vdd[which])
-        z, under, over = _root(balance, -high, high, everywhere, "the start-up node INJECT",
-                               unit=lambda z: 1 / _logistic(z, 1.0)[2])
-        z[under] = -high[under]
-        z[over] = high[over]
-        inject, below, _ = _logistic(z, vdd[which])
         va, vdd, temperature_c = va[which], vdd[which], temperature_c[which]
+        count = len(which)
+
+        # INJECT is solved through its logistic unknown, with both ends a nanovolt inside the supply
+        zero = numpy.zeros(count)
+        base = [numpy.column_stack([va, zero, zero]), numpy.column_stack([vdd, zero, zero])]
+        direction = numpy.tile([0.0, 1.0, 0.0], (2, count, 1))
+        high = _logit(vdd - NANOVOLT, vdd)
+        z, states = self.tables.balance(
+            [numpy.full(count, sense.table), numpy.full(count, pullup.table)], numpy.zeros((2, count)),
+            numpy.full((2, count), reader.NO_VSB_DERIVATIVE), base, direction, vdd, temperature_c,
+            numpy.full(count, pullup.log_units - sense.log_units), -high, high, STEPS, RESIDUAL, WIDTH)
+        if (states & reader.UNSETTLED).any():
+            raise MethodError(f"the search for the start-up node INJECT did not converge in {STEPS} steps")
+        z = numpy.where(states & reader.ROOT_BELOW, -high, numpy.where(states & reader.ROOT_ABOVE, high, z))
+        inject, below, _ = _logistic(z, vdd)
         bias = (inject - va, _positive(vdd - va), va, temperature_c)
         (pulled, _), (drain, _), (bulk, _) = self._read([
             (pullup, "drain", vdd, below, 0.0, temperature_c, False, False),
@@ -650,16 +576,16 @@ class Sensor:
         return inject, numpy.exp(pulled), numpy.exp(drain), numpy.exp(drain) - numpy.exp(bulk)
 
     def _node_a(self, drain, vout, log_i2, t, vdd, state):
-        """Node A, the gate of M2, where M2 carries I2 from its drain voltage to VOUT. Marks the points whose
-        VGS2 lies outside the supply or whose node A lies beyond the tables."""
+        """Node A, the gate of M2, where M2 carries I2 from its drain voltage to VOUT, and M2's source current
+        there. Marks the points whose VGS2 lies outside the supply or whose node A lies beyond the tables."""
         base = numpy.column_stack([numpy.zeros(len(vout)), _positive(drain - vout), vout])
-        vgs2, under, over = self._along(self.devices["M2"], base, (1.0, 0.0, 0.0), t, log_i2, 0.0, vdd - vout,
-                                        state == ON, "VGS2")
+        vgs2, under, over, source = self._along(self.devices["M2"], base, (1.0, 0.0, 0.0), t, log_i2, 0.0,
+                                                vdd - vout, state == ON, "VGS2")
         state[under] = BELOW
         state[over] = ABOVE
         va = vout + vgs2
         state[(state == ON) & (va > self.limits["vsb"][1])] = OUTSIDE
-        return va
+        return va, source
 
     def _output(self, drain, floor, over, log_i2, resistance, t, vdd, state):
         """VOUT, node A and the source current of M2, where M2 carries I2 into its drain and the resistance
@@ -682,10 +608,9 @@ class Sensor:
             trial[(trial == ON) & (floor >= vdd - previous)] = ABOVE
             trial[(trial == ON) & (previous > vsb_max)] = OUTSIDE
             trial[(trial == ON) & (over | (drain <= previous))] = ABOVE
-            va = self._node_a(drain, previous, log_i2, t, vdd, trial)
+            va, passed = self._node_a(drain, previous, log_i2, t, vdd, trial)
             on = numpy.flatnonzero(trial == ON)
-            source[on] = self._current(m2, va[on] - previous[on], drain[on] - previous[on], previous[on], t[on],
-                                       terminal="source")
+            source[on] = passed[on]
             empty = on[~(source[on] > 0)]
             start[empty] = trial[empty] = BELOW
             on = numpy.flatnonzero(trial == ON)
@@ -716,8 +641,8 @@ class Sensor:
 
         # Peaking input M3 at I2, with VSD3 = VSG3 - I2·R4
         zero = numpy.zeros(size)
-        vsg3, _, over = self._along(m3, numpy.column_stack([zero, -drop, zero]), (1.0, 1.0, 0.0), t, log_i2, drop,
-                                    vdd, state == ON, "VSG3")
+        vsg3, _, over, _ = self._along(m3, numpy.column_stack([zero, -drop, zero]), (1.0, 1.0, 0.0), t, log_i2,
+                                       drop, vdd, state == ON, "VSG3")
         vsd3 = _positive(vsg3 - drop)
         ve = vdd - vsg3
 
@@ -734,13 +659,13 @@ class Sensor:
 
         # Diode stack M5, M6 under M1. A stack that cannot carry I1 below node A needs more than A has.
         diode = (1.0, 1.0, 0.0)
-        vn5, _, over = self._along(m5, 0.0, diode, t, log_i1, 0.0, va, state == ON, "VGS5")
+        vn5, _, over, _ = self._along(m5, 0.0, diode, t, log_i1, 0.0, va, state == ON, "VGS5")
         residual[over] = numpy.inf
         stack = (state == ON) & ~over
         state[stack & (vn5 > vsb_max)] = OUTSIDE
         stack &= state == ON
-        vgs6, _, over = self._along(m6, numpy.column_stack([zero, zero, vn5]), diode, t, log_i1, 0.0,
-                                    _positive(va - vn5), stack, "VGS6")
+        vgs6, _, over, _ = self._along(m6, numpy.column_stack([zero, zero, vn5]), diode, t, log_i1, 0.0,
+                                       _positive(va - vn5), stack, "VGS6")
         residual[over] = numpy.inf
         stack &= ~over
         vn6 = vn5 + vgs6
@@ -766,7 +691,7 @@ class Sensor:
         unknowns = numpy.full((size, 6), numpy.nan)
 
         # Upper mirror input M4, a diode at I2
-        vsg4, _, over = self._along(m4, 0.0, (1.0, 1.0, 0.0), t, log_i2, 0.0, vdd, state == ON, "VSG4")
+        vsg4, _, over, _ = self._along(m4, 0.0, (1.0, 1.0, 0.0), t, log_i2, 0.0, vdd, state == ON, "VSG4")
         vb = vdd - vsg4
 
         # Pass device M2 at I2 sets node A, and R1b and R1a take its source current
@@ -778,24 +703,23 @@ class Sensor:
         r2 = p["R2"]
         top = numpy.minimum(numpy.minimum(vsg4, _positive(vdd - va)), vsb_max)
 
-        def degeneration(w, points):
-            x = numpy.exp(w)
-            bias = (_positive(vsg4[points] - x), _positive(vdd[points] - x - va[points]), x, t[points])
-            (drain, drain_rate), (bulk, bulk_rate) = self._read([(m3, "drain", *bias, False, True),
-                                                                 (m3, "bulk", *bias, False, True)])
-            direction = numpy.array([-1.0, -1.0, 1.0])
-            source = numpy.exp(drain) - numpy.exp(bulk)
-            with numpy.errstate(divide="ignore", invalid="ignore"):
-                rate = (numpy.exp(drain) * (drain_rate @ direction) - numpy.exp(bulk) * (bulk_rate @ direction)) * x
-                value = numpy.where(source > 0, w - numpy.log(r2[points]) - numpy.log(source), numpy.inf)
-                slope = numpy.where(source > 0, 1 - rate / source, numpy.nan)
-            return value, slope
-
         with numpy.errstate(divide="ignore"):
             log_top = numpy.log(top)
         wide = (state == ON) & (top > 0)
-        log_drop, under, over = _root(degeneration, numpy.log(NANOVOLT * 1e-3), log_top, wide, "the drop on R2",
-                                      unit=lambda w: numpy.maximum(numpy.exp(-w), 1))
+        log_drop, under, over = numpy.full(size, numpy.nan), numpy.zeros(size, dtype=bool), numpy.zeros(size, dtype=bool)
+        which = numpy.flatnonzero(wide)
+        if len(which):
+            count = len(which)
+            found, states = self.tables.degenerate(
+                numpy.full(count, m3.table), numpy.zeros(count),
+                numpy.column_stack([vsg4[which], vdd[which] - va[which], numpy.zeros(count)]),
+                numpy.tile([-1.0, -1.0, 1.0], (count, 1)), t[which], numpy.log(r2[which]) + m3.log_units,
+                numpy.full(count, math.log(NANOVOLT * 1e-3)), log_top[which], STEPS, RESIDUAL, WIDTH)
+            if (states & reader.UNSETTLED).any():
+                raise MethodError(f"the search for the drop on R2 did not converge in {STEPS} steps")
+            log_drop[which] = found
+            under[which] = (states & reader.ROOT_BELOW) > 0
+            over[which] = (states & reader.ROOT_ABOVE) > 0
         state[over | ((state == ON) & ~wide)] = OUTSIDE
         drop = numpy.exp(log_drop)
         on = numpy.flatnonzero(state == ON)
@@ -859,6 +783,13 @@ class Sensor:
                 if crossing is not None:
                     brackets[index] = rows[place, crossing], rows[place, crossing + 1]
                     starts[index] = unknowns[place, crossing + 1]
+
+                    # Where the lower side has a state too, start at the secant of the residual
+                    below, above = residual[place, crossing:crossing + 2]
+                    if numpy.isfinite(unknowns[place, crossing]).all() and numpy.isfinite(below):
+                        share = below / (below - above)
+                        starts[index] = unknowns[place, crossing] + share * (unknowns[place, crossing + 1]
+                                                                             - unknowns[place, crossing])
 
             # Before looking closer at an edge, Newton's steps from its rising side, which most often reach the
             # crossing that the closer looks would find
@@ -962,19 +893,24 @@ class Sensor:
         r3, r2, q2, rs2, rs3, r4_, rs1, qs1, r5, r6, r1_ = rates
 
         # Currents that add up, in logarithms with their derivatives
-        log_source2, source2_rate = _summed((l2, r2, 1), (b2, q2, -1))
-        log_i1, i1_rate = _summed((l4, r4_, 1), (ls1, rs1, 1), (bs1, qs1, -1))
-        invalid = outside | ~((vsd3 > 0) & (ve - vout > 0) & (vdd - va > 0) & (vgs2 > 0) & (vout > 0) & (vn5 > 0)
-                              & (vgs6 > 0) & (vgs1 > 0) & numpy.isfinite(log_source2) & numpy.isfinite(log_i1)
-                              & numpy.isfinite(levels).all(axis=0))
+        currents = numpy.exp(levels)
+        shares = currents[..., None] * rates
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            source2 = currents[1] - currents[2]
+            i1 = currents[5] + currents[6] - currents[7]
+            log_source2, log_i1 = numpy.log(source2), numpy.log(i1)
+            source2_rate = (shares[1] - shares[2]) / source2[:, None]
+            i1_rate = (shares[5] + shares[6] - shares[7]) / i1[:, None]
+            ranges = numpy.array([vsd3, ve - vout, vdd - va, vgs2, vout, vn5, vgs6, vgs1, source2, i1])
+        invalid = outside | ~(ranges.min(axis=0) > 0) | ~numpy.isfinite(levels).all(axis=0)
 
-        unit = numpy.eye(8)
         with numpy.errstate(divide="ignore", invalid="ignore"):
             residuals = numpy.column_stack([log_i1 - l1, l3 - u, l2 - u, numpy.log(vout / r1) - log_source2,
                                             ls2 - ls3, l5 - log_i1, l6 - log_i1])
-            jacobian = numpy.stack([i1_rate - r1_, r3 - unit[0], r2 - unit[0],
-                                    unit[3] / vout[:, None] - source2_rate, rs2 - rs3, r5 - i1_rate,
-                                    r6 - i1_rate], axis=1)
+            jacobian = numpy.stack([i1_rate - r1_, r3, r2, -source2_rate, rs2 - rs3, r5 - i1_rate, r6 - i1_rate],
+                                   axis=1)
+        jacobian[:, 1:3, 0] -= 1
+        jacobian[:, 3, 3] += 1 / vout
         return residuals, jacobian, invalid, levels
 
     def _wilson_widlar_wiring(self):
@@ -1035,20 +971,28 @@ class Sensor:
         l4, l2, b2, l3, b3, ls2, ls3, ls1, bs1, l1 = levels
         r4_, r2_, q2, r3, q3, rs2, rs3, rs1, qs1, r1_ = rates
 
-        log_source2, source2_rate = _summed((l2, r2_, 1), (b2, q2, -1))
-        log_source3, source3_rate = _summed((l3, r3, 1), (b3, q3, -1))
-        log_i1, i1_rate = _summed((l3, r3, 1), (ls1, rs1, 1), (bs1, qs1, -1))
-        invalid = outside | ~((vb - vout > 0) & (vsg3 > 0) & (vsd3 > 0) & (vdd - va > 0) & (vgs2 > 0) & (vout > 0)
-                              & numpy.isfinite(log_source2) & numpy.isfinite(log_source3) & numpy.isfinite(log_i1)
-                              & numpy.isfinite(levels).all(axis=0))
-
-        unit = numpy.eye(7)
+        # Currents that add up, in logarithms with their derivatives
+        currents = numpy.exp(levels)
+        shares = currents[..., None] * rates
         with numpy.errstate(divide="ignore", invalid="ignore"):
-            residuals = numpy.column_stack([log_i1 - l1, l4 - u, l2 - u, numpy.log(vout / (r1a + r1b)) - log_source2,
-                                            log_drop - numpy.log(r2) - log_source3, ls2 - ls3])
-            jacobian = numpy.stack([i1_rate - r1_, r4_ - unit[0], r2_ - unit[0],
-                                    unit[3] / vout[:, None] - source2_rate, unit[4] - source3_rate, rs2 - rs3],
-                                   axis=1)
+            source2 = currents[1] - currents[2]
+            source3 = currents[3] - currents[4]
+            i1 = currents[3] + currents[7] - currents[8]
+            log_source2, log_source3, log_i1 = numpy.log(source2), numpy.log(source3), numpy.log(i1)
+            source2_rate = (shares[1] - shares[2]) / source2[:, None]
+            source3_rate = (shares[3] - shares[4]) / source3[:, None]
+            i1_rate = (shares[3] + shares[7] - shares[8]) / i1[:, None]
+            ranges = numpy.array([vb - vout, vsg3, vsd3, vdd - va, vgs2, vout, source2, source3, i1])
+        invalid = outside | ~(ranges.min(axis=0) > 0) | ~numpy.isfinite(levels).all(axis=0)
+
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            residuals = numpy.column_stack([
+                log_i1 - l1, l4 - u, l2 - u, numpy.log(vout / (r1a + r1b)) - log_source2,
+                log_drop - numpy.log(r2) - log_source3, ls2 - ls3])
+            jacobian = numpy.stack([i1_rate - r1_, r4_, r2_, -source2_rate, -source3_rate, rs2 - rs3], axis=1)
+        jacobian[:, 1:3, 0] -= 1
+        jacobian[:, 3, 3] += 1 / vout
+        jacobian[:, 4, 4] += 1
         return residuals, jacobian, invalid, levels
 
     def _unknowns(self, point):

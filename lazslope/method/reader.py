@@ -41,9 +41,13 @@ def library():
         pointer = ctypes.c_void_p
         loaded.lazslope_read.argtypes = [ctypes.c_int64] + [pointer] * 14
         loaded.lazslope_read.restype = ctypes.c_int64
-        loaded.lazslope_solve.argtypes = [ctypes.c_int64] + [pointer] * 13 + [ctypes.c_int64, ctypes.c_double,
-                                                                              ctypes.c_double, pointer, pointer]
+        searches = [ctypes.c_int64, ctypes.c_double, ctypes.c_double]
+        loaded.lazslope_solve.argtypes = [ctypes.c_int64] + [pointer] * 13 + searches + [pointer] * 3
         loaded.lazslope_solve.restype = ctypes.c_int64
+        loaded.lazslope_balance.argtypes = [ctypes.c_int64] + [pointer] * 14 + searches + [pointer] * 2
+        loaded.lazslope_balance.restype = ctypes.c_int64
+        loaded.lazslope_degenerate.argtypes = [ctypes.c_int64] + [pointer] * 12 + searches + [pointer] * 2
+        loaded.lazslope_degenerate.restype = ctypes.c_int64
         _library = loaded
     return _library
 
@@ -180,6 +184,13 @@ class Tables:
             raise TableError(f"a read of {rows} rows was given arrays of other lengths")
         if rows and (table.min() < 0 or table.max() >= len(self.characteristics)):
             raise TableError(f"a read names a table outside the {len(self.characteristics)} it holds")
+        self.count(table)
+        return self.gather(table, terminal, flags, vgs, vds, vsb, temperature)
+
+    def gather(self, table, terminal, flags, vgs, vds, vsb, temperature):
+        """read for arrays that are already contiguous and of the library's types, whose table positions hold,
+        without checks and without counting the reads."""
+        rows = len(table)
         values = numpy.empty(rows)
         gradients = numpy.empty((rows, 3))
         outside = numpy.empty(rows, dtype=numpy.uint8)
@@ -187,34 +198,84 @@ class Tables:
                                 vds.ctypes.data, vsb.ctypes.data, temperature.ctypes.data, flags.ctypes.data,
                                 self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, values.ctypes.data,
                                 gradients.ctypes.data, outside.ctypes.data)
-        self._count(table)
         return values, gradients, outside.view(bool)
 
     def solve(self, table, terminal, flags, base, direction, temperature, target, low, high, steps, residual, width):
         """For each row the v in [low, high] where ln(I) at the biases base + v·direction rises through target,
         each of base and direction (rows, 3) in (VGS, VDS, VSB). The search is that of loop._root, run whole in
-        the library. Returns the roots, NaN where there is none in the bracket, and the states of the rows as
-        ROOT_BELOW, ROOT_ABOVE, LOST and UNSETTLED bits."""
-        table = numpy.ascontiguousarray(table, dtype=numpy.int64)
-        terminal = numpy.ascontiguousarray(terminal, dtype=numpy.int64)
-        flags = numpy.ascontiguousarray(flags, dtype=numpy.uint8)
-        base, direction = (numpy.ascontiguousarray(value, dtype=float) for value in (base, direction))
-        temperature, target, low, high = (numpy.ascontiguousarray(value, dtype=float)
-                                          for value in (temperature, target, low, high))
+        the library. Returns the roots, NaN where there is none in the bracket, ln(I) of the drain and of the
+        bulk at each root (rows, 2), and the states of the rows as ROOT_BELOW, ROOT_ABOVE, LOST and UNSETTLED
+        bits."""
         rows = len(table)
-        if base.shape != (rows, 3) or direction.shape != (rows, 3) or any(
-                len(value) != rows for value in (terminal, flags, temperature, target, low, high)):
-            raise TableError(f"a root search of {rows} rows was given arrays of other shapes")
-        roots = numpy.empty(rows)
-        states = numpy.empty(rows, dtype=numpy.uint8)
-        library().lazslope_solve(rows, self.records, table.ctypes.data, terminal.ctypes.data, flags.ctypes.data,
-                                 self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, base.ctypes.data,
-                                 direction.ctypes.data, temperature.ctypes.data, target.ctypes.data, low.ctypes.data,
-                                 high.ctypes.data, steps, residual, width, roots.ctypes.data, states.ctypes.data)
-        self._count(table)
+        arrays = self._arrays(rows, table=table, terminal=terminal, flags=flags, base=base, direction=direction,
+                              temperature=temperature, target=target, low=low, high=high)
+        roots, levels, states = numpy.empty(rows), numpy.empty((rows, 2)), numpy.empty(rows, dtype=numpy.uint8)
+        address = {name: value.ctypes.data for name, value in arrays.items()}
+        library().lazslope_solve(rows, self.records, address["table"], address["terminal"], address["flags"],
+                                 self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, address["base"],
+                                 address["direction"], address["temperature"], address["target"], address["low"],
+                                 address["high"], steps, residual, width, roots.ctypes.data, levels.ctypes.data,
+                                 states.ctypes.data)
+        self.count(numpy.asarray(table, dtype=numpy.int64))
+        return roots, levels, states
+
+    def balance(self, table, terminal, flags, base, direction, span, temperature, target, low, high, steps,
+                residual, width):
+        """For each row the z in [low, high] where the first device's ln(I) at base + span·σ(z)·direction rises
+        through the second's at its own base + span·σ(-z)·direction plus target, σ being the logistic function.
+        table, terminal and flags hold both devices, (2, rows), and base and direction (2, rows, 3). This is a
+        node between a device to one rail and a device to the other. Returns the roots and the states of
+        solve."""
+        rows = len(span)
+        arrays = self._arrays(2 * rows, table=numpy.ravel(table), terminal=numpy.ravel(terminal),
+                              flags=numpy.ravel(flags), base=numpy.reshape(base, (-1, 3)),
+                              direction=numpy.reshape(direction, (-1, 3)))
+        arrays.update(self._arrays(rows, span=span, temperature=temperature, target=target, low=low, high=high))
+        roots, states = numpy.empty(rows), numpy.empty(rows, dtype=numpy.uint8)
+        address = {name: value.ctypes.data for name, value in arrays.items()}
+        library().lazslope_balance(rows, self.records, address["table"], address["terminal"], address["flags"],
+                                   self.nodes, self.sizes.ctypes.data, self.strides.ctypes.data, address["base"],
+                                   address["direction"], address["span"], address["temperature"],
+                                   address["target"], address["low"], address["high"], steps, residual, width,
+                                   roots.ctypes.data, states.ctypes.data)
+        self.count(numpy.ravel(table).astype(numpy.int64))
         return roots, states
 
-    def _count(self, table):
+    def degenerate(self, table, flags, base, direction, temperature, target, low, high, steps, residual, width):
+        """For each row the w in [low, high] where ln(x) - ln(IS) rises through target, with x = exp(w) and IS
+        the source current of the row's device at base + x·direction, each (rows, 3). This is the drop on a
+        resistance, whose logarithm target is, that takes the device's source current and so moves the device's
+        own source. Returns the roots and the states of solve."""
+        rows = len(table)
+        arrays = self._arrays(rows, table=table, flags=flags, base=base, direction=direction,
+                              temperature=temperature, target=target, low=low, high=high)
+        roots, states = numpy.empty(rows), numpy.empty(rows, dtype=numpy.uint8)
+        address = {name: value.ctypes.data for name, value in arrays.items()}
+        library().lazslope_degenerate(rows, self.records, address["table"], address["flags"], self.nodes,
+                                      self.sizes.ctypes.data, self.strides.ctypes.data, address["base"],
+                                      address["direction"], address["temperature"], address["target"],
+                                      address["low"], address["high"], steps, residual, width, roots.ctypes.data,
+                                      states.ctypes.data)
+        self.count(arrays["table"])
+        return roots, states
+
+    def _arrays(self, rows, **arrays):
+        """Contiguous arrays of the library's types for a call of rows, each a row, or (rows, 3) for a bias
+        line. The caller must hold them until the call returns, since the library reads their addresses."""
+        types = {"table": numpy.int64, "terminal": numpy.int64, "flags": numpy.uint8}
+        held = {}
+        for name, value in arrays.items():
+            value = numpy.ascontiguousarray(value, dtype=types.get(name, float))
+            shape = (rows, 3) if name in ("base", "direction") else (rows,)
+            if value.shape != shape:
+                raise TableError(f"a search of {rows} rows was given {name} of the shape {value.shape}")
+            if name == "table" and rows and (value.min() < 0 or value.max() >= len(self.characteristics)):
+                raise TableError(f"a search names a table outside the {len(self.characteristics)} it holds")
+            held[name] = value
+        return held
+
+    def count(self, table):
+        """Count one read of each table that the rows name."""
         for characteristic, used in zip(self.characteristics,
                                         numpy.bincount(table, minlength=len(self.characteristics))):
             characteristic.reads += bool(used)

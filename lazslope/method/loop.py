@@ -511,13 +511,9 @@ class Sensor:
         ends = numpy.cumsum(counts)
         return [(values[end - count:end], gradients[end - count:end]) for end, count in zip(ends, counts)]
 
-    def _current(self, device, vgs, vds, vsb, temperature_c, terminal="drain"):
-        """The drain or source current of one device over points, NaN outside the tables."""
-        if terminal == "source":
-            (drain, _), (bulk, _) = self._read([(device, "drain", vgs, vds, vsb, temperature_c, False, False),
-                                                (device, "bulk", vgs, vds, vsb, temperature_c, False, False)])
-            return numpy.exp(drain) - numpy.exp(bulk)
-        return numpy.exp(self._read([(device, terminal, vgs, vds, vsb, temperature_c, False, False)])[0][0])
+    def _current(self, device, vgs, vds, vsb, temperature_c):
+        """The drain current of one device over points, NaN outside the tables."""
+        return numpy.exp(self._read([(device, "drain", vgs, vds, vsb, temperature_c, False, False)])[0][0])
 
     def _along(self, device, base, direction, temperature_c, target, low, high, active, what):
         """For each active point the v in [low, high] where ln(ID) of the device at the biases

@@ -68,3 +68,12 @@ and 67 s of that. The two-core run shared the machine with other work on the rem
 
 The tables then gained the bulk current and two VDS points. At commit b0f41f6 the whole of .ci/run took 214 s on
 8 cores and 458 s on two, with nothing else running, and the tests took 70 s and 71 s of that.
+
+Loop predictor
+--------------
+
+The loop predictor now reads the tables through a C library that ``make test`` builds first, and its tests gained
+the solver's edges, the table reader and the benchmark's own arithmetic, which loads libngspice. At commit
+e8ba711 the whole of .ci/run took 194 s on 8 cores and 456 s confined to two with ``taskset -c 0,1``, each in a
+fresh clone with an empty HOME and nothing else running, and the tests took 61 s and 65 s of that. ``make bench``
+is not part of .ci/run.

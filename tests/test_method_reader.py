@@ -139,6 +139,17 @@ def test_the_library_marks_roots_outside_the_bracket_lost_ones_and_unsettled_one
     assert numpy.isnan(roots).all()
 
 
+def test_a_search_of_garbled_rows_fails(tables):
+    tables, _ = tables
+    with pytest.raises(TableError, match="a search of 2 rows was given base of the shape \\(3,\\)"):
+        tables.solve(numpy.zeros(2), numpy.zeros(2), numpy.zeros(2), numpy.zeros(3), numpy.ones((2, 3)),
+                     numpy.full(2, 27.0), numpy.zeros(2), numpy.zeros(2), numpy.ones(2), loop.STEPS, loop.RESIDUAL,
+                     loop.WIDTH)
+    with pytest.raises(TableError, match="a search names a table outside the 3 it holds"):
+        tables.degenerate(numpy.array([5]), numpy.zeros(1), numpy.zeros((1, 3)), numpy.ones((1, 3)), [27.0], [0.0],
+                          [0.0], [1.0], loop.STEPS, loop.RESIDUAL, loop.WIDTH)
+
+
 def test_a_search_that_runs_out_of_steps_fails(monkeypatch):
     monkeypatch.setattr(loop, "STEPS", 2)
     with pytest.raises(MethodError, match="did not converge in 2 steps"):

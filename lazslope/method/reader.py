@@ -22,9 +22,6 @@ EXTEND = 1
 NO_VSB_DERIVATIVE = 2
 ROOT_BELOW, ROOT_ABOVE, LOST, UNSETTLED = 1, 2, 4, 8
 
-# Partial derivatives on the bias axes, in the order of the last axis of a read's gradient
-BIASES = ("vgs", "vds", "vsb")
-
 _library = None
 
 
@@ -131,7 +128,7 @@ class Characteristic:
         terminal = numpy.repeat([TERMINALS.index(name) for name in terminals], count)
         flags = numpy.full(rows, EXTEND if extend else 0)
         values, _, outside = self.alone.read(numpy.zeros(rows), terminal, flags,
-                                                 *(numpy.tile(value.ravel(), len(terminals)) for value in biases))
+                                             *(numpy.tile(value.ravel(), len(terminals)) for value in biases))
         if outside.any():
             where = numpy.flatnonzero(outside)[0] % count
             raise TableError(self.outside([value.ravel()[where] for value in biases], extend))
@@ -202,10 +199,11 @@ class Tables:
 
     def solve(self, table, terminal, flags, base, direction, temperature, target, low, high, steps, residual, width):
         """For each row the v in [low, high] where ln(I) at the biases base + v·direction rises through target,
-        each of base and direction (rows, 3) in (VGS, VDS, VSB). The search is that of loop._root, run whole in
-        the library. Returns the roots, NaN where there is none in the bracket, ln(I) of the drain and of the
-        bulk at each root (rows, 2), and the states of the rows as ROOT_BELOW, ROOT_ABOVE, LOST and UNSETTLED
-        bits."""
+        each of base and direction (rows, 3) in (VGS, VDS, VSB). The search runs whole in the library. It takes
+        Newton steps that stay inside the bracket and at least halve the last move, and halves the bracket
+        otherwise, until the value is within residual of zero or the bracket or step is narrower than width.
+        Returns the roots, NaN where there is none in the bracket, ln(I) of the drain and of the bulk at each
+        root (rows, 2), and the states of the rows as ROOT_BELOW, ROOT_ABOVE, LOST and UNSETTLED bits."""
         rows = len(table)
         arrays = self._arrays(rows, table=table, terminal=terminal, flags=flags, base=base, direction=direction,
                               temperature=temperature, target=target, low=low, high=high)
@@ -216,7 +214,7 @@ class Tables:
                                  address["direction"], address["temperature"], address["target"], address["low"],
                                  address["high"], steps, residual, width, roots.ctypes.data, levels.ctypes.data,
                                  states.ctypes.data)
-        self.count(numpy.asarray(table, dtype=numpy.int64))
+        self.count(arrays["table"])
         return roots, levels, states
 
     def balance(self, table, terminal, flags, base, direction, span, temperature, target, low, high, steps,
@@ -238,7 +236,7 @@ class Tables:
                                    address["direction"], address["span"], address["temperature"],
                                    address["target"], address["low"], address["high"], steps, residual, width,
                                    roots.ctypes.data, states.ctypes.data)
-        self.count(numpy.ravel(table).astype(numpy.int64))
+        self.count(arrays["table"])
         return roots, states
 
     def degenerate(self, table, flags, base, direction, temperature, target, low, high, steps, residual, width):

@@ -117,7 +117,7 @@ exist yet is marked *not built*.
      - 1936 table reads of 0.38 to 1.10 ms each for a 67-point sweep, whatever the number of points
      - major
      - VGS slopes computed once per table, every device of every point read in one call into a C library, and
-       the scan's single-device solves run whole in that library
+       the scan's root searches run whole in that library
      - the benchmark's reads per point and time per sweep (built, ``make bench``, see Performance)
    * - R23
      - a warm predictor timed against a cold ngspice, whose single runs swing by 1.7 times

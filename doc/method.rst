@@ -147,8 +147,9 @@ A read takes the monotone cubic of Table.current along VGS, VDS, VSB and tempera
 by the table's nodes, so they are computed once when a table is loaded, and each table is kept as records of a
 VGS cell's two values and two slopes. The rest, with the derivatives on VGS, VDS and VSB that Newton's steps use,
 is done for each row in a small C library (lazslope/method/interpolate.c, built by ``make library``), because
-numpy spent several microseconds a row on the 64 windows of each read. The library also runs whole root searches
-along a line of biases, which the scan's diode and mirror solves use. It agrees with Table.current to rounding,
+numpy spent several microseconds a row on the 64 windows of each read. The library also runs the scan's root
+searches whole: a device along a line of biases for the diodes and mirrors, the balance of MS2 and MS3 at INJECT,
+and the drop on R2 of the Wilson-Widlar sensor. It agrees with Table.current to rounding,
 and its gradients agree with central differences to 1e-4 (tests/test_method_reader.py). A table of 145 VGS
 points is held in about 72 MB at each corner in this form.
 

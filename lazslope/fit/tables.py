@@ -317,26 +317,45 @@ class Table:
         return math.exp(float(block))
 
 
+def inner_slope(before, after, step_before, step_after):
+    """The Fritsch and Carlson slope at an inner node from the secants before and after it."""
+    left, right = 2 * step_after + step_before, step_after + 2 * step_before
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        slope = (left + right) / (left / before + right / after)
+    return numpy.where(before * after > 0, slope, 0.0)
+
+
+def end_slope(first, second, near, far):
+    """A three-point slope at an end node from its secant and the next one, held to the sign of its secant."""
+    slope = ((2 * near + far) * first - near * second) / (near + far)
+    slope = numpy.where(numpy.sign(slope) != numpy.sign(first), 0.0, slope)
+    overshoot = (numpy.sign(first) != numpy.sign(second)) & (numpy.abs(slope) > 3 * numpy.abs(first))
+    return numpy.where(overshoot, 3 * first, slope)
+
+
 def _slopes(nodes, values, at):
     """Slope at node `at` of the monotone piecewise cubic through the nodes (Fritsch and Carlson)."""
     steps = numpy.diff(nodes)
     secants = numpy.diff(values, axis=0) / steps.reshape((-1,) + (1,) * (values.ndim - 1))
     if 0 < at < len(nodes) - 1:
-        before, after = secants[at - 1], secants[at]
-        left, right = 2 * steps[at] + steps[at - 1], steps[at] + 2 * steps[at - 1]
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            slope = (left + right) / (left / before + right / after)
-        return numpy.where(before * after > 0, slope, 0.0)
-
-    # End node: a three-point slope, held to the sign of the end secant
+        return inner_slope(secants[at - 1], secants[at], steps[at - 1], steps[at])
     if at == 0:
-        first, second, near, far = secants[0], secants[1], steps[0], steps[1]
-    else:
-        first, second, near, far = secants[-1], secants[-2], steps[-1], steps[-2]
-    slope = ((2 * near + far) * first - near * second) / (near + far)
-    slope = numpy.where(numpy.sign(slope) != numpy.sign(first), 0.0, slope)
-    overshoot = (numpy.sign(first) != numpy.sign(second)) & (numpy.abs(slope) > 3 * numpy.abs(first))
-    return numpy.where(overshoot, 3 * first, slope)
+        return end_slope(secants[0], secants[1], steps[0], steps[1])
+    return end_slope(secants[-1], secants[-2], steps[-1], steps[-2])
+
+
+def node_slopes(nodes, values):
+    """The slopes of _slopes at every node along the first axis of values at once."""
+    if len(nodes) == 2:
+        secant = (values[1] - values[0]) / (nodes[1] - nodes[0])
+        return numpy.stack([secant, secant])
+    steps = numpy.diff(nodes).reshape((-1,) + (1,) * (values.ndim - 1))
+    secants = numpy.diff(values, axis=0) / steps
+    slopes = numpy.empty_like(values)
+    slopes[1:-1] = inner_slope(secants[:-1], secants[1:], steps[:-1], steps[1:])
+    slopes[0] = end_slope(secants[0], secants[1], steps[0], steps[1])
+    slopes[-1] = end_slope(secants[-1], secants[-2], steps[-1], steps[-2])
+    return slopes
 
 
 def _hermite(nodes, index, fraction, values):

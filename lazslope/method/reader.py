@@ -11,7 +11,7 @@ import pathlib
 
 import numpy
 
-from ..fit.tables import TableError
+from ..fit.tables import TableError, node_slopes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 LIBRARY = ROOT / "build/lib/liblazslope_interpolate.so"
@@ -47,34 +47,6 @@ def library():
         loaded.lazslope_degenerate.restype = ctypes.c_int64
         _library = loaded
     return _library
-
-
-def _inner_slope(before, after, step_before, step_after):
-    left, right = 2 * step_after + step_before, step_after + 2 * step_before
-    slope = (left + right) / (left / before + right / after)
-    return numpy.where(before * after > 0, slope, 0.0)
-
-
-def _end_slope(first, second, near, far):
-    slope = ((2 * near + far) * first - near * second) / (near + far)
-    slope = numpy.where(numpy.sign(slope) != numpy.sign(first), 0.0, slope)
-    overshoot = (numpy.sign(first) != numpy.sign(second)) & (numpy.abs(slope) > 3 * numpy.abs(first))
-    return numpy.where(overshoot, 3 * first, slope)
-
-
-def node_slopes(nodes, values):
-    """Slopes at every node along the first axis of values, as Table.current takes them."""
-    if len(nodes) == 2:
-        secant = (values[1] - values[0]) / (nodes[1] - nodes[0])
-        return numpy.stack([secant, secant])
-    steps = numpy.diff(nodes).reshape((-1,) + (1,) * (values.ndim - 1))
-    secants = numpy.diff(values, axis=0) / steps
-    slopes = numpy.empty_like(values)
-    with numpy.errstate(divide="ignore", invalid="ignore"):
-        slopes[1:-1] = _inner_slope(secants[:-1], secants[1:], steps[:-1], steps[1:])
-    slopes[0] = _end_slope(secants[0], secants[1], steps[0], steps[1])
-    slopes[-1] = _end_slope(secants[-1], secants[-2], steps[-1], steps[-2])
-    return slopes
 
 
 class Characteristic:

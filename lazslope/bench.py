@@ -40,7 +40,7 @@ SCRATCH = "build/bench-scratch"
 GOAL = 0.1
 
 # A unit that no design uses, so that its tables are built from nothing
-NEW_UNIT = ("sg13_hv_nmos", 1.0, 2.0, 1)
+NEW_UNIT = ("sg13_hv_nmos", 1.0, 2.0, 1, 1)
 
 LINE_C = (loop.VDDMIN_C[0], REFERENCE_C, loop.VDDMIN_C[1])
 ALTER = f"alter vdd dc = {loop.NOMINAL_VDD:g}"

@@ -27,14 +27,17 @@ RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 # Resistor strips stay within the widths of the device data, which never extrapolates
 RESISTOR_WIDTH_UM = (0.5, 5.0)
 
-# Smallest drawn length of the kit's 3.3 V devices, and the smallest finger width with contacts
+# The kit's PCell limits of its 3.3 V devices. A finger narrower than 0.30 um gets no contacts.
 MIN_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+MAX_LENGTH_UM = 10.0
 MIN_FINGER_UM = 0.30
+MAX_FINGER_UM = 10.0
+MAX_FINGERS = 100
 FINGER_GRID_UM = 0.01
 GRID_UM = 0.005
 
-UNIT_KEYS = ("model", "width_um", "length_um", "fingers")
-DEVICE_KEYS = ("unit", "units")
+DEVICE_KEYS = ("model", "width_um", "length_um", "fingers", "units")
+STARTUP_KEYS = (*DEVICE_KEYS, "series")
 RESISTOR_KEYS = ("model", "width_um", "length_um", "strips")
 
 
@@ -44,19 +47,26 @@ class DesignError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Unit:
-    name: str
+    """One unit transistor, or a string of series units with one gate. The width is the total over the
+    fingers."""
     model: str
     width_um: float
     length_um: float
     fingers: int
+    series: int = 1
 
     @property
     def finger_um(self):
         return self.width_um / self.fingers
 
+    @property
+    def key(self):
+        return self.model, self.width_um, self.length_um, self.fingers, self.series
+
 
 @dataclasses.dataclass(frozen=True)
 class Device:
+    """A transistor of equal units in parallel."""
     name: str
     unit: Unit
     units: int
@@ -76,7 +86,6 @@ class Resistor:
 class Design:
     path: pathlib.Path
     cell: str
-    units: dict
     devices: dict
     resistors: dict
 
@@ -86,6 +95,11 @@ class Design:
         if cell != self.cell:
             raise DesignError(f"{self.path}: the array {name} belongs to {cell}, not to {self.cell}")
         return [self.devices[device] for device in names]
+
+    @property
+    def units(self):
+        """The distinct units of the design's transistors."""
+        return tuple(dict.fromkeys(device.unit for device in self.devices.values()))
 
 
 def _on_grid(value, grid):
@@ -118,30 +132,29 @@ def _count(path, where, key, value):
     return value
 
 
-def _unit(path, name, data):
-    where = f"unit.{name}"
-    _table(path, data, where, UNIT_KEYS)
-    if name in MODELS and data["model"] != MODELS[name]:
-        raise DesignError(f"{path}: [{where}] model must be {MODELS[name]}, not {data['model']!r}")
-    if data["model"] not in MODELS.values():
-        raise DesignError(f"{path}: [{where}] model must be one of {', '.join(MODELS.values())}, not {data['model']!r}")
-    unit = Unit(name, data["model"], _number(path, where, "width_um", data["width_um"]),
-                _number(path, where, "length_um", data["length_um"]), _count(path, where, "fingers", data["fingers"]))
-    if unit.length_um < MIN_LENGTH_UM[unit.model] - 1e-9 or not _on_grid(unit.length_um, GRID_UM):
-        raise DesignError(f"{path}: [{where}] length_um must be at least {MIN_LENGTH_UM[unit.model]} on a {GRID_UM} um grid, "
-                          f"not {unit.length_um}")
-    if unit.finger_um < MIN_FINGER_UM - 1e-9 or not _on_grid(unit.finger_um, FINGER_GRID_UM):
-        raise DesignError(f"{path}: [{where}] a finger of width_um/fingers = {unit.finger_um:g} um must be at least "
-                          f"{MIN_FINGER_UM} um and a multiple of {FINGER_GRID_UM} um")
-    return unit
-
-
-def _device(path, name, data, units):
+def _device(path, name, data, model, startup):
     where = f"device.{name}"
-    _table(path, data, where, DEVICE_KEYS)
-    if data["unit"] not in units:
-        raise DesignError(f"{path}: [{where}] unit {data['unit']!r} has no [unit.{data['unit']}] table")
-    return Device(name, units[data["unit"]], _count(path, where, "units", data["units"]))
+    _table(path, data, where, STARTUP_KEYS if startup else DEVICE_KEYS)
+    if data["model"] != model:
+        raise DesignError(f"{path}: [{where}] model must be {model}, not {data['model']!r}")
+    unit = Unit(model, _number(path, where, "width_um", data["width_um"]),
+                _number(path, where, "length_um", data["length_um"]), _count(path, where, "fingers", data["fingers"]),
+                _count(path, where, "series", data["series"]) if startup else 1)
+    low = MIN_LENGTH_UM[model]
+    if not low - 1e-9 <= unit.length_um <= MAX_LENGTH_UM + 1e-9 or not _on_grid(unit.length_um, GRID_UM):
+        raise DesignError(f"{path}: [{where}] length_um must lie from {low} to {MAX_LENGTH_UM} um on a {GRID_UM} um "
+                          f"grid, not {unit.length_um}")
+    if unit.fingers > MAX_FINGERS:
+        raise DesignError(f"{path}: [{where}] fingers must be at most {MAX_FINGERS}, not {unit.fingers}")
+    if not MIN_FINGER_UM - 1e-9 <= unit.finger_um <= MAX_FINGER_UM + 1e-9 or not _on_grid(unit.finger_um,
+                                                                                          FINGER_GRID_UM):
+        raise DesignError(f"{path}: [{where}] a finger of width_um/fingers = {unit.finger_um:g} um must lie from "
+                          f"{MIN_FINGER_UM} to {MAX_FINGER_UM} um and be a multiple of {FINGER_GRID_UM} um")
+    units = _count(path, where, "units", data["units"])
+    if units % 2:
+        raise DesignError(f"{path}: [{where}] units must be even, so that half lie in each row of an array and "
+                          f"every device is drawn alike, not {units}")
+    return Device(name, unit, units)
 
 
 def _resistor(path, name, data):
@@ -174,49 +187,66 @@ def read(path):
         raise DesignError(f"{path}: not valid TOML: {error}") from None
 
     for key in data:
-        if key not in ("cell", "unit", "device", "resistor"):
+        if key not in ("cell", "device", "resistor"):
             raise DesignError(f"{path}: unknown key '{key}'")
-    for key in ("cell", "unit", "device", "resistor"):
+    for key in ("cell", "device", "resistor"):
         if key not in data:
             raise DesignError(f"{path}: no key '{key}'")
     cell = data["cell"]
-    arrays = EVERY_ARRAY
-    in_arrays = [name for owner, _, names in arrays.values() if owner == cell for name in names]
+    in_arrays = {name: MODELS[kind] for owner, kind, names in EVERY_ARRAY.values() if owner == cell
+                 for name in names}
     if not in_arrays or cell not in STARTUP:
         raise DesignError(f"{path}: cell {cell!r} is no sensor of ours")
-    known = in_arrays + list(STARTUP[cell])
+    models = {**in_arrays, **STARTUP[cell]}
 
-    for key in ("unit", "device", "resistor"):
+    for key in ("device", "resistor"):
         if not isinstance(data[key], dict):
             raise DesignError(f"{path}: '{key}' must hold tables")
-    units = {name: _unit(path, name, table) for name, table in data["unit"].items()}
-    devices = {name: _device(path, name, table, units) for name, table in data["device"].items()}
-    resistors = {name: _resistor(path, name, table) for name, table in data["resistor"].items()}
-
-    for array, (owner, kind, names) in arrays.items():
-        if owner != cell:
-            continue
-        for name in names:
-            if name not in devices:
-                raise DesignError(f"{path}: no table [device.{name}], which the array {array} holds")
-            if devices[name].unit.name != kind:
-                raise DesignError(f"{path}: [device.{name}] must be built of {kind} units, not {devices[name].unit.name}")
-            if devices[name].units % 2:
-                raise DesignError(f"{path}: [device.{name}] units must be even, so that half lie in each row, "
-                                  f"not {devices[name].units}")
-    for name, model in STARTUP[cell].items():
-        if name not in devices:
-            raise DesignError(f"{path}: no table [device.{name}], which the start-up holds")
-        if devices[name].unit.model != model:
-            raise DesignError(f"{path}: [device.{name}] must be built of {model} units, not "
-                              f"{devices[name].unit.model}")
-    for name in devices:
-        if name not in known:
+    for name in data["device"]:
+        if name not in models:
             raise DesignError(f"{path}: [device.{name}] is no device of {cell}")
+    for array, (owner, _, names) in EVERY_ARRAY.items():
+        for name in names if owner == cell else ():
+            if name not in data["device"]:
+                raise DesignError(f"{path}: no table [device.{name}], which the array {array} holds")
+    for name in STARTUP[cell]:
+        if name not in data["device"]:
+            raise DesignError(f"{path}: no table [device.{name}], which the start-up holds")
+    devices = {name: _device(path, name, table, models[name], name in STARTUP[cell])
+               for name, table in data["device"].items()}
+
     for name in RESISTORS[cell]:
-        if name not in resistors:
+        if name not in data["resistor"]:
             raise DesignError(f"{path}: no table [resistor.{name}], which {cell} holds")
-    for name in resistors:
+    for name in data["resistor"]:
         if name not in RESISTORS[cell]:
             raise DesignError(f"{path}: [resistor.{name}] is no resistor of {cell}")
-    return Design(path, cell, units, devices, resistors)
+    resistors = {name: _resistor(path, name, table) for name, table in data["resistor"].items()}
+    return Design(path, cell, devices, resistors)
+
+
+def _value(value):
+    """A TOML number: whole numbers as they are, lengths rounded to a thousandth of a um."""
+    if isinstance(value, int):
+        return str(value)
+    return repr(round(float(value), 3))
+
+
+def text(design, header):
+    """The TOML text of a design that read() gives back, with the lines of header as comments on top. The
+    devices come in array order, then the start-up, then the resistors."""
+    lines = [f"# {line}" if line else "#" for line in header]
+    lines += [f'cell = "{design.cell}"']
+    names = [name for owner, _, members in EVERY_ARRAY.values() if owner == design.cell for name in members]
+    for name in (*names, *STARTUP[design.cell]):
+        device = design.devices[name]
+        unit = device.unit
+        lines += ["", f"[device.{name}]", f'model = "{unit.model}"', f"width_um = {_value(unit.width_um)}",
+                  f"length_um = {_value(unit.length_um)}", f"fingers = {unit.fingers}", f"units = {device.units}"]
+        if name in STARTUP[design.cell]:
+            lines.append(f"series = {unit.series}")
+    for name in RESISTORS[design.cell]:
+        resistor = design.resistors[name]
+        lines += ["", f"[resistor.{name}]", f'model = "{resistor.model}"', f"width_um = {_value(resistor.width_um)}",
+                  f"length_um = {_value(resistor.length_um)}", f"strips = {resistor.strips}"]
+    return "\n".join(lines) + "\n"

@@ -28,7 +28,7 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4)
 # VGS = 2.4 V, which only the transient fallback had hidden, and at 1e-18 A a PMOS sweep prints a negative current.
 ABSTOL_A = 1e-16
 
-FORMAT = 2
+FORMAT = 3
 GENERATOR = "lazslope.fit.tables"
 AXES = ("vgs", "vds", "vsb", "temperature_c")
 
@@ -40,7 +40,7 @@ AXES = ("vgs", "vds", "vsb", "temperature_c")
 TERMINALS = ("drain", "bulk")
 ARRAYS = {"drain": "current", "bulk": "bulk_current"}
 READINGS = ("drain", "source", "bulk")
-METADATA = ("kit", "model", "width_um", "length_um", "fingers", "corner", "format", "generator")
+METADATA = ("kit", "model", "width_um", "length_um", "fingers", "series", "corner", "format", "generator")
 
 
 class TableError(FitError):
@@ -48,22 +48,25 @@ class TableError(FitError):
 
 
 def units(design_paths):
-    """The unit transistors of the designs as (model, width_um, length_um, fingers), sorted, each once."""
+    """The unit transistors of the designs as (model, width_um, length_um, fingers, series), sorted, each once.
+    series counts the units of a string in series with one gate, and is 1 for a single unit."""
     found = set()
     for path in design_paths:
-        for unit in design.read(path).units.values():
-            found.add((unit.model, unit.width_um, unit.length_um, unit.fingers))
+        for unit in design.read(path).units:
+            found.add(unit.key)
     return tuple(sorted(found))
 
 
 def describe(unit):
-    model, width_um, length_um, fingers = unit
-    return f"{model} w={width_um:g} l={length_um:g} ng={fingers}"
+    model, width_um, length_um, fingers, series = unit
+    text = f"{model} w={width_um:g} l={length_um:g} ng={fingers}"
+    return text if series == 1 else f"{text}, {series} in series"
 
 
 def path_of(out, kit_name, unit, corner):
-    model, width_um, length_um, fingers = unit
-    return pathlib.Path(out) / kit_name / f"{model}_w{width_um:g}_l{length_um:g}_ng{fingers}" / f"{corner}.npz"
+    model, width_um, length_um, fingers, series = unit
+    name = f"{model}_w{width_um:g}_l{length_um:g}_ng{fingers}" + ("" if series == 1 else f"_s{series}")
+    return pathlib.Path(out) / kit_name / name / f"{corner}.npz"
 
 
 def _words(values):
@@ -73,7 +76,10 @@ def _words(values):
 def deck(unit, corner, temperature_c, kit):
     """One temperature of a table: a VGS sweep at every VSB and VDS, with a tagged line of drain currents and one
     of bulk currents per sweep."""
-    model, width_um, length_um, fingers = unit
+    model, width_um, length_um, fingers, series = unit
+
+    # A string shares its gate and bulk, and its inner nodes are n1, n2 and so on
+    chain = ["d", *(f"n{index}" for index in range(1, series)), "inner"]
 
     # The PMOS sees every bias negated and its drain current flows into Vd, so both devices print magnitudes.
     # Vd and Vg return to node s, so Vs carries the bulk current, and Vsource measures the source current.
@@ -82,7 +88,8 @@ def deck(unit, corner, temperature_c, kit):
     else:
         sign, current, bulk = "-", "i(Vd)", "i(Vd) - i(Vsource)"
     lines = [f"* table of {describe(unit)} at {corner}, {temperature_c:g} C", *kit.libraries(mos=corner),
-             f"XM1 d g inner 0 {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vsource s inner dc 0",
+             *(f"XM{index + 1} {chain[index]} g {chain[index + 1]} 0 {model} w={width_um:g}u l={length_um:g}u "
+               f"ng={fingers}" for index in range(series)), "Vsource s inner dc 0",
              "Vs s 0 dc 0", "Vg g s dc 0", "Vd d s dc 0", f".option abstol={ABSTOL_A:g}",
              ".control", simulator.NO_TRANSIENT, f"option temp={temperature_c:g}",
              f"foreach vsb {_words(VSB)}", f"alter Vs dc = {sign}$vsb",
@@ -151,7 +158,7 @@ def _write(path, arrays):
 
 def build(unit, corners, folder, out, kit, workers=None, ngspice="ngspice", temperatures_c=TEMPERATURES_C):
     """Simulate one unit at each corner and write out/<kit>/<unit>/<corner>.npz. Returns the files written."""
-    model, width_um, length_um, fingers = unit
+    model, width_um, length_um, fingers, series = unit
     if model not in MOS_MODELS:
         raise FitError(f"{describe(unit)}: tables are built for {', '.join(MOS_MODELS)} only")
     corners = tuple(dict.fromkeys(corners))
@@ -179,7 +186,7 @@ def build(unit, corners, folder, out, kit, workers=None, ngspice="ngspice", temp
     written = []
     for corner, (currents, bulk_currents) in tables.items():
         metadata = {"kit": kit.name, "model": model, "width_um": float(width_um), "length_um": float(length_um),
-                    "fingers": int(fingers), "corner": corner, "format": FORMAT,
+                    "fingers": int(fingers), "series": int(series), "corner": corner, "format": FORMAT,
                     "generator": f"{GENERATOR}, ngspice dc sweeps at abstol = {ABSTOL_A:g} A"}
         path = path_of(out, kit.name, unit, corner)
         _write(path, {"vgs": numpy.array(VGS), "vds": numpy.array(VDS), "vsb": numpy.array(VSB),
@@ -208,12 +215,13 @@ def _metadata(path, array):
     for key in ("kit", "corner"):
         if not isinstance(metadata[key], str) or not metadata[key]:
             raise TableError(f"{path}: the {key} {metadata[key]!r} is no name")
-    for key in ("width_um", "length_um", "fingers"):
+    for key in ("width_um", "length_um", "fingers", "series"):
         value = metadata[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise TableError(f"{path}: {key} {value!r} is not a positive number")
-    if not isinstance(metadata["fingers"], int):
-        raise TableError(f"{path}: fingers {metadata['fingers']!r} is not a whole number")
+    for key in ("fingers", "series"):
+        if not isinstance(metadata[key], int):
+            raise TableError(f"{path}: {key} {metadata[key]!r} is not a whole number")
     return metadata
 
 
@@ -377,10 +385,9 @@ def table(out, kit, unit, corner):
         raise TableError(f"no table for {describe(unit)} at {corner} in {pathlib.Path(out) / kit_name}; "
                          f"make tables builds the tables of every design")
     loaded = Table.load(path)
-    model, width_um, length_um, fingers = unit
     held = loaded.metadata
-    found = (held["model"], held["width_um"], held["length_um"], held["fingers"])
-    if (held["kit"], found, held["corner"]) != (kit_name, (model, width_um, length_um, fingers), corner):
+    found = tuple(held[key] for key in ("model", "width_um", "length_um", "fingers", "series"))
+    if (held["kit"], found, held["corner"]) != (kit_name, tuple(unit), corner):
         raise TableError(f"{path}: holds {describe(found)} at {held['corner']} of {held['kit']}, not "
                          f"{describe(unit)} at {corner} of {kit_name}")
     return loaded

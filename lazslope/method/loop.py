@@ -324,7 +324,7 @@ def _cached(kind, path, load):
 
 
 def _characteristic(tables, unit, corner):
-    key = (unit.model, unit.width_um, unit.length_um, unit.fingers)
+    key = unit.key
     path = device_tables.path_of(tables, KIT, key, corner)
     return _cached("table", path, lambda: reader.Characteristic(device_tables.table(tables, KIT, key, corner)))
 

@@ -1,60 +1,71 @@
 # Design reader case: M5 without its unit count.
+# Written by tests/cases/design/write_cases.py.
 cell = "widlar_peaking"
 
-# One unit transistor of each type. The width is the unit's total over its fingers.
-[unit.nmos]
+[device.M1]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+
+[device.M5]
 model = "sg13_hv_nmos"
 width_um = 4.0
 length_um = 5.0
 fingers = 1
 
-[unit.pmos]
+[device.M6]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 4
+
+[device.M2]
+model = "sg13_hv_nmos"
+width_um = 0.8
+length_um = 2.5
+fingers = 2
+units = 6
+
+[device.M3]
 model = "sg13_hv_pmos"
 width_um = 2.0
 length_um = 5.0
 fingers = 1
-
-# Each device is a whole, even number of units, half in each row of its mirror array.
-[device.M1]
-unit = "nmos"
-units = 2
-
-[device.M5]
-unit = "nmos"
-
-[device.M6]
-unit = "nmos"
-units = 2
-
-[device.M2]
-unit = "nmos"
-units = 6
-
-[device.M3]
-unit = "pmos"
 units = 2
 
 [device.M4]
-unit = "pmos"
+model = "sg13_hv_pmos"
+width_um = 2.0
+length_um = 10.0
+fingers = 1
 units = 6
 
-[unit.pullup]
+[device.MS1]
+model = "sg13_hv_nmos"
+width_um = 1.0
+length_um = 1.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS2]
+model = "sg13_hv_nmos"
+width_um = 1.0
+length_um = 1.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS3]
 model = "sg13_hv_pmos"
 width_um = 0.3
 length_um = 10.0
 fingers = 1
-
-[device.MS1]
-unit = "nmos"
 units = 2
-
-[device.MS2]
-unit = "nmos"
-units = 2
-
-[device.MS3]
-unit = "pullup"
-units = 1
+series = 8
 
 [resistor.R1]
 model = "rhigh"

@@ -1,59 +1,71 @@
 # Layout variant: two NMOS fingers and three PMOS fingers.
 cell = "widlar_peaking"
 
-[unit.nmos]
+[device.M1]
 model = "sg13_hv_nmos"
 width_um = 10.0
 length_um = 1.0
 fingers = 2
+units = 2
 
-[unit.pmos]
+[device.M5]
+model = "sg13_hv_nmos"
+width_um = 10.0
+length_um = 1.0
+fingers = 2
+units = 4
+
+[device.M6]
+model = "sg13_hv_nmos"
+width_um = 10.0
+length_um = 1.0
+fingers = 2
+units = 2
+
+[device.M2]
+model = "sg13_hv_nmos"
+width_um = 10.0
+length_um = 1.0
+fingers = 2
+units = 6
+
+[device.M3]
 model = "sg13_hv_pmos"
 width_um = 6.0
 length_um = 0.8
 fingers = 3
-
-[device.M1]
-unit = "nmos"
-units = 2
-
-[device.M5]
-unit = "nmos"
-units = 4
-
-[device.M6]
-unit = "nmos"
-units = 2
-
-[device.M2]
-unit = "nmos"
-units = 6
-
-[device.M3]
-unit = "pmos"
 units = 2
 
 [device.M4]
-unit = "pmos"
+model = "sg13_hv_pmos"
+width_um = 6.0
+length_um = 0.8
+fingers = 3
 units = 6
 
-[unit.pullup]
+[device.MS1]
+model = "sg13_hv_nmos"
+width_um = 10.0
+length_um = 1.0
+fingers = 2
+units = 2
+series = 1
+
+[device.MS2]
+model = "sg13_hv_nmos"
+width_um = 10.0
+length_um = 1.0
+fingers = 2
+units = 2
+series = 1
+
+[device.MS3]
 model = "sg13_hv_pmos"
 width_um = 0.3
 length_um = 10.0
 fingers = 1
-
-[device.MS1]
-unit = "nmos"
 units = 2
-
-[device.MS2]
-unit = "nmos"
-units = 2
-
-[device.MS3]
-unit = "pullup"
-units = 1
+series = 1
 
 [resistor.R1]
 model = "rhigh"

@@ -1,59 +1,71 @@
 # Layout variant: long channels, many fingers and 32 NMOS units.
 cell = "widlar_peaking"
 
-[unit.nmos]
+[device.M1]
 model = "sg13_hv_nmos"
 width_um = 40.0
 length_um = 8.0
 fingers = 8
+units = 4
 
-[unit.pmos]
+[device.M5]
+model = "sg13_hv_nmos"
+width_um = 40.0
+length_um = 8.0
+fingers = 8
+units = 20
+
+[device.M6]
+model = "sg13_hv_nmos"
+width_um = 40.0
+length_um = 8.0
+fingers = 8
+units = 4
+
+[device.M2]
+model = "sg13_hv_nmos"
+width_um = 40.0
+length_um = 8.0
+fingers = 8
+units = 8
+
+[device.M3]
 model = "sg13_hv_pmos"
 width_um = 24.0
 length_um = 3.0
 fingers = 6
-
-[device.M1]
-unit = "nmos"
-units = 4
-
-[device.M5]
-unit = "nmos"
-units = 20
-
-[device.M6]
-unit = "nmos"
-units = 4
-
-[device.M2]
-unit = "nmos"
-units = 8
-
-[device.M3]
-unit = "pmos"
 units = 10
 
 [device.M4]
-unit = "pmos"
+model = "sg13_hv_pmos"
+width_um = 24.0
+length_um = 3.0
+fingers = 6
 units = 2
 
-[unit.pullup]
+[device.MS1]
+model = "sg13_hv_nmos"
+width_um = 40.0
+length_um = 8.0
+fingers = 8
+units = 2
+series = 1
+
+[device.MS2]
+model = "sg13_hv_nmos"
+width_um = 40.0
+length_um = 8.0
+fingers = 8
+units = 2
+series = 1
+
+[device.MS3]
 model = "sg13_hv_pmos"
 width_um = 0.3
 length_um = 10.0
 fingers = 1
-
-[device.MS1]
-unit = "nmos"
 units = 2
-
-[device.MS2]
-unit = "nmos"
-units = 2
-
-[device.MS3]
-unit = "pullup"
-units = 1
+series = 1
 
 [resistor.R1]
 model = "rhigh"

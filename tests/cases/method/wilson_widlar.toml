@@ -2,51 +2,57 @@
 # same device tables serve both. Its values only make the loop settle at a few microamperes.
 cell = "wilson_widlar"
 
-[unit.nmos]
+[device.M1]
 model = "sg13_hv_nmos"
 width_um = 4.0
 length_um = 5.0
 fingers = 1
+units = 2
 
-[unit.pmos]
+[device.M2]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+
+[device.M3]
 model = "sg13_hv_pmos"
 width_um = 2.0
 length_um = 5.0
 fingers = 1
+units = 4
 
-[unit.pullup]
+[device.M4]
+model = "sg13_hv_pmos"
+width_um = 2.0
+length_um = 5.0
+fingers = 1
+units = 2
+
+[device.MS1]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS2]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS3]
 model = "sg13_hv_pmos"
 width_um = 0.3
 length_um = 10.0
 fingers = 1
-
-[device.M1]
-unit = "nmos"
 units = 2
-
-[device.M2]
-unit = "nmos"
-units = 2
-
-[device.M3]
-unit = "pmos"
-units = 4
-
-[device.M4]
-unit = "pmos"
-units = 2
-
-[device.MS1]
-unit = "nmos"
-units = 2
-
-[device.MS2]
-unit = "nmos"
-units = 2
-
-[device.MS3]
-unit = "pullup"
-units = 1
+series = 1
 
 [resistor.R1a]
 model = "rppd"

@@ -8,7 +8,7 @@ import tempfile
 
 from . import bench
 from . import design as designs
-from . import fit, netlist
+from . import fit, netlist, sizing
 from .fit import kit as kits
 from .fit import report, tables
 from .layout import check
@@ -106,6 +106,21 @@ def run_fit_report(arguments):
         step(f"wrote {path}")
 
 
+def run_size(arguments):
+    out = arguments.out or DESIGNS.get(arguments.cell) or f"designs/{arguments.cell}.toml"
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise sizing.SizingError(f"--jobs must be 1 or more, not {arguments.jobs}")
+    result = sizing.size(arguments.cell, arguments.folder, workers=arguments.jobs, progress=step)
+    report = sizing.report(arguments.cell, result)
+    target = pathlib.Path(arguments.folder) / f"{arguments.cell}.txt"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(report)
+    print(report, end="", flush=True)
+    step(f"wrote {sizing.write(arguments.cell, result, out)} and {target}")
+    for text in result.verdict.missed:
+        step(f"missed budget: {text}")
+
+
 def run_bench(arguments):
     print(bench.run(arguments.design or bench.DESIGNS, arguments.corner or bench.CORNERS, arguments.repeats,
                     arguments.ngspice_library, not arguments.no_table_build), end="", flush=True)
@@ -158,6 +173,14 @@ def main(argv=None):
     command.add_argument("--out", default="doc/device_data")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     command.set_defaults(run=run_fit_report)
+
+    command = commands.add_parser("size", help="size a sensor with the loop predictor at every corner and write its "
+                                               "design")
+    command.add_argument("cell")
+    command.add_argument("--out", help="the design file to write (default: the cell's own in designs/)")
+    command.add_argument("--folder", default="build/sizing", help="run folders, new tables' runs and the report")
+    command.add_argument("--jobs", type=int, help="workers at once (default: one per core)")
+    command.set_defaults(run=run_size)
 
     command = commands.add_parser("bench", help="time the loop predictor against ngspice on the same sweeps, on one "
                                                 "core, and compare their figures")

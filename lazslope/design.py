@@ -132,6 +132,20 @@ def _count(path, where, key, value):
     return value
 
 
+def check_unit(unit, where):
+    """Fails, naming where, for a unit outside the kit's limits or off its grid."""
+    low = MIN_LENGTH_UM[unit.model]
+    if not low - 1e-9 <= unit.length_um <= MAX_LENGTH_UM + 1e-9 or not _on_grid(unit.length_um, GRID_UM):
+        raise DesignError(f"{where} length_um must lie from {low} to {MAX_LENGTH_UM} um on a {GRID_UM} um grid, "
+                          f"not {unit.length_um}")
+    if unit.fingers > MAX_FINGERS:
+        raise DesignError(f"{where} fingers must be at most {MAX_FINGERS}, not {unit.fingers}")
+    if not MIN_FINGER_UM - 1e-9 <= unit.finger_um <= MAX_FINGER_UM + 1e-9 or not _on_grid(unit.finger_um,
+                                                                                          FINGER_GRID_UM):
+        raise DesignError(f"{where} a finger of width_um/fingers = {unit.finger_um:g} um must lie from "
+                          f"{MIN_FINGER_UM} to {MAX_FINGER_UM} um and be a multiple of {FINGER_GRID_UM} um")
+
+
 def _device(path, name, data, model, startup):
     where = f"device.{name}"
     _table(path, data, where, STARTUP_KEYS if startup else DEVICE_KEYS)
@@ -140,16 +154,7 @@ def _device(path, name, data, model, startup):
     unit = Unit(model, _number(path, where, "width_um", data["width_um"]),
                 _number(path, where, "length_um", data["length_um"]), _count(path, where, "fingers", data["fingers"]),
                 _count(path, where, "series", data["series"]) if startup else 1)
-    low = MIN_LENGTH_UM[model]
-    if not low - 1e-9 <= unit.length_um <= MAX_LENGTH_UM + 1e-9 or not _on_grid(unit.length_um, GRID_UM):
-        raise DesignError(f"{path}: [{where}] length_um must lie from {low} to {MAX_LENGTH_UM} um on a {GRID_UM} um "
-                          f"grid, not {unit.length_um}")
-    if unit.fingers > MAX_FINGERS:
-        raise DesignError(f"{path}: [{where}] fingers must be at most {MAX_FINGERS}, not {unit.fingers}")
-    if not MIN_FINGER_UM - 1e-9 <= unit.finger_um <= MAX_FINGER_UM + 1e-9 or not _on_grid(unit.finger_um,
-                                                                                          FINGER_GRID_UM):
-        raise DesignError(f"{path}: [{where}] a finger of width_um/fingers = {unit.finger_um:g} um must lie from "
-                          f"{MIN_FINGER_UM} to {MAX_FINGER_UM} um and be a multiple of {FINGER_GRID_UM} um")
+    check_unit(unit, f"{path}: [{where}]")
     units = _count(path, where, "units", data["units"])
     if units % 2:
         raise DesignError(f"{path}: [{where}] units must be even, so that half lie in each row of an array and "

@@ -1,0 +1,81 @@
+# A copy of designs/widlar_peaking.toml as it stood before sizing: the hand-made provisional sizing, kept as the
+# input of the schematic sweep test so that a new sizing does not change the test.
+cell = "widlar_peaking"
+
+[device.M1]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+
+[device.M5]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 4
+
+[device.M6]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 4
+
+[device.M2]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 6
+
+[device.M3]
+model = "sg13_hv_pmos"
+width_um = 2.0
+length_um = 5.0
+fingers = 1
+units = 2
+
+[device.M4]
+model = "sg13_hv_pmos"
+width_um = 2.0
+length_um = 5.0
+fingers = 1
+units = 6
+
+[device.MS1]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS2]
+model = "sg13_hv_nmos"
+width_um = 4.0
+length_um = 5.0
+fingers = 1
+units = 2
+series = 1
+
+[device.MS3]
+model = "sg13_hv_pmos"
+width_um = 0.3
+length_um = 10.0
+fingers = 1
+units = 2
+series = 1
+
+[resistor.R1]
+model = "rhigh"
+width_um = 1.0
+length_um = 20.0
+strips = 10
+
+[resistor.R4]
+model = "rhigh"
+width_um = 1.0
+length_um = 20.0
+strips = 10

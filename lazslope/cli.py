@@ -8,7 +8,7 @@ import tempfile
 
 from . import bench
 from . import design as designs
-from . import fit, netlist
+from . import fit, netlist, schematic
 from .fit import kit as kits
 from .fit import report, tables
 from .layout import check
@@ -111,6 +111,53 @@ def run_bench(arguments):
                     arguments.ngspice_library, not arguments.no_table_build), end="", flush=True)
 
 
+# Columns of the sweep command: heading, figure and format
+COLUMNS = (("idd uA", "idd_ua", "{:.3f}"), ("slope mV/C", "slope_mv_c", "{:.4f}"), ("nonlin %", "nonlin_pct", "{:.3f}"),
+           ("line %/V", "line_worst_pct_v", "{:.4f}"), ("vddmin V", "vddmin_v", "{:.2f}"),
+           ("I1 nA", "i1_least_na", "{:.4g}"), ("VOUT27 V", "vout27_v", "{:.5f}"))
+WIDTH = 12
+CORNER_WIDTH = 12
+
+
+def sweep_table(results):
+    """One fixed-width row per corner, a failed corner with its reasons."""
+    lines = ["corner".ljust(CORNER_WIDTH) + "".join(heading.rjust(WIDTH) for heading, _, _ in COLUMNS)]
+    for corner, result in results.items():
+        if isinstance(result, schematic.Failure):
+            lines.append(corner.ljust(CORNER_WIDTH) + "  failed: " + "; ".join(result.reasons))
+            continue
+        lines.append(corner.ljust(CORNER_WIDTH) + "".join(form.format(getattr(result, key)).rjust(WIDTH)
+                                                          for _, key, form in COLUMNS))
+    return lines
+
+
+def worst_table(results):
+    """The worst corner of each figure but VOUT at 27 C. Fails where a corner failed."""
+    lines = ["worst".ljust(CORNER_WIDTH) + "figure".rjust(WIDTH) + "corner".rjust(WIDTH)]
+    for heading, key, form in COLUMNS:
+        if key not in schematic.SENSE:
+            continue
+        found = schematic.worst(results, key, schematic.SENSE[key])
+        lines.append(heading.ljust(CORNER_WIDTH) + form.format(found.value).rjust(WIDTH)
+                     + found.corner.rjust(WIDTH))
+    return lines
+
+
+def run_sweep(arguments):
+    source = arguments.design or design_of(arguments.cell, tuple(netlist.WIRING))
+    design = designs.read(source)
+    if design.cell != arguments.cell:
+        raise designs.DesignError(f"{source}: holds {design.cell}, not {arguments.cell}")
+    corners = arguments.corner or list(schematic.loop.CORNERS)
+    state = "without" if arguments.no_startup else "with"
+    step(f"sweeping {arguments.cell} from {source} {state} its start-up at {len(corners)} corners")
+    results = schematic.sweep(source, corners, pathlib.Path(schematic.FOLDER) / arguments.cell,
+                              arguments.jobs, not arguments.no_startup)
+    print("\n".join(sweep_table(results)), flush=True)
+    print()
+    print("\n".join(worst_table(results)), flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lazslope", description="Temperature sensor front ends on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -170,6 +217,15 @@ def main(argv=None):
     command.add_argument("--ngspice-library", help="the path of libngspice (default: the one that "
                                                    "ctypes.util.find_library finds)")
     command.set_defaults(run=run_bench)
+
+    command = commands.add_parser("sweep", help="run the schematic sweeps of a sensor in ngspice at every corner and "
+                                                "print its figures")
+    command.add_argument("cell")
+    command.add_argument("--design", help="the design file (default: the cell's own)")
+    command.add_argument("--corner", action="append", help="a corner (default: all fifteen)")
+    command.add_argument("--no-startup", action="store_true", help="leave out the start-up's devices")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.set_defaults(run=run_sweep)
 
     arguments = parser.parse_args(argv)
     try:

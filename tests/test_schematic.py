@@ -5,7 +5,7 @@ import pathlib
 import numpy
 import pytest
 
-from lazslope import schematic
+from lazslope import cli, schematic
 from lazslope import design as designs
 from lazslope.fit import kit as kits
 from lazslope.method import loop
@@ -424,3 +424,39 @@ def test_wrong_corners_or_workers_fail(tmp_path, corners, workers, message):
     with pytest.raises(schematic.SchematicError, match=message):
         schematic.sweep(DESIGN, corners, tmp_path, workers=workers)
 
+
+# The command
+
+def test_the_command_prints_a_row_per_corner_and_the_worst(monkeypatch, capsys, design):
+    found = results(design, {"ss": 1.0, "ff": 2.0})
+    monkeypatch.setattr(schematic, "sweep", lambda *arguments: found)
+    assert cli.main(["sweep", "widlar_peaking", "--corner", "ss", "--corner", "ff", "--jobs", "2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["corner", "idd", "uA", "slope", "mV/C", "nonlin", "%", "line", "%/V", "vddmin", "V",
+                                "I1", "nA", "VOUT27", "V"]
+    assert lines[2].split() == ["ss", "2.500", "1.0000", "0.135", "0.8333", "2.00", "0.05", "0.74600"]
+    assert len({len(line) for line in lines[1:4]}) == 1
+    assert lines[5].split() == ["worst", "figure", "corner"]
+    assert lines[7].split() == ["slope", "mV/C", "1.0000", "ss"]
+
+
+def test_the_command_fails_on_a_failed_corner(monkeypatch, capsys, design):
+    found = results(design, {"ss": 1.0})
+    found["ff"] = schematic.Failure("widlar_peaking", "ff", True, ("op printed no value; the analysis failed",))
+    monkeypatch.setattr(schematic, "sweep", lambda *arguments: found)
+    assert cli.main(["sweep", "widlar_peaking"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[3].split()[:5] == ["ff", "failed:", "op", "printed", "no"]
+    assert "ff failed" in captured.err
+
+
+def test_the_command_of_a_design_of_another_cell_fails(capsys):
+    assert cli.main(["sweep", "widlar_peaking", "--design", str(WILSON)]) == 1
+    assert "holds wilson_widlar, not widlar_peaking" in capsys.readouterr().err
+
+
+def test_the_command_runs_ngspice(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(schematic, "FOLDER", str(tmp_path))
+    assert cli.main(["sweep", "widlar_peaking", "--design", str(DESIGN), "--corner", "tt", "--jobs", "1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split()[0] == "tt" and len(lines[2].split()) == 8

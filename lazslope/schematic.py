@@ -20,6 +20,11 @@ LOAD_F = 1e-12
 ABSTOL_A = 1e-16
 LINE_C = (loop.VDDMIN_C[0], REFERENCE_C, loop.VDDMIN_C[1])
 
+# The start-up study runs ngspice at a relative tolerance of 1e-6 instead of its default of 1e-3. At the default, a
+# cold operating point without the start-up stops up to 0.4 mV short of its solution (fs, -40 C), which is 0.07 %
+# of VOUT against a limit of 0.1 % on the shift.
+STUDY_RELTOL = 1e-6
+
 # The left branch's current is the drain current of M1 in both sensors
 LEFT_BRANCH = "M1"
 
@@ -56,10 +61,11 @@ class Analysis:
 class Figures:
     """The figures of one corner with the vectors that they come from. Voltages in V, currents in A, the line
     sensitivities and line_vout in the order of LINE_C. The swept values are the sweeps' own, which ngspice
-    printed within SCALE_TOLERANCE of them."""
+    printed within SCALE_TOLERANCE of them. reltol is ngspice's relative tolerance, None for its default."""
     cell: str
     corner: str
     startup: bool
+    reltol: float | None
     idd_ua: float
     vout27_v: float
     slope_mv_c: float
@@ -144,15 +150,16 @@ def analyses(design):
     return tuple(found)
 
 
-def deck(design, corner, kit, includes, startup=True):
+def deck(design, corner, kit, includes, startup=True, reltol=None):
     """The deck of one corner. Each analysis starts from an empty set of plots, so that one which fails leaves
     nothing to print rather than the plot before it."""
     mos, resistor = loop.CORNERS[corner]
     state = "with" if startup else "without"
+    options = f".option abstol={ABSTOL_A:g}" + (f" reltol={reltol:g}" if reltol else "")
     lines = [f"* lazslope schematic sweeps of {design.cell} at {corner}, {state} its start-up",
              *kit.libraries(mos=mos, resistor=resistor), *(f".include {path}" for path in includes),
-             f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}",
-             f".option abstol={ABSTOL_A:g}", ".control", spice.NO_TRANSIENT, "set numdgt=10", "set nobreak"]
+             f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}", options,
+             ".control", spice.NO_TRANSIENT, "set numdgt=10", "set nobreak"]
     for analysis in analyses(design):
         lines += ["destroy all", *analysis.commands, f"echo begin {analysis.name}",
                   f"print {' '.join(analysis.printed)}", f"echo end {analysis.name}"]
@@ -278,7 +285,7 @@ def read(analysis, lines):
 
 # Figures
 
-def measure(cell, corner, startup, readings):
+def measure(cell, corner, startup, readings, reltol=None):
     """The figures of a corner from what its analyses printed, by analysis name as analyses() gives them."""
     operating = readings["op"]
     temperature = readings["tempsweep"]
@@ -292,7 +299,7 @@ def measure(cell, corner, startup, readings):
     if vddmin is None:
         raise SchematicError("the minimum-supply sweeps give no minimum supply")
 
-    return Figures(cell=cell, corner=corner, startup=startup, idd_ua=1e6 * operating["idd"],
+    return Figures(cell=cell, corner=corner, startup=startup, reltol=reltol, idd_ua=1e6 * operating["idd"],
                    vout27_v=operating["vout"], slope_mv_c=line.slope_mv_c, nonlin_pct=line.nonlinearity_pct,
                    line_pct_v=tuple(sensitivities), line_worst_pct_v=max(sensitivities), vddmin_v=vddmin,
                    i1_least_na=1e9 * min(temperature["i1"]), temperatures_c=loop.SWEEP_C,
@@ -301,7 +308,7 @@ def measure(cell, corner, startup, readings):
                    vddmin_cold=tuple(cold), vddmin_hot=tuple(hot))
 
 
-def outcome(design, corner, startup, output):
+def outcome(design, corner, startup, output, reltol=None):
     """The Figures of a corner from its deck's output, or its Failure with every reason found."""
     try:
         printed = blocks(output)
@@ -321,7 +328,7 @@ def outcome(design, corner, startup, output):
     if reasons:
         return Failure(design.cell, corner, startup, tuple(reasons))
     try:
-        return measure(design.cell, corner, startup, readings)
+        return measure(design.cell, corner, startup, readings, reltol)
     except (MethodError, SchematicError) as error:
         return Failure(design.cell, corner, startup, (str(error),))
 
@@ -340,10 +347,11 @@ def _corners(corners):
     return corners
 
 
-def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=True, *, kit=KIT, ngspice="ngspice"):
+def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=True, *, reltol=None, kit=KIT,
+          ngspice="ngspice"):
     """Run the schematic sweeps of a design file at each corner and return, by corner, its Figures or its
-    Failure. startup=False leaves out the start-up's devices. The decks stay in FOLDER/with-startup/decks
-    (or without-startup) to be run again by hand."""
+    Failure. startup=False leaves out the start-up's devices, and reltol sets ngspice's relative tolerance. The
+    decks stay in FOLDER/with-startup/decks (or without-startup) to be run again by hand."""
     path = pathlib.Path(design)
     design = designs.read(path)
     corners = _corners(corners)
@@ -351,6 +359,9 @@ def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=Tru
         raise SchematicError(f"the number of ngspice workers must be a whole number from 1, not {workers!r}")
     if not shutil.which(ngspice):
         raise SchematicError(f"{ngspice} is not on PATH; the schematic sweeps need ngspice")
+    if reltol is not None and (isinstance(reltol, bool) or not isinstance(reltol, numbers.Real)
+                               or not 0 < reltol < 1):
+        raise SchematicError(f"the relative tolerance must be a number between 0 and 1, not {reltol!r}")
     kit = kits.kit(kit)
 
     base = pathlib.Path(folder) / ("with-startup" if startup else "without-startup")
@@ -359,14 +370,14 @@ def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=Tru
     jobs = []
     (base / "decks").mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        text = deck(design, corner, kit, includes, startup)
+        text = deck(design, corner, kit, includes, startup, reltol)
         (base / "decks" / f"{corner}.cir").write_text(text)
         jobs.append(spice.Job(f"{design.cell} at {corner}", text))
     try:
         outputs = spice.run(jobs, kit, base / "run", workers, ngspice)
     except kits.FitError as error:
         raise SchematicError(f"the schematic sweeps of {path} stopped: {error}") from None
-    return {corner: outcome(design, corner, startup, output) for corner, output in zip(corners, outputs)}
+    return {corner: outcome(design, corner, startup, output, reltol) for corner, output in zip(corners, outputs)}
 
 
 # Worst corners and the start-up study
@@ -415,9 +426,20 @@ def startup_shift(with_startup, without_startup):
             if result.startup is not startup:
                 raise SchematicError(f"the sweep of {corner} {'with' if startup else 'without'} the start-up is the "
                                      f"other one")
+        if present.reltol != absent.reltol:
+            raise SchematicError(f"the sweeps of {corner} ran at different relative tolerances, {present.reltol} and "
+                                 f"{absent.reltol}")
         if any(abs(result.vddmin_vdd[0] - loop.NOMINAL_VDD) > SCALE_TOLERANCE for result in (present, absent)):
             raise SchematicError(f"the minimum-supply sweeps of {corner} do not begin at {loop.NOMINAL_VDD:g} V")
         cold, hot = (100 * (absent_vout - present_vout) / present_vout for present_vout, absent_vout in (
             (present.vddmin_cold[0], absent.vddmin_cold[0]), (present.vddmin_hot[0], absent.vddmin_hot[0])))
         shifts[corner] = StartupShift(corner, cold, hot)
     return shifts
+
+
+def startup_study(design, corners=loop.CORNERS, folder=FOLDER, workers=None, *, kit=KIT, ngspice="ngspice"):
+    """The start-up's shift of VOUT at each corner, from sweeps with and without it at STUDY_RELTOL. A corner
+    that failed in either sweep fails the study."""
+    runs = [sweep(design, corners, pathlib.Path(folder) / "startup-study", workers, startup, reltol=STUDY_RELTOL,
+                  kit=kit, ngspice=ngspice) for startup in (True, False)]
+    return startup_shift(*runs)

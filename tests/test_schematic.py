@@ -268,6 +268,8 @@ def test_the_deck_probes_every_unit_of_m1(design):
     assert "mos_ss" in text and "res_wcs" in text
     assert "let i1 = @n.x1.xnmos.xm1_1.nsg13_hv_nmos[ids] + @n.x1.xnmos.xm1_2.nsg13_hv_nmos[ids]" in text
     assert "dc temp -40 125 2.5" in text and "dc VDD 2.7 3.6 0.05" in text and "dc VDD 3.3 1.2 -0.01" in text
+    assert ".option abstol=1e-16\n" in text
+    assert ".option abstol=1e-16 reltol=1e-06\n" in schematic.deck(design, "tt", kits.kit(), [], reltol=1e-6)
 
 
 # Worst corners
@@ -348,6 +350,8 @@ def test_the_start_up_shift_fails_on_swapped_or_unequal_sweeps(design):
         schematic.startup_shift(present, {"ss": absent["tt"]})
     with pytest.raises(schematic.SchematicError, match="tt failed"):
         schematic.startup_shift(present, {"tt": schematic.Failure("widlar_peaking", "tt", False, ("op failed",))})
+    with pytest.raises(schematic.SchematicError, match="different relative tolerances, None and 1e-06"):
+        schematic.startup_shift(present, {"tt": dataclasses.replace(absent["tt"], reltol=1e-6)})
 
 
 # ngspice
@@ -387,6 +391,13 @@ def test_without_the_start_up_its_devices_and_their_current_are_gone(swept):
     assert set(schematic.startup_shift(present, absent)) == set(CORNERS)
 
 
+def test_the_start_up_study_resolves_the_shift_at_fs(tmp_path):
+    # At ngspice's default tolerance the cold operating point without the start-up lands 0.07 % off here
+    shift = schematic.startup_study(DESIGN, ["fs"], tmp_path, workers=2)["fs"]
+    assert shift.largest_pct < 0.01
+    assert "reltol=1e-06" in (tmp_path / "startup-study/without-startup/decks/fs.cir").read_text()
+
+
 def test_the_wilson_widlar_sensor_sweeps_too(tmp_path):
     result = schematic.sweep(WILSON, ["tt"], tmp_path, workers=1)["tt"]
     assert isinstance(result, schematic.Figures), result
@@ -423,6 +434,12 @@ def test_an_ngspice_that_prints_nothing_fails_every_corner(tmp_path):
 def test_wrong_corners_or_workers_fail(tmp_path, corners, workers, message):
     with pytest.raises(schematic.SchematicError, match=message):
         schematic.sweep(DESIGN, corners, tmp_path, workers=workers)
+
+
+@pytest.mark.parametrize("reltol", [0, 1, -1e-6, True, "1e-6"])
+def test_a_wrong_relative_tolerance_fails(tmp_path, reltol):
+    with pytest.raises(schematic.SchematicError, match="relative tolerance must be a number between 0 and 1"):
+        schematic.sweep(DESIGN, ["tt"], tmp_path, workers=1, reltol=reltol)
 
 
 # The command

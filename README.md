@@ -46,9 +46,11 @@ which takes several minutes and is no test. The package also has a command line 
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
     lazslope bench --corner tt --no-table-build            # predictor against ngspice on one core
+    lazslope sweep widlar_peaking --jobs 3                 # schematic figures at every corner in ngspice
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
-holds none of the mirror arrays, fails too.
+holds none of the mirror arrays, fails too. The sweep prints the schematic figures of each corner and the worst
+corner of each figure, and exits with 1 when any corner's sweep failed in ngspice.
 
 ## Tools
 

@@ -37,7 +37,7 @@ ROW = re.compile(rf"^\d+(?:\s+{NUMBER})+$")
 MARKER = re.compile(r"^(begin|end) (.+)$")
 DONE = "sweeps done"
 
-# The worst corner of each figure, for the command's summary
+# Which end of each figure is the worse one
 SENSE = {"idd_ua": "largest", "slope_mv_c": "smallest", "nonlin_pct": "largest", "line_worst_pct_v": "largest",
          "vddmin_v": "largest", "i1_least_na": "smallest"}
 
@@ -48,8 +48,8 @@ class SchematicError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Analysis:
-    """One analysis of a corner's deck. printed names the vectors that it prints. A sweep also prints its scale
-    first, whose values must be values."""
+    """One analysis of a corner's deck. printed names the vectors that it prints. A sweep prints its scale
+    first, which must run through values."""
     name: str
     commands: tuple
     printed: tuple
@@ -159,7 +159,10 @@ def deck(design, corner, kit, includes, startup=True, reltol=None):
     lines = [f"* lazslope schematic sweeps of {design.cell} at {corner}, {state} its start-up",
              *kit.libraries(mos=mos, resistor=resistor), *(f".include {path}" for path in includes),
              f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}", options,
-             ".control", spice.NO_TRANSIENT, "set numdgt=10", "set nobreak"]
+             ".control", spice.NO_TRANSIENT, "set numdgt=10"]
+
+    # Without nobreak, ngspice repeats the column heading on every page of a long sweep
+    lines.append("set nobreak")
     for analysis in analyses(design):
         lines += ["destroy all", *analysis.commands, f"echo begin {analysis.name}",
                   f"print {' '.join(analysis.printed)}", f"echo end {analysis.name}"]
@@ -205,12 +208,6 @@ def blocks(output):
     return found
 
 
-def _number(text, what):
-    if not re.fullmatch(NUMBER, text):
-        raise SchematicError(f"{what} is {text!r}, not a number")
-    return float(text)
-
-
 def _values(analysis, lines):
     found = {}
     for line in lines:
@@ -238,7 +235,7 @@ def _header(analysis, lines):
         raise SchematicError(f"{analysis.name} printed {len(headings)} column headings instead of one")
     place = headings[0]
     for line in lines[:place]:
-        if line and not set(line) == {"-"} and not line.startswith(("*", "DC transfer characteristic")):
+        if line and set(line) != {"-"} and not line.startswith(("*", "DC transfer characteristic")):
             raise SchematicError(f"{analysis.name} printed a line that is no heading: {line!r}")
     columns = lines[place].lower().split()[1:]
     expected = [analysis.scale, *analysis.printed]
@@ -264,7 +261,7 @@ def _rows(analysis, lines):
         if index != len(columns[0]):
             raise SchematicError(f"{analysis.name} printed row {index} where row {len(columns[0])} belongs")
         for column, text in zip(columns, fields[1:]):
-            column.append(_number(text, f"a value of {analysis.name}"))
+            column.append(float(text))
     count = len(columns[0])
     if count != len(analysis.values):
         last = f"; its last point is at {columns[0][-1]:g}" if count else ""

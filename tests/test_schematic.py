@@ -67,7 +67,7 @@ def line_pct(bump):
 
 def vectors(bumps=BUMPS_V, i1_rising=True, hot_from_v=2.0):
     """Every vector of a corner's deck. VOUT at 125 C steps up by 10 mV below hot_from_v, which moves the slope
-    between the two temperatures by 5 %."""
+    between the two temperatures by 3 %, outside its 2 % band."""
     temperatures = numpy.array(loop.SWEEP_C)
     vout = 0.8 + SLOPE_V_C * temperatures + CURVE_V_C2 * (temperatures - 42.5) ** 2
     i1 = numpy.linspace(0.05e-9, 40e-9, len(temperatures))

@@ -13,7 +13,7 @@ from lazslope.fit import kit as kits
 from lazslope.fit.tables import TableError
 from lazslope.method import MethodError, loop
 
-DESIGN = "designs/widlar_peaking.toml"
+DESIGN = "tests/cases/method/provisional_widlar_peaking.toml"
 
 # A divider on the supply, so that every sweep of the bench runs in a few milliseconds
 DIVIDER = ["* bench test divider", "VDD vdd 0 dc 3.3", "R1 vdd vout 1k", "R2 vout 0 1k", ".end"]
@@ -314,8 +314,8 @@ def test_a_run_on_the_quick_predictor_reports_every_sweep(tmp_path):
     assert rows["minimum supply"][3:] == ["422", "n/a [1]", "n/a [1]", rows["minimum supply"][6],
                                           rows["minimum supply"][7], *["n/a [1]"] * 4]
     assert float(rows["minimum supply"][6]) > 0
-    assert "[1] widlar_peaking at tt, minimum supply sweep: the predictor failed: the quick predictor has no " \
-           "minimum supply" in report
+    assert "[1] provisional_widlar_peaking at tt, minimum supply sweep: the predictor failed: the quick predictor " \
+           "has no minimum supply" in report
 
     # The differences are the quick predictor's figures less ngspice's
     (spice,) = cells(report, "Figures of ngspice")
@@ -328,7 +328,7 @@ def test_a_run_on_the_quick_predictor_reports_every_sweep(tmp_path):
     assert float(difference[7]) == pytest.approx(0.1 - float(spice[6]), abs=1e-4)
     assert difference[-1] == "n/a [1]"
     largest = {row[0]: row for row in cells(report, "Largest difference in magnitude over all designs and corners")}
-    assert largest["slope mV/C"][1:] == [difference[2], "widlar_peaking at tt"]
+    assert largest["slope mV/C"][1:] == [difference[2], "provisional_widlar_peaking at tt"]
     assert largest["VDD min V"][1:] == ["n/a", "the predictor gave none of 1"]
     assert "Table build: left out (--no-table-build)" in report.splitlines()
 
@@ -340,7 +340,7 @@ def test_the_command_prints_the_tables_and_its_steps_apart(monkeypatch, capsys):
     assert captured.out.startswith("Loop predictor against ngspice (ngspice-")
     assert "Each time is the median of 2 samples" in captured.out
     assert "lazslope bench:" not in captured.out
-    assert "lazslope bench: repeat 2 of 2: minimum supply sweep of widlar_peaking at tt" in captured.err
+    assert "lazslope bench: repeat 2 of 2: minimum supply sweep of provisional_widlar_peaking at tt" in captured.err
 
 
 def test_a_missing_table_fails(tmp_path):

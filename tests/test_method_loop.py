@@ -15,7 +15,7 @@ from lazslope.fit import ngspice
 from lazslope.fit.tables import Table, TableError
 from lazslope.method import MethodError, loop, solve
 
-DESIGN = pathlib.Path("designs/widlar_peaking.toml")
+DESIGN = pathlib.Path("tests/cases/method/provisional_widlar_peaking.toml")
 WILSON = pathlib.Path("tests/cases/method/wilson_widlar.toml")
 REFERENCE = pathlib.Path("tests/cases/method/reference_sweep_tt.toml")
 CORNERS = ("tt", "ss_res_bcs", "ff_res_wcs", "sf_res_bcs", "fs_res_wcs")

@@ -8,7 +8,7 @@ import pytest
 from lazslope.fit.tables import Table, TableError
 from lazslope.method import MethodError, loop, reader
 
-DESIGN = pathlib.Path("designs/widlar_peaking.toml")
+DESIGN = pathlib.Path("tests/cases/method/provisional_widlar_peaking.toml")
 
 
 @pytest.fixture(scope="module")

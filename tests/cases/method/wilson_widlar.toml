@@ -1,4 +1,4 @@
-# Loop predictor case: a Wilson-Widlar sensor with the units of the committed Widlar-peaking design, so that the
+# Loop predictor case: a Wilson-Widlar sensor with the units of the provisional Widlar-peaking case, so that the
 # same device tables serve both. Its values only make the loop settle at a few microamperes.
 cell = "wilson_widlar"
 

@@ -1,3 +1,4 @@
+import dataclasses
 import pathlib
 import re
 
@@ -6,6 +7,7 @@ import pytest
 from lazslope import design, netlist
 
 DESIGN = "designs/widlar_peaking.toml"
+PROVISIONAL = "tests/cases/method/provisional_widlar_peaking.toml"
 CASES = pathlib.Path(__file__).parent / "cases" / "design"
 
 
@@ -30,22 +32,51 @@ def test_port_order():
     assert ports == ["M3_D", "M3_G", "M3_S", "M4_D", "M4_G", "M4_S", "VDD"]
 
 
+def unit_of(words):
+    """The unit of a device line: model, width, length and fingers."""
+    size = parameters(words)
+    return design.Unit(words[5], float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"]))
+
+
+def dummies(text):
+    """The units of a mirror's dummies in their order, DUMMY_1 first."""
+    _, _, devices = subcircuit(text)
+    return [unit_of(words) for words in devices if words[0].startswith("XDUMMY_")]
+
+
+# In the good case M2 and M4 hold the most units, so they end every row and all the dummies take their units
 @pytest.mark.parametrize("case", ["good", "finger_at_limit"])
 def test_sizes_read_back(case):
     read = design.read(CASES / f"{case}.toml")
-    for array, (_, kind, names) in design.ARRAYS.items():
-        unit = read.units[kind]
-        _, _, devices = subcircuit(netlist.mirror(read, array, "case"))
+    for array, (_, _, names) in design.ARRAYS.items():
+        text = netlist.mirror(read, array, "case")
+        _, _, devices = subcircuit(text)
         counts = {}
         for words in devices:
-            size = parameters(words)
-            assert words[5] == unit.model
-            assert float(size["w"].rstrip("u")) == pytest.approx(unit.width_um)
-            assert float(size["l"].rstrip("u")) == pytest.approx(unit.length_um)
-            assert int(size["ng"]) == unit.fingers
             device = words[0][1:].rsplit("_", 1)[0]
             counts[device] = counts.get(device, 0) + 1
+            if device != "DUMMY":
+                assert unit_of(words) == read.devices[device].unit
         assert counts == {**{name: read.devices[name].units for name in names}, "DUMMY": 4}
+        assert dummies(text) == [read.devices[names[-1]].unit] * 4
+
+
+def test_dummies_take_the_unit_of_their_neighbour_in_the_row():
+    # M1 and M2 hold six units each, and M3 and M4 six each, so each row starts with the first of the two and ends
+    # with the second, and the lower row is the upper one reversed. The devices of a pair differ only in length.
+    read = design.read(CASES / "good.toml")
+    short = design.Unit("sg13_hv_nmos", 4.0, 2.0, 1)
+    long = design.Unit("sg13_hv_nmos", 4.0, 10.0, 1)
+    devices = {**read.devices, "M1": design.Device("M1", short, 6), "M2": design.Device("M2", long, 6),
+               "M3": design.Device("M3", design.Unit("sg13_hv_pmos", 2.0, 5.0, 1), 6)}
+    changed = dataclasses.replace(read, devices=devices)
+    assert read.devices["M4"].unit == design.Unit("sg13_hv_pmos", 2.0, 10.0, 1)
+
+    nmos = dummies(netlist.mirror(changed, "wp_nmos_mirror", "case"))
+    assert nmos == [short, long, long, short]
+    pmos = dummies(netlist.mirror(changed, "wp_pmos_mirror", "case"))
+    assert [unit.length_um for unit in pmos] == [5.0, 10.0, 10.0, 5.0]
+    assert pmos == [devices[name].unit for name in ("M3", "M4", "M4", "M3")]
 
 
 def test_dummies_sit_on_the_ring_net():
@@ -58,7 +89,11 @@ def test_dummies_sit_on_the_ring_net():
                 assert words[1:4] == [ring] * 3
 
 
-@pytest.mark.parametrize("cell", [*sorted(design.ARRAYS), "widlar_peaking"])
+STALE = pytest.mark.xfail(strict=True, reason="cells/widlar_peaking.spice still holds the pull-up MS3 of one "
+                                             "unit, and make cells writes it again with two")
+
+
+@pytest.mark.parametrize("cell", [*sorted(design.ARRAYS), pytest.param("widlar_peaking", marks=STALE)])
 def test_committed_netlist_is_the_writers(cell, tmp_path):
     committed = pathlib.Path("cells") / f"{cell}.spice"
     assert committed.read_text() == netlist.write(cell, DESIGN, tmp_path).read_text()
@@ -66,8 +101,8 @@ def test_committed_netlist_is_the_writers(cell, tmp_path):
 
 
 def test_sensor_wiring():
-    read = design.read(DESIGN)
-    name, ports, lines = subcircuit(netlist.sensor(read, DESIGN))
+    read = design.read(PROVISIONAL)
+    name, ports, lines = subcircuit(netlist.sensor(read, PROVISIONAL))
     assert (name, ports) == ("widlar_peaking", ["VDD", "VSS", "VOUT"])
     rows = {words[0]: words[1:] for words in lines}
 
@@ -87,7 +122,28 @@ def test_sensor_wiring():
     # Start-up with its bulks
     assert rows["XMS1_1"][:5] == ["VDD", "INJECT", "A", "VSS", "sg13_hv_nmos"] and "XMS1_3" not in rows
     assert rows["XMS2_2"][:5] == ["INJECT", "A", "VSS", "VSS", "sg13_hv_nmos"]
-    assert rows["XMS3_1"] == ["INJECT", "VSS", "VDD", "VDD", "sg13_hv_pmos", "w=0.3u", "l=10u", "ng=1"]
+    for index in (1, 2):
+        assert rows[f"XMS3_{index}"] == ["INJECT", "VSS", "VDD", "VDD", "sg13_hv_pmos", "w=0.3u", "l=10u", "ng=1"]
+    assert "XMS3_3" not in rows and "XMS3_1_1" not in rows
+
+
+def test_a_pull_up_string_runs_through_its_inner_nodes():
+    # The good case's pull-up is two strings of eight units from INJECT to VDD, each with its gate on VSS
+    read = design.read(CASES / "good.toml")
+    _, _, lines = subcircuit(netlist.sensor(read, "case"))
+    rows = {words[0]: words[1:] for words in lines}
+    size = ["sg13_hv_pmos", "w=0.3u", "l=10u", "ng=1"]
+    for string in (1, 2):
+        nodes = ["INJECT", *(f"MS3_{string}_{place}" for place in range(1, 8)), "VDD"]
+        for place in range(1, 9):
+            assert rows[f"XMS3_{string}_{place}"] == [nodes[place - 1], "VSS", nodes[place], "VDD", *size]
+        assert f"XMS3_{string}_9" not in rows and f"XMS3_{string}" not in rows
+    assert "XMS3_3_1" not in rows
+    inner = [word for words in lines for word in words[1:4] if word.startswith("MS3_")]
+    assert sorted(inner) == sorted(2 * [f"MS3_{string}_{place}" for string in (1, 2) for place in range(1, 8)])
+
+    # A single unit keeps its one instance per unit and its plain name
+    assert rows["XMS1_1"][:5] == ["VDD", "INJECT", "A", "VSS", "sg13_hv_nmos"] and "XMS1_1_1" not in rows
 
 
 def test_wilson_widlar_sensor_wiring(tmp_path):

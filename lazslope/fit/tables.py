@@ -203,11 +203,13 @@ def _metadata(path, array):
         metadata = json.loads(str(array))
     except ValueError as error:
         raise TableError(f"{path}: the metadata is not JSON: {error}") from None
+
+    # The format is checked before the keys, because a table of format 2 has no key series
+    if isinstance(metadata, dict) and "format" in metadata and metadata["format"] != FORMAT:
+        raise TableError(f"{path}: format {metadata['format']!r} is not {FORMAT}; make tables builds it again")
     if not isinstance(metadata, dict) or set(metadata) != set(METADATA):
         keys = sorted(metadata) if isinstance(metadata, dict) else type(metadata).__name__
         raise TableError(f"{path}: the metadata must hold {', '.join(METADATA)}, not {keys}")
-    if metadata["format"] != FORMAT:
-        raise TableError(f"{path}: format {metadata['format']!r} is not {FORMAT}; make tables builds it again")
     if not str(metadata["generator"]).startswith(GENERATOR):
         raise TableError(f"{path}: the table was not written by {GENERATOR}")
     if metadata["model"] not in MOS_MODELS:

@@ -7,15 +7,17 @@ import re
 import numpy
 import pytest
 
-from lazslope import cli
+from lazslope import cli, design
 from lazslope.design import DesignError
 from lazslope.fit import kit as kits
 from lazslope.fit import ngspice, tables
 from lazslope.fit.kit import FitError
 from lazslope.fit.tables import VDS, VGS, VSB, Table, TableError
 
-NMOS = ("sg13_hv_nmos", 4.0, 5.0, 1)
-PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1)
+NMOS = ("sg13_hv_nmos", 4.0, 5.0, 1, 1)
+PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1, 1)
+STRING = ("sg13_hv_nmos", 4.0, 5.0, 1, 3)
+PROVISIONAL = "tests/cases/method/provisional_widlar_peaking.toml"
 
 # A few temperatures keep the builds to seconds. Each temperature is a run of its own, so the values are those of a
 # full table.
@@ -42,6 +44,13 @@ def out(tmp_path_factory, sg13g2):
 
 
 @pytest.fixture(scope="module")
+def string(tmp_path_factory, sg13g2):
+    folder = tmp_path_factory.mktemp("string")
+    tables.build(STRING, ["tt"], folder / "run", folder / "out", sg13g2, workers=2, temperatures_c=(40, 45))
+    return tables.table(folder / "out", "sg13g2", STRING, "tt")
+
+
+@pytest.fixture(scope="module")
 def nmos(out):
     return tables.table(out, "sg13g2", NMOS, "tt")
 
@@ -53,9 +62,10 @@ def pmos(out):
 
 def operating_point(kit, unit, bias, folder):
     """Currents into the drain and out of the source at one bias, from a deck that ties every node to ground
-    through its own source."""
-    model, width_um, length_um, fingers = unit
+    through its own source. A string of units is chained from d to s through the nodes n1, n2 and so on."""
+    model, width_um, length_um, fingers, series = unit
     vgs, vds, vsb, temperature_c = bias
+    chain = ["d", *(f"n{place}" for place in range(1, series)), "s"]
 
     # The PMOS sits in a well at 3.3 V, so its current into the drain and out of the source are negative
     if model == "sg13_hv_nmos":
@@ -64,7 +74,8 @@ def operating_point(kit, unit, bias, folder):
         bulk, source = 3.3, 3.3 - vsb
         gate, drain = source - vgs, source - vds
     deck = "\n".join(["* operating point", *kit.libraries(mos="tt"),
-                      f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}",
+                      *(f"XM{place} {chain[place - 1]} g {chain[place]} b {model} w={width_um:g}u l={length_um:g}u "
+                        f"ng={fingers}" for place in range(1, series + 1)),
                       f"Vb b 0 dc {bulk:.6f}", f"Vs s 0 dc {source:.6f}", f"Vg g 0 dc {gate:.6f}",
                       f"Vd d 0 dc {drain:.6f}", f".temp {temperature_c}", ".option abstol=1e-17",
                       ".control", "set numdgt=10", "op", "let id = -i(Vd)", "let is = i(Vs)", "print id is",
@@ -79,16 +90,18 @@ def operating_point(kit, unit, bias, folder):
 
 
 def test_units_are_sorted_and_each_once():
-    paths = ["designs/widlar_peaking.toml", "tests/cases/layout/wide_units.toml", "tests/cases/design/good.toml"]
-    expected = (("sg13_hv_nmos", 4.0, 5.0, 1), ("sg13_hv_nmos", 20.0, 2.0, 4), ("sg13_hv_pmos", 0.3, 10.0, 1),
-                ("sg13_hv_pmos", 2.0, 5.0, 1), ("sg13_hv_pmos", 8.0, 2.0, 4))
+    # The pull-up of 0.3 by 10 um is a single unit in the provisional case and a string of eight in the good one
+    paths = [PROVISIONAL, "tests/cases/layout/wide_units.toml", "tests/cases/design/good.toml"]
+    expected = (("sg13_hv_nmos", 0.8, 2.5, 2, 1), ("sg13_hv_nmos", 1.0, 1.0, 1, 1), ("sg13_hv_nmos", 4.0, 5.0, 1, 1),
+                ("sg13_hv_nmos", 20.0, 2.0, 4, 1), ("sg13_hv_pmos", 0.3, 10.0, 1, 1), ("sg13_hv_pmos", 0.3, 10.0, 1, 8),
+                ("sg13_hv_pmos", 2.0, 5.0, 1, 1), ("sg13_hv_pmos", 2.0, 10.0, 1, 1), ("sg13_hv_pmos", 8.0, 2.0, 4, 1))
     assert tables.units(paths) == expected
     assert tables.units(paths[::-1]) == expected
 
 
 def test_units_of_a_garbled_design_fail():
     with pytest.raises(DesignError, match="not valid TOML"):
-        tables.units(["designs/widlar_peaking.toml", "tests/cases/design/garbled.toml"])
+        tables.units([PROVISIONAL, "tests/cases/design/garbled.toml"])
 
 
 def test_a_table_holds_its_axes_and_metadata(out, nmos):
@@ -96,9 +109,11 @@ def test_a_table_holds_its_axes_and_metadata(out, nmos):
     assert nmos.currents.shape == nmos.bulk_currents.shape == (len(VGS), len(VDS), len(VSB), 4)
     assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.6 and nmos.vgs[1] == 0.025
     assert tuple(nmos.vds) == VDS and tuple(nmos.vsb) == VSB and tuple(nmos.temperature_c) == TEMPERATURES_C
-    assert nmos.metadata["generator"].startswith("lazslope.fit.tables") and nmos.metadata["format"] == 2
-    assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "corner")} == {
-        "kit": "sg13g2", "model": "sg13_hv_nmos", "width_um": 4.0, "length_um": 5.0, "fingers": 1, "corner": "tt"}
+    assert nmos.metadata["generator"].startswith("lazslope.fit.tables") and nmos.metadata["format"] == 3
+    assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "series",
+                                                "corner")} == {
+        "kit": "sg13g2", "model": "sg13_hv_nmos", "width_um": 4.0, "length_um": 5.0, "fingers": 1, "series": 1,
+        "corner": "tt"}
     assert not [path.name for path in nmos.path.parent.iterdir() if path.name != "tt.npz"]
 
 
@@ -253,10 +268,14 @@ GARBLED = {
     "array extra": lambda arrays: rewrite(arrays, spare=numpy.zeros(3)),
     "metadata missing": lambda arrays: rewrite(arrays, metadata=None),
     "metadata key missing": lambda arrays: rewrite(arrays, metadata=metadata(arrays, corner=None)),
-    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=3)),
+    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=4)),
     "metadata generator": lambda arrays: rewrite(arrays, metadata=metadata(arrays, generator="by hand")),
     "metadata model": lambda arrays: rewrite(arrays, metadata=metadata(arrays, model="sg13_lv_nmos")),
     "metadata fingers": lambda arrays: rewrite(arrays, metadata=metadata(arrays, fingers=1.5)),
+    "metadata series missing": lambda arrays: rewrite(arrays, metadata=metadata(arrays, series=None)),
+    "metadata series garbled": lambda arrays: rewrite(arrays, metadata=metadata(arrays, series="three")),
+    "metadata series zero": lambda arrays: rewrite(arrays, metadata=metadata(arrays, series=0)),
+    "metadata series fraction": lambda arrays: rewrite(arrays, metadata=metadata(arrays, series=1.5)),
     "metadata not json": lambda arrays: rewrite(arrays, metadata=numpy.array("{kit: sg13g2")),
 }
 
@@ -271,16 +290,18 @@ def test_a_garbled_table_fails(nmos, tmp_path, case):
         Table.load(path)
 
 
-@pytest.mark.parametrize("held", [1, 3])
+@pytest.mark.parametrize("held", [1, 2, 4])
 def test_a_table_of_another_format_fails_on_its_format(nmos, tmp_path, held):
-    # A table of format 1 holds no bulk current, and it must fail on its format rather than on its arrays
+    # A table of format 1 holds no bulk current and one of format 2 no key series. Each must fail on its format
+    # rather than on its arrays or its keys.
     with numpy.load(nmos.path) as archive:
         arrays = {name: archive[name] for name in archive.files}
     if held == 1:
         del arrays["bulk_current"]
+    series = None if held < 3 else 1
     path = tmp_path / "tt.npz"
-    numpy.savez(path, **rewrite(arrays, metadata=metadata(arrays, format=held)))
-    with pytest.raises(TableError, match=f"format {held} is not 2; make tables builds it again"):
+    numpy.savez(path, **rewrite(arrays, metadata=metadata(arrays, format=held, series=series)))
+    with pytest.raises(TableError, match=f"format {held} is not 3; make tables builds it again"):
         Table.load(path)
 
 
@@ -306,7 +327,7 @@ def test_a_missing_file_fails(tmp_path):
         Table.load(tmp_path / "tt.npz")
 
 
-@pytest.mark.parametrize("unit, corner", [(("sg13_hv_nmos", 3.0, 5.0, 1), "tt"), (NMOS, "ss")])
+@pytest.mark.parametrize("unit, corner", [(("sg13_hv_nmos", 3.0, 5.0, 1, 1), "tt"), (NMOS, "ss")])
 def test_a_unit_or_corner_without_a_table_fails(out, unit, corner):
     with pytest.raises(TableError, match=f"no table for sg13_hv_nmos w={unit[1]:g} l=5 ng=1 at {corner} in .*; "
                                          f"make tables builds"):
@@ -319,6 +340,51 @@ def test_a_table_under_another_name_fails(nmos, tmp_path):
     path.write_bytes(nmos.path.read_bytes())
     with pytest.raises(TableError, match="holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not .* at ss"):
         tables.table(tmp_path, "sg13g2", NMOS, "ss")
+
+
+@pytest.mark.parametrize("asked, held, message", [
+    (STRING, 1, "holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt"),
+    (NMOS, 3, "holds sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1 at tt")])
+def test_a_table_of_another_series_fails(nmos, tmp_path, asked, held, message):
+    with numpy.load(nmos.path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    path = tables.path_of(tmp_path, "sg13g2", asked, "tt")
+    path.parent.mkdir(parents=True)
+    numpy.savez(path, **rewrite(arrays, metadata=metadata(arrays, series=held)))
+    with pytest.raises(TableError, match=re.escape(message)):
+        tables.table(tmp_path, "sg13g2", asked, "tt")
+
+
+def test_a_string_has_a_folder_and_a_name_of_its_own():
+    pullup = ("sg13_hv_pmos", 0.3, 10.0, 1, 8)
+    assert tables.path_of("out", "sg13g2", NMOS, "tt") == pathlib.Path("out/sg13g2/sg13_hv_nmos_w4_l5_ng1/tt.npz")
+    assert tables.path_of("out", "sg13g2", pullup, "ss") == pathlib.Path(
+        "out/sg13g2/sg13_hv_pmos_w0.3_l10_ng1_s8/ss.npz")
+    assert tables.describe(NMOS) == "sg13_hv_nmos w=4 l=5 ng=1"
+    assert tables.describe(pullup) == "sg13_hv_pmos w=0.3 l=10 ng=1, 8 in series"
+
+
+def test_the_deck_of_a_string_chains_its_units_under_one_gate(sg13g2):
+    size = ["sg13_hv_nmos", "w=4u", "l=5u", "ng=1"]
+    lines = tables.deck(STRING, "tt", 40.0, sg13g2).splitlines()
+    assert lines[0] == "* table of sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt, 40 C"
+    assert [line.split() for line in lines if line.startswith("XM")] == [
+        ["XM1", "d", "g", "n1", "0", *size], ["XM2", "n1", "g", "n2", "0", *size],
+        ["XM3", "n2", "g", "inner", "0", *size]]
+    assert "Vsource s inner dc 0" in lines
+    single = tables.deck(NMOS, "tt", 40.0, sg13g2).splitlines()
+    assert [line.split() for line in single if line.startswith("XM")] == [["XM1", "d", "g", "inner", "0", *size]]
+
+
+def test_a_string_table_matches_a_direct_operating_point_of_the_string(string, sg13g2, tmp_path):
+    assert string.path.parent.name == "sg13_hv_nmos_w4_l5_ng1_s3"
+    assert string.metadata["series"] == 3
+    bias = (1.2037, 1.234, 0.317, 41.7)
+    drain, source = operating_point(sg13g2, STRING, bias, tmp_path / "run")
+    single, _ = operating_point(sg13g2, NMOS, bias, tmp_path / "run")
+    assert 0 < source < drain < single / 2
+    assert string.current(*bias) == pytest.approx(drain, rel=TOLERANCE, abs=0)
+    assert string.current(*bias, terminal="source") == pytest.approx(source, rel=TOLERANCE, abs=0)
 
 
 def sweep(temperature, vsb, vds, currents=None, terminal="drain"):
@@ -462,7 +528,7 @@ def test_a_corner_without_a_table_fails(sg13g2, tmp_path, corners, message):
 
 
 @pytest.mark.parametrize("unit, temperatures, message", [
-    (("sg13_lv_nmos", 4.0, 5.0, 1), (40, 45), "built for sg13_hv_nmos, sg13_hv_pmos only"),
+    (("sg13_lv_nmos", 4.0, 5.0, 1, 1), (40, 45), "built for sg13_hv_nmos, sg13_hv_pmos only"),
     (NMOS, (40,), "two or more and rising"), (NMOS, (45, 40), "two or more and rising"),
     (NMOS, (40, 40), "two or more and rising")])
 def test_a_wrong_unit_or_temperature_list_fails(sg13g2, tmp_path, unit, temperatures, message):
@@ -480,7 +546,8 @@ def test_the_command_builds_every_design_at_every_corner(tmp_path, monkeypatch, 
     monkeypatch.setattr(tables, "build", build)
     assert cli.main(["tables", "--out", str(tmp_path), "--jobs", "2"]) == 0
     units = tables.units(sorted(pathlib.Path("designs").glob("*.toml")))
-    assert NMOS in units and PMOS in units
+    committed = design.read("designs/widlar_peaking.toml")
+    assert {device.unit.key for device in committed.devices.values()} <= set(units)
     assert calls == [(unit, kits.MOS_CORNERS, "sg13g2", 2) for unit in units]
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"lazslope: simulating {tables.describe(units[0])} at tt, ss, ff, sf, fs"

@@ -251,10 +251,11 @@ def test_the_cold_on_state_is_reached_from_the_27_c_state():
 
 
 def test_the_start_up_node_near_its_rail_is_solved_from_mid_supply():
-    # At ss_res_bcs, -40 C and 3.3 V the injector's gate sits 12.5 mV above VSS with MS2 deep in triode
+    # At ss_res_bcs, -40 C and 3.3 V the injector's gate sits 25.09 mV above VSS with MS2 deep in triode. It sat
+    # at 12.55 mV while the pull-up MS3 was a single unit, and its two units now pass twice the current into MS2.
     solver = loop.sensor(DESIGN, "ss_res_bcs")
     scanned = solver.solve([-40.0], [3.3])[0]
-    assert scanned.nodes["INJECT"] == pytest.approx(12.55e-3, rel=1e-3)
+    assert scanned.nodes["INJECT"] == pytest.approx(25.09e-3, rel=1e-3)
     middle = dataclasses.replace(scanned, nodes={**scanned.nodes, "INJECT": 1.65})
     point = solver.solve([-40.0], [3.3], start=middle)[0]
     assert point.stable_states is None

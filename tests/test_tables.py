@@ -344,7 +344,8 @@ def test_a_table_under_another_name_fails(nmos, tmp_path):
 
 @pytest.mark.parametrize("asked, held, message", [
     (STRING, 1, "holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt"),
-    (NMOS, 3, "holds sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1 at tt")])
+    (NMOS, 3, "holds sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1 at tt")],
+    ids=["string asked", "single unit asked"])
 def test_a_table_of_another_series_fails(nmos, tmp_path, asked, held, message):
     with numpy.load(nmos.path) as archive:
         arrays = {name: archive[name] for name in archive.files}

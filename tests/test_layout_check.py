@@ -12,6 +12,11 @@ import arrays  # noqa: E402
 CASE = {"case": ("nmos", ("A", "B"))}
 PMOS_CASE = {"case": ("pmos", ("A", "B"))}
 
+# A is a 4 x 2 um unit with a 1 um finger, B the plain 2 x 1 um unit, and each dummy takes its neighbour's unit
+WIDE, PLAIN = (4.0, 2.0, (1.0,)), (2.0, 1.0, (0.5,))
+MIXED_ROWS = (("dummy_A", "A", "B", "dummy_B"), ("dummy_B", "B", "A", "dummy_A"))
+MIXED_SIZES = {"A": WIDE, "dummy_A": WIDE, "B": PLAIN, "dummy_B": PLAIN}
+
 
 def run(tmp_path, expected=CASE, **case):
     path = tmp_path / "case.gds"
@@ -196,6 +201,89 @@ def test_an_unknown_unit_with_gates_fails(tmp_path):
     assert "cell case_B holds gates but is no unit of A, dummy" in report.faults
 
 
+def test_units_of_different_sizes_by_hand(tmp_path):
+    # Upper row lefts 0, 5, 10 and 13 um, lower row 0, 3, 6 and 11 um. A's gates lie at x = 5 + 2 and 6 + 2 um,
+    # y = 1 and -3 um, B's at x = 10 + 1 and 3 + 1 um, y = 0.5 and -2.5 um, so both centroids are (7.5, -1) um.
+    # The gates span x 0.75 um (the lower dummy_B) to 14.25 um (the upper dummy_B) and y -4 to 2 um.
+    report = run(tmp_path, rows=MIXED_ROWS, sizes=MIXED_SIZES)
+    assert report.passed, report.faults
+    assert report.centre == pytest.approx((7.5, -1.0), abs=1e-9)
+    for placement in report.devices:
+        assert (placement.x, placement.y) == (pytest.approx(7.5, abs=1e-9), pytest.approx(-1.0, abs=1e-9))
+    assert report.rows == [["dummy", "A", "B", "dummy"], ["dummy", "B", "A", "dummy"]]
+    assert {placement.device: placement.size for placement in report.devices} == {
+        "A": check.Size(pytest.approx(2.0), pytest.approx(1.0), 1),
+        "B": check.Size(pytest.approx(1.0), pytest.approx(0.5), 1)}
+    assert [(row, end, size.length) for row, end, size in report.dummies] == [
+        (1, "left", pytest.approx(1.0)), (1, "right", pytest.approx(0.5)),
+        (2, "left", pytest.approx(0.5)), (2, "right", pytest.approx(1.0))]
+
+
+def test_a_lower_row_on_the_upper_rows_columns_fails(tmp_path):
+    # The lower row's lefts become 0, 5, 10 and 13 um, so A's lower gate moves to x = 12 um and B's to 6 um.
+    # The gates now span 0.75 to 15.5 um, a centre of 8.125 um, and A lies at 9.5 um and B at 8.5 um.
+    report = run(tmp_path, rows=MIXED_ROWS, sizes=MIXED_SIZES, upper_columns=True)
+    assert offsets(report) == {"A": pytest.approx(1.375, abs=1e-9), "B": pytest.approx(0.375, abs=1e-9)}
+    assert "A is off centre by 1.375 um, more than 0.05 um" in report.faults
+    assert "B is off centre by 0.375 um, more than 0.05 um" in report.faults
+
+
+def test_a_two_finger_unit_is_measured_over_its_fingers(tmp_path):
+    sizes = {"A": (4.0, 2.0, (0.5, 0.5)), "dummy_A": (4.0, 2.0, (0.5, 0.5)), "B": PLAIN, "dummy_B": PLAIN}
+    report = run(tmp_path, rows=MIXED_ROWS, sizes=sizes)
+    assert report.passed, report.faults
+    [a] = [placement for placement in report.devices if placement.device == "A"]
+    assert a.size == check.Size(pytest.approx(4.0), pytest.approx(0.5), 2)
+    [line] = [line for line in report.lines() if line.startswith("  A ")]
+    assert line.split()[:5] == ["A", "2", "4.000", "0.500", "2"]
+
+
+@pytest.mark.parametrize("dummy, passes", [
+    (WIDE, True),
+    ((4.0, 2.0, (1.001,)), False),
+    ((4.0, 2.001, (1.0,)), False),
+    ((4.0, 2.0, (0.5, 0.5)), False),
+])
+def test_a_dummy_must_be_its_neighbours_unit(tmp_path, dummy, passes):
+    # The dummy beside A at the upper row's left end and the lower row's right end
+    report = run(tmp_path, rows=MIXED_ROWS, sizes={**MIXED_SIZES, "dummy_A": dummy})
+    assert report.passed is passes, report.faults
+    if not passes:
+        assert len(report.faults) == 2
+        assert report.faults[0].startswith("the dummy at the left end of row 1 is ")
+        assert report.faults[0].endswith(", unlike its neighbour A of 2.000/1.000 um with 1 finger")
+        assert report.faults[1].startswith("the dummy at the right end of row 2 is ")
+
+
+def test_a_plain_dummy_beside_a_wide_unit_fails(tmp_path):
+    rows = (("dummy", "A", "B", "dummy_B"), ("dummy_B", "B", "A", "dummy"))
+    report = run(tmp_path, rows=rows, sizes=MIXED_SIZES)
+    assert report.rows == [["dummy", "A", "B", "dummy"], ["dummy", "B", "A", "dummy"]]
+    assert ("the dummy at the left end of row 1 is 1.000/0.500 um with 1 finger, unlike its neighbour A of "
+            "2.000/1.000 um with 1 finger") in report.faults
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.001, False)])
+def test_units_of_one_device_must_be_alike(tmp_path, factor, passes):
+    # A's upper unit is scaled about its own corner, which also moves its gate's centre a little
+    report = run(tmp_path, rows=MIXED_ROWS, sizes=MIXED_SIZES, magnify={(0, 1): factor})
+    assert ("the units of A differ in size" in report.faults) is not passes
+    assert report.passed is passes
+
+
+def test_fingers_of_unequal_length_fail(tmp_path):
+    sizes = {**MIXED_SIZES, "A": (4.0, 2.0, (0.5, 0.6))}
+    report = run(tmp_path, rows=MIXED_ROWS, sizes=sizes)
+    assert "unit cell case_A has fingers of unequal length" in report.faults
+
+
+def test_a_dummy_named_for_a_device_of_another_array_is_no_dummy(tmp_path):
+    rows = (("dummy_C", "A", "B", "dummy"), ("dummy", "B", "A", "dummy_C"))
+    report = run(tmp_path, rows=rows)
+    assert "cell case_dummy_C holds gates but is no unit of A, B, dummy" in report.faults
+    assert "row 1 has no dummy at its left end (A stands there)" in report.faults
+
+
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(check.CheckError, match="no such GDS file"):
         check.check(tmp_path / "absent.gds")
@@ -279,3 +367,4 @@ def test_the_drawn_arrays_are_centred_to_the_nm(drawn):
         [report] = check.check(drawn / f"{cell}.gds")
         assert report.passed, report.faults
         assert report.worst.offset < 0.001
+

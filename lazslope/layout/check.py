@@ -19,6 +19,18 @@ class CheckError(ValueError):
     """The check could not judge its input at all."""
 
 
+@dataclasses.dataclass(frozen=True)
+class Size:
+    """A unit's gate as drawn, in um. The fingers cross the row, so a finger's length runs along it and the width
+    is the sum over the fingers."""
+    width: float
+    length: float
+    fingers: int
+
+    def __str__(self):
+        return f"{self.width:.3f}/{self.length:.3f} um with {self.fingers} finger{'s' if self.fingers > 1 else ''}"
+
+
 @dataclasses.dataclass
 class Placement:
     device: str
@@ -26,6 +38,7 @@ class Placement:
     x: float
     y: float
     offset: float
+    size: Size
 
 
 @dataclasses.dataclass
@@ -35,6 +48,7 @@ class Report:
     centre: tuple = None
     devices: list = dataclasses.field(default_factory=list)
     rows: list = dataclasses.field(default_factory=list)
+    dummies: list = dataclasses.field(default_factory=list)     # (row, end, Size) of each row-end dummy
     ring: str = "none found"
     faults: list = dataclasses.field(default_factory=list)
 
@@ -51,10 +65,12 @@ class Report:
         if self.centre:
             out.append(f"  array centre    ({self.centre[0]:.3f}, {self.centre[1]:.3f}) um")
         if self.devices:
-            out.append(f"  {'device':<8}{'units':>6}{'centroid x um':>16}{'centroid y um':>16}{'off centre um':>16}")
+            out.append(f"  {'device':<8}{'units':>6}{'W um':>9}{'L um':>9}{'fingers':>9}{'centroid x um':>16}"
+                       f"{'centroid y um':>16}{'off centre um':>16}")
             for placement in self.devices:
-                out.append(f"  {placement.device:<8}{placement.units:>6}{placement.x:>16.3f}{placement.y:>16.3f}"
-                           f"{placement.offset:>16.3f}")
+                size = placement.size
+                out.append(f"  {placement.device:<8}{placement.units:>6}{size.width:>9.3f}{size.length:>9.3f}"
+                           f"{size.fingers:>9}{placement.x:>16.3f}{placement.y:>16.3f}{placement.offset:>16.3f}")
         for index, names in enumerate(self.rows, 1):
             out.append(f"  row {index}           {' '.join(names)}")
         out.append(f"  guard ring      {self.ring}")
@@ -105,6 +121,16 @@ class UnitShape:
     def middle(self):
         return self.box.center()
 
+    @property
+    def outline(self):
+        """The extent along and across the row of each finger's gate, in database units, in order. Two units of
+        one size have the same outline however they are turned by 180 degrees or mirrored."""
+        return tuple(sorted((box.width(), box.height()) for box in (polygon.bbox() for polygon in self.gate.each())))
+
+    def size(self, um):
+        outline = self.outline
+        return Size(sum(across for _, across in outline) * um, max(along for along, _ in outline) * um, len(outline))
+
 
 class ArrayCheck:
     def __init__(self, layout, cell, kind, devices):
@@ -136,18 +162,26 @@ class ArrayCheck:
         return self.report
 
     def units(self):
-        """Every unit instance of the array with its gate region, in the array's frame."""
+        """Every unit instance of the array with its gate region, in the array's frame. A dummy's cell is named
+        dummy, or dummy and the device whose unit it is (dummy_M2)."""
         prefix = f"{self.cell.name}_"
         known = {*self.devices, DUMMY}
+        dummies = {DUMMY, *(f"{DUMMY}_{device}" for device in self.devices)}
         shapes = {}
         units = []
         for instance in self.cell.each_inst():
             child = self.layout.cell(instance.cell_index)
             if child.cell_index() not in shapes:
                 active = self.region("Activ", child)
-                shapes[child.cell_index()] = (self.region("GatPoly", child) & active, active)
+                gate = self.region("GatPoly", child) & active
+                lengths = {polygon.bbox().width() for polygon in gate.each()}
+                if len(lengths) > 1:
+                    self.fault(f"unit cell {child.name} has fingers of unequal length")
+                shapes[child.cell_index()] = (gate, active)
             gate, active = shapes[child.cell_index()]
             name = child.name[len(prefix):] if child.name.startswith(prefix) else None
+            if name in dummies:
+                name = DUMMY
             if name not in known:
                 if not gate.is_empty():
                     self.fault(f"cell {child.name} holds gates but is no unit of {', '.join(sorted(known))}")
@@ -184,9 +218,14 @@ class ArrayCheck:
         for index, row in enumerate(rows, 1):
             row.sort(key=lambda unit: unit.middle.x)
             self.report.rows.append([unit.name for unit in row])
-            for end, unit in (("left", row[0]), ("right", row[-1])):
+            for end, unit, neighbour in (("left", row[0], row[1:2]), ("right", row[-1], row[-2:-1])):
                 if unit.name != DUMMY:
                     self.fault(f"row {index} has no dummy at its {end} end ({unit.name} stands there)")
+                    continue
+                self.report.dummies.append((index, end, unit.size(self.um)))
+                if neighbour and neighbour[0].name != DUMMY and neighbour[0].outline != unit.outline:
+                    self.fault(f"the dummy at the {end} end of row {index} is {unit.size(self.um)}, unlike its "
+                               f"neighbour {neighbour[0].name} of {neighbour[0].size(self.um)}")
 
         everything = db.Region()
         for unit in units:
@@ -200,12 +239,15 @@ class ArrayCheck:
             if not own:
                 self.fault(f"{device} has no unit in the array")
                 continue
+            if len({unit.outline for unit in own}) > 1:
+                self.fault(f"the units of {device} differ in size")
             gate = db.Region()
             for unit in own:
                 gate += unit.gate
             x, y, _ = centroid(gate)
             offset = math.hypot(x - centre[0], y - centre[1])
-            self.report.devices.append(Placement(device, len(own), x * self.um, y * self.um, offset * self.um))
+            self.report.devices.append(Placement(device, len(own), x * self.um, y * self.um, offset * self.um,
+                                                 own[0].size(self.um)))
             if offset * self.um > TOLERANCE_UM + ROUNDING_UM:
                 self.fault(f"{device} is off centre by {offset * self.um:.3f} um, more than {TOLERANCE_UM} um")
 

@@ -8,7 +8,7 @@ ACTIV, GATPOLY, CONT, METAL1, METAL1_LABEL, PSD, NWELL = (1, 0), (5, 0), (6, 0),
 # -3 to -2 um.
 PITCH = 3.0
 ACTIVE_WIDTH, ACTIVE_HEIGHT = 2.0, 1.0
-FINGER_LEFT, FINGER_RIGHT = 0.75, 1.25
+FINGER_LENGTH = 0.5
 LOWER_ROW = -2.0
 RING_MARGIN, RING_WIDTH = 1.0, 0.6
 
@@ -24,13 +24,20 @@ def box(left, bottom, right, top):
 
 
 def write(path, name="case", kind="nmos", rows=CLEAN, shift=None, ring="closed", label=None, bare_side=None,
-          uncovered=False, gateless=(), stray_gate=False, outer=None):
+          uncovered=False, gateless=(), stray_gate=False, outer=None, sizes=None, upper_columns=False,
+          magnify=None):
     """Write one array case to path and return the layout.
 
     shift moves single units sideways, {(row, column): um}. ring is "closed", "gap", "none", "n+", "p+" or
     "no well". bare_side leaves the ring's contacts out on one side, and uncovered leaves the ring's Metal1 out.
     gateless names unit cells drawn without their GatPoly finger. outer, a (ring, label) pair, draws a second
     ring 2 um outside the first.
+
+    sizes gives a unit cell its own Activ width and height and the lengths of its fingers, {unit: (width,
+    height, (length, ...))}, with the fingers spread evenly over the Activ. Each row then puts its units 1 um
+    apart from the left, so that a lower row that is the upper one reversed is its point reflection.
+    upper_columns puts the lower row's units where the upper row's stand instead, column by column. magnify
+    scales single units, {(row, column): factor}.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -39,19 +46,35 @@ def write(path, name="case", kind="nmos", rows=CLEAN, shift=None, ring="closed",
     shift = shift or {}
     label = {"nmos": "VSS", "pmos": "VDD"}[kind] if label is None else label
 
+    sizes = sizes or {}
+    magnify = magnify or {}
     units = {}
     for unit in sorted({unit for row in rows for unit in row}):
+        width, height, lengths = sizes.get(unit, (ACTIVE_WIDTH, ACTIVE_HEIGHT, (FINGER_LENGTH,)))
         cell = layout.create_cell(f"{name}_{unit}")
-        cell.shapes(layers[ACTIV]).insert(box(0, 0, ACTIVE_WIDTH, ACTIVE_HEIGHT))
+        cell.shapes(layers[ACTIV]).insert(box(0, 0, width, height))
         if unit not in gateless:
-            cell.shapes(layers[GATPOLY]).insert(box(FINGER_LEFT, -0.2, FINGER_RIGHT, ACTIVE_HEIGHT + 0.2))
-        units[unit] = cell
+            for index, length in enumerate(lengths):
+                left = nm(width * (index + 0.5) / len(lengths) - length / 2)
+                cell.shapes(layers[GATPOLY]).insert(db.Box(left, nm(-0.2), left + nm(length), nm(height + 0.2)))
+        units[unit] = (cell, width)
+
+    # Left edge of each unit in each row
+    lefts = []
+    for names in rows:
+        edges = [0.0]
+        for unit in names:
+            edges.append(edges[-1] + units[unit][1] + PITCH - ACTIVE_WIDTH)
+        lefts.append(edges[:-1])
+    if upper_columns:
+        lefts[1:] = [lefts[0][:len(names)] for names in rows[1:]]
 
     for row, names in enumerate(rows):
         for column, unit in enumerate(names):
-            x = column * PITCH + shift.get((row, column), 0.0)
+            x = lefts[row][column] + shift.get((row, column), 0.0)
             placement = db.Trans(db.Trans.R0, nm(x), 0) if row == 0 else db.Trans(db.Trans.M0, nm(x), nm(LOWER_ROW))
-            top.insert(db.CellInstArray(units[unit].cell_index(), placement))
+            factor = magnify.get((row, column), 1.0)
+            top.insert(db.CellInstArray(units[unit][0].cell_index(), db.ICplxTrans(placement) * db.ICplxTrans(factor)))
 
     if stray_gate:
         top.shapes(layers[ACTIV]).insert(box(1.0, -1.6, 2.0, -1.4))

@@ -1,9 +1,11 @@
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import pytest
 
-from lazslope import cli
+from lazslope import cli, design, netlist
 from lazslope.layout import check
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases" / "check"))
@@ -368,3 +370,78 @@ def test_the_drawn_arrays_are_centred_to_the_nm(drawn):
         assert report.passed, report.faults
         assert report.worst.offset < 0.001
 
+
+MIXED_DESIGN = pathlib.Path(cli.ROOT) / "tests" / "cases" / "layout" / "mixed_units.toml"
+
+
+@pytest.fixture(scope="module")
+def mixed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mixed")
+    for cell in ("wp_nmos_mirror", "wp_pmos_mirror"):
+        assert cli.main(["layout", cell, "--design", str(MIXED_DESIGN), "--out", str(folder)]) == 0
+    return folder
+
+
+def test_the_mixed_arrays_pass_centred_to_the_nm(mixed):
+    for cell in ("wp_nmos_mirror", "wp_pmos_mirror"):
+        [report] = check.check(mixed / f"{cell}.gds")
+        assert report.passed, report.faults
+        assert report.worst.offset < 0.001
+    # Both rows of the PMOS array end in a dummy of M3 on one side and of M4 on the other
+    [report] = check.check(mixed / "wp_pmos_mirror.gds")
+    assert [(row, end, size.length) for row, end, size in report.dummies] == [
+        (1, "left", pytest.approx(5.0)), (1, "right", pytest.approx(2.0)),
+        (2, "left", pytest.approx(2.0)), (2, "right", pytest.approx(5.0))]
+
+
+def drawn_sizes(words):
+    size = dict(word.split("=", 1) for word in words if "=" in word)
+    return float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"])
+
+
+@pytest.mark.parametrize("source", ["committed", "mixed"])
+@pytest.mark.parametrize("cell", ["wp_nmos_mirror", "wp_pmos_mirror"])
+def test_netlist_and_layout_agree_on_every_device(source, cell, drawn, mixed):
+    path = pathlib.Path(cli.ROOT) / "designs" / "widlar_peaking.toml" if source == "committed" else MIXED_DESIGN
+    text = netlist.mirror(design.read(path), cell, "case")
+    units, dummies = {}, []
+    for words in (line.split() for line in text.splitlines() if line.startswith("X")):
+        if words[0].startswith("XDUMMY_"):
+            dummies.append(drawn_sizes(words))
+        else:
+            units.setdefault(words[0][1:].rsplit("_", 1)[0], []).append(drawn_sizes(words))
+
+    [report] = check.check((drawn if source == "committed" else mixed) / f"{cell}.gds")
+    assert sorted(units) == sorted(placement.device for placement in report.devices)
+    for placement in report.devices:
+        [size] = set(units[placement.device])
+        assert placement.units == len(units[placement.device])
+        assert (placement.size.width, placement.size.length, placement.size.fingers) == (
+            pytest.approx(size[0], abs=1e-6), pytest.approx(size[1], abs=1e-6), size[2])
+    drawn_dummies = sorted((round(size.width, 3), round(size.length, 3), size.fingers) for _, _, size in report.dummies)
+    assert drawn_dummies == sorted(dummies)
+
+
+@pytest.mark.parametrize("fault, says", [("mirror_off_centroid", "M1 is off centre"),
+                                         ("guard_ring_removed", "no guard ring")])
+def test_a_planted_fault_applies_and_is_caught(fault, says, tmp_path):
+    root = pathlib.Path(cli.ROOT)
+    patch = root / "tests" / "faults" / f"{fault}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "lazslope", copy / "lazslope", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(root / "designs", copy / "designs")
+
+    # The patch must apply as written, without an offset or fuzz that a later change could turn into a miss
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
+
+    # The copy draws with its own package, as a planted copy of the project does
+    drawing = subprocess.run([sys.executable, "-m", "lazslope", "layout", "wp_nmos_mirror", "--out", "gds"], cwd=copy,
+                             capture_output=True, text=True)
+    assert drawing.returncode == 0, drawing.stdout + drawing.stderr
+    [report] = check.check(copy / "gds" / "wp_nmos_mirror.gds")
+    assert not report.passed
+    assert any(says in line for line in report.faults), report.faults

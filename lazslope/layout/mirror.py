@@ -35,7 +35,8 @@ def box(left, bottom, right, top):
 
 @dataclasses.dataclass
 class UnitCell:
-    """A unit cell and where its terminals lie, in um in its own frame, with the gate bar above the Activ."""
+    """A unit cell and where its terminals lie, in um in its own frame. Its Activ has its lower left corner at the
+    origin, and the gate bar lies above the Activ."""
     cell: object
     width: float            # of the Activ
     height: float
@@ -43,6 +44,29 @@ class UnitCell:
     gate_x: float
     gate_pad: tuple         # left, bottom, right, top
     bar_top: float
+
+
+@dataclasses.dataclass
+class Slot:
+    """One unit in its row. The upper row stands upright on y = 0 and the lower row hangs from y = lower_top,
+    turned by 180 degrees. Each row is laid out from the left with its own unit widths, so a lower row that is the
+    upper one reversed becomes the upper row's point reflection about the array centre."""
+    unit: UnitCell
+    row: int
+    left: float             # of the Activ, in the array
+    lower_top: float
+
+    def at(self, x, y):
+        """A point of the unit cell in the array."""
+        if self.row == 0:
+            return self.left + x, y
+        return self.left + self.unit.width - x, self.lower_top - y
+
+    @property
+    def placement(self):
+        if self.row == 0:
+            return db.Trans(db.Trans.R0, nm(self.left), 0)
+        return db.Trans(db.Trans.R180, nm(self.left + self.unit.width), nm(self.lower_top))
 
 
 @dataclasses.dataclass
@@ -82,18 +106,25 @@ class Array:
                    high + (PAD / 2 if end > start else 0))
         self.via(x, end)
 
+    def pcell(self, unit, made):
+        """The kit's PCell of a unit, made once for each distinct unit of the array."""
+        if unit not in made:
+            made[unit] = self.layout.create_cell(PCELLS[self.kind], "SG13_dev", {
+                "w": f"{unit.width_um:g}u", "l": f"{unit.length_um:g}u", "ng": str(unit.fingers)})
+        return made[unit]
+
     def unit_cell(self, name, pcell):
         """The kit's PCell with a GatPoly bar over its fingers and a contacted gate pad on the bar."""
         cell = self.layout.create_cell(name)
-        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+        active = db.Region(pcell.begin_shapes_rec(self.layers["Activ"])).bbox()
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(-active.left, -active.bottom)))
         um = self.layout.dbu
 
         def boxes(layer):
-            region = db.Region(pcell.begin_shapes_rec(self.layers[layer])).merged()
+            region = db.Region(cell.begin_shapes_rec(self.layers[layer])).merged()
             return sorted((b.left * um, b.bottom * um, b.right * um, b.top * um) for b in (p.bbox() for p in region.each()))
 
         fingers = boxes("GatPoly")
-        active = db.Region(pcell.begin_shapes_rec(self.layers["Activ"])).bbox()
         columns = [((left + right) / 2, "SD"[index % 2]) for index, (left, _, right, _) in enumerate(boxes("Metal1"))]
 
         # Bar over the finger ends
@@ -116,47 +147,49 @@ class Array:
         self.shape("Metal1", *pad, cell)
         return UnitCell(cell, active.width() * um, active.height() * um, columns, centre, pad, bottom + BAR_HEIGHT)
 
-    def channels(self, unit):
-        """Tracks of every net: gate channels outside the rows, drain-source channels between them."""
-        above = unit.bar_top - unit.height
+    def channels(self, units):
+        """Tracks of every net: gate channels outside the rows, drain-source channels between them. The gate
+        channels clear the highest gate bar of any unit."""
+        bar = max(unit.bar_top for unit in units)
         gates = [f"{device.name}_G" for device in self.devices]
         drain_source = [f"{device.name}_{terminal}" for device in self.devices for terminal in "DS"]
-        upper = {net: unit.height + above + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(gates)}
+        upper = {net: bar + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(gates)}
         upper |= {net: -CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(drain_source)}
         lower = {net: -CHANNEL_GAP - (len(drain_source) + index) * TRACK_PITCH for index, net in enumerate(drain_source)}
         lower_top = min(lower.values()) - CHANNEL_GAP
-        lower |= {net: lower_top - unit.height - above - CHANNEL_GAP - index * TRACK_PITCH
-                  for index, net in enumerate(gates)}
+        lower |= {net: lower_top - bar - CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(gates)}
         return Channels(upper, lower, lower_top)
 
-    def place(self, rows, units, channels):
-        """Units in their rows, with stubs to the tracks. Returns each net's stub positions and the dummies."""
-        pitch = units[DUMMY].width + UNIT_GAP
+    def place(self, rows, channels):
+        """Units in their rows, with stubs to the tracks. Returns each net's stub positions, the dummy plates to
+        draw and the right end of the longer row."""
         stubs = {net: [] for net in channels.upper}
-        dummies = []
-        for row, names in enumerate(rows):
-            # The lower row is the upper one mirrored about its Activ's upper edge
-            if row == 0:
-                tracks, height, mirror = channels.upper, lambda y: y, db.Trans.R0
-            else:
-                tracks, height, mirror = channels.lower, lambda y: channels.lower_top - y, db.Trans.M0
-            for column, name in enumerate(names):
-                unit = units[name]
-                x = column * pitch
-                self.cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(mirror, nm(x), nm(height(0)))))
+        plates = []
+        right = 0.0
+        for row, slots in enumerate(rows):
+            tracks = channels.upper if row == 0 else channels.lower
+            left = 0.0
+            for name, unit in slots:
+                slot = Slot(unit, row, left, channels.lower_top)
+                self.cell.insert(db.CellInstArray(unit.cell.cell_index(), slot.placement))
+                right = max(right, left + unit.width)
+                left += unit.width + UNIT_GAP
                 if name == DUMMY:
                     half = RULES["M1.a"] / 2
-                    dummies.append((x + unit.columns[0][0] - half, x + unit.columns[-1][0] + half, height(0), row))
+                    ends = [slot.at(centre, 0)[0] for centre, _ in unit.columns]
+                    plates.append((min(ends) - half, max(ends) + half, slot.at(0, 0)[1], row))
                     continue
                 for centre, terminal in unit.columns:
                     net = f"{name}_{terminal}"
-                    self.stub(x + centre, height(OVERLAP), tracks[net], RULES["M1.a"])
-                    stubs[net].append(x + centre)
+                    x, y = slot.at(centre, OVERLAP)
+                    self.stub(x, y, tracks[net], RULES["M1.a"])
+                    stubs[net].append(x)
                 net = f"{name}_G"
                 width = min(unit.gate_pad[2] - unit.gate_pad[0], PAD)
-                self.stub(x + unit.gate_x, height(unit.gate_pad[3] - OVERLAP), tracks[net], width)
-                stubs[net].append(x + unit.gate_x)
-        return stubs, dummies
+                x, y = slot.at(unit.gate_x, unit.gate_pad[3] - OVERLAP)
+                self.stub(x, y, tracks[net], width)
+                stubs[net].append(x)
+        return stubs, plates, right
 
     def join(self, channels, stubs, right):
         """Metal1 lines beside the array join each net's two tracks, and the tracks run out to them."""
@@ -172,26 +205,41 @@ class Array:
             self.label("Metal2", net, min(stubs[net]), high)
 
     def build(self):
-        unit = self.devices[0].unit
-        pcell = self.layout.create_cell(PCELLS[self.kind], "SG13_dev", {
-            "w": f"{unit.width_um:g}u", "l": f"{unit.length_um:g}u", "ng": str(unit.fingers)})
-        names = [device.name for device in self.devices] + [DUMMY]
-        units = {name: self.unit_cell(f"{self.name}_{name}", pcell) for name in names}
-        rows = common_centroid([(device.name, device.units) for device in self.devices])
+        made = {}
+        units = {device.name: self.unit_cell(f"{self.name}_{device.name}", self.pcell(device.unit, made))
+                 for device in self.devices}
+        pattern = common_centroid([(device.name, device.units) for device in self.devices])
 
-        channels = self.channels(units[DUMMY])
-        stubs, dummies = self.place(rows, units, channels)
-        self.join(channels, stubs, len(rows[0]) * (units[DUMMY].width + UNIT_GAP) + PAD / 2)
+        # Each row-end dummy is the unit of its neighbour in the row, as the netlist has it
+        devices = {device.name: device for device in self.devices}
+        dummies = {}
+        rows = []
+        for row in pattern:
+            slots = []
+            for column, name in enumerate(row):
+                if name == DUMMY:
+                    neighbour = row[1] if column == 0 else row[-2]
+                    if neighbour not in dummies:
+                        dummies[neighbour] = self.unit_cell(f"{self.name}_{DUMMY}_{neighbour}",
+                                                            self.pcell(devices[neighbour].unit, made))
+                    slots.append((name, dummies[neighbour]))
+                else:
+                    slots.append((name, units[name]))
+            rows.append(slots)
+
+        channels = self.channels([*units.values(), *dummies.values()])
+        stubs, plates, right = self.place(rows, channels)
+        self.join(channels, stubs, right + UNIT_GAP + PAD / 2)
 
         inside = self.cell.bbox()
         ring = self.ring(inside)
 
         # Dummies tied to the ring through Metal1 plates
-        for left, right, edge, row in dummies:
+        for start, end, edge, row in plates:
             if row == 0:
-                self.shape("Metal1", left, edge, right, ring[3] - RING_WIDTH / 2)
+                self.shape("Metal1", start, edge, end, ring[3] - RING_WIDTH / 2)
             else:
-                self.shape("Metal1", left, ring[1] + RING_WIDTH / 2, right, edge)
+                self.shape("Metal1", start, ring[1] + RING_WIDTH / 2, end, edge)
 
         # One thick-oxide region over every unit
         um = self.layout.dbu

@@ -1,15 +1,15 @@
 Mirror arrays of the Widlar-peaking sensor
 ==========================================
 
-The Widlar-peaking sensor has two current mirrors. Its NMOS mirror holds the diode stack M5, M6 and M1 of the
-left branch and the output device M2 of the right branch. Its PMOS mirror is the peaking source, with M3 in the right
-branch and M4 in the left. Each mirror is drawn as one array of equal unit transistors in its own cell,
-wp_nmos_mirror and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their
-terminals, so every device terminal is a port of its array.
+The Widlar-peaking sensor has two current mirrors. Its NMOS mirror holds the diode stack M5, M6 and M1 of the left
+branch and the output device M2 of the right branch. Its PMOS mirror is the peaking source, with M3 in the right
+branch and M4 in the left. Each mirror is drawn as one array of unit transistors in its own cell, wp_nmos_mirror
+and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their terminals, so every device
+terminal is a port of its array.
 
 Both cells are built from designs/widlar_peaking.toml. The sizes in that file are a provisional choice, not a
-result of lazslope's sizing, which does not exist yet. The generators take any unit transistor and any even
-unit counts.
+result of lazslope's sizing, which does not exist yet. The generators take a unit of its own for every device
+and any even unit counts.
 
 Ports
 -----
@@ -51,14 +51,26 @@ lazslope.netlist writes from the design. Each unit is its own instance there, an
 Units and their pattern
 -----------------------
 
-A unit is the kit's nmosHV or pmosHV PCell with the design's width, length and finger count. We add a GatPoly
-bar across the ends of its fingers and a contacted Metal1 pad on the bar, so that the gate is reached from one
-side only. The dummies are the same unit.
+Every device has a unit of its own, the kit's nmosHV or pmosHV PCell with the width, length and finger count
+that the design gives that device. We add a GatPoly bar across the ends of its fingers and a contacted Metal1 pad
+on the bar, so that the gate is reached from one side only. Each row-end dummy is the unit of its neighbour in
+the row, as in the schematic.
 
 The units sit in two rows. Every device puts half of its units in each row, spread evenly along the upper row,
 and the lower row is the upper one reversed. A unit in column c of the upper row is then matched by one in
 column n - 1 - c of the lower row, so each device's centroid lies exactly at the array centre for any even
-counts. Every row has one dummy at each end. With the current design the rows are:
+counts. Every row has one dummy at each end.
+
+Units of different length, width or finger count may share an array. Each row is laid out from the left with the
+widths of its own units, so the lower row has the upper row's column widths in reverse order, and its units are
+turned by 180 degrees. The lower row is then the point reflection of the upper row about the array centre. A unit
+in column c of the upper row and its twin in column n - 1 - c of the lower row lie symmetrically about that centre
+whatever their size, and every device's centroid stays at the centre. The upper row's units stand on one line at
+the lower edge of their Activ and the lower row's units hang from one line, so the drain-source channel between the
+rows stays straight, and each gate channel clears the highest gate bar in the array.
+
+In the current design the four NMOS devices share a unit of 4/5 µm and the two PMOS devices one of 2/5 µm, each
+with one finger. Its rows are:
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +88,12 @@ counts. Every row has one dummy at each end. With the current design the rows ar
 Wiring
 ------
 
-The upper row faces its gates up and its drains and sources down, and the lower row is its mirror image. Each
-row therefore has a gate channel on its outer side and a drain-source channel towards the middle. Every channel
-has one Metal2 track for each net of the row, and each terminal reaches its track on a Metal1 stub with a Via1
-at the end. A stub crosses Metal2 tracks but never another stub, and LVS confirms that no two nets touch. Beside
-the array on the right, one vertical Metal1 line for each net joins its track in the upper channel to its track
-in the lower channel.
+The upper row faces its gates up and its drains and sources down, and the lower row, turned by 180 degrees, faces
+them the other way. Each row therefore has a gate channel on its outer side and a drain-source channel towards the
+middle. Every channel has one Metal2 track for each net of the row, and each terminal reaches its track on a Metal1
+stub with a Via1 at the end. A stub crosses Metal2 tracks but never another stub, and LVS confirms that no two nets
+touch. Beside the array on the right, one vertical Metal1 line for each net joins its track in the upper channel to
+its track in the lower channel.
 
 The dummies have no stubs. A Metal1 plate over each dummy joins its gate pad, source and drain and runs on to
 the guard ring.
@@ -106,10 +118,13 @@ The layout check confirms what the pattern promises, from the finished GDS alone
 ``make check-layout``, which CI runs on both arrays) reads the file with the klayout module and judges every
 mirror array in it. It uses none of the generator's data, only the cell names that tie a unit to its device.
 
-A unit is an instance, in the array cell, of a unit cell named after the array and a device (wp_nmos_mirror_M1)
-or the dummy (wp_nmos_mirror_dummy). Its gate is the GatPoly over Activ in that cell. Units whose gates overlap
-in height form a row. The array centre is the middle of the box round all gates, dummies included, and a
-device's centroid is the area-weighted centroid of its gates. For each array the check prints:
+A unit is an instance, in the array cell, of a unit cell named after the array and a device (wp_nmos_mirror_M1).
+A dummy's cell is named after the device whose unit it is (wp_nmos_mirror_dummy_M2), or plainly
+wp_nmos_mirror_dummy. A unit's gate is the GatPoly over Activ in its cell. The check reads the unit's size from
+that gate, taking each finger's length along the row and adding the fingers' widths. Units whose gates overlap
+in height form a row, however their heights differ. The array centre is the middle of the box round all gates,
+dummies included, and a device's centroid is the area-weighted centroid of its gates. For each array the check
+prints:
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +134,8 @@ device's centroid is the area-weighted centroid of its gates. For each array the
    * - array centre
      - the middle of the box round all unit gates, in µm
    * - one line per device
-     - its units, its centroid and its distance from the array centre, in µm
+     - its units, the gate width, length and fingers of its unit, its centroid and its distance from the array
+       centre, in µm
    * - row 1, row 2
      - the units of each row from left to right, upper row first
    * - guard ring
@@ -132,7 +148,8 @@ device's centroid is the area-weighted centroid of its gates. For each array the
 The check fails an array when
 
 - a device's centroid lies more than 0.05 µm from the array centre,
-- a row does not end in a dummy on each side,
+- a row does not end in a dummy on each side, or a row-end dummy differs in size from its neighbour,
+- the units of one device differ in size, or a unit's fingers differ in length,
 - a device of the array has no unit, a unit cell has no gate, two units overlap, or gate area lies outside
   every unit cell,
 - no Activ outside the units forms a closed ring whose opening holds every unit,
@@ -147,11 +164,17 @@ at how the dummies are wired, and it reads labels on the Metal1 label layer (8/2
 
 The tests draw small arrays of their own with klayout.db (tests/cases/check/arrays.py), one for each fault
 above, with units moved so that a centroid lies 0.04, 0.05, 0.051 and 0.06 µm off centre. One centroid is
-compared with a hand calculation from the unit coordinates.
+compared with a hand calculation from the unit coordinates. Another array mixes a 4 by 2 µm unit with the plain
+2 by 1 µm one, and its centre is compared with a hand calculation too. The same array fails when its lower row
+takes the upper row's columns, and when a dummy is 1 nm longer or wider than its neighbour. The tests also draw
+both arrays of the committed design and of tests/cases/layout/mixed_units.toml with the generator. Each must pass,
+and for each device the drawn unit count, width, length and fingers must equal those of the schematic that
+lazslope.netlist writes, dummies included.
 
 Two faults are planted in copies of the project by signoff's faults check, each a patch to the generator in
-tests/faults/. In ``signoff run signoff/widlar_peaking.toml`` on commit 36b637f the check caught both, and the
-figures below are from that run's fault logs.
+tests/faults/. A test applies each patch to a copy of the package, draws the NMOS array there and runs the check
+on it. In ``signoff run signoff/widlar_peaking.toml`` on commit 07f3e46 the check caught both, and the figures
+below are from that run's fault logs.
 
 .. list-table::
    :header-rows: 1
@@ -161,20 +184,19 @@ figures below are from that run's fault logs.
      - the check reports
    * - mirror_off_centroid
      - one unit of M1 moves to the right end of the upper row of wp_nmos_mirror
-     - M1 off centre by 9.720 µm, M5 by 1.620 µm and M2 by 2.160 µm, since the units after M1 move one column
-       left
+     - M1 off centre by 12.960 µm, M5 and M6 by 1.620 µm and M2 by 2.160 µm, since the units after M1 move
+       one column left
    * - guard_ring_removed
      - the NMOS array loses its ring's Activ, pSD, contacts and label, keeping the Metal1 band
      - no guard ring
 
-On the committed design both arrays pass in the run of .ci/run on commit 36b637f, with every centroid at the
-array centre to the nm.
+Without a patch both arrays pass in the same run, with every centroid at the array centre to the nm.
 
 Sign-off
 --------
 
-These figures come from the report of ``signoff run signoff/widlar_peaking.toml`` in the run of .ci/run on
-commit d755094 on this machine.
+These figures come from the report of ``signoff run signoff/widlar_peaking.toml`` on commit 07f3e46 on this
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -186,66 +208,73 @@ commit d755094 on this machine.
      - area
    * - wp_nmos_mirror
      - no violation
-     - 16 devices and 10 ports match
-     - 149.5 fF
-     - 1460.7 µm²
+     - 20 devices and 13 ports match
+     - 250.6 fF
+     - 2098 µm²
    * - wp_pmos_mirror
      - no violation
      - 12 devices and 7 ports match
-     - 71.3 fF
+     - 73.1 fF
      - 821.6 µm²
 
-LVS drops the dummies on both sides, since their terminals are shorted, and merges each device's units.
+The device counts include the dummies. Before it compares sizes, LVS drops the dummies, since their terminals
+are shorted, and merges each device's units. A dummy's size is therefore compared only by the layout check.
 
-To try the generators beyond the committed design, we drew the six designs in tests/cases/layout/ on commit
-954eab4 and ran ``signoff run signoff/widlar_peaking.toml --only drc,lvs`` on each. These runs are not part of
-CI, and they were made before M6 joined the NMOS array.
+To try the generators beyond the committed design, we drew the seven designs in tests/cases/layout/ on commit
+07f3e46 and ran ``signoff run signoff/widlar_peaking.toml --only drc,lvs,pex`` on each. These runs are not part of
+CI. Each unit is given as W/L and fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - case
-     - NMOS unit (W/L, fingers)
-     - PMOS unit (W/L, fingers)
-     - units of M1, M5, M2, M3, M4
-     - drc and lvs
+     - NMOS units
+     - PMOS units
+     - units of M1, M5, M6, M2, M3, M4
+     - drc, lvs and pex
      - area of the NMOS and PMOS arrays
    * - smallest
      - 0.3/0.45 µm, 1
      - 0.3/0.4 µm, 1
-     - 2, 2, 2, 2, 2
+     - 2, 2, 2, 2, 2, 2
      - pass
-     - 309 and 223 µm²
+     - 456 and 223 µm²
    * - narrow_fingers
      - 0.9/0.45 µm, 3
      - 0.6/0.4 µm, 2
-     - 8, 2, 2, 4, 2
+     - 8, 2, 8, 2, 4, 2
      - pass
-     - 626 and 304 µm²
+     - 1097 and 304 µm²
    * - fingers_odd
      - 10/1 µm, 2
      - 6/0.8 µm, 3
-     - 2, 4, 6, 2, 6
+     - 2, 4, 2, 6, 2, 6
      - pass
-     - 1037 and 630 µm²
+     - 1355 and 630 µm²
    * - equal_counts
      - 12/1.5 µm, 4
      - 12/1.5 µm, 4
-     - 6, 6, 6, 6, 6
+     - 6, 6, 6, 6, 6, 6
      - pass
-     - 2286 and 1498 µm²
+     - 3385 and 1498 µm²
    * - wide_units
      - 20/2 µm, 4
      - 8/2 µm, 4
-     - 4, 4, 4, 2, 4
+     - 4, 4, 4, 4, 2, 4
      - pass
-     - 2444 and 1068 µm²
+     - 3481 and 1068 µm²
    * - large_counts
      - 40/8 µm, 8
      - 24/3 µm, 6
-     - 4, 20, 8, 10, 2
+     - 4, 20, 4, 8, 10, 2
      - pass
-     - 32147 and 3831 µm²
+     - 40852 and 3831 µm²
+   * - mixed_units
+     - M1 4/10 µm, 1; M5 and M6 4/5 µm, 1; M2 0.6/2.5 µm, 2
+     - M3 2/5 µm, 1; M4 3/2 µm, 1
+     - 2, 4, 4, 6, 4, 4
+     - pass
+     - 2289 and 742 µm²
 
-Each case was run in a fresh clone with the case copied over designs/widlar_peaking.toml, then ``make cells
-layouts`` and the signoff command above. The test suite draws every case too, but does not sign it off.
+Each case was copied over designs/widlar_peaking.toml in the working tree for its run only, followed by ``make
+cells layouts`` and the signoff command above. The test suite draws every case too, but signs none of them off.

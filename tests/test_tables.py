@@ -16,7 +16,8 @@ from lazslope.fit.tables import VDS, VGS, VSB, Table, TableError
 
 NMOS = ("sg13_hv_nmos", 4.0, 5.0, 1, 1)
 PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1, 1)
-STRING = ("sg13_hv_nmos", 4.0, 5.0, 1, 3)
+STRING = ("sg13_hv_pmos", 0.3, 10.0, 1, 12)
+PULLUP = ("sg13_hv_pmos", 0.3, 10.0, 1, 1)
 PROVISIONAL = "tests/cases/method/provisional_widlar_peaking.toml"
 
 # A few temperatures keep the builds to seconds. Each temperature is a run of its own, so the values are those of a
@@ -343,7 +344,8 @@ def test_a_table_under_another_name_fails(nmos, tmp_path):
 
 
 @pytest.mark.parametrize("asked, held, message", [
-    (STRING, 1, "holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt"),
+    (NMOS[:4] + (3,), 1,
+     "holds sg13_hv_nmos w=4 l=5 ng=1 at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt"),
     (NMOS, 3, "holds sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt of sg13g2, not sg13_hv_nmos w=4 l=5 ng=1 at tt")],
     ids=["string asked", "single unit asked"])
 def test_a_table_of_another_series_fails(nmos, tmp_path, asked, held, message):
@@ -365,27 +367,31 @@ def test_a_string_has_a_folder_and_a_name_of_its_own():
     assert tables.describe(pullup) == "sg13_hv_pmos w=0.3 l=10 ng=1, 8 in series"
 
 
-def test_the_deck_of_a_string_chains_its_units_under_one_gate(sg13g2):
-    size = ["sg13_hv_nmos", "w=4u", "l=5u", "ng=1"]
+def test_the_deck_of_a_string_draws_one_device_of_the_string_length(sg13g2):
     lines = tables.deck(STRING, "tt", 40.0, sg13g2).splitlines()
-    assert lines[0] == "* table of sg13_hv_nmos w=4 l=5 ng=1, 3 in series at tt, 40 C"
+    assert lines[0] == "* table of sg13_hv_pmos w=0.3 l=10 ng=1, 12 in series at tt, 40 C"
     assert [line.split() for line in lines if line.startswith("XM")] == [
-        ["XM1", "d", "g", "n1", "0", *size], ["XM2", "n1", "g", "n2", "0", *size],
-        ["XM3", "n2", "g", "inner", "0", *size]]
-    assert "Vsource s inner dc 0" in lines
+        ["XM1", "d", "g", "inner", "0", "sg13_hv_pmos", "w=0.3u", "l=120u", "ng=1"]]
     single = tables.deck(NMOS, "tt", 40.0, sg13g2).splitlines()
-    assert [line.split() for line in single if line.startswith("XM")] == [["XM1", "d", "g", "inner", "0", *size]]
+    assert [line.split() for line in single if line.startswith("XM")] == [
+        ["XM1", "d", "g", "inner", "0", "sg13_hv_nmos", "w=4u", "l=5u", "ng=1"]]
 
 
-def test_a_string_table_matches_a_direct_operating_point_of_the_string(string, sg13g2, tmp_path):
-    assert string.path.parent.name == "sg13_hv_nmos_w4_l5_ng1_s3"
-    assert string.metadata["series"] == 3
-    bias = (1.2037, 1.234, 0.317, 41.7)
-    drain, source = operating_point(sg13g2, STRING, bias, tmp_path / "run")
-    single, _ = operating_point(sg13g2, NMOS, bias, tmp_path / "run")
-    assert 0 < source < drain < single / 2
-    assert string.current(*bias) == pytest.approx(drain, rel=TOLERANCE, abs=0)
-    assert string.current(*bias, terminal="source") == pytest.approx(source, rel=TOLERANCE, abs=0)
+# The long device stands for the string's drain current at the pull-up's bias, with the gate on VSS and the
+# drain near VSS. Its bulk current is that of one device, not of twelve, and nothing reads a pull-up's.
+STRING_TOLERANCE = 0.03
+
+
+@pytest.mark.parametrize("vds", [3.3, 3.2])
+def test_a_string_table_matches_a_direct_operating_point_of_the_string(string, sg13g2, tmp_path, vds):
+    assert string.path.parent.name == "sg13_hv_pmos_w0.3_l10_ng1_s12"
+    assert string.metadata["series"] == 12
+    bias = (3.3, vds, 0.0, 42.5)
+    drain, _ = operating_point(sg13g2, STRING, bias, tmp_path / "run")
+    single, _ = operating_point(sg13g2, PULLUP, bias, tmp_path / "run")
+    drain, single = -drain, -single
+    assert 0 < drain < single / 10
+    assert string.current(*bias) == pytest.approx(drain, rel=STRING_TOLERANCE, abs=0)
 
 
 def sweep(temperature, vsb, vds, currents=None, terminal="drain"):

@@ -78,8 +78,11 @@ def deck(unit, corner, temperature_c, kit):
     of bulk currents per sweep."""
     model, width_um, length_um, fingers, series = unit
 
-    # A string shares its gate and bulk, and its inner nodes are n1, n2 and so on
-    chain = ["d", *(f"n{index}" for index in range(1, series)), "inner"]
+    # A string of units in series with one gate is simulated as one device of the string's whole length. The
+    # string itself takes about ten times as long a run per unit, and its sweeps fail to converge at some
+    # temperatures where every unit is off. The long device carries the string's current within 3 % at the
+    # pull-up's bias (12 units of 0.3 by 10 um, VSG = 3.3 V, -40 to 125 C), and the schematic keeps the string.
+    length_um = length_um * series
 
     # The PMOS sees every bias negated and its drain current flows into Vd, so both devices print magnitudes.
     # Vd and Vg return to node s, so Vs carries the bulk current, and Vsource measures the source current.
@@ -88,8 +91,7 @@ def deck(unit, corner, temperature_c, kit):
     else:
         sign, current, bulk = "-", "i(Vd)", "i(Vd) - i(Vsource)"
     lines = [f"* table of {describe(unit)} at {corner}, {temperature_c:g} C", *kit.libraries(mos=corner),
-             *(f"XM{index + 1} {chain[index]} g {chain[index + 1]} 0 {model} w={width_um:g}u l={length_um:g}u "
-               f"ng={fingers}" for index in range(series)), "Vsource s inner dc 0",
+             f"XM1 d g inner 0 {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vsource s inner dc 0",
              "Vs s 0 dc 0", "Vg g s dc 0", "Vd d s dc 0", f".option abstol={ABSTOL_A:g}",
              ".control", simulator.NO_TRANSIENT, f"option temp={temperature_c:g}",
              f"foreach vsb {_words(VSB)}", f"alter Vs dc = {sign}$vsb",

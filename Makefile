@@ -15,7 +15,7 @@ COEFFICIENTS := data/tc/sg13g2.toml
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library signoff test bench clean
+.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library size signoff test bench clean
 
 all: check-layout check-fit tables signoff
 
@@ -59,6 +59,10 @@ fit-report: $(VENV)/ready
 	$(LAZSLOPE) fit-report --coefficients $(COEFFICIENTS) --out doc/device_data
 
 tables: build/tables/done
+
+# Size the Widlar-peaking sensor again and rewrite its committed design; make cells then rewrites its netlists
+size: $(VENV)/ready $(LIBRARY)
+	$(LAZSLOPE) size widlar_peaking --out $(DESIGN)
 
 library: $(LIBRARY)
 

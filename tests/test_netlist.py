@@ -89,11 +89,7 @@ def test_dummies_sit_on_the_ring_net():
                 assert words[1:4] == [ring] * 3
 
 
-STALE = pytest.mark.xfail(strict=True, reason="cells/widlar_peaking.spice still holds the pull-up MS3 of one "
-                                             "unit, and make cells writes it again with two")
-
-
-@pytest.mark.parametrize("cell", [*sorted(design.ARRAYS), pytest.param("widlar_peaking", marks=STALE)])
+@pytest.mark.parametrize("cell", [*sorted(design.ARRAYS), "widlar_peaking"])
 def test_committed_netlist_is_the_writers(cell, tmp_path):
     committed = pathlib.Path("cells") / f"{cell}.spice"
     assert committed.read_text() == netlist.write(cell, DESIGN, tmp_path).read_text()

@@ -12,15 +12,17 @@ from .budgets import SizingError
 # sweep. A central difference over 2.5 C would take the second derivative of the tables' cubic interpolation in
 # temperature, which is noisy within each 5 C cell.
 MIDDLE_C = 42.5
+ENDS = (loop.SWEEP_C[0], MIDDLE_C, loop.SWEEP_C[-1])
 
 # Search for R1 and R4: a grid of starts, then damped Newton steps with a forward-difference Jacobian
-GRID_R1 = tuple(float(value) for value in numpy.geomspace(3e5, 3e7, 7))
-GRID_R4 = tuple(float(value) for value in numpy.geomspace(1e5, 2e7, 8))
-NEWTON_STEPS = 25
+GRID_R1 = tuple(float(value) for value in numpy.geomspace(3e5, 3e7, 5))
+GRID_R4 = tuple(float(value) for value in numpy.geomspace(1e5, 2e7, 6))
+NEWTON_STEPS = 15
 DIFFERENCE = 1e-3
-HALVINGS = 12
+HALVINGS = 6
 LARGEST_STEP = 0.7
 SOLVED = 1e-5
+STARTS = 2
 
 # dQ/dT is compared with the slope target over this span of temperature, so that both residuals are of one size
 CURVATURE_SPAN_K = 100.0
@@ -55,6 +57,11 @@ class Resistors:
 def _residual(design, corner, target_v_k, logs, tables, coefficients):
     r1, r4 = (math.exp(value) for value in logs)
     sensor = loop.Sensor(design, design.cell, corner, tables, coefficients, {"R1": r1, "R4": r4})
+
+    # Both ends and the middle first, where a sweep without a state most often fails, because each point
+    # without a state costs a scan
+    if any(isinstance(point, str) for point in sensor.solve(ENDS, [loop.NOMINAL_VDD] * len(ENDS))):
+        raise MethodError(f"no on state at {ENDS} C")
     found, _ = slope(sensor)
     return numpy.array([found.q / target_v_k - 1, found.dq_dt * CURVATURE_SPAN_K / abs(target_v_k)]), found
 
@@ -71,60 +78,76 @@ def solve_resistors(design, target_mv_c, corner="tt", tables=loop.TABLES, coeffi
         except MethodError:
             return None, None
 
-    # Starts
+    # Starts, screened on three temperatures, since a full sweep where the loop has no state costs a scan a point
     starts = []
+    half = (ENDS[2] - ENDS[0]) / 2
     for r1 in GRID_R1:
         for r4 in GRID_R4:
-            logs = numpy.log([r1, r4])
-            residual, _ = evaluate(logs)
-            if residual is not None:
-                starts.append((float(numpy.abs(residual).max()), tuple(logs), residual))
-    if not starts:
-        raise SizingError(f"{design.path}: no pair of R1 from {GRID_R1[0]:.3g} to {GRID_R1[-1]:.3g} ohm and R4 from "
-                          f"{GRID_R4[0]:.3g} to {GRID_R4[-1]:.3g} ohm has an on state at every temperature at "
-                          f"{corner}")
+            sensor = loop.Sensor(design, design.cell, corner, tables, coefficients, {"R1": r1, "R4": r4})
+            points = sensor.solve(ENDS, [loop.NOMINAL_VDD] * 3)
+            if any(isinstance(point, str) for point in points):
+                continue
+            cold, middle, hot = (point.vout for point in points)
+            residual = numpy.array([(hot - cold) / (2 * half) / target - 1,
+                                    (hot - 2 * middle + cold) / half ** 2 * CURVATURE_SPAN_K / abs(target)])
+            starts.append((float(numpy.abs(residual).max()), tuple(numpy.log([r1, r4]))))
     starts.sort()
 
-    closest = starts[0][0]
-    for _, logs, residual in starts[:3]:
-        logs = numpy.array(logs)
-        for _ in range(NEWTON_STEPS):
-            size = float(numpy.abs(residual).max())
-            closest = min(closest, size)
-            if size < SOLVED:
-                _, found = evaluate(logs)
-                return Resistors(float(math.exp(logs[0])), float(math.exp(logs[1])), found, size)
-            jacobian = numpy.empty((2, 2))
-            for column in range(2):
-                moved = logs.copy()
-                moved[column] += DIFFERENCE
-                shifted, _ = evaluate(moved)
-                if shifted is None:
-                    moved[column] -= 2 * DIFFERENCE
-                    shifted, _ = evaluate(moved)
-                    if shifted is None:
-                        break
-                    jacobian[:, column] = (residual - shifted) / DIFFERENCE
-                else:
-                    jacobian[:, column] = (shifted - residual) / DIFFERENCE
-            else:
-                try:
-                    step = -numpy.linalg.solve(jacobian, residual)
-                except numpy.linalg.LinAlgError:
-                    break
-                step *= min(1.0, LARGEST_STEP / float(numpy.abs(step).max()))
-                for _ in range(HALVINGS):
-                    trial, _ = evaluate(logs + step)
-                    if trial is not None and float(numpy.abs(trial).max()) < size:
-                        logs, residual = logs + step, trial
-                        break
-                    step = step / 2
-                else:
-                    break
-                continue
-            break
+    closest = math.inf
+    for _, logs in starts[:STARTS]:
+        found, size = _newton(evaluate, numpy.array(logs))
+        closest = min(closest, size)
+        if found is not None:
+            return found
     raise SizingError(f"{design.path}: no root of the slope target of {abs(target_mv_c):g} mV/C and dQ/dT = 0 at "
                       f"{MIDDLE_C:g} C at {corner}; the closest pair left a residual of {closest:.3g}")
+
+
+def _newton(evaluate, logs):
+    """Damped Newton steps on (ln R1, ln R4) from logs. Returns the Resistors found, or None, with the smallest
+    residual reached. Gives up once a step no longer halves the residual twice running."""
+    residual, _ = evaluate(logs)
+    if residual is None:
+        return None, math.inf
+    size = float(numpy.abs(residual).max())
+    slow = 0
+    for _ in range(NEWTON_STEPS):
+        if size < SOLVED:
+            _, found = evaluate(logs)
+            return Resistors(float(math.exp(logs[0])), float(math.exp(logs[1])), found, size), size
+
+        # Forward differences, or backward ones at the edge of the states
+        jacobian = numpy.empty((2, 2))
+        for column in range(2):
+            for sign in (1.0, -1.0):
+                moved = logs.copy()
+                moved[column] += sign * DIFFERENCE
+                shifted, _ = evaluate(moved)
+                if shifted is not None:
+                    jacobian[:, column] = sign * (shifted - residual) / DIFFERENCE
+                    break
+            else:
+                return None, size
+        try:
+            step = -numpy.linalg.solve(jacobian, residual)
+        except numpy.linalg.LinAlgError:
+            return None, size
+        step *= min(1.0, LARGEST_STEP / float(numpy.abs(step).max()))
+
+        # Halve the step until the residual falls
+        for _ in range(HALVINGS):
+            trial, _ = evaluate(logs + step)
+            if trial is not None and float(numpy.abs(trial).max()) < size:
+                break
+            step = step / 2
+        else:
+            return None, size
+        logs, residual = logs + step, trial
+        previous, size = size, float(numpy.abs(trial).max())
+        slow = slow + 1 if size > previous / 2 else 0
+        if slow == 2:
+            return None, size
+    return None, size
 
 
 # Figures of a design at a corner, each as its bench computes it

@@ -11,7 +11,7 @@ from ..fit.kit import MOS_CORNERS
 from ..method import MethodError
 from ..method import loop
 from . import area, predict, startup
-from .budgets import SizingError, judge, rank
+from .budgets import BY_FIGURE, SizingError, judge, rank
 from .resistors import quantize
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
@@ -136,7 +136,15 @@ def solve(candidate, space, pullup_series, tables, coefficients):
     resistors = {}
     for name, model, value in (("R1", candidate.r1, found.r1), ("R4", candidate.r4, found.r4)):
         resistors[name] = quantize(data, name, model, space.strip_width_um[model], value, space.longest_strip_um)
-    return Solved(candidate, draft(candidate, space, pullup_series, resistors), None)
+    design = draft(candidate, space, pullup_series, resistors)
+
+    # A candidate over the specification's area cannot be chosen, so its corners are not predicted
+    drawn = area.total(design, ARRAYS, STARTUP)
+    limit = BY_FIGURE["area_um2"].limit
+    if drawn > limit:
+        return Solved(candidate, None, f"its area of {drawn:.0f} um2 is over the limit of {limit:g} um2, with R1 of "
+                                       f"{found.r1 / 1e6:.3g} MOhm and R4 of {found.r4 / 1e6:.3g} MOhm")
+    return Solved(candidate, design, None)
 
 
 def corner_figures(designs_, mos, tables, coefficients):

@@ -1,0 +1,113 @@
+import dataclasses
+import math
+import pathlib
+
+import pytest
+
+from lazslope import design as designs
+from lazslope import sizing
+from lazslope.fit import data as device_data
+from lazslope.fit import kit as kits
+from lazslope.method import loop
+from lazslope.sizing import predict, resistors, search, spaces, startup
+from lazslope.sizing.budgets import SizingError
+
+PROVISIONAL = pathlib.Path("tests/cases/method/provisional_widlar_peaking.toml")
+SPACE = spaces.SPACES["widlar_peaking"]
+
+
+@pytest.fixture(scope="module")
+def data():
+    return device_data.load(loop.COEFFICIENTS)
+
+
+# Strips
+
+@pytest.mark.parametrize("model, width, ohm", [("rhigh", 0.5, 2.6e6), ("rppd", 0.5, 4.1e5), ("rhigh", 1.0, 9.0e3)])
+def test_strips_give_the_resistance_asked(data, model, width, ohm):
+    drawn = resistors.quantize(data, "R1", model, width, ohm, 50.0)
+    assert drawn.length_um <= 50.0 and drawn.width_um == width
+    assert round(drawn.length_um / designs.GRID_UM) * designs.GRID_UM == pytest.approx(drawn.length_um, abs=1e-9)
+    # Half a grid step of length is the largest error the drawing grid leaves
+    sheet = data.resistor(model, "typ", width)
+    step = drawn.strips * (sheet.polynomial(1.0)(27.0) - sheet.polynomial(0.0)(27.0)) * designs.GRID_UM / 2
+    assert resistors.drawn(data, drawn) == pytest.approx(ohm, abs=step * 1.0001)
+
+
+def test_strips_match_a_hand_calculation(data):
+    # rhigh of 0.5 um at 27 C from the fitted sheet and heads: R = strips * (L/W * sheet + heads)
+    strip = data.resistor("rhigh", "typ", 0.5)
+    sheet, heads = strip.sheet(27.0), strip.heads(27.0)
+    drawn = resistors.quantize(data, "R1", "rhigh", 0.5, 1.0e6, 50.0)
+    assert drawn.strips == math.ceil(1.0e6 / (50.0 / 0.5 * sheet + heads))
+    assert drawn.strips * (drawn.length_um / 0.5 * sheet + heads) == pytest.approx(1.0e6, rel=1e-4)
+
+
+def test_a_resistance_below_one_square_fails(data):
+    with pytest.raises(SizingError, match="less than one square"):
+        resistors.quantize(data, "R4", "rhigh", 0.5, 500.0, 50.0)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0e6, float("nan")])
+def test_a_resistance_that_is_no_positive_number_fails(data, value):
+    with pytest.raises(SizingError, match="cannot be drawn"):
+        resistors.quantize(data, "R1", "rhigh", 0.5, value, 50.0)
+
+
+# Search space
+
+def test_the_committed_space_is_legal():
+    SPACE.check()
+    candidates = SPACE.candidates()
+    assert len(candidates) == min(SPACE.limit, len(SPACE.diodes) * len(SPACE.m2) * len(SPACE.m3) * len(SPACE.m4)
+                                  * len(SPACE.r1) * len(SPACE.r4) * len(SPACE.targets_mv_c))
+    assert all(choice.units % 2 == 0 for candidate in candidates for _, choice in candidate.devices)
+    assert candidates == SPACE.candidates()
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("m2", (search.Choice(0.3, 2.5, 1, 3),), "3 units is no positive even count"),
+    ("m2", (search.Choice(0.3, 2.5, 1, 0),), "0 units is no positive even count"),
+    ("m3", (search.Choice(0.29, 5.0, 1, 2),), "0.29 um must lie from 0.3"),
+    ("m4", (search.Choice(2.0, 10.005, 1, 2),), "length_um must lie from 0.4 to 10.0"),
+    ("diodes", (), "no choice for diodes"),
+    ("startup_units", 1, "no positive even count"),
+    ("r4", ("rsil",), "no strip width for rsil"),
+    ("limit", 0, "limit must be a count"),
+])
+def test_an_illegal_space_fails(field, value, words):
+    with pytest.raises(SizingError, match=words):
+        dataclasses.replace(SPACE, **{field: value}).check()
+
+
+# Written design
+
+def sized(units=2):
+    read = designs.read(PROVISIONAL)
+    devices = dict(read.devices)
+    devices["M2"] = dataclasses.replace(devices["M2"], units=units)
+    candidate = search.Candidate(tuple((name, search.Choice(1.0, 1.0, 1, 2)) for name in ("M1", "M5", "M6", "M2",
+                                                                                          "M3", "M4")),
+                                 "rhigh", "rppd", 1.5)
+    verdict = sizing.judge({**{name: {"tt": 1.0} for name in ("idd_ua", "slope_mv_c", "vddmin_v", "i1_na")},
+                            "nonlin_pct": {"tt": 0.5}, "line_pct_v": {"tt": 0.5}, "area_um2": {"estimate": 1.0}})
+    return sizing.Result(dataclasses.replace(read, devices=devices), candidate, {}, verdict, {}, {}, (2, ("tt", 27.0)),
+                         [])
+
+
+def test_the_written_design_reads_back_the_same(tmp_path):
+    result = sized()
+    path = sizing.write("widlar_peaking", result, tmp_path / "widlar_peaking.toml")
+    again = designs.read(path)
+    assert (again.devices, again.resistors) == (result.design.devices, result.design.resistors)
+    first = path.read_text().splitlines()[0]
+    assert first == "# Written by lazslope.sizing: lazslope size widlar_peaking. Edit the search space, not this file."
+
+
+def test_an_odd_count_is_never_written(tmp_path):
+    target = tmp_path / "widlar_peaking.toml"
+    target.write_text("kept\n")
+    with pytest.raises(SizingError, match="would not read back.*units must be even"):
+        sizing.write("widlar_peaking", sized(units=3), target)
+    assert target.read_text() == "kept\n"
+    assert not target.with_suffix(".partial").exists()

@@ -111,3 +111,63 @@ def test_an_odd_count_is_never_written(tmp_path):
         sizing.write("widlar_peaking", sized(units=3), target)
     assert target.read_text() == "kept\n"
     assert not target.with_suffix(".partial").exists()
+
+
+# Slope and its derivative from the sweep
+
+class FakeSensor:
+    def __init__(self, vout):
+        self.vout = vout
+
+    def temperature_sweep(self):
+        return loop.TemperatureSweep(loop.SWEEP_C, tuple(self.vout(t) for t in loop.SWEEP_C), (), 0.0, 0.0, 0.0)
+
+
+def test_slope_and_curvature_match_a_hand_calculation():
+    # VOUT = 0.6 V - 1.5 mV/K (T - 42.5) + 2 uV/K^2 (T - 42.5)^2 + 10 nV/K^3 (T - 42.5)^3: at 42.5 C, Q is the
+    # linear term and dQ/dT twice the quadratic one
+    def vout(t):
+        x = t - 42.5
+        return 0.6 - 1.5e-3 * x + 2e-6 * x ** 2 + 1e-8 * x ** 3
+    found, _ = predict.slope(FakeSensor(vout))
+    assert found.vout == pytest.approx(0.6, abs=1e-12)
+    assert found.q == pytest.approx(-1.5e-3, rel=1e-9)
+    assert found.dq_dt == pytest.approx(4e-6, rel=1e-9)
+
+
+def test_a_sign_or_factor_of_two_in_the_curvature_shows():
+    found, _ = predict.slope(FakeSensor(lambda t: 0.5 + 1e-6 * (t - 42.5) ** 2))
+    assert found.dq_dt == pytest.approx(2e-6, rel=1e-9)
+    found, _ = predict.slope(FakeSensor(lambda t: 0.5 - 1e-6 * (t - 42.5) ** 2))
+    assert found.dq_dt == pytest.approx(-2e-6, rel=1e-9)
+
+
+# Pull-up
+
+def test_the_pullup_deck_is_a_string_from_vdd_with_its_gate_on_vss():
+    kit = kits.kit()
+    lines = startup.pullup_deck(3, "ss", kit).splitlines()
+    assert [line.split()[:5] for line in lines if line.startswith("XP")] == [
+        ["XP1", "0", "0", "n1", "vdd"], ["XP2", "n1", "0", "n2", "vdd"], ["XP3", "n2", "0", "vdd", "vdd"]]
+    assert "option temp=27" in lines and "VDD vdd 0 dc 3.3" in lines
+
+
+@pytest.mark.parametrize("output, words", [
+    ("", "printed pullup_a 0 times"),
+    ("pullup_a = 2.5e-07\npullup_a = 2.5e-07\n", "printed pullup_a 2 times"),
+    ("pullup_a = -2.5e-07\n", "pull-up current of -2.5e-07"),
+    ("pullup_a = nan\n", "printed pullup_a 0 times"),
+])
+def test_a_missing_or_garbled_pullup_current_fails(output, words):
+    with pytest.raises(SizingError, match=words):
+        startup.parse_current(output, "a test")
+
+
+def test_the_pullup_is_the_fewest_units_within_its_current(tmp_path):
+    series, currents = startup.pullup_series(tmp_path, workers=3)
+    assert max(currents[series].values()) <= startup.PULLUP_MAX_UA * 1e-6
+    shorter = startup.PULLUP_SERIES[startup.PULLUP_SERIES.index(series) - 1]
+    assert max(currents[shorter].values()) > startup.PULLUP_MAX_UA * 1e-6
+    # Twice the units in series carry about half the current
+    for corner in kits.MOS_CORNERS:
+        assert currents[24][corner] / currents[12][corner] == pytest.approx(0.5, rel=0.05)

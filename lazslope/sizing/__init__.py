@@ -82,7 +82,7 @@ def size(cell, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEF
         devices["MS2"] = dataclasses.replace(devices["MS2"], units=count)
         design = dataclasses.replace(design, devices=devices)
         figures, verdict, node_a = refigure(design, tables, coefficients, workers)
-    return Result(design, item.candidate, figures, verdict, node_a, currents, (count, worst), outcomes)
+    return Result(design, item.candidate, figures, verdict, node_a, currents[series], (count, worst), outcomes)
 
 
 def refigure(design, tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None):

@@ -1,6 +1,8 @@
 import math
 import re
 
+import numpy
+
 from .. import design as designs
 from ..fit import ngspice
 from ..fit import kit as kits
@@ -17,7 +19,7 @@ PMOS = "sg13_hv_pmos"
 PULLUP_UNIT = (0.3, 10.0, 1)
 PULLUP_STRINGS = 2
 PULLUP_SERIES = (4, 6, 8, 12, 16, 24, 32)
-PULLUP_MAX_UA = 0.6
+PULLUP_MAX_UA = 0.45
 
 # The sense device MS2 must pull the injector's gate down against the pull-up wherever the loop is on: its
 # current at the lowest node A with 0.1 V across it must be HOLD times the pull-up's largest current, at every
@@ -84,10 +86,10 @@ def sense_units(design, lowest_a, tables=loop.TABLES, coefficients=loop.COEFFICI
     worst = None
     for (corner, temperature), node_a in sorted(lowest_a.items()):
         sensor = loop.Sensor(design, design.cell, corner, tables, coefficients)
-        pulled = sensor._current(sensor.devices["MS3"], max(loop.LINE_VDD), max(loop.LINE_VDD), 0.0,
-                                 float(temperature))
-        one = sensor._current(sensor.devices["MS2"], node_a, SENSE_VDS, 0.0, float(temperature)) \
-            / sensor.devices["MS2"].units
+        top = max(loop.LINE_VDD)
+        at = numpy.array([float(temperature)])
+        pulled = sensor._current(sensor.devices["MS3"], top, top, 0.0, at)[0]
+        one = sensor._current(sensor.devices["MS2"], node_a, SENSE_VDS, 0.0, at)[0] / sensor.devices["MS2"].units
         units = HOLD * float(pulled) / float(one)
         if units > need:
             need, worst = units, (corner, temperature)

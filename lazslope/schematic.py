@@ -407,36 +407,94 @@ def worst(figures, key, sense):
     return found
 
 
-def startup_shift(with_startup, without_startup):
-    """By corner, how far VOUT moves at -40 and 125 C and 3.3 V when the start-up is left out. VOUT at 3.3 V is
-    the first point of each minimum-supply sweep, which ngspice solves from its own operating point."""
-    if set(with_startup) != set(without_startup):
-        raise SchematicError(f"the sweeps with and without the start-up hold different corners: "
-                             f"{', '.join(with_startup)} and {', '.join(without_startup)}")
-    if not with_startup:
-        raise SchematicError("no corner to compare")
-    shifts = {}
-    for corner, present in with_startup.items():
-        absent = without_startup[corner]
-        for result, startup in ((present, True), (absent, False)):
-            _figure(result, "vout27_v")
-            if result.startup is not startup:
-                raise SchematicError(f"the sweep of {corner} {'with' if startup else 'without'} the start-up is the "
-                                     f"other one")
-        if present.reltol != absent.reltol:
-            raise SchematicError(f"the sweeps of {corner} ran at different relative tolerances, {present.reltol} and "
-                                 f"{absent.reltol}")
-        if any(abs(result.vddmin_vdd[0] - loop.NOMINAL_VDD) > SCALE_TOLERANCE for result in (present, absent)):
-            raise SchematicError(f"the minimum-supply sweeps of {corner} do not begin at {loop.NOMINAL_VDD:g} V")
-        cold, hot = (100 * (absent_vout - present_vout) / present_vout for present_vout, absent_vout in (
-            (present.vddmin_cold[0], absent.vddmin_cold[0]), (present.vddmin_hot[0], absent.vddmin_hot[0])))
-        shifts[corner] = StartupShift(corner, cold, hot)
-    return shifts
+def loop_nets(cell):
+    """The nets of a sensor's loop, its arrays' terminals other than the supplies, in a fixed order."""
+    nets = set()
+    for name, ends in netlist.WIRING[cell].items():
+        if not name.startswith("MS"):
+            nets |= set(ends) - {"VDD", "VSS"}
+    return sorted(nets)
+
+
+def study_deck(design, corner, kit, includes, temperature_c, startup, nodeset=None):
+    """An operating point at 3.3 V that prints VOUT and every net of the loop, led by nodeset where given."""
+    mos, resistor = loop.CORNERS[corner]
+    nets = loop_nets(design.cell)
+    probes = ["v(VOUT)" if net == "VOUT" else f"v(x1.{net})" for net in nets]
+    lines = [f"* lazslope start-up study of {design.cell} at {corner}, {temperature_c:g} C, "
+             f"{'with' if startup else 'without'} its start-up",
+             *kit.libraries(mos=mos, resistor=resistor), *(f".include {path}" for path in includes),
+             f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}",
+             f".option abstol={ABSTOL_A:g} reltol={STUDY_RELTOL:g}"]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"{probe}={nodeset[net]:.9g}" for probe, net in zip(probes, nets)))
+    lines += [".control", spice.NO_TRANSIENT, "set numdgt=10", f"option temp={temperature_c:g}", "op",
+              *(f"let {net.lower()}_v = {probe}" for probe, net in zip(probes, nets)),
+              "print " + " ".join(f"{net.lower()}_v" for net in nets), f"echo {DONE}", "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def study_nodes(output, cell, what):
+    """The loop's nets that a study deck printed, each once."""
+    nets = loop_nets(cell)
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match and match.group(1).endswith("_v"):
+            name = match.group(1)[:-2]
+            if name in found:
+                raise SchematicError(f"{what}: ngspice printed {name} twice")
+            found[name] = float(match.group(2))
+    if DONE not in output:
+        raise SchematicError(f"{what}: the deck did not run to its end")
+    missing = [net for net in nets if net.lower() not in found]
+    if missing:
+        raise SchematicError(f"{what}: ngspice printed no value of {', '.join(missing)}")
+    values = {net: found[net.lower()] for net in nets}
+    for net, value in values.items():
+        if not math.isfinite(value):
+            raise SchematicError(f"{what}: {net} is {value!r}")
+    return values
 
 
 def startup_study(design, corners=loop.CORNERS, folder=FOLDER, workers=None, *, kit=KIT, ngspice="ngspice"):
-    """The start-up's shift of VOUT at each corner, from sweeps with and without it at STUDY_RELTOL. A corner
-    that failed in either sweep fails the study."""
-    runs = [sweep(design, corners, pathlib.Path(folder) / "startup-study", workers, startup, reltol=STUDY_RELTOL,
-                  kit=kit, ngspice=ngspice) for startup in (True, False)]
-    return startup_shift(*runs)
+    """By corner, how far VOUT at 3.3 V and -40 and 125 C moves when the start-up is left out, in % of VOUT with
+    it, from operating points at a relative tolerance of STUDY_RELTOL.
+
+    Without its start-up the loop also holds the state without current, and an operating point from ngspice's own
+    start settles there at fs and 125 C. Each operating point without the start-up is therefore led by a
+    .nodeset of every net of the loop from the one with it, so that both describe the state with current."""
+    path = pathlib.Path(design)
+    design = designs.read(path)
+    corners = _corners(corners)
+    if not shutil.which(ngspice):
+        raise SchematicError(f"{ngspice} is not on PATH; the start-up study needs ngspice")
+    kit = kits.kit(kit)
+    base = pathlib.Path(folder) / "startup-study"
+    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == design.cell]
+    places = [(corner, temperature) for corner in corners for temperature in loop.VDDMIN_C]
+    nodes = {}
+    for startup in (True, False):
+        state = "with-startup" if startup else "without-startup"
+        includes = [netlist.write(name, path, base / state / "cells", startup).resolve()
+                    for name in (*arrays, design.cell)]
+        jobs = [spice.Job(f"{design.cell} at {corner}, {temperature:g} C, {state}",
+                          study_deck(design, corner, kit, includes, temperature, startup,
+                                     None if startup else nodes[True, corner, temperature]))
+                for corner, temperature in places]
+        (base / state / "decks").mkdir(parents=True, exist_ok=True)
+        for job, (corner, temperature) in zip(jobs, places):
+            (base / state / "decks" / f"{corner}_{temperature:g}.cir").write_text(job.deck)
+        try:
+            outputs = spice.run(jobs, kit, base / state / "run", workers, ngspice)
+        except kits.FitError as error:
+            raise SchematicError(f"the start-up study of {path} stopped: {error}") from None
+        for job, output, (corner, temperature) in zip(jobs, outputs, places):
+            nodes[startup, corner, temperature] = study_nodes(output, design.cell, job.name)
+
+    shifts = {}
+    for corner in corners:
+        cold, hot = (100 * (nodes[False, corner, temperature]["VOUT"] - nodes[True, corner, temperature]["VOUT"])
+                     / nodes[True, corner, temperature]["VOUT"] for temperature in loop.VDDMIN_C)
+        shifts[corner] = StartupShift(corner, cold, hot)
+    return shifts

@@ -327,31 +327,40 @@ def test_the_worst_of_nothing_or_in_no_sense_fails(design, found, sense, message
 
 # The start-up study
 
-def pair(design, cold_without, hot_without):
-    present = figures(design)
-    absent = dataclasses.replace(present, startup=False, vddmin_cold=(cold_without, *present.vddmin_cold[1:]),
-                                 vddmin_hot=(hot_without, *present.vddmin_hot[1:]))
-    return {"tt": present}, {"tt": absent}
+def test_the_loop_nets_of_each_sensor():
+    assert schematic.loop_nets("widlar_peaking") == ["A", "D", "E", "N5", "N6", "VOUT"]
+    assert schematic.loop_nets("wilson_widlar") == ["A", "B", "G1", "S3", "VOUT"]
 
 
-def test_the_start_up_shift_in_percent_of_vout_with_it(design):
-    # VOUT at 3.3 V is 0.88 V at -40 C and 0.55 V at 125 C with the start-up
-    shift = schematic.startup_shift(*pair(design, 0.88 * 1.002, 0.55 * (1 - 0.0005)))["tt"]
-    assert shift.cold_pct == pytest.approx(0.2)
-    assert shift.hot_pct == pytest.approx(-0.05)
-    assert shift.largest_pct == pytest.approx(0.2)
+def study_output(values):
+    return "".join(f"{name.lower()}_v = {value}\n" for name, value in values.items()) + f"{schematic.DONE}\n"
 
 
-def test_the_start_up_shift_fails_on_swapped_or_unequal_sweeps(design):
-    present, absent = pair(design, 0.88, 0.55)
-    with pytest.raises(schematic.SchematicError, match="is the other one"):
-        schematic.startup_shift(absent, present)
-    with pytest.raises(schematic.SchematicError, match="different corners"):
-        schematic.startup_shift(present, {"ss": absent["tt"]})
-    with pytest.raises(schematic.SchematicError, match="tt failed"):
-        schematic.startup_shift(present, {"tt": schematic.Failure("widlar_peaking", "tt", False, ("op failed",))})
-    with pytest.raises(schematic.SchematicError, match="different relative tolerances, None and 1e-06"):
-        schematic.startup_shift(present, {"tt": dataclasses.replace(absent["tt"], reltol=1e-6)})
+NODES = {"A": 1.3, "D": 2.8, "E": 2.5, "N5": 0.45, "N6": 0.9, "VOUT": 0.4}
+
+
+def test_a_study_deck_prints_every_loop_net_and_reads_back():
+    assert schematic.study_nodes(study_output(NODES), "widlar_peaking", "a test") == NODES
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("n6_v = 0.9\n", ""), "no value of N6"),
+    (lambda text: text + "a_v = 1.3\n", "printed a twice"),
+    (lambda text: text.replace(schematic.DONE, ""), "did not run to its end"),
+    (lambda text: text.replace("vout_v = 0.4", "vout_v = nan"), "no value of VOUT"),
+])
+def test_a_missing_or_garbled_study_output_fails(change, words):
+    with pytest.raises(schematic.SchematicError, match=words):
+        schematic.study_nodes(change(study_output(NODES)), "widlar_peaking", "a test")
+
+
+def test_the_deck_without_the_start_up_is_led_by_the_state_with_it(design):
+    kit = kits.kit()
+    lines = schematic.study_deck(design, "fs", kit, [], 125.0, False, NODES).splitlines()
+    assert ".nodeset v(x1.A)=1.3 v(x1.D)=2.8 v(x1.E)=2.5 v(x1.N5)=0.45 v(x1.N6)=0.9 v(VOUT)=0.4" in lines
+    assert "option temp=125" in lines
+    assert not any(line.startswith(".nodeset") for line in schematic.study_deck(design, "fs", kit, [], 125.0,
+                                                                                  True).splitlines())
 
 
 # ngspice
@@ -388,14 +397,15 @@ def test_without_the_start_up_its_devices_and_their_current_are_gone(swept):
     assert "XMS3_2" in (folder / "with-startup/cells/widlar_peaking.spice").read_text()
     for corner in CORNERS:
         assert absent[corner].idd_ua < present[corner].idd_ua
-    assert set(schematic.startup_shift(present, absent)) == set(CORNERS)
 
 
-def test_the_start_up_study_resolves_the_shift_at_fs(tmp_path):
-    # At ngspice's default tolerance the cold operating point without the start-up lands 0.07 % off here
+def test_the_start_up_study_compares_the_state_with_current_at_fs(tmp_path):
+    # At ngspice's default tolerance the cold operating point without the start-up lands 0.07 % off here, and at
+    # 125 C it settles in the state without current unless it is led to the other
     shift = schematic.startup_study(DESIGN, ["fs"], tmp_path, workers=2)["fs"]
     assert shift.largest_pct < 0.01
-    assert "reltol=1e-06" in (tmp_path / "startup-study/without-startup/decks/fs.cir").read_text()
+    deck = (tmp_path / "startup-study/without-startup/decks/fs_125.cir").read_text()
+    assert "reltol=1e-06" in deck and ".nodeset v(x1.A)=" in deck
 
 
 def test_the_wilson_widlar_sensor_sweeps_too(tmp_path):

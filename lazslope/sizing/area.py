@@ -3,11 +3,10 @@ import math
 from ..layout import mirror
 from ..layout.rules import RULES
 
-# Estimates in um. A unit's Activ runs along the row over its fingers, each finger the gate length with a
-# contacted source or drain column beside it.
-CONTACT_COLUMN = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + 2 * RULES["Gat.d"] + 0.20
-CHANNELS = 2.0             # gate and drain-source tracks of one row, at four nets an array side
-RING = 2 * (mirror.RING_MARGIN + mirror.RING_WIDTH) + 2 * mirror.WELL_MARGIN
+# Estimates in um, from the array generator's spacings. The kit's PCell gives each finger a contacted source or
+# drain column of 0.34 um along the row on each side (a unit of 10 by 2 um is 2.68 um along its row).
+CONTACT_COLUMN = 0.34
+RING = 2 * (mirror.RING_MARGIN + mirror.RING_WIDTH)
 
 # Resistor strips side by side, each with its heads, and a dummy strip on each side of every resistor
 STRIP_SPACE = 0.60
@@ -20,20 +19,20 @@ def unit_size(unit):
     return along, unit.finger_um
 
 
-def array_area(devices):
-    """An array of two rows, the lower the upper reversed, with a dummy at each row end, tracks beside each row
-    and a guard ring. devices: the Device objects of the array."""
-    row = 0.0
-    height = 0.0
-    for device in devices:
-        along, across = unit_size(device.unit)
-        row += device.units / 2 * (along + mirror.UNIT_GAP)
-        height = max(height, across)
-    ends = [unit_size(devices[0].unit)[0], unit_size(devices[-1].unit)[0]]
-    row += sum(ends) + 2 * mirror.UNIT_GAP
-    tracks = len(devices) * 3 * mirror.TRACK_PITCH
-    width = row + tracks + RING
-    return width * (2 * (height + CHANNELS) + RING)
+def array_area(devices, well=False):
+    """The bounding box of an array of two rows, the lower the upper reversed, with a dummy of the longest unit
+    at each row end, three tracks a device in the channels above, between and below the rows and beside them,
+    and a guard ring, in a well where well is true. devices: the Device objects of the array."""
+    count = len(devices)
+    longest = max(unit_size(device.unit)[0] for device in devices)
+    row = sum(device.units / 2 * (unit_size(device.unit)[0] + mirror.UNIT_GAP) for device in devices)
+    row += 2 * (longest + mirror.UNIT_GAP)
+    height = max(unit_size(device.unit)[1] for device in devices) + mirror.BAR_HEIGHT
+    width = row + 3 * count * mirror.TRACK_PITCH + mirror.PAD + RING
+    tall = 2 * height + 6 * count * mirror.TRACK_PITCH + 4 * mirror.CHANNEL_GAP + RING
+    if well:
+        width, tall = width + 2 * mirror.WELL_MARGIN, tall + 2 * mirror.WELL_MARGIN
+    return width * tall
 
 
 def strip_area(resistor):
@@ -57,7 +56,7 @@ def startup_area(devices):
 
 def parts(design, arrays, startup):
     """Area of each part of a design in um2: each array, each resistor and the start-up."""
-    found = {name: array_area(design.array(name)) for name in arrays}
+    found = {name: array_area(design.array(name), "pmos" in name) for name in arrays}
     found |= {name: resistor_area(resistor) for name, resistor in design.resistors.items()}
     found["start-up"] = startup_area([design.devices[name] for name in startup])
     return found

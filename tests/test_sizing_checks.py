@@ -1,0 +1,72 @@
+import pathlib
+
+import numpy
+import pytest
+
+from lazslope import design as designs
+from lazslope import schematic
+from lazslope.fit import data as device_data
+from lazslope.method import loop
+from lazslope.sizing import area, resistors, search, spaces, startup
+
+DESIGN = pathlib.Path("designs/widlar_peaking.toml")
+VOUT_V = 2e-3
+SLOPE = 0.05
+CURRENT = 0.05
+AREA = 0.10
+
+
+@pytest.fixture(scope="module")
+def swept(tmp_path_factory):
+    return schematic.sweep(DESIGN, loop.CORNERS, tmp_path_factory.mktemp("sized"))
+
+
+@pytest.mark.parametrize("corner", loop.CORNERS)
+def test_the_loop_predictor_against_the_schematic_sweeps(swept, corner):
+    measured = swept[corner]
+    assert isinstance(measured, schematic.Figures), measured
+    predicted = loop.temperature_sweep(DESIGN, corner)
+    worst = numpy.abs(numpy.array(predicted.vout) - numpy.array(measured.vout)).max()
+    assert worst <= VOUT_V, f"VOUT is {1e3 * worst:.3f} mV off at {corner}"
+    assert predicted.slope_mv_c == pytest.approx(measured.slope_mv_c, rel=SLOPE)
+
+
+def test_the_supply_current_at_tt_against_a_hand_calculation(swept, tmp_path):
+    # idd = I2 + I1 + the pull-up's current, with I2 = VOUT/R1 from the drawn strips at 27 C, I1 from the sweep's
+    # M1 between 25 and 27.5 C, and the pull-up's current from its own operating point
+    measured = swept["tt"]
+    read = designs.read(DESIGN)
+    r1 = resistors.drawn(device_data.load(loop.COEFFICIENTS), read.resistors["R1"])
+    i2 = measured.vout27_v / r1
+    i1 = numpy.interp(27.0, measured.temperatures_c, measured.i1)
+    _, currents = startup.pullup_series(tmp_path, workers=2)
+    pulled = currents[read.devices["MS3"].unit.series]["tt"]
+    assert 1e6 * (i2 + i1 + pulled) == pytest.approx(measured.idd_ua, rel=CURRENT)
+
+
+def test_the_committed_design_is_its_candidate_solved_again():
+    # The first comment line names the candidate, whose R1 and R4 solved again must give the same strips
+    read = designs.read(DESIGN)
+    line = DESIGN.read_text().splitlines()[1]
+    space = spaces.SPACES["widlar_peaking"]
+    candidate = next(item for item in space.candidates() if f"Candidate: {item.name}." == line[2:])
+    solved = search.solve(candidate, space, read.devices["MS3"].unit.series, loop.TABLES, loop.COEFFICIENTS)
+    assert solved.reason is None
+    assert solved.design.resistors == read.resistors
+    assert {name: device for name, device in solved.design.devices.items() if name != "MS2"} == {
+        name: device for name, device in read.devices.items() if name != "MS2"}
+
+
+@pytest.mark.parametrize("array", ["wp_nmos_mirror", "wp_pmos_mirror"])
+def test_the_area_estimate_of_an_array_against_its_drawing(array, tmp_path):
+    import klayout.db as db
+
+    from lazslope import cli
+
+    assert cli.main(["layout", array, "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{array}.gds"))
+    box = layout.top_cell().dbbox()
+    drawn = box.width() * box.height()
+    estimate = area.array_area(designs.read(DESIGN).array(array), "pmos" in array)
+    assert drawn <= estimate <= drawn * (1 + AREA)

@@ -107,16 +107,20 @@ def run_fit_report(arguments):
 
 
 def run_size(arguments):
-    out = arguments.out or DESIGNS.get(arguments.cell) or f"designs/{arguments.cell}.toml"
     if arguments.jobs is not None and arguments.jobs < 1:
         raise sizing.SizingError(f"--jobs must be 1 or more, not {arguments.jobs}")
-    result = sizing.size(arguments.cell, arguments.folder, workers=arguments.jobs, progress=step)
-    report = sizing.report(arguments.cell, result)
-    target = pathlib.Path(arguments.folder) / f"{arguments.cell}.txt"
+    result = sizing.size(arguments.space, arguments.folder, workers=arguments.jobs, progress=step)
+
+    # A cell's own search writes its committed design, and any other search a design of its own in the folder
+    cell = result.design.cell
+    own = arguments.space == cell and cell in DESIGNS
+    out = arguments.out or (DESIGNS[cell] if own else pathlib.Path(arguments.folder) / f"{arguments.space}.toml")
+    report = sizing.report(arguments.space, result)
+    target = pathlib.Path(arguments.folder) / f"{arguments.space}.txt"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(report)
     print(report, end="", flush=True)
-    step(f"wrote {sizing.write(arguments.cell, result, out)} and {target}")
+    step(f"wrote {sizing.write(arguments.space, result, out)} and {target}")
     for text in result.verdict.missed:
         step(f"missed budget: {text}")
 
@@ -223,8 +227,9 @@ def main(argv=None):
 
     command = commands.add_parser("size", help="size a sensor with the loop predictor at every corner and write its "
                                                "design")
-    command.add_argument("cell")
-    command.add_argument("--out", help="the design file to write (default: the cell's own in designs/)")
+    command.add_argument("space", help=f"a search space: {', '.join(sizing.SPACES)}")
+    command.add_argument("--out", help="the design file to write (default: the cell's own in designs/ for the "
+                                       "cell's own space, else FOLDER/SPACE.toml)")
     command.add_argument("--folder", default="build/sizing", help="run folders, new tables' runs and the report")
     command.add_argument("--jobs", type=int, help="workers at once (default: one per core)")
     command.set_defaults(run=run_size)

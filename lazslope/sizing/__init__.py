@@ -38,13 +38,15 @@ def missing_tables(space, series, tables):
                               for corner in kits.MOS_CORNERS)), key=str)
 
 
-def size(cell, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None,
+def size(name, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None,
          progress=None):
-    """Size a sensor: the pull-up first, then every candidate of the cell's search space, and the start-up's
-    sense device for the chosen one. Fails with its reason when no candidate meets the specification."""
-    if cell not in SPACES:
-        raise SizingError(f"no search space for {cell!r}; the spaces are {', '.join(SPACES)}")
-    space = SPACES[cell]
+    """Size a sensor by the search space of that name: the pull-up first, then every candidate of the space, and
+    the start-up's sense device for the chosen one. Fails with its reason when no candidate meets the
+    specification."""
+    if name not in SPACES:
+        raise SizingError(f"no search space {name!r}; the spaces are {', '.join(SPACES)}")
+    space = SPACES[name]
+    cell = space.cell
     space.check()
     say = progress or (lambda text: None)
     folder = pathlib.Path(folder)
@@ -97,31 +99,31 @@ def refigure(design, tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers
             for name, value in values.items():
                 figures[name][corner] = value
             node_a |= {(corner, temperature): value for temperature, value in nodes.items()}
-    figures["area_um2"] = {"estimate": area.total(design, search.ARRAYS, search.STARTUP)}
+    figures["area_um2"] = {"estimate": area.total(design, search.arrays(design.cell), search.STARTUP)}
     return figures, judge(figures), node_a
 
 
-def header(cell, result):
-    lines = [f"Written by {GENERATOR}: lazslope size {cell}. Edit the search space, not this file.",
+def header(name, result):
+    lines = [f"Written by {GENERATOR}: lazslope size {name}. Edit the search space, not this file.",
              f"Candidate: {result.candidate.name}."]
     if result.verdict.missed:
         lines.append("It misses these sizing budgets: " + "; ".join(result.verdict.missed) + ".")
     return lines
 
 
-def write(cell, result, path):
+def write(name, result, path):
     """Write the sized design and read it back, so that nothing the reader refuses (an odd count, a unit off the
     grid) is ever left in designs/."""
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = designs.text(result.design, header(cell, result))
+    text = designs.text(result.design, header(name, result))
     temporary = path.with_suffix(".partial")
     temporary.write_text(text)
     try:
         designs.read(temporary)
     except designs.DesignError as error:
         temporary.unlink()
-        raise SizingError(f"the sized design of {cell} would not read back: {error}") from None
+        raise SizingError(f"the design sized by {name} would not read back: {error}") from None
     temporary.replace(path)
     return path
 
@@ -132,10 +134,10 @@ def _figure(value, budget):
     return f"{value:.0f}" if budget.figure == "area_um2" else f"{value:.3f}"
 
 
-def report(cell, result):
+def report(name, result):
     """The sizing as fixed-width text: the chosen candidate, its figures at every corner with the worst of each
     against its target, the start-up, and the outcome of every candidate."""
-    lines = [f"Sizing of {cell}", "", f"chosen: {result.candidate.name}", ""]
+    lines = [f"Sizing of {result.design.cell} by the search space {name}", "", f"chosen: {result.candidate.name}", ""]
     for name, resistor in result.design.resistors.items():
         lines.append(f"{name}: {resistor.model}, {resistor.strips} strips of {resistor.width_um:g} x "
                      f"{resistor.length_um:g} um")

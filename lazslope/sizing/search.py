@@ -15,8 +15,14 @@ from .budgets import BY_FIGURE, SizingError, judge, rank
 from .resistors import quantize
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
-ARRAYS = ("wp_nmos_mirror", "wp_pmos_mirror")
 STARTUP = ("MS1", "MS2", "MS3")
+
+# The diodes of each cell's left branch, which share one choice
+DIODES = {"widlar_peaking": ("M1", "M5", "M6"), "widlar_peaking_two_diode": ("M1", "M5")}
+
+
+def arrays(cell):
+    return tuple(name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == cell)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,7 +37,7 @@ class Choice:
 @dataclasses.dataclass(frozen=True)
 class Candidate:
     """The discrete choices of one sizing: each device of the arrays, the resistor types and the slope target."""
-    devices: tuple          # (name, Choice) of M1, M5, M6, M2, M3 and M4
+    devices: tuple          # (name, Choice) of the diodes, M2, M3 and M4
     r1: str
     r4: str
     target_mv_c: float
@@ -45,9 +51,10 @@ class Candidate:
 
 @dataclasses.dataclass(frozen=True)
 class Space:
-    """The choices of the search: for the diodes (M5, M6 and M1 share one), M2, M3 and M4 the units with their
+    """The choices of the search of one cell: for the diodes (which share one), M2, M3 and M4 the units with their
     counts, the resistor types of R1 and R4 with their strip widths, the slope targets, the start-up, the longest
     strip, and how many candidates are drawn with which seed."""
+    cell: str
     diodes: tuple
     m2: tuple
     m3: tuple
@@ -62,8 +69,10 @@ class Space:
     limit: int
 
     def check(self):
-        """Fails for a unit outside the kit's limits, an odd count, a resistor type without a strip width, or a
+        """Fails for a cell without a search, a unit outside the kit's limits, an odd count, a resistor type without a strip width, or a
         limit below one candidate."""
+        if self.cell not in DIODES:
+            raise SizingError(f"lazslope.sizing does not size {self.cell!r}; it sizes {', '.join(DIODES)}")
         for role, model, choices in (("diodes", NMOS, self.diodes), ("M2", NMOS, self.m2), ("M3", PMOS, self.m3),
                                      ("M4", PMOS, self.m4)):
             if not choices:
@@ -94,7 +103,7 @@ class Space:
         if len(combinations) > self.limit:
             picked = sorted(random.Random(self.seed).sample(range(len(combinations)), self.limit))
             combinations = [combinations[index] for index in picked]
-        return [Candidate((("M1", diode), ("M5", diode), ("M6", diode), ("M2", m2), ("M3", m3), ("M4", m4)),
+        return [Candidate((*((name, diode) for name in DIODES[self.cell]), ("M2", m2), ("M3", m3), ("M4", m4)),
                           r1, r4, target) for diode, m2, m3, m4, r1, r4, target in combinations]
 
 
@@ -115,7 +124,7 @@ def draft(candidate, space, pullup_series, resistors=None):
     if resistors is None:
         resistors = {name: designs.Resistor(name, model, space.strip_width_um[model], 10.0, 1)
                      for name, model in (("R1", candidate.r1), ("R4", candidate.r4))}
-    return designs.Design(pathlib.Path(f"candidate {candidate.name}"), "widlar_peaking", devices, resistors)
+    return designs.Design(pathlib.Path(f"candidate {candidate.name}"), space.cell, devices, resistors)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -139,7 +148,7 @@ def solve(candidate, space, pullup_series, tables, coefficients):
     design = draft(candidate, space, pullup_series, resistors)
 
     # A candidate over the specification's area cannot be chosen, so its corners are not predicted
-    drawn = area.total(design, ARRAYS, STARTUP)
+    drawn = area.total(design, arrays(space.cell), STARTUP)
     limit = BY_FIGURE["area_um2"].limit
     if drawn > limit:
         return Solved(candidate, None, f"its area of {drawn:.0f} um2 is over the limit of {limit:g} um2, with R1 of "
@@ -189,6 +198,6 @@ def search(space, pullup_series, tables=loop.TABLES, coefficients=loop.COEFFICIE
                     figures[name][corner] = value
                 node_a |= {(corner, temperature): value for temperature, value in nodes.items()}
                 reasons += [f"{corner}: {text}" for text in why]
-        figures["area_um2"] = {"estimate": area.total(item.design, ARRAYS, STARTUP)}
+        figures["area_um2"] = {"estimate": area.total(item.design, arrays(space.cell), STARTUP)}
         results.append((item, figures, judge(figures), node_a, reasons))
     return solved, results

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from lazslope import design
 from lazslope.fit import kit, mirror
 from lazslope.fit.kit import FitError
 from lazslope.fit.ngspice import Job, run
@@ -68,10 +69,17 @@ def test_simple_mirror_against_differences(tmp_path):
 
 
 def test_project_mirror_against_differences(tmp_path):
+    # The ratio is about that of the two devices' W/L, whose units differ in width and count
+    read = design.read("designs/widlar_peaking.toml")
+    squares = {name: read.devices[name].units * read.devices[name].unit.width_um / read.devices[name].unit.length_um
+               for name in ("M3", "M4")}
     result = mirror.ratio(*PROJECT, 5e-6, kind="pmos", output_voltage=1.65, folder=tmp_path / "run")
     m, km, kmm = differences(tmp_path, *PROJECT, "pmos")
-    assert result.m(27) == pytest.approx(3, rel=0.03)
-    assert result.m(27) == pytest.approx(m, rel=1e-6)
+    assert result.m(27) == pytest.approx(squares["M4"] / squares["M3"], rel=0.03)
+
+    # The fit's temperature sweep and these operating points stop at ngspice's default tolerances, and with the
+    # sized units they part by 1.4e-6
+    assert result.m(27) == pytest.approx(m, rel=1e-5)
     assert result.km(27) == pytest.approx(km, rel=KM_TOLERANCE)
     assert result.kmm(27) == pytest.approx(kmm, rel=KMM_TOLERANCE)
 

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of lazslope was reviewed once before any design work (Design review of the architecture), and again
-after the architecture changed and after the loop predictor landed. This table carries findings R1 to R13 and
-R21 to R25 into the project. R14 to R20 concern the sizing and are not carried in yet. For each finding it gives the failing case in short,
+after the architecture changed and after the loop predictor landed. This table carries every finding, R1 to R25,
+into the project. For each finding it gives the failing case in short,
 the fix that the plan now holds, and the test or run that must cover it. A covering test or run that does not
 exist yet is marked *not built*.
 
@@ -21,35 +21,39 @@ exist yet is marked *not built*.
        at the thesis' operating point
      - blocker
      - M5 stacked under M1, lower loop as relation (5.1), published predictor with X of (5.7)
-     - the sizing study's first schematic sweep (*not built*); the published predictor's test on relation
+     - the sized design's schematic sweeps at all fifteen corners (built, tests/test_sizing_checks.py and
+       doc/sizing.rst); the published predictor's test on relation
        (5.17), which gives 2.594 mV/°C for Table 5.1's 2.6107 mV/°C (built, tests/test_method_published.py)
    * - R2
      - a 2 kΩ peaking resistor drops 11.6 mV and gives m = 0.03 instead of about 70
      - blocker
      - the drop on R4 is VSG3(I2) - VSG4(I1), some hundreds of millivolts; no R4 value is taken from the
        thesis, and the slope's sign follows from the sizing
-     - a test of the peaking mirror alone that reproduces the loop predictor's m within 5 % (*not built*)
+     - a test of the peaking mirror alone that reproduces the loop predictor's m within 5 % (built,
+       tests/test_sizing_checks.py)
    * - R3
      - scaling R1 alone never brings dQ/dT at 42.5 °C to zero, and no random sizing met slope and
        nonlinearity together
      - blocker
      - sizing solves two continuous parameters together, a missing root is a sizing failure with its reason,
        and feasibility is shown by schematic sweeps at tt, ss_res_bcs and ff_res_wcs first
-     - the sizing study's feasibility table (*not built*); a sizing test whose case has no root (*not built*)
+     - the search's outcome in doc/sizing.rst (built); sizing tests whose case has no root and no state
+       (built, tests/test_sizing.py)
    * - R4
      - a 6 µA design at tt draws 8.6 to 9.7 µA at ss with bcs resistors
      - major
      - tt target of (8 µA - largest pull-up current) over the largest corner factor, about 5 µA with rhigh,
        and rejection of a candidate that misses a budget at any corner
      - spec row supply_current at all fifteen corners (row written, its op bench *not built*); a sizing test
-       with a candidate just over 8 µA at one corner (*not built*)
+       with a candidate just over 8 µA at one corner (built, tests/test_sizing_budgets.py)
    * - R5
      - three units in two rows put the centroid 0.33 µm off centre against the check's 0.05 µm
      - major
      - every mirror device has an even unit count, half in each row, and the tolerance stays 0.05 µm
      - the design reader and the pattern function refuse an odd count (tests/test_design.py,
        tests/test_pattern.py, built); the layout check's tests with a centroid just inside and just outside
-       0.05 µm (tests/test_layout_check.py, built); a sizing test that refuses an odd count (*not built*)
+       0.05 µm (tests/test_layout_check.py, built); a sizing test that refuses an odd count (built,
+       tests/test_sizing.py)
    * - R6
      - a square-law fit on weak-inversion points gives VT 0.399 V against the model's 0.564 V
      - major
@@ -68,8 +72,8 @@ exist yet is marked *not built*.
        corner, held within 5 % of schematic sweeps
      - the loop predictor against ngspice temperature sweeps of the schematic at tt, ss_res_bcs, ff_res_wcs,
        sf_res_bcs and fs_res_wcs, within 2 mV and 5 % (built, tests/test_method_loop.py, see Design method); spec row
-       slope_prediction (row written, its predict bench *not built*); the sizing's final schematic sweeps
-       (*not built*)
+       slope_prediction (row written, its predict bench *not built*); the sizing's final schematic sweeps at
+       all fifteen corners (built, tests/test_sizing_checks.py)
    * - R8
      - a planted change to the generated design is undone by re-sizing, or stays inside every margin
      - major
@@ -103,7 +107,57 @@ exist yet is marked *not built*.
      - minor
      - the minimum-supply target holds at every corner at both -40 and 125 °C
      - spec row min_supply (row written, its vddmin bench *not built*)
-
+   * - R14
+     - the best of 738 two-diode Widlar-peaking sizings reaches 0.91 mV/°C at ff_res_bcs and 1.05 %/V at ff and
+       fs, 125 °C, because VOUT = VGS5 + VGS1 - VGS2 is only about 0.2 V when hot
+     - blocker
+     - a third diode M6 in the left branch
+     - the fifteen-corner table of the sized design in doc/sizing.rst, from lazslope size and lazslope sweep
+       (built); the best two-diode sizing of the same search beside it (*not built*, see doc/sizing.rst)
+   * - R15
+     - one sg13_hv_nmos gate voltage is concave in temperature, and 600 untapped Wilson-Widlar candidates stayed
+       at 2.4 % nonlinearity or more
+     - blocker
+     - R1 split into R1a (rppd) and R1b (rhigh) with M1's gate on the tap
+     - the Wilson-Widlar sizing study with the untapped form's best beside it, and the tap ratio's coefficient
+       against the tempsweep (*not built*)
+   * - R16
+     - without any start-up, both supply ramps still start the loop at ss_res_wcs, -40 °C and 2.7 V, so the
+       ramp benches cannot catch a removed start-up
+     - major
+     - the startup bench also holds node A at 0 V and releases it, and row startup_release holds that
+     - the startup_removed fault (*not built*)
+   * - R17
+     - the left branch carries 61 pA at ss_res_bcs and -40 °C, where 10 pA into node A moves VOUT by 0.81 %
+     - major
+     - I1 of at least 1 nA at every corner is a sizing budget, and VOUT with and without the start-up may differ
+       by at most 0.1 % at every corner at -40 and 125 °C
+     - the budget's tests (built, tests/test_sizing_budgets.py), I1 of the sized design at every corner and the
+       start-up study in doc/sizing.rst (built, lazslope sweep and lazslope.schematic.startup_study)
+   * - R18
+     - the tapped Wilson-Widlar sizings estimate 9900 to 12900 µm² against 8000 µm², and a grounded-gate pull-up
+       at a tenth of the loop current needs about 1310 µm of gate length
+     - major
+     - an area budget of 12000 µm² from real strips with their spacing, the start-up and the array overheads,
+       and the pull-up's current counted in the supply budget and kept below MS2's
+     - the area estimate against the drawn arrays within 10 % and the pull-up's current from its own operating
+       points (built, tests/test_sizing_checks.py and tests/test_sizing.py); the area row on the layout
+       (*not built*)
+   * - R19
+     - the three-diode sizing gives 0.55 %/V from the end points but 0.71 %/V as the steepest 50 mV step, and its
+       worst nonlinearity and line corners were not among those screened
+     - minor
+     - one definition of every row, the bench's, in predictor, budget and bench, and every candidate predicted at
+       all fifteen corners
+     - the sizing's figures through lazslope.method.loop's measurement functions at every corner, held against
+       the schematic sweeps in slope and VOUT at all fifteen corners (built, tests/test_sizing_checks.py)
+   * - R20
+     - the three-diode sizing's M2 of 0.5/2.04 µm cannot be two units of 0.25 µm, and two units of 0.5/4.08 µm
+       give 0.80 % nonlinearity instead of 0.20 %
+     - minor
+     - the search works on legal units only, with the kit's limits in the design reader and the generator
+     - the design reader's cases at each limit (built, tests/test_design.py) and the search space's check
+       (built, tests/test_sizing.py)
    * - R21
      - at ss_res_bcs, 3.3 V, a Newton step in ln I2 from the 27 °C state reaches 8.58 µA at 125 °C and leaves
        the tables, and a sweep lost 44 of its 67 points

@@ -171,3 +171,25 @@ def test_the_pullup_is_the_fewest_units_within_its_current(tmp_path):
     # Twice the units in series carry about half the current
     for corner in kits.MOS_CORNERS:
         assert currents[24][corner] / currents[12][corner] == pytest.approx(0.5, rel=0.05)
+
+
+# Resistor search
+
+def test_a_case_without_a_root_fails_with_its_reason(monkeypatch):
+    # No pair of R1 and R4 gives the committed units a slope of 6 mV/C, three times what they reach
+    monkeypatch.setattr(predict, "GRID_R1", (1e6, 1e7))
+    monkeypatch.setattr(predict, "GRID_R4", (1e6, 1e7))
+    read = designs.read("designs/widlar_peaking.toml")
+    with pytest.raises(SizingError, match=r"no root of the slope target of 6 mV/C and dQ/dT = 0 at 42.5 C at tt; "
+                                          r"the closest pair left a residual of \d"):
+        predict.solve_resistors(read, 6.0)
+
+
+def test_a_case_without_any_state_fails_with_its_reason(monkeypatch):
+    # An R1 of 1 kOhm leaves the diode stack less than it needs, so the loop has no state with current
+    monkeypatch.setattr(predict, "GRID_R1", (1e3,))
+    monkeypatch.setattr(predict, "GRID_R4", (1e3,))
+    read = designs.read("designs/widlar_peaking.toml")
+    with pytest.raises(SizingError, match="no pair of R1 from 1e.03 to 1e.03 ohm and R4 from 1e.03 to 1e.03 ohm has "
+                                          "an on state at (-40, 42.5, 125 C|every temperature of the sweep) at tt"):
+        predict.solve_resistors(read, 1.5)

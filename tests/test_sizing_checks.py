@@ -70,3 +70,29 @@ def test_the_area_estimate_of_an_array_against_its_drawing(array, tmp_path):
     drawn = box.width() * box.height()
     estimate = area.array_area(designs.read(DESIGN).array(array), "pmos" in array)
     assert drawn <= estimate <= drawn * (1 + AREA)
+
+
+def test_the_peaking_mirror_alone_gives_the_predictors_ratio(tmp_path):
+    # M3 and M4 of their array with R4 between D and E, fed the loop predictor's I2 at tt and 27 C into E, and
+    # M4's drain held at that state's node A
+    from lazslope.fit import kit as kits
+    from lazslope.fit import ngspice
+
+    point = loop.widlar_peaking(DESIGN, "tt", 27.0)
+    read = designs.read(DESIGN)
+    r4 = read.resistors["R4"]
+    nodes = ["D", *(f"R4_{index}" for index in range(1, r4.strips)), "E"]
+    kit = kits.kit()
+    deck = "\n".join([
+        "* peaking mirror alone", *kit.libraries(mos="tt", resistor="typ"),
+        f".include {pathlib.Path('cells/wp_pmos_mirror.spice').resolve()}",
+        "XPMOS D E VDD A D VDD VDD wp_pmos_mirror",
+        *(f"XR4_{index + 1} {nodes[index]} {nodes[index + 1]} 0 {r4.model} w={r4.width_um:g}u l={r4.length_um:g}u"
+          for index in range(r4.strips)),
+        f"I2 E 0 dc {point.i2:.9g}", f"VA A 0 dc {point.nodes['A']:.9g}", "VDD VDD 0 dc 3.3",
+        ".option abstol=1e-16", ".control", ngspice.NO_TRANSIENT, "set numdgt=10", "option temp=27", "op",
+        "let i4 = i(VA)", "print i4", ".endc", ".end"]) + "\n"
+    [output] = ngspice.run([ngspice.Job("peaking mirror", deck)], kit, tmp_path / "run", workers=1)
+    found = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("i4 = ")]
+    assert len(found) == 1, output[-2000:]
+    assert point.i2 / found[0] == pytest.approx(point.i2 / point.currents["M4"], rel=0.05)

@@ -575,5 +575,6 @@ def test_the_command_fails_when_ngspice_prints_nothing(tmp_path, fake_ngspice, c
     fake_ngspice("exit 0")
     out = tmp_path / "out"
     assert cli.main(["tables", "--out", str(out), "--corner", "ss", "--jobs", "2"]) == 1
-    assert "ngspice printed no value for sg13_hv_nmos w=4 l=5 ng=1 at ss" in capsys.readouterr().err
+    first = tables.units(sorted(pathlib.Path("designs").glob("*.toml")))[0]
+    assert f"ngspice printed no value for {tables.describe(first)} at ss" in capsys.readouterr().err
     assert not (out / "sg13g2").exists()

@@ -91,6 +91,11 @@ def solve_resistors(design, target_mv_c, corner="tt", tables=loop.TABLES, coeffi
             residual = numpy.array([(hot - cold) / (2 * half) / target - 1,
                                     (hot - 2 * middle + cold) / half ** 2 * CURVATURE_SPAN_K / abs(target)])
             starts.append((float(numpy.abs(residual).max()), tuple(numpy.log([r1, r4]))))
+    grid = (f"no pair of R1 from {GRID_R1[0]:.3g} to {GRID_R1[-1]:.3g} ohm and R4 from {GRID_R4[0]:.3g} to "
+            f"{GRID_R4[-1]:.3g} ohm")
+    if not starts:
+        raise SizingError(f"{design.path}: {grid} has an on state at {', '.join(f'{value:g}' for value in ENDS)} C "
+                          f"at {corner}")
     starts.sort()
 
     closest = math.inf
@@ -99,6 +104,8 @@ def solve_resistors(design, target_mv_c, corner="tt", tables=loop.TABLES, coeffi
         closest = min(closest, size)
         if found is not None:
             return found
+    if closest == math.inf:
+        raise SizingError(f"{design.path}: {grid} has an on state at every temperature of the sweep at {corner}")
     raise SizingError(f"{design.path}: no root of the slope target of {abs(target_mv_c):g} mV/C and dQ/dT = 0 at "
                       f"{MIDDLE_C:g} C at {corner}; the closest pair left a residual of {closest:.3g}")
 

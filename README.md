@@ -6,19 +6,22 @@ each sensor through netlist, layout and sign-off on IHP SG13G2. It uses the kit'
 sensor (cell widlar_peaking) and the Wilson-Widlar sensor (cell wilson_widlar), each with a voltage output that
 falls or rises linearly with temperature.
 
-So far the repository holds the device data, the two mirror arrays of the Widlar-peaking sensor and their layout
-check. lazslope.fit measures the temperature coefficients of the kit's transistors and resistors with ngspice at
-every corner and writes them to data/tc/sg13g2.toml, which is committed. It also builds tables of the drain
-and bulk currents of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
+lazslope.sizing sizes the Widlar-peaking sensor. It fixes the units of every device and the resistor types from
+a search space, solves R1 and R4 for the slope and for dQ/dT = 0 at 42.5 °C with the loop predictor, draws them as
+strips, predicts every candidate at all fifteen corners and keeps the best one inside the sizing budgets. It
+writes designs/widlar_peaking.toml, which is committed. lazslope.netlist writes the sensor and its two mirror
+arrays from that file into cells/, and lazslope.schematic runs the sized schematic through ngspice at every
+corner. doc/sizing.rst gives the sized design and its figures.
+
+lazslope.fit measures the temperature coefficients of the kit's transistors and resistors with ngspice at every
+corner and writes them to data/tc/sg13g2.toml, which is committed. It also builds tables of the drain and bulk
+currents of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
 doc/device_data.rst describes the fit and its results.
 
-The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) take their unit counts from
-designs/widlar_peaking.toml, which holds a provisional sizing until the sizing tool writes that file. The same
-file holds the resistors R1 and R4 and the start-up, and lazslope.netlist writes the whole sensor from it into
-cells/widlar_peaking.spice. A layout
-check of our own reads the drawn arrays back from GDS and confirms that every device is common-centroid, that
-each row ends in dummies and that each array is closed by its guard ring. doc/mirror_arrays.rst describes the
-arrays and the check.
+The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) are drawn by our own generator, each
+device from its own unit. A layout check of our own reads the drawn arrays back from GDS and confirms that every
+device is common-centroid, that each row ends in dummies and that each array is closed by its guard ring.
+doc/mirror_arrays.rst describes the arrays and the check. The sensor's top cell has a schematic but no layout yet.
 
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
@@ -33,6 +36,8 @@ library of our own, and `make bench` times it against ngspice. doc/performance.r
 | `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
+`make size` sizes the Widlar-peaking sensor again and rewrites designs/widlar_peaking.toml, which takes about half
+a minute on eight cores once the tables of its search space exist (it builds those that are missing).
 `make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
 `make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
 after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
@@ -45,6 +50,7 @@ which takes several minutes and is no test. The package also has a command line 
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
+    lazslope size widlar_peaking                           # designs/widlar_peaking.toml and build/sizing/
     lazslope bench --corner tt --no-table-build            # predictor against ngspice on one core
     lazslope sweep widlar_peaking --jobs 3                 # schematic figures at every corner in ngspice
 

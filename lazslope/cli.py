@@ -121,8 +121,11 @@ def run_size(arguments):
     target.write_text(report)
     print(report, end="", flush=True)
     step(f"wrote {sizing.write(arguments.space, result, out)} and {target}")
-    for text in result.verdict.missed:
-        step(f"missed budget: {text}")
+
+    # The best candidate is written even where it misses a budget, and the command then fails with each of them
+    if result.verdict.missed:
+        raise sizing.SizingError(f"no candidate of {arguments.space} meets every sizing budget; the best one "
+                                 f"misses " + "; ".join(result.verdict.missed))
 
 
 def run_bench(arguments):

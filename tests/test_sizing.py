@@ -89,8 +89,10 @@ def sized(units=2):
     candidate = search.Candidate(tuple((name, search.Choice(1.0, 1.0, 1, 2)) for name in ("M1", "M5", "M6", "M2",
                                                                                           "M3", "M4")),
                                  "rhigh", "rppd", 1.5)
-    verdict = sizing.judge({**{name: {"tt": 1.0} for name in ("idd_ua", "slope_mv_c", "vddmin_v", "i1_na")},
-                            "nonlin_pct": {"tt": 0.5}, "line_pct_v": {"tt": 0.5}, "area_um2": {"estimate": 1.0}})
+    verdict = sizing.judge({"idd_ua": {"tt": 1.0}, "slope_mv_c": {"tt": 1.5}, "vddmin_v": {"tt": 1.5},
+                            "i1_na": {"tt": 2.0}, "nonlin_pct": {"tt": 0.5}, "line_pct_v": {"tt": 0.5},
+                            "area_um2": {"estimate": 1.0}})
+    assert verdict.missed == ()
     return sizing.Result(dataclasses.replace(read, devices=devices), candidate, {}, verdict, {}, {}, (2, ("tt", 27.0)),
                          [])
 
@@ -193,3 +195,20 @@ def test_a_case_without_any_state_fails_with_its_reason(monkeypatch):
     with pytest.raises(SizingError, match="no pair of R1 from 1e.03 to 1e.03 ohm and R4 from 1e.03 to 1e.03 ohm has "
                                           "an on state at (-40, 42.5, 125 C|every temperature of the sweep) at tt"):
         predict.solve_resistors(read, 1.5)
+
+
+# Command
+
+def test_the_command_writes_the_best_candidate_and_fails_on_a_missed_budget(tmp_path, monkeypatch, capsys):
+    from lazslope import cli
+
+    result = sized()
+    missed = dataclasses.replace(result, verdict=dataclasses.replace(
+        result.verdict, missed=("i1_na = 0.5 nA at ss_res_bcs, beyond the target of 1",)))
+    for outcome, status in ((result, 0), (missed, 1)):
+        monkeypatch.setattr(sizing, "size", lambda *arguments, **keywords: outcome)
+        monkeypatch.setattr(sizing, "report", lambda *arguments: "report\n")
+        out = tmp_path / f"{status}.toml"
+        assert cli.main(["size", "widlar_peaking", "--out", str(out), "--folder", str(tmp_path)]) == status
+        assert designs.read(out).devices == result.design.devices
+    assert "the best one misses i1_na = 0.5 nA at ss_res_bcs" in capsys.readouterr().err

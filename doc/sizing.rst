@@ -389,3 +389,17 @@ Checks against a second source
    * - the committed design
      - its own candidate solved again, which must give the same strips
      - tests/test_sizing_checks.py
+
+Limits and open points
+----------------------
+
+- The slope at ff_res_bcs meets its sizing target of 1.3 mV/°C by 0.2 %, and the supply current at ss_res_bcs
+  meets its 2 µA by 5 %. Both keep 30 % and 76 % from the specification's limits, which is the room that the
+  budgets leave for extraction and mismatch. Neither has been measured after extraction or under mismatch yet.
+- The search ties the three diodes to one unit and one count, and MS1 and MS2 to the diodes' unit. The design
+  format gives each device a unit of its own, and the layout draws them so.
+- The committed search space is narrow, and the wider draw kept beside it finds no candidate that meets every
+  budget. A sizing outside the committed space has not been searched for in any other way.
+- ``make`` does not size the sensor again. The check of the committed design against a fresh sizing comes with the
+  sensor's benches, and signoff/pending lists its fault.
+- The area is an estimate without the top cell's routing, which is not drawn yet.

@@ -9,10 +9,13 @@ ARRAYS = {
     "wp_pmos_mirror": ("widlar_peaking", "pmos", ("M3", "M4")),
 }
 
-# The Wilson-Widlar sensor's arrays are read from its design but not drawn yet
+# Arrays that are read from a design but not drawn: the Wilson-Widlar sensor's, which is not drawn yet, and those
+# of the thesis' two-diode form of the Widlar-peaking sensor, a study cell that is sized but never laid out
 UNDRAWN_ARRAYS = {
     "ww_nmos_mirror": ("wilson_widlar", "nmos", ("M1", "M2")),
     "ww_pmos_mirror": ("wilson_widlar", "pmos", ("M3", "M4")),
+    "two_diode_nmos_mirror": ("widlar_peaking_two_diode", "nmos", ("M1", "M5", "M2")),
+    "two_diode_pmos_mirror": ("widlar_peaking_two_diode", "pmos", ("M3", "M4")),
 }
 EVERY_ARRAY = {**ARRAYS, **UNDRAWN_ARRAYS}
 
@@ -20,8 +23,9 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # Devices outside the arrays (the start-up) with their model, and the resistors of each sensor
 STARTUP = {cell: {"MS1": "sg13_hv_nmos", "MS2": "sg13_hv_nmos", "MS3": "sg13_hv_pmos"}
-           for cell in ("widlar_peaking", "wilson_widlar")}
-RESISTORS = {"widlar_peaking": ("R1", "R4"), "wilson_widlar": ("R1a", "R1b", "R2")}
+           for cell in ("widlar_peaking", "widlar_peaking_two_diode", "wilson_widlar")}
+RESISTORS = {"widlar_peaking": ("R1", "R4"), "widlar_peaking_two_diode": ("R1", "R4"),
+             "wilson_widlar": ("R1a", "R1b", "R2")}
 RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 
 # Resistor strips stay within the widths of the device data, which never extrapolates

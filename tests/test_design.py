@@ -24,6 +24,27 @@ def test_wilson_widlar_case_reads():
     assert sorted(read.resistors) == ["R1a", "R1b", "R2"]
 
 
+def test_two_diode_case_reads_without_m6():
+    read = design.read(CASES / "two_diode_good.toml")
+    assert read.cell == "widlar_peaking_two_diode"
+    assert [device.name for device in read.array("two_diode_nmos_mirror")] == ["M1", "M5", "M2"]
+    assert [device.name for device in read.array("two_diode_pmos_mirror")] == ["M3", "M4"]
+    assert sorted(read.devices) == ["M1", "M2", "M3", "M4", "M5", "MS1", "MS2", "MS3"]
+    assert sorted(read.resistors) == ["R1", "R4"]
+    assert read.devices["M5"] == design.read(CASES / "good.toml").devices["M5"]
+
+
+def test_an_array_of_the_other_form_is_refused():
+    read = design.read(CASES / "two_diode_good.toml")
+    with pytest.raises(design.DesignError, match="wp_nmos_mirror belongs to widlar_peaking, not to "
+                                                 "widlar_peaking_two_diode"):
+        read.array("wp_nmos_mirror")
+
+
+def test_two_diode_arrays_are_not_drawn():
+    assert not {"two_diode_nmos_mirror", "two_diode_pmos_mirror"} & set(design.ARRAYS)
+
+
 def test_good_case_values():
     read = design.read(CASES / "good.toml")
     assert read.devices["M5"] == design.Device("M5", design.Unit("sg13_hv_nmos", 4.0, 5.0, 1), 4)
@@ -40,9 +61,9 @@ def test_units_are_each_distinct_unit_once():
         ("sg13_hv_pmos", 2.0, 10.0, 1, 1), ("sg13_hv_nmos", 1.0, 1.0, 1, 1), ("sg13_hv_pmos", 0.3, 10.0, 1, 8)]
 
 
-@pytest.mark.parametrize("case", ["good", "design_of_the_repository"])
+@pytest.mark.parametrize("case", ["good", "two_diode_good", "design_of_the_repository"])
 def test_text_reads_back_the_same(case, tmp_path):
-    path = "designs/widlar_peaking.toml" if case == "design_of_the_repository" else CASES / "good.toml"
+    path = "designs/widlar_peaking.toml" if case == "design_of_the_repository" else CASES / f"{case}.toml"
     read = design.read(path)
     written = tmp_path / "written.toml"
     written.write_text(design.text(read, ["Written by a test", ""]))
@@ -53,7 +74,7 @@ def test_text_reads_back_the_same(case, tmp_path):
 
 @pytest.mark.parametrize("case", ["finger_at_limit", "finger_widest", "length_at_limit", "length_longest",
                                   "pmos_length_at_limit", "resistor_narrowest", "resistor_widest",
-                                  "resistor_one_square"])
+                                  "resistor_one_square", "two_diode_length_at_limit"])
 def test_values_at_the_limit_pass(case):
     design.read(CASES / f"{case}.toml")
 
@@ -105,6 +126,12 @@ def test_values_at_the_limit_pass(case):
     ("resistor_unknown", ["[resistor.R2]", "no resistor of widlar_peaking"]),
     ("startup_missing", ["[device.MS2]", "start-up"]),
     ("device_unknown", ["[device.M7]", "no device of widlar_peaking"]),
+    ("two_diode_with_m6", ["[device.M6]", "no device of widlar_peaking_two_diode"]),
+    ("two_diode_m5_missing", ["[device.M5]", "two_diode_nmos_mirror"]),
+    ("two_diode_units_odd", ["[device.M5]", "units", "even", "3"]),
+    ("two_diode_length_short", ["[device.M5]", "length_um", "0.45", "0.44"]),
+    ("two_diode_startup_missing", ["[device.MS3]", "start-up"]),
+    ("two_diode_resistor_unknown", ["[resistor.R2]", "no resistor of widlar_peaking_two_diode"]),
 ])
 def test_bad_case_fails_with_its_reason(case, words):
     with pytest.raises(design.DesignError) as error:
@@ -115,7 +142,8 @@ def test_bad_case_fails_with_its_reason(case, words):
 
 def test_every_case_is_tested():
     tested = {"good", "finger_at_limit", "finger_widest", "length_at_limit", "length_longest", "pmos_length_at_limit",
-              "resistor_narrowest", "resistor_widest", "resistor_one_square"}
+              "resistor_narrowest", "resistor_widest", "resistor_one_square", "two_diode_good",
+              "two_diode_length_at_limit"}
     tested |= {case for case, _ in test_bad_case_fails_with_its_reason.pytestmark[0].args[1]}
     assert {path.stem for path in CASES.glob("*.toml")} == tested
 

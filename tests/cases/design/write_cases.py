@@ -88,19 +88,23 @@ strips = 10
 '''
 
 
-def edit(table, key, value):
-    """good.toml with one key of one table set to value, or left out where value is None."""
+def edit(table, key, value, base=GOOD):
+    """good.toml, or base, with one key of one table set to value, or left out where value is None."""
     def change(match):
         body = match.group(0)
         line = re.compile(rf"^{key} = .*$\n", re.MULTILINE)
         if not line.search(body):
             return body + f"{key} = {value}\n"
         return line.sub("" if value is None else f"{key} = {value}\n", body)
-    return re.sub(rf"^\[{re.escape(table)}\]\n(?:[^\[\n].*\n)*", change, GOOD, count=1, flags=re.MULTILINE)
+    return re.sub(rf"^\[{re.escape(table)}\]\n(?:[^\[\n].*\n)*", change, base, count=1, flags=re.MULTILINE)
 
 
-def without(table):
-    return re.sub(rf"^\[{re.escape(table)}\]\n(?:[^\[\n].*\n)*\n?", "", GOOD, count=1, flags=re.MULTILINE)
+def without(table, base=GOOD):
+    return re.sub(rf"^\[{re.escape(table)}\]\n(?:[^\[\n].*\n)*\n?", "", base, count=1, flags=re.MULTILINE)
+
+
+# The thesis' two-diode form: the good design without M6
+TWO_DIODE = without("device.M6").replace('cell = "widlar_peaking"', 'cell = "widlar_peaking_two_diode"', 1)
 
 
 # Cases that must read, and cases that must fail, each with its one edit
@@ -175,12 +179,26 @@ CASES = {
     "resistor_missing": ("no R4", without("resistor.R4")),
     "resistor_unknown": ("a resistor R2, which the Widlar-peaking sensor does not have",
                          GOOD + '\n[resistor.R2]\nmodel = "rhigh"\nwidth_um = 1.0\nlength_um = 20.0\nstrips = 10\n'),
+
+    "two_diode_good": ("a valid design of the two-diode form, the good design without M6", TWO_DIODE),
+    "two_diode_length_at_limit": ("a two-diode M5 of exactly 0.45 um length, which is allowed",
+                                  edit("device.M5", "length_um", "0.45", TWO_DIODE)),
+    "two_diode_with_m6": ("a two-diode design that keeps the third diode M6",
+                          GOOD.replace('cell = "widlar_peaking"', 'cell = "widlar_peaking_two_diode"', 1)),
+    "two_diode_m5_missing": ("a two-diode design without M5", without("device.M5", TWO_DIODE)),
+    "two_diode_units_odd": ("a two-diode M5 with 3 units", edit("device.M5", "units", "3", TWO_DIODE)),
+    "two_diode_length_short": ("a two-diode M5 of 0.44 um length, under the kit's 0.45 um",
+                               edit("device.M5", "length_um", "0.44", TWO_DIODE)),
+    "two_diode_startup_missing": ("a two-diode design without MS3", without("device.MS3", TWO_DIODE)),
+    "two_diode_resistor_unknown": ("a resistor R2 in a two-diode design",
+                                   TWO_DIODE + '\n[resistor.R2]\nmodel = "rhigh"\nwidth_um = 1.0\nlength_um = 20.0\n'
+                                               'strips = 10\n'),
 }
 
 
 def main():
     for name, (about, body) in CASES.items():
-        if name != "good" and body == GOOD:
+        if name not in ("good", "two_diode_good") and body in (GOOD, TWO_DIODE):
             raise SystemExit(f"{name}: the edit changed nothing")
         header = f"# Design reader case: {about}.\n# Written by {GENERATOR}.\n"
         (FOLDER / f"{name}.toml").write_text(header + body)

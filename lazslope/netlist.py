@@ -15,6 +15,12 @@ WIRING = {
         "MS1": ("VDD", "INJECT", "A"), "MS2": ("INJECT", "A", "VSS"), "MS3": ("INJECT", "VSS", "VDD"),
         "R1": ("VOUT", "VSS"), "R4": ("D", "E"),
     },
+    "widlar_peaking_two_diode": {
+        "M5": ("N5", "N5", "VSS"), "M1": ("A", "A", "N5"), "M2": ("E", "A", "VOUT"),
+        "M3": ("D", "E", "VDD"), "M4": ("A", "D", "VDD"),
+        "MS1": ("VDD", "INJECT", "A"), "MS2": ("INJECT", "A", "VSS"), "MS3": ("INJECT", "VSS", "VDD"),
+        "R1": ("VOUT", "VSS"), "R4": ("D", "E"),
+    },
     "wilson_widlar": {
         "M1": ("A", "G1", "VSS"), "M2": ("B", "A", "VOUT"), "M4": ("B", "B", "VDD"), "M3": ("A", "B", "S3"),
         "MS1": ("VDD", "INJECT", "A"), "MS2": ("INJECT", "A", "VSS"), "MS3": ("INJECT", "VSS", "VDD"),

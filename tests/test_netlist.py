@@ -8,6 +8,7 @@ from lazslope import design, netlist
 
 DESIGN = "designs/widlar_peaking.toml"
 PROVISIONAL = "tests/cases/method/provisional_widlar_peaking.toml"
+TWO_DIODE = "tests/cases/method/two_diode.toml"
 CASES = pathlib.Path(__file__).parent / "cases" / "design"
 
 
@@ -153,6 +154,72 @@ def test_wilson_widlar_sensor_wiring(tmp_path):
     assert rows["XR2_1"][0] == "VDD" and rows["XR2_10"][1] == "S3"
     _, ports, _ = subcircuit(netlist.write("ww_nmos_mirror", case, tmp_path).read_text())
     assert ports == ["M1_D", "M1_G", "M1_S", "M2_D", "M2_G", "M2_S", "VSS"]
+
+
+def test_two_diode_sensor_wiring(tmp_path):
+    _, _, lines = subcircuit(netlist.write("widlar_peaking_two_diode", TWO_DIODE, tmp_path).read_text())
+    rows = {words[0]: words[1:] for words in lines}
+
+    # M1 sits on M5 alone, so its source is N5, and there is no node N6
+    assert rows["XNMOS"] == ["A", "A", "N5", "N5", "N5", "VSS", "E", "A", "VOUT", "VSS", "two_diode_nmos_mirror"]
+    assert rows["XPMOS"] == ["D", "E", "VDD", "A", "D", "VDD", "VDD", "two_diode_pmos_mirror"]
+    assert not any("N6" in words for words in lines)
+
+    # R1 in ten rhigh strips from VOUT to VSS, R4 in five rppd strips from D to E
+    assert rows["XR1_1"][0] == "VOUT" and rows["XR1_10"][1] == "VSS" and "XR1_11" not in rows
+    assert rows["XR4_1"][0] == "D" and rows["XR4_5"][1] == "E" and "XR4_6" not in rows
+    assert rows["XR1_1"][3:] == ["rhigh", "w=1u", "l=13.5u"] and rows["XR4_1"][3:] == ["rppd", "w=1u", "l=15u"]
+
+    # The start-up as in the sensor
+    assert rows["XMS1_2"][:5] == ["VDD", "INJECT", "A", "VSS", "sg13_hv_nmos"]
+    assert rows["XMS2_2"][:5] == ["INJECT", "A", "VSS", "VSS", "sg13_hv_nmos"]
+    assert rows["XMS3_2"][:5] == ["INJECT", "VSS", "VDD", "VDD", "sg13_hv_pmos"] and "XMS3_3" not in rows
+
+
+def test_two_diode_sensor_without_its_start_up():
+    read = design.read(TWO_DIODE)
+    text = netlist.sensor(read, TWO_DIODE, startup=False)
+    _, ports, lines = subcircuit(text)
+    assert ports == ["VDD", "VSS", "VOUT"]
+    assert not [words for words in lines if words[0].startswith("XMS")]
+    assert "without the start-up" in text.splitlines()[0]
+
+
+def test_two_diode_arrays():
+    read = design.read(CASES / "two_diode_good.toml")
+    text = netlist.mirror(read, "two_diode_nmos_mirror", "case")
+    name, ports, devices = subcircuit(text)
+    assert name == "two_diode_nmos_mirror"
+    assert ports == ["M1_D", "M1_G", "M1_S", "M5_D", "M5_G", "M5_S", "M2_D", "M2_G", "M2_S", "VSS"]
+    counts = {}
+    for words in devices:
+        device = words[0][1:].rsplit("_", 1)[0]
+        counts[device] = counts.get(device, 0) + 1
+        if device != "DUMMY":
+            assert unit_of(words) == read.devices[device].unit
+    assert counts == {"M1": 2, "M5": 4, "M2": 6, "DUMMY": 4}
+
+    _, ports, devices = subcircuit(netlist.mirror(read, "two_diode_pmos_mirror", "case"))
+    assert ports == ["M3_D", "M3_G", "M3_S", "M4_D", "M4_G", "M4_S", "VDD"]
+    assert len(devices) == read.devices["M3"].units + read.devices["M4"].units + 4
+
+
+@pytest.mark.parametrize("cell", ["two_diode_nmos_mirror", "two_diode_pmos_mirror", "widlar_peaking_two_diode"])
+def test_no_multiplier_in_the_two_diode_cells(cell, tmp_path):
+    assert not re.search(r"\bm\s*=", netlist.write(cell, TWO_DIODE, tmp_path).read_text(), re.I)
+
+
+@pytest.mark.parametrize("cell, source, words", [
+    ("widlar_peaking", TWO_DIODE, "holds widlar_peaking_two_diode, not widlar_peaking"),
+    ("two_diode_nmos_mirror", PROVISIONAL, "holds widlar_peaking, not widlar_peaking_two_diode"),
+    ("wp_nmos_mirror", TWO_DIODE, "holds widlar_peaking_two_diode, not widlar_peaking"),
+    ("widlar_peaking_two_diode", CASES / "two_diode_units_odd.toml", "even"),
+    ("widlar_peaking_two_diode", CASES / "two_diode_with_m6.toml", "no device of widlar_peaking_two_diode"),
+])
+def test_the_two_forms_do_not_mix_and_a_bad_design_fails(cell, source, words, tmp_path):
+    with pytest.raises(design.DesignError, match=words):
+        netlist.write(cell, source, tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("cell", [*sorted(design.ARRAYS), "widlar_peaking"])

@@ -78,6 +78,10 @@ PASSES = 4
 # Scan point states
 ON, BELOW, ABOVE, OUTSIDE = 0, 1, 2, 3
 
+# The diodes under M1 in the left branch of each form of the Widlar-peaking sensor, from VSS upwards, each with its
+# drain node. The sensor has three diodes, the thesis' own form two.
+STACKS = {"widlar_peaking": (("M5", "N5"), ("M6", "N6")), "widlar_peaking_two_diode": (("M5", "N5"),)}
+
 
 @dataclasses.dataclass(frozen=True)
 class OperatingPoint:
@@ -434,6 +438,9 @@ class Sensor:
     of the right-branch current (scan). Every other point starts from a solved state and takes guarded Newton
     steps on all unknowns of both loops at once, one table read per step (_newton). A point where that fails is
     scanned too.
+
+    The two forms of the Widlar-peaking sensor share one scan and one system, which differ only in the diodes
+    under M1 (stack, from STACKS).
     """
 
     def __init__(self, design, cell, corner, tables=TABLES, coefficients=COEFFICIENTS, resistances=None):
@@ -474,7 +481,8 @@ class Sensor:
         # Axes that every table of the sensor holds
         self.limits = {name: (float(axis[0]), float(axis[-1]))
                        for name, axis in zip(("vgs", "vds", "vsb", "temperature"), self.tables.axes)}
-        if cell == "widlar_peaking":
+        self.stack = STACKS.get(cell, ())
+        if self.stack:
             self.system, self.wiring = self._widlar_peaking_system, self._widlar_peaking_wiring()
         else:
             self.system, self.wiring = self._wilson_widlar_system, self._wilson_widlar_wiring()
@@ -622,9 +630,9 @@ class Sensor:
         return vout, va, source
 
     def _widlar_peaking_scan(self, log_i2, p):
-        """The loop residual of the Widlar-peaking sensor at each right-branch current, with the states and the
-        unknowns of _widlar_peaking_system that each loop solved in turn gives."""
-        m1, m3, m4, m5, m6 = (self.devices[name] for name in ("M1", "M3", "M4", "M5", "M6"))
+        """The loop residual of the Widlar-peaking sensor, in either form, at each right-branch current, with the
+        states and the unknowns of _widlar_peaking_system that each loop solved in turn gives."""
+        m1, m3, m4 = (self.devices[name] for name in ("M1", "M3", "M4"))
         vsb_max = self.limits["vsb"][1]
         t, vdd = p["temperature_c"], p["vdd"]
         size = len(log_i2)
@@ -632,7 +640,7 @@ class Sensor:
         drop = i2 * p["R4"]
         state = numpy.full(size, ON)
         residual = numpy.full(size, numpy.nan)
-        unknowns = numpy.full((size, 7), numpy.nan)
+        unknowns = numpy.full((size, self.size), numpy.nan)
         state[drop >= vdd] = ABOVE
 
         # Peaking input M3 at I2, with VSD3 = VSG3 - I2·R4
@@ -653,26 +661,26 @@ class Sensor:
         with numpy.errstate(invalid="ignore", divide="ignore"):
             log_i1 = numpy.log(i1)
 
-        # Diode stack M5, M6 under M1. A stack that cannot carry I1 below node A needs more than A has.
+        # Diodes under M1, from VSS upwards. A stack that cannot carry I1 below node A needs more than A has.
         diode = (1.0, 1.0, 0.0)
-        vn5, _, over, _ = self._along(m5, 0.0, diode, t, log_i1, 0.0, va, state == ON, "VGS5")
-        residual[over] = numpy.inf
-        stack = (state == ON) & ~over
-        state[stack & (vn5 > vsb_max)] = OUTSIDE
-        stack &= state == ON
-        vgs6, _, over, _ = self._along(m6, numpy.column_stack([zero, zero, vn5]), diode, t, log_i1, 0.0,
-                                       _positive(va - vn5), stack, "VGS6")
-        residual[over] = numpy.inf
-        stack &= ~over
-        vn6 = vn5 + vgs6
-        state[stack & (vn6 > vsb_max)] = OUTSIDE
-        stack &= state == ON
-        vgs1 = _positive(va - vn6)
-        residual[stack] = log_i1[stack] - numpy.log(self._current(m1, vgs1[stack], vgs1[stack], vn6[stack],
+        stack = state == ON
+        node = zero
+        gates = []
+        for name, _ in self.stack:
+            gate, _, over, _ = self._along(self.devices[name], numpy.column_stack([zero, zero, node]), diode, t,
+                                           log_i1, 0.0, _positive(va - node), stack, f"VGS{name[1:]}")
+            residual[over] = numpy.inf
+            stack &= ~over
+            node = node + gate
+            gates.append(gate)
+            state[stack & (node > vsb_max)] = OUTSIDE
+            stack &= state == ON
+        vgs1 = _positive(va - node)
+        residual[stack] = log_i1[stack] - numpy.log(self._current(m1, vgs1[stack], vgs1[stack], node[stack],
                                                                   t[stack]))
         with numpy.errstate(invalid="ignore", divide="ignore"):
-            unknowns[stack] = numpy.column_stack([log_i2, vsg3, va - vout, vout, _logit(inject, vdd), vn5,
-                                                  vgs6])[stack]
+            unknowns[stack] = numpy.column_stack([log_i2, vsg3, va - vout, vout, _logit(inject, vdd),
+                                                  *gates])[stack]
         return residual, state, unknowns
 
     def _wilson_widlar_scan(self, log_i2, p):
@@ -746,7 +754,7 @@ class Sensor:
         interval, down to a few parts in 1e13 of I2. The on state is the stable crossing of the highest
         current. No stable crossing means no on state.
         """
-        evaluate = self._widlar_peaking_scan if self.cell == "widlar_peaking" else self._wilson_widlar_scan
+        evaluate = self._widlar_peaking_scan if self.stack else self._wilson_widlar_scan
         temperatures_c, supplies = parameters["temperature_c"], parameters["vdd"]
         count = len(temperatures_c)
         grid = numpy.linspace(math.log(SCAN_A[0]), math.log(SCAN_A[1]), SCAN_STEPS + 1)
@@ -829,14 +837,16 @@ class Sensor:
     # Both loops at once
 
     def _widlar_peaking_wiring(self):
-        U, S3, G2, VO, Z, N5, G6, VDD = range(8)
+        U, S3, G2, VO, Z = range(5)
+        diodes = range(5, 5 + len(self.stack))
+        VDD = diodes.stop
         m = self.devices
-        stack = {VO: 1.0, G2: 1.0, N5: -1.0, G6: -1.0}
+        stack = {VO: 1.0, G2: 1.0, **{column: -1.0 for column in diodes}}
         node_a = {G2: 1.0, VO: 1.0}
         below_a = {G2: -1.0, VO: -1.0, VDD: 1.0}
         injector = {Z: "rate", G2: -1.0, VO: -1.0, VDD: "share"}
         drain2 = {S3: -1.0, VO: -1.0, VDD: 1.0}
-        return _Wiring([
+        rows = [
             (m["M3"], "drain", False, ({S3: 1.0}, {U: "-drop", S3: 1.0}, {})),
             (m["M2"], "drain", False, ({G2: 1.0}, drain2, {VO: 1.0})),
             (m["M2"], "bulk", False, ({G2: 1.0}, drain2, {VO: 1.0})),
@@ -844,49 +854,57 @@ class Sensor:
             (m["MS3"], "drain", False, ({VDD: 1.0}, {Z: "-rate", VDD: "rest"}, {})),
             (m["M4"], "drain", False, ({U: "-drop", S3: 1.0}, below_a, {})),
             (m["MS1"], "drain", True, (injector, below_a, node_a)),
-            (m["MS1"], "bulk", True, (injector, below_a, node_a)),
-            (m["M5"], "drain", False, ({N5: 1.0}, {N5: 1.0}, {})),
-            (m["M6"], "drain", False, ({G6: 1.0}, {G6: 1.0}, {N5: 1.0})),
-            (m["M1"], "drain", False, (stack, stack, {N5: 1.0, G6: 1.0}))], 8)
+            (m["MS1"], "bulk", True, (injector, below_a, node_a))]
+
+        # The VSB of each diode is the sum of the VGS of the diodes below it, and M1's the sum of them all
+        for place, ((name, _), column) in enumerate(zip(self.stack, diodes)):
+            rows.append((m[name], "drain", False, ({column: 1.0}, {column: 1.0},
+                                                   {lower: 1.0 for lower in diodes[:place]})))
+        rows.append((m["M1"], "drain", False, (stack, stack, {column: 1.0 for column in diodes})))
+        return _Wiring(rows, VDD + 1)
 
     def _widlar_peaking_system(self, x, p, report=False, levels=None):
-        """The residuals of the Widlar-peaking sensor's equations and their Jacobian at the unknowns
-        x = (ln I2, VSG3, VGS2, VOUT, z of INJECT, VN5, VGS6), with a mask of the points where the unknowns leave
-        the devices' ranges or the tables, and the reads. The first residual is the loop residual of the scan,
-        and the rest hold each node where its devices carry their currents. The Jacobian's last column is the
-        derivative on VDD. With report, it returns the state at x from the reads levels instead."""
-        u, vsg3, vgs2, vout, z, vn5, vgs6 = x.T
+        """The residuals of the Widlar-peaking sensor's equations, in either form, and their Jacobian at the
+        unknowns x = (ln I2, VSG3, VGS2, VOUT, z of INJECT, then the VGS of each diode under M1 from VSS up),
+        with a mask of the points where the unknowns leave the devices' ranges or the tables, and the reads. The
+        diodes' unknowns are VN5 and VGS6 in the sensor and VN5 alone in the thesis' two-diode form. The first
+        residual is the loop residual of the scan, and the rest hold each node where its devices carry their
+        currents. The Jacobian's last column is the derivative on VDD. With report, it returns the state at x
+        from the reads levels instead."""
+        u, vsg3, vgs2, vout, z, *gates = x.T
         t, vdd, r1, r4 = p["temperature_c"], p["vdd"], p["R1"], p["R4"]
         i2 = numpy.exp(u)
         drop = i2 * r4
         vsd3 = vsg3 - drop
         ve = vdd - vsg3
         va = vout + vgs2
-        vn6 = vn5 + vgs6
-        vgs1 = va - vn6
+        drains = [gates[0]]
+        for gate in gates[1:]:
+            drains.append(drains[-1] + gate)
+        vgs1 = va - drains[-1]
         inject, top, rate = _logistic(z, vdd)
         zero = numpy.zeros(len(u))
-        vgs = numpy.array([vsg3, vgs2, vgs2, va, vdd, vsd3, inject - va, inject - va, vn5, vgs6, vgs1])
-        vds = numpy.array([vsd3, ve - vout, ve - vout, inject, top, vdd - va, vdd - va, vdd - va, vn5, vgs6, vgs1])
-        vsb = numpy.array([zero, vout, vout, zero, zero, zero, va, va, zero, vn5, vn6])
+        vgs = numpy.array([vsg3, vgs2, vgs2, va, vdd, vsd3, inject - va, inject - va, *gates, vgs1])
+        vds = numpy.array([vsd3, ve - vout, ve - vout, inject, top, vdd - va, vdd - va, vdd - va, *gates, vgs1])
+        vsb = numpy.array([zero, vout, vout, zero, zero, zero, va, va, zero, *drains])
         if report:
-            l3, l2, b2, ls2, ls3, l4, ls1, bs1, l5, l6, l1 = levels
+            l3, l2, b2, ls2, ls3, l4, ls1, bs1 = levels[:8]
             source_m2 = numpy.exp(l2) - numpy.exp(b2)
             i_m4 = numpy.exp(l4)
             i_ms1 = numpy.exp(ls1)
             source_ms1 = i_ms1 - numpy.exp(bs1)
             i_ms3 = numpy.exp(ls3)
             i1 = i_m4 + source_ms1
-            nodes = {"VDD": vdd, "VOUT": source_m2 * r1, "A": va, "E": ve, "D": ve + drop, "N5": vn5, "N6": vn6,
-                     "INJECT": inject}
-            currents = {"M1": i1, "M5": i1, "M6": i1, "M2": i2, "M3": i2, "M4": i_m4, "MS1": i_ms1, "MS2": i_ms3,
-                        "MS3": i_ms3}
+            nodes = {"VDD": vdd, "VOUT": source_m2 * r1, "A": va, "E": ve, "D": ve + drop,
+                     **{node: drain for (_, node), drain in zip(self.stack, drains)}, "INJECT": inject}
+            currents = {"M1": i1, **{name: i1 for name, _ in self.stack}, "M2": i2, "M3": i2, "M4": i_m4,
+                        "MS1": i_ms1, "MS2": i_ms3, "MS3": i_ms3}
             sources = {"M2": source_m2, "MS1": source_ms1}
             return nodes, currents, sources, i1, i2, i2 + i_m4 + i_ms3 + i_ms1
         levels, rates, outside = self.wiring.read(self, vgs, vds, vsb, t, {"drop": drop, "rate": rate,
                                                                             "share": inject / vdd, "rest": top / vdd})
-        l3, l2, b2, ls2, ls3, l4, ls1, bs1, l5, l6, l1 = levels
-        r3, r2, q2, rs2, rs3, r4_, rs1, qs1, r5, r6, r1_ = rates
+        l3, l2, b2, ls2, ls3, l4, ls1, bs1, *diodes, l1 = levels
+        r3, r2, q2, rs2, rs3, r4_, rs1, qs1, *diode_rates, r1_ = rates
 
         # Currents that add up, in logarithms with their derivatives
         currents = numpy.exp(levels)
@@ -897,14 +915,14 @@ class Sensor:
             log_source2, log_i1 = numpy.log(source2), numpy.log(i1)
             source2_rate = (shares[1] - shares[2]) / source2[:, None]
             i1_rate = (shares[5] + shares[6] - shares[7]) / i1[:, None]
-            ranges = numpy.array([vsd3, ve - vout, vdd - va, vgs2, vout, vn5, vgs6, vgs1, source2, i1])
+            ranges = numpy.array([vsd3, ve - vout, vdd - va, vgs2, vout, *gates, vgs1, source2, i1])
         invalid = outside | ~(ranges.min(axis=0) > 0) | ~numpy.isfinite(levels).all(axis=0)
 
         with numpy.errstate(divide="ignore", invalid="ignore"):
             residuals = numpy.column_stack([log_i1 - l1, l3 - u, l2 - u, numpy.log(vout / r1) - log_source2,
-                                            ls2 - ls3, l5 - log_i1, l6 - log_i1])
-            jacobian = numpy.stack([i1_rate - r1_, r3, r2, -source2_rate, rs2 - rs3, r5 - i1_rate, r6 - i1_rate],
-                                   axis=1)
+                                            ls2 - ls3, *(level - log_i1 for level in diodes)])
+            jacobian = numpy.stack([i1_rate - r1_, r3, r2, -source2_rate, rs2 - rs3,
+                                    *(rate - i1_rate for rate in diode_rates)], axis=1)
         jacobian[:, 1:3, 0] -= 1
         jacobian[:, 3, 3] += 1 / vout
         return residuals, jacobian, invalid, levels
@@ -994,10 +1012,11 @@ class Sensor:
     def _unknowns(self, point):
         """The unknowns of the system at a solved OperatingPoint."""
         nodes = point.nodes
-        if self.cell == "widlar_peaking":
+        if self.stack:
+            drains = [nodes[node] for _, node in self.stack]
             return numpy.array([math.log(point.i2), point.vdd - nodes["E"], nodes["A"] - nodes["VOUT"],
-                                nodes["VOUT"], float(_logit(nodes["INJECT"], point.vdd)), nodes["N5"],
-                                nodes["N6"] - nodes["N5"]])
+                                nodes["VOUT"], float(_logit(nodes["INJECT"], point.vdd)), drains[0],
+                                *(upper - lower for lower, upper in zip(drains, drains[1:]))])
         return numpy.array([math.log(point.i2), point.vdd - nodes["B"], nodes["A"] - nodes["VOUT"], nodes["VOUT"],
                             math.log(point.vdd - nodes["S3"]), float(_logit(nodes["INJECT"], point.vdd))])
 
@@ -1328,6 +1347,15 @@ def widlar_peaking(design, corner, temperature_c, vdd=NOMINAL_VDD, *, tables=TAB
     describes. resistances overrides R1 or R4 in ohms at 27 C (see Sensor).
     """
     sensor = Sensor(design, "widlar_peaking", corner, tables, coefficients, resistances)
+    return sensor.points([temperature_c], [vdd])[0]
+
+
+def widlar_peaking_two_diode(design, corner, temperature_c, vdd=NOMINAL_VDD, *, tables=TABLES,
+                             coefficients=COEFFICIENTS, resistances=None):
+    """The on state of the thesis' two-diode form of the Widlar-peaking sensor at one corner, temperature and
+    supply. It is solved as widlar_peaking, with M1 on M5 alone, so that M1's source sits at N5 with its body
+    effect. resistances overrides R1 or R4 in ohms at 27 C (see Sensor)."""
+    sensor = Sensor(design, "widlar_peaking_two_diode", corner, tables, coefficients, resistances)
     return sensor.points([temperature_c], [vdd])[0]
 
 

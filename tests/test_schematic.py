@@ -12,6 +12,7 @@ from lazslope.method import loop
 
 DESIGN = pathlib.Path("tests/cases/schematic/widlar_peaking.toml")
 WILSON = pathlib.Path("tests/cases/method/wilson_widlar.toml")
+TWO_DIODE = pathlib.Path("tests/cases/method/two_diode.toml")
 CORNERS = ("tt", "sf_res_bcs")
 
 # Agreement with the loop predictor: VOUT in V, the slope and I1 as fractions
@@ -270,6 +271,14 @@ def test_the_deck_probes_every_unit_of_m1(design):
     assert "dc temp -40 125 2.5" in text and "dc VDD 2.7 3.6 0.05" in text and "dc VDD 3.3 1.2 -0.01" in text
     assert ".option abstol=1e-16\n" in text
     assert ".option abstol=1e-16 reltol=1e-06\n" in schematic.deck(design, "tt", kits.kit(), [], reltol=1e-6)
+
+
+def test_the_two_diode_deck_probes_m1_on_its_own_array():
+    two_diode = designs.read(TWO_DIODE)
+    assert schematic.probe(two_diode) == [f"@n.x1.xnmos.xm1_{index}.nsg13_hv_nmos[ids]" for index in (1, 2)]
+    text = schematic.deck(two_diode, "tt", kits.kit(), ["cells.spice"])
+    assert "X1 VDD 0 VOUT widlar_peaking_two_diode\n" in text
+    assert "with its start-up" in text.splitlines()[0]
 
 
 # Worst corners

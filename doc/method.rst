@@ -222,6 +222,60 @@ VDS points of 2.0 and 2.5 V, where the interpolation read up to 0.06 % high, so 
 The provisional design in designs/widlar_peaking.toml only makes the loop settle. Its slope of about 0.5 mV/°C
 and its nonlinearity of about 5 % at tt are far from the specification, and the sizing will replace it.
 
+The thesis' two-diode form
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study keeps the thesis' own form of the Widlar-peaking sensor, with M1 on M5 alone, as the cell
+widlar_peaking_two_diode. It is sized by the same search and simulated, but never laid out, so its arrays
+two_diode_nmos_mirror (M1, M5 and M2) and two_diode_pmos_mirror (M3 and M4) are written as netlists and not drawn.
+The loop predictor solves both forms with one scan and one system, which differ only in the diodes under M1. Their
+unknowns are the VGS of each diode from VSS upwards, so the two-diode system has one unknown and one device read
+fewer, and M1 is read at VSB = V(N5). The sweeps of the provisional three-diode case, of a three-diode design with
+the two-diode case's units and of the Wilson-Widlar case did not change by a bit at the five corners that the
+tests use.
+
+We compared it with ngspice on tests/cases/method/two_diode.toml at commit b69d8b4, through
+``lazslope.schematic.sweep`` at 3.3 V. The line sensitivity is the one at 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slope, loop predictor
+     - slope, ngspice
+     - VOUT, largest difference
+     - supply current at 27 °C
+     - line sensitivity
+   * - tt
+     - 1.5717 mV/°C
+     - 1.5724 mV/°C
+     - 0.305 mV
+     - 7.808 µA, -0.01 %
+     - 1.560 %/V, -0.1 %
+   * - ss_res_bcs
+     - 1.5449 mV/°C
+     - 1.5453 mV/°C
+     - 0.280 mV
+     - 8.162 µA, 0.00 %
+     - 1.391 %/V, -1.4 %
+   * - ff_res_wcs
+     - 1.6196 mV/°C
+     - 1.6216 mV/°C
+     - 0.339 mV
+     - 7.736 µA, -0.01 %
+     - 2.941 %/V, +0.1 %
+
+The minimum supply was the same on both sides at all three corners. The case's pull-up is a single unit, which
+alone carries about 6 µA of the supply current. With a pull-up of two strings of twelve units, ngspice's
+operating point did not converge in most of the sweeps that we ran at tt and ss_res_bcs.
+
+Two limits of the solver show up in this form. Near the collapse of its loop, at ff above about 115 °C with R1 at
+600 kΩ and R4 of 60 kΩ or more, the on state lies where the loop residual falls steeply, just above the currents
+at which M5 and M1 cannot carry I1 under node A. Newton's steps there leave the devices' ranges and do not come
+back, so those points are lost. And a point is lost where Newton's step on ln I2 falls below its rounding just
+after that point has become a side of its bracket, because the step then counts as leaving the bracket. The
+tests list one such point as a miss.
+
 Flat slope
 ----------
 

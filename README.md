@@ -23,7 +23,9 @@ arrays and the check.
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
 predictor (both loops of the drawn schematic solved on the device tables) and a solver for dQ/dT = 0.
-doc/method.rst describes them and how each was checked. The loop predictor reads the tables through a small C
+doc/method.rst describes them and how each was checked. The thesis' own two-diode form of the Widlar-peaking
+sensor is kept for the study as the cell widlar_peaking_two_diode, which the design reader, the netlist writer, the
+schematic sweeps and the loop predictor take like widlar_peaking, but which is never laid out. The loop predictor reads the tables through a small C
 library of our own, and `make bench` times it against ngspice. doc/performance.rst holds those figures.
 
 ## Commands

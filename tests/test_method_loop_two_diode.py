@@ -57,9 +57,8 @@ def test_left_branch_and_supply_current_against_ngspice(simulated, corner):
 
 def test_line_sweep_against_ngspice(simulated):
     expected = simulated[LINE_CORNER]
-    vout = expected.line_vout[schematic.LINE_C.index(LINE_C)]
-    reference = loop.line_sensitivity(loop.LINE_VDD, vout, vout[loop.LINE_VDD.index(loop.NOMINAL_VDD)])
-
+    place = schematic.LINE_C.index(LINE_C)
+    vout, reference = expected.line_vout[place], expected.line_pct_v[place]
     sweep = loop.line_sweep(CASE, LINE_CORNER, LINE_C)
     assert numpy.abs(numpy.array(sweep.vout) - vout).max() <= VOUT_V
     assert sweep.line_pct_v == pytest.approx(reference, abs=max(LINE * reference, LINE_FLOOR_PCT_V))

@@ -72,7 +72,7 @@ $(LIBRARY): lazslope/method/interpolate.c
 
 # Tables of every design, and of the test cases that the loop predictor's tests read
 TABLE_DESIGNS := $(wildcard designs/*.toml) tests/cases/method/provisional_widlar_peaking.toml \
-	tests/cases/method/wilson_widlar.toml tests/cases/schematic/widlar_peaking.toml
+	tests/cases/method/wilson_widlar.toml tests/cases/schematic/widlar_peaking.toml tests/cases/method/two_diode.toml
 
 build/tables/done: $(TABLE_DESIGNS) $(FIT_SOURCES) $(VENV)/ready
 	$(LAZSLOPE) tables --out build/tables $(TABLE_DESIGNS:%=--design %)

@@ -1,3 +1,5 @@
+import dataclasses
+
 from .search import Choice, Space
 
 # The choices of each search. They were narrowed from wider draws of the same search, whose outcomes
@@ -41,3 +43,8 @@ SPACES["widlar_peaking_wide"] = Space(
     longest_strip_um=50.0,
     seed=1,
     limit=600)
+
+# The thesis' own form with two diodes, searched with the same choices as the sensor, and with the wider draw
+SPACES["widlar_peaking_two_diode"] = dataclasses.replace(SPACES["widlar_peaking"], cell="widlar_peaking_two_diode")
+SPACES["widlar_peaking_two_diode_wide"] = dataclasses.replace(SPACES["widlar_peaking_wide"],
+                                                              cell="widlar_peaking_two_diode")

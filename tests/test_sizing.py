@@ -212,3 +212,28 @@ def test_the_command_writes_the_best_candidate_and_fails_on_a_missed_budget(tmp_
         assert cli.main(["size", "widlar_peaking", "--out", str(out), "--folder", str(tmp_path)]) == status
         assert designs.read(out).devices == result.design.devices
     assert "the best one misses i1_na = 0.5 nA at ss_res_bcs" in capsys.readouterr().err
+
+
+def failing(name, slope):
+    """A result of the search that misses the specification's slope at ff_res_bcs."""
+    import types
+
+    figures = {"idd_ua": {"tt": 1.0}, "slope_mv_c": {"tt": 1.5, "ff_res_bcs": slope}, "vddmin_v": {"tt": 1.5},
+               "i1_na": {"tt": 2.0}, "nonlin_pct": {"tt": 0.5}, "line_pct_v": {"tt": 0.5},
+               "area_um2": {"estimate": 1.0}}
+    read = designs.read(PROVISIONAL)
+    item = types.SimpleNamespace(candidate=types.SimpleNamespace(name=name), design=read)
+    return item, figures, sizing.judge(figures), {}, []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_search_that_misses_the_specification_names_its_nearest_candidate(monkeypatch, tmp_path, reverse):
+    results = [failing("far", 0.8), failing("near", 0.9)]
+    monkeypatch.setattr(startup, "pullup_series", lambda *arguments: (16, {16: {"tt": 3.8e-7}}))
+    monkeypatch.setattr(sizing, "missing_tables", lambda *arguments: [])
+    monkeypatch.setattr(search, "search", lambda *arguments: ([], results[::-1] if reverse else results))
+    with pytest.raises(SizingError, match=r"no candidate of widlar_peaking meets the specification at every corner; "
+                                          r"2 had R1 and R4\. The nearest, near, .* misses slope_mv_c = 0\.9 mV/C at "
+                                          r"ff_res_bcs, beyond the limit of 1\. Its worst figures: .*slope_mv_c 0\.9 "
+                                          r"at ff_res_bcs"):
+        sizing.size("widlar_peaking", tmp_path)

@@ -71,8 +71,18 @@ def size(name, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEF
         if not results:
             reasons = "; ".join(sorted({reason for _, reason in outcomes}))[:2000]
             raise SizingError(f"no candidate of {cell} has R1 and R4 for its slope target: {reasons}")
-        raise SizingError(f"no candidate of {cell} meets the specification at every corner; "
-                          f"{len(results)} had R1 and R4")
+        # The candidate nearest the specification, for the reason
+        judged = [entry for entry in results if entry[2].margin is not None]
+        if not judged:
+            raise SizingError(f"no candidate of {cell} meets the specification at every corner; {len(results)} had "
+                              f"R1 and R4, and none of them has a state with current at every corner")
+        item, _, verdict, _, _ = max(judged, key=lambda entry: (entry[2].margin, entry[0].candidate.name))
+        worst = "; ".join(f"{figure} {'none' if value is None else f'{value:.4g}'} at {corner}"
+                          for figure, (value, corner) in verdict.worst.items())
+        raise SizingError(f"no candidate of {cell} meets the specification at every corner; {len(results)} had R1 "
+                          f"and R4. The nearest, {item.candidate.name}, with R1 of {item.design.resistors['R1'].strips} "
+                          f"strips and R4 of {item.design.resistors['R4'].strips}, misses "
+                          f"{'; '.join(verdict.failed)}. Its worst figures: {worst}")
     chosen = ranked[0][0]
     item, figures, verdict, node_a, _ = next(entry for entry in results if entry[0].candidate.name == chosen)
 

@@ -237,3 +237,21 @@ def test_a_search_that_misses_the_specification_names_its_nearest_candidate(monk
                                           r"ff_res_bcs, beyond the limit of 1\. Its worst figures: .*slope_mv_c 0\.9 "
                                           r"at ff_res_bcs"):
         sizing.size("widlar_peaking", tmp_path)
+
+
+def test_a_search_without_any_root_counts_its_reasons(monkeypatch, tmp_path):
+    import types
+
+    def solved(name, reason):
+        return search.Solved(types.SimpleNamespace(name=name), None, reason)
+
+    reasons = [solved("a", "candidate a: no root of the slope target of 1.5 mV/C"),
+               solved("b", "candidate b: no pair of R1 ... has an on state at -40, 42.5, 125 C at tt"),
+               solved("c", "candidate c: no root of the slope target of 1.6 mV/C")]
+    monkeypatch.setattr(startup, "pullup_series", lambda *arguments: (16, {16: {"tt": 3.8e-7}}))
+    monkeypatch.setattr(sizing, "missing_tables", lambda *arguments: [])
+    monkeypatch.setattr(search, "search", lambda *arguments: (reasons, []))
+    with pytest.raises(SizingError, match=r"none of the 3 candidates of widlar_peaking is left to predict at every "
+                                          r"corner: 2 without a root of the slope target and dQ/dT = 0, 1 without a "
+                                          r"state with current over the grid\. The first: candidate a: no root"):
+        sizing.size("widlar_peaking", tmp_path)

@@ -1,3 +1,4 @@
+import collections
 import dataclasses
 import pathlib
 
@@ -69,8 +70,10 @@ def size(name, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEF
     ranked = rank(entries)
     if not ranked:
         if not results:
-            reasons = "; ".join(sorted({reason for _, reason in outcomes}))[:2000]
-            raise SizingError(f"no candidate of {cell} has R1 and R4 for its slope target: {reasons}")
+            kinds = collections.Counter(_kind(reason) for _, reason in outcomes)
+            counts = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+            raise SizingError(f"none of the {len(outcomes)} candidates of {cell} is left to predict at every corner: "
+                              f"{counts}. The first: {outcomes[0][1]}")
         # The candidate nearest the specification, for the reason
         judged = [entry for entry in results if entry[2].margin is not None]
         if not judged:
@@ -95,6 +98,17 @@ def size(name, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEF
         design = dataclasses.replace(design, devices=devices)
         figures, verdict, node_a = refigure(design, tables, coefficients, workers)
     return Result(design, item.candidate, figures, verdict, node_a, currents[series], (count, worst), outcomes)
+
+
+def _kind(reason):
+    """The kind of a candidate's rejection before its corners, for a count of each."""
+    if "no root" in reason:
+        return "without a root of the slope target and dQ/dT = 0"
+    if "has an on state" in reason:
+        return "without a state with current over the grid"
+    if "area of" in reason:
+        return "over the specification's area"
+    return "rejected otherwise"
 
 
 def refigure(design, tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None):

@@ -73,7 +73,7 @@ Figures at every corner
 
 Each figure below is computed as its bench computes it, by the measurement functions of lazslope.method.loop.
 The schematic figures come from ngspice on cells/widlar_peaking.spice (``lazslope sweep widlar_peaking``), and
-the second value of a pair is the loop predictor's on the device tables. Both were run at commit COMMIT. The
+the second value of a pair is the loop predictor's on the device tables. Both were run at commit 5735050. The
 slope is the magnitude of the least-squares slope from -40 to 125 °C, the line sensitivity is the worst of -40,
 27 and 125 °C, and I1 is the least left-branch current from -40 to 125 °C at 3.3 V.
 
@@ -235,7 +235,7 @@ The loop predictor reads the pull-up string from a table of one device of the st
 160 µm), which carries the string's current within 3 % at the pull-up's bias. The schematic keeps the 16 units.
 
 With and without the start-up devices, VOUT at 3.3 V differs as follows (``lazslope.schematic.startup_study`` at
-commit COMMIT, operating points at a relative tolerance of 1e-6). Without the start-up, the operating point at fs
+commit 5735050, operating points at a relative tolerance of 1e-6). Without the start-up, the operating point at fs
 and 125 °C settles in the state without current unless it is led to the other, so each operating point without
 the start-up starts from the nets of the one with it.
 
@@ -335,7 +335,7 @@ specification's area is rejected. Every other candidate is predicted by the loop
 A candidate inside every budget ranks before one that misses a budget, and within each group the one with the
 largest margin against the specification's limits comes first.
 
-The committed search space (lazslope/sizing/spaces.py) holds 72 candidates. At commit COMMIT,
+The committed search space (lazslope/sizing/spaces.py) holds 72 candidates. At commit 5735050,
 ``lazslope size widlar_peaking`` found R1 and R4 for 42 of them. One meets every budget and is the design above,
 17 meet the specification but miss a budget, and 24 miss the specification at some corner.
 
@@ -349,15 +349,61 @@ units (16 of 10/2 µm each).
 
 One such wider draw is kept as the search space widlar_peaking_wide: 600 candidates drawn with seed 1 from every
 unit that those draws used, both resistor types at both positions, and slope targets of 1.4 to 1.7 mV/°C.
-``lazslope size widlar_peaking_wide --folder build/sizing-wide`` at commit COMMIT found R1 and R4 for WIDE_ROOTS of
-them and none that meets every budget. Its best candidate, WIDE_BEST, misses WIDE_MISSES. Random draws from a large
-space rarely land on the corner where I1 and the supply current are both met, which is why the committed space is
-built around it.
+``lazslope size widlar_peaking_wide --folder build/sizing-wide`` at commit 5735050 found R1 and R4 for 56 of them.
+None meets every budget, 15 meet the specification and 41 miss it. The best candidate has 16 diodes of 10/1 µm
+each, M2 of two 0.5/2 µm units, M3 of two 4/5 µm units and M4 of eight, at 1.5 mV/°C. It meets the specification
+with 0.74 %/V of line sensitivity at ff_res_wcs, over the 0.7 %/V budget, and a least I1 of 0.034 nA at
+ss_res_bcs, thirty times below the 1 nA budget. Random draws from a large space rarely land where I1 and the
+supply current are both met, which is why the committed space is built around that corner.
 
 The thesis' two-diode form
 --------------------------
 
-TWO_DIODE
+The thesis' own form has two diodes, M5 under M1, and the study cell widlar_peaking_two_diode draws it with the
+same start-up. It is searched with the same choices and the same budgets, and is never laid out.
+
+With the committed choices (``lazslope size widlar_peaking_two_diode``), none of the 72 candidates has R1 and R4:
+44 have no root of the slope target and dQ/dT = 0, and 28 have no state with current over the grid. The wider
+draw (``lazslope size widlar_peaking_two_diode_wide``) found R1 and R4 for 34 of its 600 candidates, and none of
+them meets the specification at every corner. Both were run at commit 5735050. The nearest one has diodes of 16 units
+of 10/1 µm, M2 of two 0.5/2 µm units, M3 of two 4/5 µm units, M4 of eight and a target of 1.5 mV/°C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worst of the fifteen corners
+     - sized design (three diodes)
+     - nearest two-diode sizing
+     - specification
+   * - supply current at 27 °C
+     - 1.902 µA (ss_res_bcs)
+     - 14.68 µA (ss_res_bcs)
+     - at most 8 µA
+   * - slope
+     - 1.303 mV/°C (ff_res_bcs)
+     - 1.432 mV/°C (ff_res_bcs)
+     - at least 1.0 mV/°C
+   * - nonlinearity
+     - 0.529 % (ss_res_bcs)
+     - 0.740 % (ss_res_bcs)
+     - at most 1.0 %
+   * - minimum supply
+     - 1.84 V (ss_res_wcs)
+     - 2.07 V (ss_res_bcs)
+     - at most 2.5 V
+   * - line sensitivity
+     - 0.566 %/V (ff_res_bcs)
+     - 2.668 %/V (ff_res_bcs)
+     - at most 1.0 %/V
+   * - least I1
+     - 1.65 nA (ss_res_bcs)
+     - 4328 nA (ff_res_wcs)
+     - at least 1 nA (a budget)
+
+The sized design's figures are the schematic's, and the two-diode row is the loop predictor's, from the failure
+message of the search. The two-diode form reaches the slope only by running its right branch at several
+microamperes, where VOUT = VGS5 + VGS1 - VGS2 is small and the drain conductance of M2 and M4 gives it several
+percent per volt, as the design review's finding R14 describes.
 
 Checks against a second source
 ------------------------------

@@ -7,9 +7,8 @@ branch and M4 in the left. Each mirror is drawn as one array of unit transistors
 and wp_pmos_mirror, with a schematic of its own. The sensor's top cell will join their terminals, so every device
 terminal is a port of its array.
 
-Both cells are built from designs/widlar_peaking.toml. The sizes in that file are a provisional choice, not a
-result of lazslope's sizing, which does not exist yet. The generators take a unit of its own for every device
-and any even unit counts.
+Both cells are built from designs/widlar_peaking.toml, which lazslope.sizing writes (see Sizing of the
+Widlar-peaking sensor). The generators take a unit of its own for every device and any even unit counts.
 
 Ports
 -----
@@ -69,8 +68,8 @@ whatever their size, and every device's centroid stays at the centre. The upper 
 the lower edge of their Activ and the lower row's units hang from one line, so the drain-source channel between the
 rows stays straight, and each gate channel clears the highest gate bar in the array.
 
-In the current design the four NMOS devices share a unit of 4/5 µm and the two PMOS devices one of 2/5 µm, each
-with one finger. Its rows are:
+In the sized design the diodes M5, M6 and M1 have 16 units of 10/2 µm each and M2 two units of 0.3/5 µm, and M3
+has four units of 4/5 µm and M4 sixteen of 10/5 µm, each unit with one finger. Its rows are:
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +78,11 @@ with one finger. Its rows are:
      - upper row
      - lower row
    * - wp_nmos_mirror
-     - dummy M2 M5 M6 M1 M2 M5 M6 M2 dummy
-     - dummy M2 M6 M5 M2 M1 M6 M5 M2 dummy
+     - dummy M1 M5 M6 M1 M5 M6 M1 M5 M6 M1 M5 M6 M2 M1 M5 M6 M1 M5 M6 M1 M5 M6 M1 M5 M6 dummy
+     - dummy M6 M5 M1 M6 M5 M1 M6 M5 M1 M6 M5 M1 M2 M6 M5 M1 M6 M5 M1 M6 M5 M1 M6 M5 M1 dummy
    * - wp_pmos_mirror
-     - dummy M4 M3 M4 M4 dummy
-     - dummy M4 M4 M3 M4 dummy
+     - dummy M4 M4 M3 M4 M4 M4 M4 M3 M4 M4 dummy
+     - dummy M4 M4 M3 M4 M4 M4 M4 M3 M4 M4 dummy
 
 Wiring
 ------
@@ -173,7 +172,7 @@ lazslope.netlist writes, dummies included.
 
 Two faults are planted in copies of the project by signoff's faults check, each a patch to the generator in
 tests/faults/. A test applies each patch to a copy of the package, draws the NMOS array there and runs the check
-on it. In ``signoff run signoff/widlar_peaking.toml`` on commit 07f3e46 the check caught both, and the figures
+on it. In ``signoff run signoff/widlar_peaking.toml`` on commit db6ec73 the check caught both, and the figures
 below are from that run's fault logs.
 
 .. list-table::
@@ -184,8 +183,8 @@ below are from that run's fault logs.
      - the check reports
    * - mirror_off_centroid
      - one unit of M1 moves to the right end of the upper row of wp_nmos_mirror
-     - M1 off centre by 12.960 µm, M5 and M6 by 1.620 µm and M2 by 2.160 µm, since the units after M1 move
-       one column left
+     - M1 off centre by 3.885 µm, and M5, M6 and M2 by 1.740 µm, since the units after M1 move one column
+       left
    * - guard_ring_removed
      - the NMOS array loses its ring's Activ, pSD, contacts and label, keeping the Metal1 band
      - no guard ring
@@ -195,7 +194,7 @@ Without a patch both arrays pass in the same run, with every centroid at the arr
 Sign-off
 --------
 
-These figures come from the report of ``signoff run signoff/widlar_peaking.toml`` on commit 07f3e46 on this
+These figures come from the report of ``signoff run signoff/widlar_peaking.toml`` on commit db6ec73 on this
 machine.
 
 .. list-table::
@@ -208,14 +207,14 @@ machine.
      - area
    * - wp_nmos_mirror
      - no violation
-     - 20 devices and 13 ports match
-     - 250.6 fF
-     - 2098 µm²
+     - 54 devices and 13 ports match
+     - 513.1 fF
+     - 4284 µm²
    * - wp_pmos_mirror
      - no violation
-     - 12 devices and 7 ports match
-     - 73.1 fF
-     - 821.6 µm²
+     - 24 devices and 7 ports match
+     - 254.2 fF
+     - 2876 µm²
 
 The device counts include the dummies. Before it compares sizes, LVS drops the dummies, since their terminals
 are shorted, and merges each device's units. A dummy's size is therefore compared only by the layout check.

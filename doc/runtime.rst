@@ -86,8 +86,8 @@ units of the provisional design, so ``make tables`` builds nine units where it b
 tables of the test cases, because the committed design no longer holds their units. The tests gained the sizing,
 the schematic sweeps of the sized design at all fifteen corners and the two-diode study cell. At commit 459757d the
 whole of .ci/run took 7 min 31 s on 8 cores, and at commit 8603805 17 min 43 s confined to two cores with
-``taskset -c 0,1``, each in a fresh clone with an empty HOME. On two cores the tables take about 14 minutes of
-that and the tests 2 minutes.
+``taskset -c 0,1``, each in a fresh clone with an empty HOME. On two cores the tests take 2 minutes of that, and
+most of the rest is the tables.
 
 ``lazslope size widlar_peaking`` is not part of .ci/run. Once its tables exist, it took 27 s on 8 cores and 70 s
 on two at commit 5735050, and ``lazslope sweep widlar_peaking`` took 8 s on 8 cores.

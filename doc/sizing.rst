@@ -300,9 +300,10 @@ Area
 
 The area is an estimate from the units, the strips with their spacing and heads, the start-up's units and the
 overheads of the array generator (end dummies, tracks, guard ring and well), the same that the area budget of the
-search uses. The two arrays of this design, drawn by ``lazslope layout``, have bounding boxes of 4284 µm² and
-2876 µm², which the estimate exceeds by 8 % and 4 % (tests/test_sizing_checks.py holds it between the drawing and
-10 % above it). The sensor's top cell is not laid out yet, so its routing is not in the figure.
+search uses. The two arrays of this design, drawn by ``lazslope layout`` at commit 5735050, have bounding boxes of
+4284 µm² and 2876 µm², which the estimate exceeds by 8 % and 4 %. tests/test_sizing_checks.py holds the estimate
+between the drawing and 10 % above it. The sensor's top cell is not laid out yet, so its routing is not in the
+figure.
 
 .. list-table::
    :header-rows: 1

@@ -46,19 +46,24 @@ def dummies(text):
 
 
 # In the good case M2 and M4 hold the most units, so they end every row and all the dummies take their units
+def counted(devices, read):
+    """Instances of each device in a mirror's lines, each of its device's own unit."""
+    counts = {}
+    for words in devices:
+        device = words[0][1:].rsplit("_", 1)[0]
+        counts[device] = counts.get(device, 0) + 1
+        if device != "DUMMY":
+            assert unit_of(words) == read.devices[device].unit
+    return counts
+
+
 @pytest.mark.parametrize("case", ["good", "finger_at_limit"])
 def test_sizes_read_back(case):
     read = design.read(CASES / f"{case}.toml")
     for array, (_, _, names) in design.ARRAYS.items():
         text = netlist.mirror(read, array, "case")
         _, _, devices = subcircuit(text)
-        counts = {}
-        for words in devices:
-            device = words[0][1:].rsplit("_", 1)[0]
-            counts[device] = counts.get(device, 0) + 1
-            if device != "DUMMY":
-                assert unit_of(words) == read.devices[device].unit
-        assert counts == {**{name: read.devices[name].units for name in names}, "DUMMY": 4}
+        assert counted(devices, read) == {**{name: read.devices[name].units for name in names}, "DUMMY": 4}
         assert dummies(text) == [read.devices[names[-1]].unit] * 4
 
 
@@ -191,13 +196,7 @@ def test_two_diode_arrays():
     name, ports, devices = subcircuit(text)
     assert name == "two_diode_nmos_mirror"
     assert ports == ["M1_D", "M1_G", "M1_S", "M5_D", "M5_G", "M5_S", "M2_D", "M2_G", "M2_S", "VSS"]
-    counts = {}
-    for words in devices:
-        device = words[0][1:].rsplit("_", 1)[0]
-        counts[device] = counts.get(device, 0) + 1
-        if device != "DUMMY":
-            assert unit_of(words) == read.devices[device].unit
-    assert counts == {"M1": 2, "M5": 4, "M2": 6, "DUMMY": 4}
+    assert counted(devices, read) == {"M1": 2, "M5": 4, "M2": 6, "DUMMY": 4}
 
     _, ports, devices = subcircuit(netlist.mirror(read, "two_diode_pmos_mirror", "case"))
     assert ports == ["M3_D", "M3_G", "M3_S", "M4_D", "M4_G", "M4_S", "VDD"]

@@ -15,8 +15,9 @@ GENERATOR = "lazslope.sizing"
 
 @dataclasses.dataclass(frozen=True)
 class Result:
-    """The sized design, its figures at the fifteen corners with their verdict, the start-up's sizing, the
-    outcome of every candidate, and the budgets it missed (empty when it meets them all)."""
+    """The sized design with its candidate, its figures at the fifteen corners and their verdict, node A at -40 and
+    125 C at each corner, the pull-up's current at each MOS corner, the count of MS2 with the corner that set it,
+    and the outcome of every candidate."""
     design: object
     candidate: object
     figures: dict

@@ -1,7 +1,6 @@
 import math
 
 from ..layout import mirror
-from ..layout.rules import RULES
 
 # Estimates in um, from the array generator's spacings. The kit's PCell gives each finger a contacted source or
 # drain column of 0.34 um along the row on each side (a unit of 10 by 2 um is 2.68 um along its row).

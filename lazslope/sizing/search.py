@@ -11,7 +11,7 @@ from ..fit.kit import MOS_CORNERS
 from ..method import MethodError
 from ..method import loop
 from . import area, predict, startup
-from .budgets import BY_FIGURE, SizingError, judge, rank
+from .budgets import BY_FIGURE, SizingError, judge
 from .resistors import quantize
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"

@@ -6,7 +6,7 @@ from .. import design as designs
 from ..fit import kit as kits
 from ..fit import tables as device_tables
 from ..method import loop
-from . import area, search, startup
+from . import search, startup
 from .budgets import BUDGETS, SizingError, judge, rank
 from .spaces import SPACES
 
@@ -97,7 +97,7 @@ def size(name, folder="build/sizing", tables=loop.TABLES, coefficients=loop.COEF
         devices = dict(design.devices)
         devices["MS2"] = dataclasses.replace(devices["MS2"], units=count)
         design = dataclasses.replace(design, devices=devices)
-        figures, verdict, node_a = refigure(design, tables, coefficients, workers)
+        figures, verdict, node_a, _ = search.predict_corners([design], tables, coefficients, workers)[0]
     return Result(design, item.candidate, figures, verdict, node_a, currents[series], (count, worst), outcomes)
 
 
@@ -110,22 +110,6 @@ def _kind(reason):
     if "area of" in reason:
         return "over the specification's area"
     return "rejected otherwise"
-
-
-def refigure(design, tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None):
-    """Figures, verdict and node A of one design at the fifteen corners."""
-    with search._pool(min(workers or len(kits.MOS_CORNERS), len(kits.MOS_CORNERS))) as pool:
-        by_corner = list(pool.map(search.corner_figures, [[design]] * len(kits.MOS_CORNERS), kits.MOS_CORNERS,
-                                  [tables] * len(kits.MOS_CORNERS), [coefficients] * len(kits.MOS_CORNERS)))
-    figures = {budget.figure: {} for budget in BUDGETS if budget.figure != "area_um2"}
-    node_a = {}
-    for entry in by_corner:
-        for corner, (values, nodes, _) in entry[0].items():
-            for name, value in values.items():
-                figures[name][corner] = value
-            node_a |= {(corner, temperature): value for temperature, value in nodes.items()}
-    figures["area_um2"] = {"estimate": area.total(design, search.arrays(design.cell), search.STARTUP)}
-    return figures, judge(figures), node_a
 
 
 def header(name, result):

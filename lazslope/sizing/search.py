@@ -183,12 +183,19 @@ def search(space, pullup_series, tables=loop.TABLES, coefficients=loop.COEFFICIE
     if progress:
         progress(f"{sum(item.design is not None for item in solved)} of {len(solved)} candidates have R1 and R4")
     ready = [item for item in solved if item.design is not None]
+    return solved, [(item, *judged) for item, judged in zip(ready, predict_corners(
+        [item.design for item in ready], tables, coefficients, workers))]
+
+
+def predict_corners(designs_, tables=loop.TABLES, coefficients=loop.COEFFICIENTS, workers=None):
+    """For each design, its figures at the fifteen corners, their verdict, node A at -40 and 125 C at each corner
+    and the reasons of the corners without a state. A worker takes each MOS corner, so that it loads the tables of
+    that corner only."""
     with _pool(min(workers or len(MOS_CORNERS), len(MOS_CORNERS))) as pool:
-        by_corner = dict(zip(MOS_CORNERS, pool.map(corner_figures, itertools.repeat([item.design for item in ready]),
-                                                   MOS_CORNERS, itertools.repeat(tables),
-                                                   itertools.repeat(coefficients))))
+        by_corner = dict(zip(MOS_CORNERS, pool.map(corner_figures, itertools.repeat(designs_), MOS_CORNERS,
+                                                   itertools.repeat(tables), itertools.repeat(coefficients))))
     results = []
-    for place, item in enumerate(ready):
+    for place, design in enumerate(designs_):
         figures = {name: {} for name in ("idd_ua", "slope_mv_c", "nonlin_pct", "vddmin_v", "line_pct_v", "i1_na")}
         reasons = []
         node_a = {}
@@ -198,6 +205,6 @@ def search(space, pullup_series, tables=loop.TABLES, coefficients=loop.COEFFICIE
                     figures[name][corner] = value
                 node_a |= {(corner, temperature): value for temperature, value in nodes.items()}
                 reasons += [f"{corner}: {text}" for text in why]
-        figures["area_um2"] = {"estimate": area.total(item.design, arrays(space.cell), STARTUP)}
-        results.append((item, figures, judge(figures), node_a, reasons))
-    return solved, results
+        figures["area_um2"] = {"estimate": area.total(design, arrays(design.cell), STARTUP)}
+        results.append((figures, judge(figures), node_a, reasons))
+    return results

@@ -255,3 +255,24 @@ def test_a_search_without_any_root_counts_its_reasons(monkeypatch, tmp_path):
                                           r"corner: 2 without a root of the slope target and dQ/dT = 0, 1 without a "
                                           r"state with current over the grid\. The first: candidate a: no root"):
         sizing.size("widlar_peaking", tmp_path)
+
+
+def test_the_committed_design_written_again_gives_the_same_netlists_and_layouts(tmp_path):
+    import klayout.db as db
+
+    from lazslope import cli, netlist
+
+    committed = designs.read("designs/widlar_peaking.toml")
+    again = tmp_path / "widlar_peaking.toml"
+    again.write_text(designs.text(committed, ["Written again by a test"]))
+    for cell in (*search.arrays("widlar_peaking"), "widlar_peaking"):
+        written = netlist.write(cell, again, tmp_path / "cells").read_text().splitlines()
+        assert written[1:] == pathlib.Path(f"cells/{cell}.spice").read_text().splitlines()[1:]
+    for array in search.arrays("widlar_peaking"):
+        layouts = []
+        for source, folder in (("designs/widlar_peaking.toml", "committed"), (str(again), "again")):
+            assert cli.main(["layout", array, "--design", source, "--out", str(tmp_path / folder)]) == 0
+            layout = db.Layout()
+            layout.read(str(tmp_path / folder / f"{array}.gds"))
+            layouts.append(layout)
+        assert db.LayoutDiff().compare(*layouts, 0)

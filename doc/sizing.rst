@@ -431,7 +431,7 @@ Checks against a second source
      - a cubic with known coefficients
      - tests/test_sizing.py
    * - strips of R1 and R4
-     - the fitted sheet and head resistances by hand
+     - a hand calculation from the fitted sheet and head resistances
      - tests/test_sizing.py
    * - the committed design
      - its own candidate solved again, which must give the same strips

@@ -172,21 +172,18 @@ class Sweep:
         return sensor.supply_sweep()
 
 
-def _dc(source, values):
-    step = round(values[1] - values[0], 6)
-    return f"dc {source} {values[0]:g} {values[-1]:g} {step:g}"
-
-
 def sweeps():
     """The bench's sweeps in their order of the tables."""
     found = [Sweep("temperature", "temperature", None, len(loop.SWEEP_C) + 1, (
         Analysis((f"option temp={REFERENCE_C:g}", "op"), None, (REFERENCE_C,)),
-        Analysis((_dc("temp", loop.SWEEP_C),), "temp-sweep", loop.SWEEP_C)))]
+        Analysis((simulator.dc_sweep("temp", loop.SWEEP_C),), "temp-sweep", loop.SWEEP_C)))]
     for temperature in LINE_C:
         found.append(Sweep(f"line {temperature:g} C", "line", temperature, len(loop.LINE_VDD), (
-            Analysis((f"option temp={temperature:g}", _dc("vdd", loop.LINE_VDD)), "v-sweep", loop.LINE_VDD),)))
+            Analysis((f"option temp={temperature:g}", simulator.dc_sweep("vdd", loop.LINE_VDD)), "v-sweep",
+                     loop.LINE_VDD),)))
     found.append(Sweep("minimum supply", "supply", None, len(loop.VDDMIN_C) * len(loop.VDDMIN_VDD), tuple(
-        Analysis((f"option temp={temperature:g}", _dc("vdd", loop.VDDMIN_VDD)), "v-sweep", loop.VDDMIN_VDD)
+        Analysis((f"option temp={temperature:g}", simulator.dc_sweep("vdd", loop.VDDMIN_VDD)), "v-sweep",
+                 loop.VDDMIN_VDD)
         for temperature in loop.VDDMIN_C)))
     return tuple(found)
 

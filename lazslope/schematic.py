@@ -61,11 +61,10 @@ class Analysis:
 class Figures:
     """The figures of one corner with the vectors that they come from. Voltages in V, currents in A, the line
     sensitivities and line_vout in the order of LINE_C. The swept values are the sweeps' own, which ngspice
-    printed within SCALE_TOLERANCE of them. reltol is ngspice's relative tolerance, None for its default."""
+    printed within SCALE_TOLERANCE of them."""
     cell: str
     corner: str
     startup: bool
-    reltol: float | None
     idd_ua: float
     vout27_v: float
     slope_mv_c: float
@@ -114,11 +113,6 @@ class StartupShift:
 
 # Decks
 
-def _dc(source, values):
-    step = round(values[1] - values[0], 6)
-    return f"dc {source} {values[0]:g} {values[-1]:g} {step:g}"
-
-
 def probe(design):
     """The PSP instance of each unit of the left-branch device, as ngspice names it inside X1."""
     kinds = [kind for owner, kind, names in designs.EVERY_ARRAY.values()
@@ -136,30 +130,30 @@ def analyses(design):
     found = [
         Analysis("op", (f"option temp={REFERENCE_C:g}", "op", "let idd = -i(VDD)", "let vout = v(VOUT)"),
                  ("idd", "vout")),
-        Analysis("tempsweep", (f"save v(VOUT) {' '.join(currents)}", _dc("temp", loop.SWEEP_C),
+        Analysis("tempsweep", (f"save v(VOUT) {' '.join(currents)}", spice.dc_sweep("temp", loop.SWEEP_C),
                                f"let i1 = {' + '.join(currents)}"),
                  ("v(vout)", "i1"), "temp-sweep", loop.SWEEP_C),
     ]
     for temperature in LINE_C:
-        found.append(Analysis(f"line {temperature:g}", (f"option temp={temperature:g}", _dc("VDD", loop.LINE_VDD)),
+        found.append(Analysis(f"line {temperature:g}",
+                              (f"option temp={temperature:g}", spice.dc_sweep("VDD", loop.LINE_VDD)),
                               ("v(vout)",), "v-sweep", loop.LINE_VDD))
     for temperature in loop.VDDMIN_C:
         found.append(Analysis(f"vddmin {temperature:g}",
-                              (f"option temp={temperature:g}", _dc("VDD", loop.VDDMIN_VDD)),
+                              (f"option temp={temperature:g}", spice.dc_sweep("VDD", loop.VDDMIN_VDD)),
                               ("v(vout)",), "v-sweep", loop.VDDMIN_VDD))
     return tuple(found)
 
 
-def deck(design, corner, kit, includes, startup=True, reltol=None):
+def deck(design, corner, kit, includes, startup=True):
     """The deck of one corner. Each analysis starts from an empty set of plots, so that one which fails leaves
     nothing to print rather than the plot before it."""
     mos, resistor = loop.CORNERS[corner]
     state = "with" if startup else "without"
-    options = f".option abstol={ABSTOL_A:g}" + (f" reltol={reltol:g}" if reltol else "")
     lines = [f"* lazslope schematic sweeps of {design.cell} at {corner}, {state} its start-up",
              *kit.libraries(mos=mos, resistor=resistor), *(f".include {path}" for path in includes),
-             f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}", options,
-             ".control", spice.NO_TRANSIENT, "set numdgt=10"]
+             f"X1 VDD 0 VOUT {design.cell}", f"VDD VDD 0 dc {loop.NOMINAL_VDD:g}", f"C1 VOUT 0 {LOAD_F:g}",
+             f".option abstol={ABSTOL_A:g}", ".control", spice.NO_TRANSIENT, "set numdgt=10"]
 
     # Without nobreak, ngspice repeats the column heading on every page of a long sweep
     lines.append("set nobreak")
@@ -282,7 +276,7 @@ def read(analysis, lines):
 
 # Figures
 
-def measure(cell, corner, startup, readings, reltol=None):
+def measure(cell, corner, startup, readings):
     """The figures of a corner from what its analyses printed, by analysis name as analyses() gives them."""
     operating = readings["op"]
     temperature = readings["tempsweep"]
@@ -296,7 +290,7 @@ def measure(cell, corner, startup, readings, reltol=None):
     if vddmin is None:
         raise SchematicError("the minimum-supply sweeps give no minimum supply")
 
-    return Figures(cell=cell, corner=corner, startup=startup, reltol=reltol, idd_ua=1e6 * operating["idd"],
+    return Figures(cell=cell, corner=corner, startup=startup, idd_ua=1e6 * operating["idd"],
                    vout27_v=operating["vout"], slope_mv_c=line.slope_mv_c, nonlin_pct=line.nonlinearity_pct,
                    line_pct_v=tuple(sensitivities), line_worst_pct_v=max(sensitivities), vddmin_v=vddmin,
                    i1_least_na=1e9 * min(temperature["i1"]), temperatures_c=loop.SWEEP_C,
@@ -305,7 +299,7 @@ def measure(cell, corner, startup, readings, reltol=None):
                    vddmin_cold=tuple(cold), vddmin_hot=tuple(hot))
 
 
-def outcome(design, corner, startup, output, reltol=None):
+def outcome(design, corner, startup, output):
     """The Figures of a corner from its deck's output, or its Failure with every reason found."""
     try:
         printed = blocks(output)
@@ -325,7 +319,7 @@ def outcome(design, corner, startup, output, reltol=None):
     if reasons:
         return Failure(design.cell, corner, startup, tuple(reasons))
     try:
-        return measure(design.cell, corner, startup, readings, reltol)
+        return measure(design.cell, corner, startup, readings)
     except (MethodError, SchematicError) as error:
         return Failure(design.cell, corner, startup, (str(error),))
 
@@ -344,11 +338,10 @@ def _corners(corners):
     return corners
 
 
-def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=True, *, reltol=None, kit=KIT,
-          ngspice="ngspice"):
+def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=True, *, kit=KIT, ngspice="ngspice"):
     """Run the schematic sweeps of a design file at each corner and return, by corner, its Figures or its
-    Failure. startup=False leaves out the start-up's devices, and reltol sets ngspice's relative tolerance. The
-    decks stay in FOLDER/with-startup/decks (or without-startup) to be run again by hand."""
+    Failure. startup=False leaves out the start-up's devices. The decks stay in FOLDER/with-startup/decks (or
+    without-startup) to be run again by hand."""
     path = pathlib.Path(design)
     design = designs.read(path)
     corners = _corners(corners)
@@ -356,9 +349,6 @@ def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=Tru
         raise SchematicError(f"the number of ngspice workers must be a whole number from 1, not {workers!r}")
     if not shutil.which(ngspice):
         raise SchematicError(f"{ngspice} is not on PATH; the schematic sweeps need ngspice")
-    if reltol is not None and (isinstance(reltol, bool) or not isinstance(reltol, numbers.Real)
-                               or not 0 < reltol < 1):
-        raise SchematicError(f"the relative tolerance must be a number between 0 and 1, not {reltol!r}")
     kit = kits.kit(kit)
 
     base = pathlib.Path(folder) / ("with-startup" if startup else "without-startup")
@@ -367,14 +357,14 @@ def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=Tru
     jobs = []
     (base / "decks").mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        text = deck(design, corner, kit, includes, startup, reltol)
+        text = deck(design, corner, kit, includes, startup)
         (base / "decks" / f"{corner}.cir").write_text(text)
         jobs.append(spice.Job(f"{design.cell} at {corner}", text))
     try:
         outputs = spice.run(jobs, kit, base / "run", workers, ngspice)
     except kits.FitError as error:
         raise SchematicError(f"the schematic sweeps of {path} stopped: {error}") from None
-    return {corner: outcome(design, corner, startup, output, reltol) for corner, output in zip(corners, outputs)}
+    return {corner: outcome(design, corner, startup, output) for corner, output in zip(corners, outputs)}
 
 
 # Worst corners and the start-up study

@@ -270,7 +270,6 @@ def test_the_deck_probes_every_unit_of_m1(design):
     assert "let i1 = @n.x1.xnmos.xm1_1.nsg13_hv_nmos[ids] + @n.x1.xnmos.xm1_2.nsg13_hv_nmos[ids]" in text
     assert "dc temp -40 125 2.5" in text and "dc VDD 2.7 3.6 0.05" in text and "dc VDD 3.3 1.2 -0.01" in text
     assert ".option abstol=1e-16\n" in text
-    assert ".option abstol=1e-16 reltol=1e-06\n" in schematic.deck(design, "tt", kits.kit(), [], reltol=1e-6)
 
 
 def test_the_two_diode_deck_probes_m1_on_its_own_array():
@@ -453,12 +452,6 @@ def test_an_ngspice_that_prints_nothing_fails_every_corner(tmp_path):
 def test_wrong_corners_or_workers_fail(tmp_path, corners, workers, message):
     with pytest.raises(schematic.SchematicError, match=message):
         schematic.sweep(DESIGN, corners, tmp_path, workers=workers)
-
-
-@pytest.mark.parametrize("reltol", [0, 1, -1e-6, True, "1e-6"])
-def test_a_wrong_relative_tolerance_fails(tmp_path, reltol):
-    with pytest.raises(schematic.SchematicError, match="relative tolerance must be a number between 0 and 1"):
-        schematic.sweep(DESIGN, ["tt"], tmp_path, workers=1, reltol=reltol)
 
 
 # The command

@@ -18,6 +18,12 @@ NO_TRANSIENT = "optran 1 1 1 0 10u 0"
 _folder = None
 
 
+def dc_sweep(source, values):
+    """The dc command of a sweep over evenly spaced values, rising or falling."""
+    step = round(values[1] - values[0], 6)
+    return f"dc {source} {values[0]:g} {values[-1]:g} {step:g}"
+
+
 @dataclasses.dataclass(frozen=True)
 class Job:
     name: str

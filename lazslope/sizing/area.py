@@ -34,14 +34,9 @@ def array_area(devices, well=False):
     return width * tall
 
 
-def strip_area(resistor):
-    return resistor.strips * (resistor.width_um + STRIP_SPACE) * (resistor.length_um + 2 * HEAD)
-
-
 def resistor_area(resistor):
     """The strips with their dummies, one on each side."""
-    one = (resistor.width_um + STRIP_SPACE) * (resistor.length_um + 2 * HEAD)
-    return strip_area(resistor) + 2 * one
+    return (resistor.strips + 2) * (resistor.width_um + STRIP_SPACE) * (resistor.length_um + 2 * HEAD)
 
 
 def startup_area(devices):

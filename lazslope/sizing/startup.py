@@ -27,7 +27,6 @@ PULLUP_MAX_UA = 0.45
 HOLD = 10.0
 SENSE_VDS = 0.1
 LARGEST_SENSE_UNITS = 64
-STARTUP_C = (-40.0, 125.0)
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 

@@ -276,3 +276,31 @@ def test_the_committed_design_written_again_gives_the_same_netlists_and_layouts(
             layout.read(str(tmp_path / folder / f"{array}.gds"))
             layouts.append(layout)
         assert db.LayoutDiff().compare(*layouts, 0)
+
+
+# Sense device of the start-up
+
+COMMITTED = "designs/widlar_peaking.toml"
+
+
+def test_two_sense_units_hold_the_injector_off_in_the_sized_design():
+    read = designs.read(COMMITTED)
+    node_a = {("ff_res_wcs", 125.0): 1.12, ("ss", -40.0): 1.9}
+    assert startup.sense_units(read, node_a) == (2, ("ff_res_wcs", 125.0))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_lowest_node_a_sets_the_sense_device_in_either_order(reverse):
+    read = designs.read(COMMITTED)
+    # At 125 C an MS2 of 10/2 um units holds the injector off with two units down to a node A of about 0.6 V, and
+    # needs ten at tt and 0.45 V
+    entries = [(("ff", 125.0), 0.50), (("tt", 125.0), 0.45)]
+    count, worst = startup.sense_units(read, dict(entries[::-1] if reverse else entries))
+    assert (count, worst) == (10, ("tt", 125.0))
+    assert startup.sense_units(read, dict(entries[:1]))[0] < count
+
+
+def test_a_node_a_too_low_for_any_sense_device_fails():
+    with pytest.raises(SizingError, match="MS2 would need .* units of 10/2 um to hold the injector off at tt and "
+                                          "125 C"):
+        startup.sense_units(designs.read(COMMITTED), {("tt", 125.0): 0.3})

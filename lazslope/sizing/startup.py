@@ -76,19 +76,18 @@ def pullup(series):
     return designs.Device("MS3", designs.Unit(PMOS, width, length, fingers, series), PULLUP_STRINGS)
 
 
-def sense_units(design, lowest_a, tables=loop.TABLES, coefficients=loop.COEFFICIENTS):
-    """The fewest even units of MS2, of its own unit, that hold the injector's gate down at every corner at -40
-    and 125 C, where lowest_a maps (corner, temperature) to the lowest node A there. Returns the count and the
-    smallest ratio of MS2's current to the pull-up's that it leaves."""
+def sense_units(design, node_a, tables=loop.TABLES, coefficients=loop.COEFFICIENTS):
+    """The fewest even units of MS2, of its own unit, that hold the injector's gate down wherever node_a maps
+    (corner, temperature) to node A there. Returns the count and the (corner, temperature) that needs most."""
     sense = design.devices["MS2"].unit
     need = 0.0
     worst = None
-    for (corner, temperature), node_a in sorted(lowest_a.items()):
+    for (corner, temperature), gate in sorted(node_a.items()):
         sensor = loop.Sensor(design, design.cell, corner, tables, coefficients)
         top = max(loop.LINE_VDD)
         at = numpy.array([float(temperature)])
         pulled = sensor._current(sensor.devices["MS3"], top, top, 0.0, at)[0]
-        one = sensor._current(sensor.devices["MS2"], node_a, SENSE_VDS, 0.0, at)[0] / sensor.devices["MS2"].units
+        one = sensor._current(sensor.devices["MS2"], gate, SENSE_VDS, 0.0, at)[0] / sensor.devices["MS2"].units
         units = HOLD * float(pulled) / float(one)
         if units > need:
             need, worst = units, (corner, temperature)

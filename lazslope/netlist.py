@@ -1,7 +1,7 @@
 import pathlib
 
 from . import design as designs
-from .layout.pattern import DUMMY, common_centroid
+from .layout.pattern import DUMMY, common_centroid, neighbour
 
 TERMINALS = ("D", "G", "S")
 RING_NET = {"nmos": "VSS", "pmos": "VDD"}
@@ -54,10 +54,9 @@ def mirror(design, array, source):
         for index in range(1, device.units + 1):
             nets = " ".join(f"{device.name}_{terminal}" for terminal in TERMINALS)
             lines.append(f"X{device.name}_{index} {nets} {ring} {device.unit.model} {_size(device.unit)}")
-    neighbours = [row[1] if column == 0 else row[-2] for row in rows for column, name in enumerate(row)
-                  if name == DUMMY]
-    for index, neighbour in enumerate(neighbours, 1):
-        unit = devices[neighbour].unit
+    neighbours = [neighbour(row, column) for row in rows for column, name in enumerate(row) if name == DUMMY]
+    for index, beside in enumerate(neighbours, 1):
+        unit = devices[beside].unit
         lines.append(f"XDUMMY_{index} {ring} {ring} {ring} {ring} {unit.model} {_size(unit)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 import pytest
 
-from lazslope.layout.pattern import DUMMY, PatternError, centroid, common_centroid
+from lazslope.layout.pattern import DUMMY, PatternError, centroid, common_centroid, neighbour
 
 
 @pytest.mark.parametrize("counts", [(2, 2), (2, 4, 6), (8, 2), (4, 4), (2,)])
@@ -52,3 +52,15 @@ def test_bad_counts_fail(devices, words):
 def test_centroid_of_an_absent_device_fails():
     with pytest.raises(PatternError, match="no unit"):
         centroid(common_centroid([("A", 2)]), "B")
+
+
+def test_a_row_end_dummy_takes_its_neighbour():
+    rows = common_centroid([("A", 2), ("B", 4)])
+    assert [neighbour(row, column) for row in rows for column in (0, len(row) - 1)] == [
+        rows[0][1], rows[0][-2], rows[1][1], rows[1][-2]]
+
+
+@pytest.mark.parametrize("column", [1, 3])
+def test_a_slot_that_holds_no_row_end_dummy_has_no_neighbour(column):
+    with pytest.raises(PatternError, match="holds no row-end dummy"):
+        neighbour(common_centroid([("A", 2), ("B", 4)])[0], column)

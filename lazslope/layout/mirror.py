@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import netlist
 from ..design import ARRAYS
-from .pattern import DUMMY, common_centroid
+from .pattern import DUMMY, common_centroid, neighbour
 from .rules import GRID, LAYERS, RULES
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
@@ -218,11 +218,11 @@ class Array:
             slots = []
             for column, name in enumerate(row):
                 if name == DUMMY:
-                    neighbour = row[1] if column == 0 else row[-2]
-                    if neighbour not in dummies:
-                        dummies[neighbour] = self.unit_cell(f"{self.name}_{DUMMY}_{neighbour}",
-                                                            self.pcell(devices[neighbour].unit, made))
-                    slots.append((name, dummies[neighbour]))
+                    beside = neighbour(row, column)
+                    if beside not in dummies:
+                        dummies[beside] = self.unit_cell(f"{self.name}_{DUMMY}_{beside}",
+                                                         self.pcell(devices[beside].unit, made))
+                    slots.append((name, dummies[beside]))
                 else:
                     slots.append((name, units[name]))
             rows.append(slots)

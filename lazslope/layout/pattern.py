@@ -33,6 +33,13 @@ def common_centroid(devices):
     return [[DUMMY, *upper, DUMMY], [DUMMY, *lower, DUMMY]]
 
 
+def neighbour(row, column):
+    """The device whose unit a row-end dummy takes: the one beside it in its row."""
+    if row[column] != DUMMY or column not in (0, len(row) - 1):
+        raise PatternError(f"column {column} of {row} holds no row-end dummy")
+    return row[1] if column == 0 else row[-2]
+
+
 def centroid(rows, name):
     """The centroid of one device in slot units, column from the left and row from the top."""
     places = [(column, row) for row, names in enumerate(rows) for column, unit in enumerate(names) if unit == name]

@@ -9,13 +9,14 @@ ARRAYS := wp_nmos_mirror wp_pmos_mirror
 NETLISTS := $(ARRAYS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
+TEMPLATES := $(wildcard lazslope/templates/*.sp)
 FIT_SOURCES := $(wildcard lazslope/fit/*.py)
 COEFFICIENTS := data/tc/sg13g2.toml
 # The loop predictor's table reader, loaded with ctypes
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists cells layouts check-layout fit check-fit fit-report tables library size signoff test bench clean
+.PHONY: all netlists benches cells layouts check-layout fit check-fit fit-report tables library size signoff test bench clean
 
 all: check-layout check-fit tables signoff
 
@@ -33,11 +34,19 @@ build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/ready
 
 netlists: $(NETLISTS:%=build/cells/%.spice)
 
+# Benches for sign-off go to build/benches, and [[rebuilt]] compares them with the committed benches/
+build/benches/%/done: $(TEMPLATES) $(SOURCES) $(VENV)/ready
+	$(LAZSLOPE) benches $* --out build/benches/$*
+	touch $@
+
+benches: build/benches/widlar_peaking/done
+
 layouts: $(ARRAYS:%=build/gds/%.gds)
 
-# Rewrite the committed netlists after a change of the design or the writer
+# Rewrite the committed netlists and benches after a change of the design, the writer or a template
 cells: $(VENV)/ready
 	for cell in $(NETLISTS); do $(LAZSLOPE) netlist $$cell --out cells || exit 1; done
+	$(LAZSLOPE) benches widlar_peaking --out benches/widlar_peaking
 
 check-layout: layouts
 	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
@@ -78,7 +87,7 @@ build/tables/done: $(TABLE_DESIGNS) $(FIT_SOURCES) $(VENV)/ready
 	$(LAZSLOPE) tables --out build/tables $(TABLE_DESIGNS:%=--design %)
 	touch $@
 
-signoff: netlists layouts
+signoff: netlists benches layouts
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml | tee build/$$config.signoff.txt || status=1; \

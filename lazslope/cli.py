@@ -36,6 +36,11 @@ def run_netlist(arguments):
     step(f"wrote {target} from {source}")
 
 
+def run_benches(arguments):
+    for target in netlist.write_benches(arguments.cell, arguments.out or f"benches/{arguments.cell}"):
+        step(f"wrote {target}")
+
+
 def run_layout(arguments):
     source = arguments.design or design_of(arguments.cell)
     designs.read(source)
@@ -189,6 +194,11 @@ def main(argv=None):
     command.add_argument("--design", help="the design file (default: the cell's own)")
     command.add_argument("--out", default="cells", help="folder for CELL.spice")
     command.set_defaults(run=run_netlist)
+
+    command = commands.add_parser("benches", help="write the ngspice benches of a sensor from their templates")
+    command.add_argument("cell")
+    command.add_argument("--out", help="folder for the decks (default: benches/CELL)")
+    command.set_defaults(run=run_benches)
 
     command = commands.add_parser("layout", help="draw the layout of a cell with the kit's PCells")
     command.add_argument("cell")

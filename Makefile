@@ -11,12 +11,13 @@ CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 TEMPLATES := $(wildcard lazslope/templates/*.sp)
 FIT_SOURCES := $(wildcard lazslope/fit/*.py)
+SIZING_SOURCES := $(wildcard lazslope/sizing/*.py lazslope/method/*.py) $(FIT_SOURCES) lazslope/design.py
 COEFFICIENTS := data/tc/sg13g2.toml
 # The loop predictor's table reader, loaded with ctypes
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists benches cells layouts check-layout fit check-fit fit-report tables library size signoff test bench clean
+.PHONY: all netlists benches cells layouts check-layout fit check-fit fit-report tables library size fresh-design signoff test bench clean
 
 all: check-layout check-fit tables signoff
 
@@ -73,6 +74,13 @@ tables: build/tables/done
 size: $(VENV)/ready $(LIBRARY)
 	$(LAZSLOPE) size widlar_peaking --out $(DESIGN)
 
+# A fresh sizing for sign-off, which [[rebuilt]] compares with the committed design. It builds the tables of its
+# search space that make tables leaves out.
+build/designs/widlar_peaking.toml: $(SIZING_SOURCES) $(COEFFICIENTS) $(VENV)/ready $(LIBRARY)
+	$(LAZSLOPE) size widlar_peaking --out $@ --folder build/sizing
+
+fresh-design: build/designs/widlar_peaking.toml
+
 library: $(LIBRARY)
 
 $(LIBRARY): lazslope/method/interpolate.c
@@ -87,7 +95,7 @@ build/tables/done: $(TABLE_DESIGNS) $(FIT_SOURCES) $(VENV)/ready
 	$(LAZSLOPE) tables --out build/tables $(TABLE_DESIGNS:%=--design %)
 	touch $@
 
-signoff: netlists benches layouts
+signoff: netlists benches layouts fresh-design
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml | tee build/$$config.signoff.txt || status=1; \

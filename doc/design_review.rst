@@ -79,7 +79,9 @@ exist yet is marked *not built*.
      - major
      - designs/\*.toml is compared with a fresh sizing under [[rebuilt]], and the fault's build remakes
        netlist and layout only
-     - the fault peaking_resistor_half_design (*not built*)
+     - the fault peaking_resistor_half_design, caught by the [[rebuilt]] check of designs/widlar_peaking.toml,
+       and peaking_resistor_half_design_nonlinearity, the same patch caught by the nonlinearity row on the
+       schematic (built, signoff/widlar_peaking.toml)
    * - R9
      - the operating point finds the ON state with no start-up at all, so DC benches cannot show a dead
        start-up
@@ -106,7 +108,8 @@ exist yet is marked *not built*.
      - a representative sizing needs 1.40 to 1.75 V, worst at ss_res_bcs and 125 °C, not when cold
      - minor
      - the minimum-supply target holds at every corner at both -40 and 125 °C
-     - spec row min_supply (row written, its vddmin bench *not built*)
+     - spec row min_supply through the vddmin bench, on the schematic until the sensor is laid out (built,
+       benches/widlar_peaking/vddmin.sp and tests/test_benches.py)
    * - R14
      - the best of 738 two-diode Widlar-peaking sizings reaches 0.91 mV/°C at ff_res_bcs and 1.05 %/V at ff and
        fs, 125 °C, because VOUT = VGS5 + VGS1 - VGS2 is only about 0.2 V when hot
@@ -150,7 +153,9 @@ exist yet is marked *not built*.
      - one definition of every row, the bench's, in predictor, budget and bench, and every candidate predicted at
        all fifteen corners
      - the sizing's figures through lazslope.method.loop's measurement functions at every corner, held against
-       the schematic sweeps in slope and VOUT at all fifteen corners (built, tests/test_sizing_checks.py)
+       the schematic sweeps in slope and VOUT at all fifteen corners (built, tests/test_sizing_checks.py); the
+       benches' own measurements against the same functions on synthetic curves and on the schematic's sweep at
+       tt (built, tests/test_benches.py)
    * - R20
      - the three-diode sizing's M2 of 0.5/2.04 µm cannot be two units of 0.25 µm, and two units of 0.5/4.08 µm
        give 0.80 % nonlinearity instead of 0.20 %

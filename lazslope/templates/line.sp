@@ -9,8 +9,9 @@ set numdgt=7
 dc VDD 2.7 3.6 0.05
 let supply = "v-sweep"
 let vout = v(VOUT)
-if length(vout) <> 19
-  echo "line: the sweep has $&length(vout) points where 19 were asked for"
+let points = length(vout)
+if points <> 19
+  echo "line: the sweep has $&points points where 19 were asked for"
 else
   if abs(supply[0] - 2.7) > 1e-6 or abs(supply[12] - 3.3) > 1e-6 or abs(supply[18] - 3.6) > 1e-6
     echo "line: the sweep runs from $&supply[0] to $&supply[18] V, not from 2.7 to 3.6 V"

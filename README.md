@@ -13,6 +13,12 @@ writes designs/widlar_peaking.toml, which is committed. lazslope.netlist writes 
 arrays from that file into cells/, and lazslope.schematic runs the sized schematic through ngspice at every
 corner. doc/sizing.rst gives the sized design and its figures.
 
+Each row of the sensor's specification is measured by a bench. The decks in benches/widlar_peaking/ are written
+by lazslope.netlist from the templates in lazslope/templates/ and committed, and `signoff run` runs them at every
+corner. The predict bench is a command, `lazslope predict`, that compares the three predictors with ngspice on
+the netlist that sign-off hands it. Until the sensor's top cell is laid out, sign-off holds the schematic to
+each row. doc/benches.rst describes the benches and their figures.
+
 lazslope.fit measures the temperature coefficients of the kit's transistors and resistors with ngspice at every
 corner and writes them to data/tc/sg13g2.toml, which is committed. It also builds tables of the drain and bulk
 currents of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
@@ -35,12 +41,14 @@ library of our own, and `make bench` times it against ngspice. doc/performance.r
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
 `make size` sizes the Widlar-peaking sensor again and rewrites designs/widlar_peaking.toml, which takes about half
 a minute on eight cores once the tables of its search space exist (it builds those that are missing).
-`make cells` rewrites the committed netlists in cells/ after a change to a design or to the netlist writer, and
+`make cells` rewrites the committed netlists in cells/ and the benches in benches/ after a change to a design, to
+the netlist writer or to a template. `make fresh-design` sizes the sensor into build/designs/, where sign-off
+compares it with the committed design, because `make` itself never rewrites designs/.
 `make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
 after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
 `make fit-report` rewrites the tables and plots of doc/device_data.rst. `make library` builds the loop
@@ -48,6 +56,7 @@ predictor's table reader into build/lib/, and `make bench` times the loop predic
 which takes several minutes and is no test. The package also has a command line of its own:
 
     lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
+    lazslope benches widlar_peaking                        # benches/widlar_peaking/*.sp
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
@@ -82,6 +91,7 @@ something failed that is not listed there.
 | data/tc/ | the fitted temperature coefficients, written by `make fit` |
 | designs/ | sized designs, one TOML file per sensor |
 | cells/ | schematic netlists, written by lazslope.netlist |
+| benches/ | ngspice benches of each sensor, written by lazslope.netlist from lazslope/templates/ |
 | signoff/ | sign-off configurations, the copied limits and the pending list |
 | doc/ | design notes, the review table and run times |
 | tests/ | tests, with the inputs they use in tests/cases, the thesis' printed values in tests/fixtures and the planted faults in tests/faults |

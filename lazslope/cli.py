@@ -8,7 +8,7 @@ import tempfile
 
 from . import bench
 from . import design as designs
-from . import fit, netlist, schematic, sizing
+from . import fit, netlist, prediction, schematic, sizing
 from .fit import kit as kits
 from .fit import report, tables
 from .layout import check
@@ -180,6 +180,26 @@ def run_sweep(arguments):
     print("\n".join(worst_table(results)), flush=True)
 
 
+def run_predict(arguments):
+    source = arguments.design or DESIGNS[prediction.CELL]
+    result = prediction.predict(source, tables=arguments.tables)
+    prediction.write_report(result, source)
+
+    # A closed form without a slope fails its own figure, as ngspice marks a failed measure, and no other
+    for name, figure in prediction.FIGURES.items():
+        slope = result.slopes[name]
+        if slope.reason is None:
+            print(f"{figure} = {result.error_pct(name):.6g}")
+        else:
+            print(f"{figure} = failed")
+            print(f"lazslope: {figure} failed: {slope.reason}", file=sys.stderr)
+    print(f"ngspice_q_mv_c = {1e3 * result.ngspice:.6g}")
+    for name, slope in result.slopes.items():
+        if slope.reason is None:
+            print(f"{name}_q_mv_c = {1e3 * slope.slope:.6g}")
+    sys.stdout.flush()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lazslope", description="Temperature sensor front ends on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -257,6 +277,13 @@ def main(argv=None):
     command.add_argument("--no-startup", action="store_true", help="leave out the start-up's devices")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     command.set_defaults(run=run_sweep)
+
+    command = commands.add_parser("predict", help="the predict bench of the Widlar-peaking sensor: the slope of each "
+                                                  "predictor against an ngspice sweep of the netlist that sign-off "
+                                                  "gives, at its corner")
+    command.add_argument("--design", help="the design file (default: the cell's own)")
+    command.add_argument("--tables", default=prediction.loop.TABLES, help="folder of the device tables")
+    command.set_defaults(run=run_predict)
 
     arguments = parser.parse_args(argv)
     try:

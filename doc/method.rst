@@ -318,3 +318,121 @@ condition falls through zero between 1 MΩ and 10 MΩ, while the printed one sta
 The Widlar sensor of Table 5.1 (NTC column, m = 2, R1 = 90 kΩ, W1 = 10 µm, W2 = 20 µm, W5 = 1.18 µm, L = 5 µm,
 km = 0.0945e-3/K) gives 2.594 mV/°C from (5.17) against the printed 2.6107 mV/°C. The thesis' printed inputs
 are kept in tests/fixtures/thesis/printed.toml with the place each is printed.
+
+The predict bench
+-----------------
+
+The predict bench holds each predictor's slope of the Widlar-peaking sensor against ngspice, on the netlist that
+sign-off hands over. ``lazslope predict --design designs/widlar_peaking.toml`` runs once for each corner, in
+sign-off's run folder. It sweeps the netlist from -40 to 125 °C in 2.5 °C steps at the corner's supply, with 1 pF on
+VOUT, and takes the least-squares slope of the 67 points, as the tempsweep bench does. Each predictor's VOUT is taken
+at the same 67 temperatures, and its least-squares slope is compared with ngspice's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predictor
+     - row
+   * - slope_error_pct
+     - loop
+     - slope_prediction, at most 10 %
+   * - published_error_pct
+     - published
+     - published_prediction, a stretch row
+   * - exact_error_pct
+     - exact
+     - exact_prediction, a stretch row
+
+Each figure is 100·\|Q - Qngspice\|/\|Qngspice\|. Both slopes keep their sign, so a predictor whose VOUT rises
+where ngspice's falls is more than 100 % off. The command also prints each slope with its sign in mV/°C
+(ngspice_q_mv_c, loop_q_mv_c, published_q_mv_c and exact_q_mv_c), and writes them with the closed forms' inputs
+to prediction.txt in the run folder.
+
+Inputs of the closed forms
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The published and exact predictors take one VTn and one µn·Cox for all four NMOS devices, and the square law holds
+only in strong inversion, where the device data takes its points. At tt and 42.5 °C M2 carries 9.5 µA per square,
+just above the grid's highest density of 8 µA, while the diodes M5, M6 and M1 carry 0.78 nA per square, nearly
+four decades below its lowest. M2 is therefore the only device of the lower loop that the device data describes
+at its own bias, and its unit gives VTn, µn·Cox and the body effect, at M2's density held within the grid. The
+design file holds sizes but no currents, so the currents come from the loop predictor at the corner.
+
+The inputs are taken at 42.5 °C, the middle of the sweep. The closed forms carry every input by the exponential law
+about that point, so no temperature of the sweep lies more than 82.5 °C from the point where the coefficients hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inputs
+     - from
+   * - vtn, k_vtn, k_vtnvtn
+     - the device data of M2's unit (0.3/5 µm) at the MOS corner and M2's density
+   * - mu_n_cox, k_mun, k_munmun
+     - the same point, with µn·Cox = 2β, kµn = BEX/T and kµnµn = -BEX/T²
+   * - gamma, phi
+     - a least-squares fit of VT(VSB) - VT(0) over the table's VSB nodes from 0 to 1.6 V, each VT from two
+       diode-connected points of M2's unit table, 10 % either side of the same density, as the device data takes VT
+   * - m, k_m, k_mm
+     - a run of the upper mirror alone (M3, M4 and the strips of R4) by lazslope.fit.mirror, fed at every 5 °C with
+       the loop predictor's I2 and with its output held at the loop predictor's node A at 42.5 °C
+   * - r1, k_r1, k_r1r1
+     - the device data of R1's strips at the resistor corner
+   * - a1, a5, a6, a2
+     - units times W/L of M1, M5, M6 and M2
+
+The peaking source's ratio depends on its input current as much as on temperature, and in the sensor both move
+together. Over the sweep at tt, m falls from about 330 at -40 °C to 2.5 at 125 °C, so a mirror fed with one fixed
+current would give a km that the sensor never sees. We therefore feed the mirror with the loop predictor's I2 at
+each temperature. A cubic in the ratio itself turns negative at the cold end, so m, km and kmm come from a cubic
+in ln m, whose first and second derivatives are km and kmm. The mirror's own m at 42.5 °C (18.20) lies 0.23 %
+below the loop predictor's I2/I1 there (18.24). At tt, 42.5 °C and 8 µA per square, the body effect fit follows
+the table within 0.5 mV from 0 to 1.6 V, and its VT at VSB = 0 agrees with the device data's within 0.1 mV. The
+highest source of the stack, that of M1, reaches 1.05 V in the loop predictor's sweeps (at ss_res_wcs).
+
+A predictor that cannot give a slope fails its own figure. Where an input cannot be found (a unit outside the device
+data's grid, a ratio that is not positive, a body effect fit that runs to the end of its range of φ) or a closed
+form has no root at one of the 67 temperatures, the command prints ``published_error_pct = failed`` or
+``exact_error_pct = failed``, as ngspice marks a failed measure, gives the reason in one line on its error output,
+and still prints the loop figure. The command itself fails with a one-line reason, and prints no figure, where
+sign-off's netlist, header or run folder is missing or unreadable, the corner is unset or not one of the fifteen,
+the tables are missing, the loop predictor finds no on state, the ngspice sweep or the mirror run fails, or the
+sweep is garbled or short.
+
+Results
+~~~~~~~
+
+These slopes are from ``lazslope predict --design designs/widlar_peaking.toml`` at commit 5dee516, run with the
+schematic netlists (cells/wp_nmos_mirror.spice, cells/wp_pmos_mirror.spice and cells/widlar_peaking.spice in one
+file, as sign-off's netlist holds them) and a header of the kit's .lib lines for the corner, ``.temp 27`` and
+``.param vdd=3.3``. At tt and ss_res_wcs, ``signoff sim signoff/widlar_peaking.toml predict --schematic``, with a
+bench entry for the command that was added for the trial and taken out again, printed the same figures. None of
+these figures is from an extracted netlist yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slope at tt
+     - mV/°C
+     - distance from ngspice
+   * - ngspice
+     - -1.4986
+     - reference
+   * - loop
+     - -1.4990
+     - 0.026 %
+   * - published
+     - +2.0834
+     - 239 %
+   * - exact
+     - -2.9206
+     - 94.9 %
+
+Over the fifteen corners the loop predictor was at most 0.036 % off (ff_res_wcs), the published predictor 178 % to
+349 % and the exact one 79 % to 118 %. The published slope rises at every corner. The exact predictor's slope is
+about twice ngspice's because it takes each diode as a square-law device near VTn, whose VGS falls as VTn does, by
+about 1.1 mV/K. In the loop predictor the diodes' VGS fall by only 0.68 to 0.83 mV/K at tt. We read this as the
+diodes in weak inversion following the logarithm of I1, which grows by about 2.7 %/K as m falls, and neither
+closed form carries that. Both stretch rows are therefore missed, and the tests of the predict bench list both as
+expected failures at tt.

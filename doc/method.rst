@@ -406,9 +406,9 @@ Results
 These slopes are from ``lazslope predict --design designs/widlar_peaking.toml`` at commit 5dee516, run with the
 schematic netlists (cells/wp_nmos_mirror.spice, cells/wp_pmos_mirror.spice and cells/widlar_peaking.spice in one
 file, as sign-off's netlist holds them) and a header of the kit's .lib lines for the corner, ``.temp 27`` and
-``.param vdd=3.3``. At tt and ss_res_wcs, ``signoff sim signoff/widlar_peaking.toml predict --schematic``, with a
-bench entry for the command that was added for the trial and taken out again, printed the same figures. None of
-these figures is from an extracted netlist yet.
+``.param vdd=3.3``. ``signoff sim signoff/widlar_peaking.toml predict --schematic``, which runs the same command
+through the configuration's predict bench, printed the same figures at tt and ss_res_wcs. None of these figures is
+from an extracted netlist yet.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ WIRING = {
 SENSOR_PORTS = ("VDD", "VSS", "VOUT")
 
 TEMPLATES = pathlib.Path(__file__).resolve().parent / "templates"
-BENCHES = ("op", "tempsweep", "line", "vddmin")
+BENCHES = ("op", "tempsweep", "line", "vddmin", "startup")
 PLACEHOLDER = re.compile(r"@([A-Z]+)@")
 
 

@@ -295,6 +295,47 @@ The largest shift is 0.00009 %, far inside the 0.1 % that the start-up may cost.
 from -40 to 125 °C at every corner, the injector's gate stays below 0.5 mV, so MS1 carries under 2 pA while the
 left branch carries at least 1.65 nA.
 
+The startup bench ramps VDD from 0 V in 1 µs and in 1 ms, and releases node A from 0 V with VDD up. VOUT must then
+stay within 1 % of its DC value over the last 0.3 ms of each run, which ends 1.3 ms after the ramp or the release.
+``signoff sim signoff/widlar_peaking.toml startup --schematic``, with the bench of commit fe6093f, found every ramp
+and every release settled at all fifteen corners, at -40 and 125 °C and at 2.7 and 3.6 V. The time after which VOUT
+stays in the band, counted from the start of the 1 µs ramp, is as follows. The figure at 27 °C comes from the
+bench's run in tests/test_startup_bench.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (°C)
+     - VDD (V)
+     - startup_us (µs)
+   * - ss_res_bcs, the slowest
+     - -40
+     - 2.7
+     - 372.6
+   * - tt
+     - 27
+     - 3.3
+     - 91.6
+   * - ff_res_bcs, the fastest
+     - 125
+     - 3.6
+     - 20.1
+
+That time is not the injector's. At tt, 27 °C and 3.3 V, MS1 drives 3.54 mA into node A held at 0 V, and the
+devices on A have 0.633 pF at the operating point, where A sits at 1.51 V. By that estimate the injector charges A
+in 0.27 ns, and VOUT would be in the band about 1 µs after the ramp began instead of 91.6 µs. The test keeps the
+comparison as a strict expected failure.
+
+A transient at the same corner that saved the currents and gate capacitances of M2, M3 and M4 shows where the time
+goes. Once A has reached about 0.53 V, MS2 pulls INJECT down to about 1 V and MS1 is nearly off, so the start-up
+lifts A to MS2's threshold and not to its operating value. The ramp has coupled D and E up to about 3.15 V, where
+M4 is off. A then waits while M2, which carries 5.3 nA with its gate at 0.53 V, pulls the gates of M4 and M3
+(1.47 pF) down by some 0.25 V. That takes about 70 µs, after which M4 feeds A and the loop turns itself on. The
+same transient at ss_res_bcs, -40 °C and 2.7 V has A waiting at 0.64 V, M2 carrying 2.6 nA and D falling from
+2.58 V to about 2.2 V before the loop turns on, more than 200 µs after the ramp. The slowest start, 373 µs, leaves
+less than a factor of 3 against the row's 1 ms.
+
 Area
 ----
 

@@ -47,9 +47,9 @@ def synthetic(**values):
     return text
 
 
-def simulate(folder, cell):
-    """ngspice's output for the startup bench around a cell, one thread in its own folder."""
-    lines = netlist.bench("widlar_peaking", "startup").splitlines()
+def simulate(folder, cell, deck=None):
+    """ngspice's output for the startup bench, or another deck, around a cell, one thread in its own folder."""
+    lines = (deck or netlist.bench("widlar_peaking", "startup")).splitlines()
     (folder / "deck.cir").write_text("\n".join([lines[0], *HEADER, cell, *lines[1:]]) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder)))
@@ -126,6 +126,19 @@ def test_no_figure_when_a_transient_stops_early(tmp_path, broken, run):
     assert ends[run] < stops[run] - 0.5e-3
     assert [end for place, end in enumerate(ends) if place != run] == [
         stop for place, stop in enumerate(stops) if place != run]
+
+
+@pytest.mark.parametrize("command", ["tran $&limit 1.301m 0 $&limit", "tran $&limit 2.3m 0 $&limit",
+                                     "tran 1n 1.3m 0 $&limit"])
+def test_no_figure_when_a_transient_makes_no_plot(tmp_path, command):
+    # ngspice refuses a negative end time and makes no plot, so the figures would come from the run before
+    deck = netlist.bench("widlar_peaking", "startup")
+    assert deck.count(command) == 1
+    refused = re.sub(r" ([\d.]+m) 0 ", r" -\1 0 ", command)
+    output = simulate(tmp_path, SYNTHETIC, deck.replace(command, refused))
+    assert "TSTOP is invalid" in output
+    assert not figures(output)
+    assert len(said(output)) == 1 and said(output)[0].startswith("startup: the transients end at")
 
 
 def test_no_figure_without_a_node_a_to_hold(tmp_path):

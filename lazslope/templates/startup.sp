@@ -23,7 +23,8 @@ let points = 500
 op
 set opplot = $curplot
 
-* VDD ramped in 1 us
+* VDD ramped in 1 us. Each run begins a new plot, so that a run which makes none leaves its plot without a time.
+setplot new
 let limit = 1.301m/points
 tran $&limit 1.301m 0 $&limit
 set fastplot = $curplot
@@ -33,6 +34,7 @@ let stop = 1.301m
 * VDD ramped in 1 ms
 alterparam ramp=1m
 reset
+setplot new
 let limit = 2.3m/points
 tran $&limit 2.3m 0 $&limit
 set slowplot = $curplot
@@ -43,6 +45,7 @@ let stop = 2.3m
 * step limit there instead, ngspice finds no first time point at ff, 125 C and 3.6 V, where MS1 drives A hard.
 alterparam held=1
 reset
+setplot new
 let limit = 1.3m/points
 tran 1n 1.3m 0 $&limit
 set releaseplot = $curplot

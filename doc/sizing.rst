@@ -297,7 +297,7 @@ left branch carries at least 1.65 nA.
 
 The startup bench ramps VDD from 0 V in 1 µs and in 1 ms, and releases node A from 0 V with VDD up. VOUT must then
 stay within 1 % of its DC value over the last 0.3 ms of each run, which ends 1.3 ms after the ramp or the release.
-``signoff sim signoff/widlar_peaking.toml startup --schematic``, with the bench of commit fe6093f, found every ramp
+``signoff sim signoff/widlar_peaking.toml startup --schematic``, with the bench of commit a45b472, found every ramp
 and every release settled at all fifteen corners, at -40 and 125 °C and at 2.7 and 3.6 V. The time after which VOUT
 stays in the band, counted from the start of the 1 µs ramp, is as follows. The figure at 27 °C comes from the
 bench's run in tests/test_startup_bench.py.

@@ -19,11 +19,10 @@ from .fit.grid import TEMPERATURES_C
 from .method import MethodError, exact, loop, published
 
 CELL = "widlar_peaking"
-PORTS = ("VDD", "VSS", "VOUT")
+PORTS = netlist.SENSOR_PORTS
 
 # Deck nodes of the ports, which the netlist may declare in any order
 NODES = {"VDD": "VDD", "VSS": "0", "VOUT": "VOUT"}
-LOAD_F = 1e-12
 
 # The square-law inputs are taken at the middle of the sweep, so that the exponential law of the closed forms
 # reaches no further than 82.5 C either side of the point where its coefficients are exact
@@ -163,7 +162,7 @@ def deck(where):
     nodes = " ".join(NODES[port] for port in where.ports)
     lines = [f"* lazslope predict bench of {CELL} at {where.corner}", f".include {where.header}",
              f".include {where.netlist}", f"XDUT {nodes} {CELL}", f"VDD VDD 0 dc {where.vdd!r}",
-             f"C1 VOUT 0 {LOAD_F:g}", f".option abstol={schematic.ABSTOL_A:g}", ".control", spice.NO_TRANSIENT,
+             f"C1 VOUT 0 {schematic.LOAD_F:g}", f".option abstol={schematic.ABSTOL_A:g}", ".control", spice.NO_TRANSIENT,
              "set numdgt=10", "set nobreak",
              *TEMPSWEEP.commands, f"echo begin {TEMPSWEEP.name}", f"print {' '.join(TEMPSWEEP.printed)}",
              f"echo end {TEMPSWEEP.name}", f"echo {schematic.DONE}", "quit 0", ".endc", ".end"]

@@ -44,7 +44,8 @@ exist yet is marked *not built*.
      - major
      - tt target of (8 µA - largest pull-up current) over the largest corner factor, about 5 µA with rhigh,
        and rejection of a candidate that misses a budget at any corner
-     - spec row supply_current at all fifteen corners (row written, its op bench *not built*); a sizing test
+     - spec row supply_current at all fifteen corners through the op bench, on the schematic until the sensor is
+       laid out (built, 1.90 µA at most, see Benches); a sizing test
        with a candidate just over 8 µA at one corner (built, tests/test_sizing_budgets.py)
    * - R5
      - three units in two rows put the centroid 0.33 µm off centre against the check's 0.05 µm
@@ -72,7 +73,8 @@ exist yet is marked *not built*.
        corner, held within 5 % of schematic sweeps
      - the loop predictor against ngspice temperature sweeps of the schematic at tt, ss_res_bcs, ff_res_wcs,
        sf_res_bcs and fs_res_wcs, within 2 mV and 5 % (built, tests/test_method_loop.py, see Design method); spec row
-       slope_prediction (row written, its predict bench *not built*); the sizing's final schematic sweeps at
+       slope_prediction through the predict bench, on the schematic at all fifteen corners (built, 0.036 % at
+       most, see Benches); the sizing's final schematic sweeps at
        all fifteen corners (built, tests/test_sizing_checks.py)
    * - R8
      - a planted change to the generated design is undone by re-sizing, or stays inside every margin
@@ -88,12 +90,17 @@ exist yet is marked *not built*.
      - major
      - the startup bench is the only guard, and also requires the injector under 1 nA and the pull-up under
        0.3 µA after settling
-     - spec row startup (row written, its bench *not built*); the fault startup_removed (*not built*)
+     - spec row startup through the startup bench, on the schematic at every corner, and the fault
+       startup_removed (built, benches/widlar_peaking/startup.sp and tests/test_startup_bench.py). The bench does
+       not bound the injector's or the pull-up's current. R17 judges the injector by the shift of VOUT instead, and
+       R18 counts the pull-up in the supply budget below MS2's current. The sized pull-up carries 352 to 411 nA,
+       more than this fix's 0.3 µA.
    * - R10
      - node A of the Wilson-Widlar sensor sits at VOUT + VGS2, about 1.3 V, not at VGS1
      - minor
      - node A is given for each sensor, and MS2 is sized for the lower one at ss and -40 °C
-     - spec row startup of both cells (rows written, benches *not built*)
+     - spec row startup of the Widlar-peaking sensor on its schematic (built); the same row of the Wilson-Widlar
+       sensor (row written, its bench *not built*)
    * - R11
      - relation (3.11) gives 4.068, 3.869 or 3.31 mV/°C depending on where kµn is taken
      - minor
@@ -129,7 +136,8 @@ exist yet is marked *not built*.
        ramp benches cannot catch a removed start-up
      - major
      - the startup bench also holds node A at 0 V and releases it, and row startup_release holds that
-     - the startup_removed fault (*not built*)
+     - the startup_removed fault, caught by row startup_release on the schematic in 48 of its 60 runs, among
+       them ss_res_wcs at -40 °C (built, signoff/widlar_peaking.toml)
    * - R17
      - the left branch carries 61 pA at ss_res_bcs and -40 °C, where 10 pA into node A moves VOUT by 0.81 %
      - major

@@ -89,5 +89,38 @@ whole of .ci/run took 7 min 31 s on 8 cores, and at commit 8603805 17 min 43 s c
 ``taskset -c 0,1``, each in a fresh clone with an empty HOME. On two cores the tests take 2 minutes of that, and
 most of the rest is the tables.
 
-``lazslope size widlar_peaking`` is not part of .ci/run. Once its tables exist, it took 27 s on 8 cores and 70 s
+``lazslope size widlar_peaking`` was not part of .ci/run then. Once its tables exist, it took 27 s on 8 cores and 70 s
 on two at commit 5735050, and ``lazslope sweep widlar_peaking`` took 8 s on 8 cores.
+
+Benches
+-------
+
+The Widlar-peaking sensor's benches now run in sign-off at every corner and condition of their rows, on the
+schematic, and ``make`` sizes the sensor again so that sign-off can compare the committed design with a fresh
+sizing. ``signoff run signoff/widlar_peaking.toml`` at commit 21322bc took 4 min 24 s on 8 cores, with 91 s in its
+spec check and 171 s in its faults check. Confined to two cores with ``taskset -c 2,3`` it took 8 min 17 s, with
+309 s and 187 s in those checks. That run shared the machine with a two-core .ci/run on cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 8 cores
+     - 2 cores
+   * - ``signoff run signoff/widlar_peaking.toml``
+     - 4 min 24 s
+     - 8 min 17 s
+   * - ``bash .ci/run``
+     - FULL8
+     - 36 min 9 s
+
+Most of the spec check is the startup bench. Each of its 60 runs holds three transients and takes about 6.5 s of
+one core, because backward Euler with a truncation tolerance of 1 takes small steps while the loop turns on. The
+faults check runs the startup_release row again in a copy of the project without the start-up, and two copies
+with R4 at half its length, one for the rebuilt check and one for the nonlinearity row.
+
+The fresh sizing needs the tables of three units that only its search space holds, so ``make`` builds them after
+the tests. At commit 21322bc, in the clone of the two-core .ci/run, ``make fresh-design`` took 8 min 2 s confined to
+two cores after those three units' tables had been removed. The whole of .ci/run at the same commit took 36 min
+9 s confined to two cores, in a fresh clone with an empty HOME, and the tests took 3 min of that. The 8-core time
+is of commit FULLCOMMIT, likewise in a fresh clone with an empty HOME.

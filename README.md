@@ -64,6 +64,7 @@ which takes several minutes and is no test. The package also has a command line 
     lazslope size widlar_peaking                           # designs/widlar_peaking.toml and build/sizing/
     lazslope bench --corner tt --no-table-build            # predictor against ngspice on one core
     lazslope sweep widlar_peaking --jobs 3                 # schematic figures at every corner in ngspice
+    lazslope predict --design designs/widlar_peaking.toml  # the predict bench, with sign-off's SIGNOFF_ variables
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
 holds none of the mirror arrays, fails too. The sweep prints the schematic figures of each corner and the worst

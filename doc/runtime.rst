@@ -111,11 +111,13 @@ spec check and 171 s in its faults check. Confined to two cores with ``taskset -
      - 4 min 24 s
      - 8 min 17 s
    * - ``bash .ci/run``
-     - FULL8
+     - 16 min 58 s
      - 36 min 9 s
 
-Most of the spec check is the startup bench. Each of its 60 runs holds three transients and takes about 6.5 s of
-one core, because backward Euler with a truncation tolerance of 1 takes small steps while the loop turns on. The
+Most of the spec check is the startup bench. Each of its 60 runs holds three transients, and one run took 6.3 to
+6.9 s on one core in ``signoff sim signoff/widlar_peaking.toml startup --schematic -j 1`` at commit a45b472. Most
+of that time is spent while the loop turns on, where backward Euler with a truncation tolerance of 1 takes small
+steps. The
 faults check runs the startup_release row again in a copy of the project without the start-up, and two copies
 with R4 at half its length, one for the rebuilt check and one for the nonlinearity row.
 
@@ -123,4 +125,4 @@ The fresh sizing needs the tables of three units that only its search space hold
 the tests. At commit 21322bc, in the clone of the two-core .ci/run, ``make fresh-design`` took 8 min 2 s confined to
 two cores after those three units' tables had been removed. The whole of .ci/run at the same commit took 36 min
 9 s confined to two cores, in a fresh clone with an empty HOME, and the tests took 3 min of that. The 8-core time
-is of commit FULLCOMMIT, likewise in a fresh clone with an empty HOME.
+is of commit 504491d, likewise in a fresh clone with an empty HOME.

@@ -65,8 +65,9 @@ Before it computes anything, each deck checks that its sweep has the points and 
 for. A sweep that ngspice cut short, or one that runs over other values, makes the deck print one line saying so
 and no figure, and sign-off then counts the row as not measured. The tempsweep deck prints no nonlinearity for a
 VOUT without slope, and the vddmin deck prints nothing when VOUT at 3.3 V is the same at both temperatures. The
-startup deck prints nothing when its DC value is not positive, when a transient stops before its end, and when
-node A was not at 0 V at the start of the release. Each transient starts in a new plot, so that one which ngspice
+startup deck prints nothing when its DC value is not above 10 mV, when a transient stops before its end, and when
+node A was not at 0 V at the start of the release. In the state without current VOUT is only leakage times R1, so
+an operating point there would let runs that never turn on count as settled. Each transient starts in a new plot, so that one which ngspice
 refuses cannot lend the figures of the run before it.
 
 The transients of the startup bench use backward Euler with a truncation tolerance of 1 and a step limit of a
@@ -157,12 +158,13 @@ on it directly.
   1 %/V in both senses, and on curves whose steepest step is at either end of the sweep.
 - vddmin_v is taken by hand for a VOUT that collapses below a knee, just either side of 2.5 V, and with the band
   left first by the cold end and then by the hot end, against loop.minimum_supply.
-- started and released are tested with VOUT ending 0.9 % and 1.1 % off its DC value in both directions, with the
-  release entering the band 0.99 ms and 1.01 ms after it, and with each of the three runs failing while the others
-  settle. startup_us is tested against the known edge of the synthetic waveform.
+- started and released are tested with VOUT ending 0.9 % and 1.1 % off its DC value in both directions, with a
+  DC value just below and just above 10 mV, with the release entering the band 0.99 ms and 1.01 ms after it, and
+  with each of the three runs failing while the others settle. startup_us is tested against the known edge of the
+  synthetic waveform.
 - Each deck is also run with its sweep cut short, shifted or left out, and the startup deck with a failed
-  operating point, a DC value of zero, a transient stopped early or refused and a cell without node A. None of
-  these prints a figure.
+  operating point, a DC value of zero or below, a transient stopped early or refused and a cell without node A.
+  None of these prints a figure.
 
 On the sized schematic at tt the figures are compared with second sources. The tempsweep deck's slope and
 nonlinearity agree with loop.least_squares on the sweep that the same deck writes out, within 1e-6 and 1e-5 of

@@ -13,6 +13,7 @@ from lazslope.fit import ngspice as spice
 DESIGN = "designs/widlar_peaking.toml"
 HEADER = [".param vdd=3.3", ".temp 27"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+NO_STATE = "startup: the operating point gives no VOUT above 10 mV, so it is not the state with current"
 
 # startup_us is the last time point outside the band, so it lies up to one step limit of the 1 us ramp's run
 # (1.301 ms over 500 steps) before the band's edge
@@ -100,17 +101,22 @@ def test_the_start_up_time_is_the_waveforms(tmp_path, settling_us):
 
 # Failures
 
-@pytest.mark.parametrize("level", ["0", "-0.6"])
-def test_no_figure_without_a_positive_dc_value(tmp_path, level):
+@pytest.mark.parametrize("level", ["0.009", "0", "-0.6"])
+def test_no_figure_without_a_dc_value_of_the_state_with_current(tmp_path, level):
     output = simulate(tmp_path, synthetic(level=level))
     assert not figures(output)
-    assert said(output) == ["startup: the operating point gives no positive VOUT to settle to"]
+    assert said(output) == [NO_STATE]
+
+
+def test_a_dc_value_just_above_10_mv_is_settled_about(tmp_path):
+    found = figures(simulate(tmp_path, synthetic(level="0.011")))
+    assert (found["started"], found["released"]) == (1.0, 1.0)
 
 
 def test_no_figure_without_an_operating_point(tmp_path):
     output = simulate(tmp_path, SYNTHETIC.replace("v(A) < -0.5 ? {level}", "v(A) < -0.5 ? sqrt(-1)"))
     assert not figures(output)
-    assert said(output) == ["startup: the operating point gives no positive VOUT to settle to"]
+    assert said(output) == [NO_STATE]
 
 
 @pytest.mark.parametrize("broken, run", [("1u", 0), ("1m", 1), ("0", 2)])

@@ -63,12 +63,14 @@ foreach analysis $fastplot $slowplot $releaseplot
   let outside = vecmax(time*(deviation gt 0.01*dc))
 end
 
-* Figures only where every run reached its end and the release began with node A held
+* Figures only where the operating point is the on state, every run reached its end and the release began with
+* node A held. In the state without current VOUT is leakage times R1, some microvolts, and runs that stayed in that
+* state would count as settled about it.
 let fast_ended = {$fastplot}.ended
 let slow_ended = {$slowplot}.ended
 let every_run = {$fastplot}.reached*{$slowplot}.reached*reached
 let held_v = v(xdut.a)[0]
-if dc > 0
+if dc > 0.01
   if every_run > 0
     if abs(held_v) < 1e-3
       let started = {$fastplot}.settled*{$slowplot}.settled
@@ -82,7 +84,7 @@ if dc > 0
     echo "startup: the transients end at $&fast_ended, $&slow_ended and $&ended s, not at 1.301e-3, 2.3e-3 and 1.3e-3 s"
   end
 else
-  echo "startup: the operating point gives no positive VOUT to settle to"
+  echo "startup: the operating point gives no VOUT above 10 mV, so it is not the state with current"
 end
 .endc
 .end

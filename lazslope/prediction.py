@@ -11,7 +11,7 @@ from . import design as designs
 from . import netlist, schematic
 from .fit import data as device_data
 from .fit import kit as kits
-from .fit import mirror
+from .fit import mirror, mos
 from .fit import ngspice as spice
 from .fit import tables as device_tables
 from .fit.coefficients import Polynomial
@@ -33,10 +33,9 @@ SQUARE_LAW_DEVICE = "M2"
 NMOS = "sg13_hv_nmos"
 
 # The body effect is fitted over the table's VSB nodes up to 1.6 V. The highest source of the stack, that of M1,
-# reaches 1.05 V in the loop predictor's sweeps (at ss_res_wcs). Both points of each VT lie 10 % either side of the
-# density, as in the device data's own fit.
+# reaches 1.05 V in the loop predictor's sweeps (at ss_res_wcs). Each VT comes from two points about the density,
+# as in the device data's own fit.
 BODY_VSB = tuple(value for value in device_tables.VSB if value <= 1.6)
-BODY_SPREAD = 0.1
 PHI_V = tuple(round(0.3 + 0.001 * step, 3) for step in range(1201))
 BISECTIONS = 60
 
@@ -232,12 +231,11 @@ def body_effect(table, unit_squares, density, temperature_c):
     """gamma and phi of VT(VSB) = VT(0) + gamma·(sqrt(phi + VSB) - sqrt(phi)), least squares over BODY_VSB, with
     each VT from two diode-connected points of the table as the device data takes it. Returns gamma, phi and
     the thresholds."""
-    low, high = (1e-6 * density * unit_squares * (1 + sign * BODY_SPREAD) for sign in (-1, 1))
+    low, high = (1e-6 * density * unit_squares * (1 + sign * mos.SPREAD) for sign in (-1, 1))
     thresholds = []
     for vsb in BODY_VSB:
         vgs_low, vgs_high = (_gate(table, current, vsb, temperature_c) for current in (low, high))
-        slope = (math.sqrt(high) - math.sqrt(low)) / (vgs_high - vgs_low)
-        thresholds.append(vgs_low - math.sqrt(low) / slope)
+        thresholds.append(mos.two_points(low, vgs_low, high, vgs_high)[0])
     rise = numpy.array(thresholds) - thresholds[0]
     vsb = numpy.array(BODY_VSB)
 

@@ -59,10 +59,15 @@ def square_law(low, high, squares, what):
     if not high.current > low.current or not high.vgs > low.vgs:
         raise FitError(f"{what}: the two points do not rise, {low.current:.4g} A at {low.vgs:.6g} V and "
                        f"{high.current:.4g} A at {high.vgs:.6g} V")
-    root_low, root_high = math.sqrt(low.current), math.sqrt(high.current)
-    slope = (root_high - root_low) / (high.vgs - low.vgs)
-    threshold = low.vgs - root_low / slope
+    threshold, slope = two_points(low.current, low.vgs, high.current, high.vgs)
     return threshold, slope ** 2 / squares
+
+
+def two_points(low_current, low_vgs, high_current, high_vgs):
+    """VT and the slope of sqrt(ID) against VGS on the line through two points."""
+    root_low, root_high = math.sqrt(low_current), math.sqrt(high_current)
+    slope = (root_high - root_low) / (high_vgs - low_vgs)
+    return low_vgs - root_low / slope, slope
 
 
 @dataclasses.dataclass(frozen=True)

@@ -170,8 +170,8 @@ On the sized schematic at tt the figures are compared with second sources. The t
 nonlinearity agree with loop.least_squares on the sweep that the same deck writes out, within 1e-6 and 1e-5 of
 their values. op, tempsweep and vddmin agree with ``lazslope sweep``'s figures at tt. line_pct_v, the steepest
 step, must lie between the mean sensitivity of two operating points at 2.7 and 3.6 V and 1.5 times that mean, and
-at tt it lies 30 % above the mean because the drain conductance is largest at the low end. The predict command's
-ngspice slope agrees with ``lazslope sweep``'s slope at tt within 0.1 %.
+at tt it lies 30 % above the mean (0.425 against 0.326 %/V in tests/test_benches.py at commit bb87fdb), because
+the drain conductance is largest at the low end. The predict command's ngspice slope agrees with ``lazslope sweep``'s slope at tt within 0.1 %.
 
 startup_us of the 1 µs ramp at tt, 27 °C and 3.3 V was to agree with a hand estimate from the injector's current
 and the capacitance at node A within a factor of 2. It does not. The estimate gives 1.0 µs and the bench 91.6 µs,
@@ -203,5 +203,6 @@ must catch it.
      - the startup_release row on the schematic, where the loop stays off after the release in 48 of the 60 runs,
        among them ss_res_wcs at -40 °C
 
-Without the start-up, both supply ramps still start the loop, so only the release catches the missing start-up.
+The figures in this table come from the sign-off run at commit 21322bc. Without the start-up, both supply ramps
+still start the loop, so only the release catches the missing start-up.
 In the 12 runs that still turn on, all at 125 °C, leakage starts the loop within the 1 ms.

@@ -171,7 +171,8 @@ nonlinearity agree with loop.least_squares on the sweep that the same deck write
 their values. op, tempsweep and vddmin agree with ``lazslope sweep``'s figures at tt. line_pct_v, the steepest
 step, must lie between the mean sensitivity of two operating points at 2.7 and 3.6 V and 1.5 times that mean, and
 at tt it lies 30 % above the mean (0.425 against 0.326 %/V in tests/test_benches.py at commit bb87fdb), because
-the drain conductance is largest at the low end. The predict command's ngspice slope agrees with ``lazslope sweep``'s slope at tt within 0.1 %.
+the drain conductance is largest at the low end. The predict command's ngspice slope agrees with
+``lazslope sweep``'s slope at tt within 0.1 %.
 
 startup_us of the 1 µs ramp at tt, 27 °C and 3.3 V was to agree with a hand estimate from the injector's current
 and the capacitance at node A within a factor of 2. It does not. The estimate gives 1.0 µs and the bench 91.6 µs,

@@ -2,7 +2,7 @@ import pathlib
 import re
 
 from . import design as designs
-from .layout.pattern import DUMMY, common_centroid, neighbour
+from .pattern import DUMMY, common_centroid, neighbour
 
 TERMINALS = ("D", "G", "S")
 RING_NET = {"nmos": "VSS", "pmos": "VDD"}

@@ -1,6 +1,6 @@
 import pytest
 
-from lazslope.layout.pattern import DUMMY, PatternError, centroid, common_centroid, neighbour
+from lazslope.pattern import DUMMY, PatternError, centroid, common_centroid, neighbour
 
 
 @pytest.mark.parametrize("counts", [(2, 2), (2, 4, 6), (8, 2), (4, 4), (2,)])

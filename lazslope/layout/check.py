@@ -6,7 +6,7 @@ import klayout.db as db
 
 from ..design import ARRAYS
 from ..netlist import RING_NET
-from .pattern import DUMMY
+from ..pattern import DUMMY
 from .rules import LAYERS
 
 TOLERANCE_UM = 0.05

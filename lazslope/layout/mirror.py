@@ -4,8 +4,9 @@ import klayout.db as db
 
 from .. import netlist
 from ..design import ARRAYS
-from .pattern import DUMMY, common_centroid, neighbour
-from .rules import GRID, LAYERS, RULES
+from ..pattern import DUMMY, common_centroid, neighbour
+from .ring import RING_WIDTH, box, guard_ring, nm
+from .rules import LAYERS, RULES
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
@@ -15,22 +16,9 @@ TRACK_WIDTH = 0.30     # Metal2 track, a Via1 with enclosure on every side
 TRACK_PITCH = 0.62
 PAD = RULES["V1.a"] + 2 * RULES["V1.c1"]
 CHANNEL_GAP = 0.50     # from a row's last shape to the first track of its channel
-RING_WIDTH = 0.60
-RING_MARGIN = 1.00     # from the outermost shape inside to the ring's Activ
 THICK_OXIDE_MARGIN = 0.40
-WELL_MARGIN = 0.62     # NWell beyond the n+ ring
-IMPLANT_MARGIN = 0.10  # pSD beyond the p+ ring on both sides
 BAR_HEIGHT = 0.34      # GatPoly bar that joins the fingers above the channel
 OVERLAP = 0.10         # a stub reaches this far into the terminal that it leaves
-
-
-def nm(value):
-    """A length in um as a whole number of database units, snapped to the kit's grid."""
-    return int(round(round(value / GRID) * GRID * 1000))
-
-
-def box(left, bottom, right, top):
-    return db.Box(nm(left), nm(bottom), nm(right), nm(top))
 
 
 @dataclasses.dataclass
@@ -250,47 +238,8 @@ class Array:
     def ring(self, inside):
         """A closed guard ring round the box inside, tied to the ring's net. Returns its outer edges in um."""
         um = self.layout.dbu
-        left = inside.left * um - RING_MARGIN - RING_WIDTH
-        bottom = inside.bottom * um - RING_MARGIN - RING_WIDTH
-        right = inside.right * um + RING_MARGIN + RING_WIDTH
-        top = inside.top * um + RING_MARGIN + RING_WIDTH
-        outer = box(left, bottom, right, top)
-        inner = box(left + RING_WIDTH, bottom + RING_WIDTH, right - RING_WIDTH, top - RING_WIDTH)
-        band = db.Region(outer) - db.Region(inner)
-        self.cell.shapes(self.layers["Activ"]).insert(band)
-        self.cell.shapes(self.layers["Metal1"]).insert(band)
-
-        if self.kind == "nmos":
-            implant = db.Region(outer.enlarged(nm(IMPLANT_MARGIN))) - db.Region(inner.enlarged(-nm(IMPLANT_MARGIN)))
-            self.cell.shapes(self.layers["pSD"]).insert(implant)
-        else:
-            self.cell.shapes(self.layers["NWell"]).insert(outer.enlarged(nm(WELL_MARGIN)))
-
-        # Contacts along the band's centre line. The top and bottom rows run into the corners, so the side rows
-        # stop a contact space short of them.
-        size, pitch = RULES["Cnt.a"], RULES["Cnt.a"] + RULES["Cnt.b"]
-        middle = RING_WIDTH / 2
-        for low, high, fixed, horizontal in ((left, right, bottom + middle, True), (left, right, top - middle, True),
-                                             (bottom + RING_WIDTH, top - RING_WIDTH, left + middle, False),
-                                             (bottom + RING_WIDTH, top - RING_WIDTH, right - middle, False)):
-            if horizontal:
-                low, high = low + RING_WIDTH / 2 - size / 2, high - RING_WIDTH / 2 + size / 2
-            else:
-                low, high = low + RULES["Cnt.b"], high - RULES["Cnt.b"]
-            count = int((high - low + RULES["Cnt.b"]) / pitch + 1e-9)
-            start = (low + high) / 2 - (count * pitch - RULES["Cnt.b"]) / 2
-            for index in range(count):
-                along = start + index * pitch
-                if horizontal:
-                    self.shape("Cont", along, fixed - size / 2, along + size, fixed + size / 2)
-                else:
-                    self.shape("Cont", fixed - size / 2, along, fixed + size / 2, along + size)
-
-        net = netlist.RING_NET[self.kind]
-        y = (bottom + top) / 2
-        self.cell.shapes(self.layers["Metal1.label"]).insert(db.Text(net, db.Trans(nm(left + middle), nm(y))))
-        self.shape("Metal1.pin", left, y - middle, left + RING_WIDTH, y + middle)
-        return left, bottom, right, top
+        edges = (inside.left * um, inside.bottom * um, inside.right * um, inside.top * um)
+        return guard_ring(self.cell, self.layers, edges, self.kind, netlist.RING_NET[self.kind])
 
 
 def draw(design, name):

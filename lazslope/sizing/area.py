@@ -1,11 +1,11 @@
 import math
 
-from ..layout import mirror
+from ..layout import mirror, ring
 
 # Estimates in um, from the array generator's spacings. The kit's PCell gives each finger a contacted source or
 # drain column of 0.34 um along the row on each side (a unit of 10 by 2 um is 2.68 um along its row).
 CONTACT_COLUMN = 0.34
-RING = 2 * (mirror.RING_MARGIN + mirror.RING_WIDTH)
+RING = 2 * (ring.RING_MARGIN + ring.RING_WIDTH)
 
 # Resistor strips side by side, each with its heads, and a dummy strip on each side of every resistor
 STRIP_SPACE = 0.60
@@ -30,7 +30,7 @@ def array_area(devices, well=False):
     width = row + 3 * count * mirror.TRACK_PITCH + mirror.PAD + RING
     tall = 2 * height + 6 * count * mirror.TRACK_PITCH + 4 * mirror.CHANNEL_GAP + RING
     if well:
-        width, tall = width + 2 * mirror.WELL_MARGIN, tall + 2 * mirror.WELL_MARGIN
+        width, tall = width + 2 * ring.WELL_MARGIN, tall + 2 * ring.WELL_MARGIN
     return width * tall
 
 

@@ -6,7 +6,10 @@ BIN := $(VENV)/bin
 LAZSLOPE := $(BIN)/python -m lazslope
 DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
-NETLISTS := $(ARRAYS) widlar_peaking
+REGIONS := wp_r1 wp_r4 wp_startup
+# The regions that are drawn so far
+DRAWN := $(ARRAYS)
+NETLISTS := $(ARRAYS) $(REGIONS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
 TEMPLATES := $(wildcard lazslope/templates/*.sp)
@@ -42,7 +45,7 @@ build/benches/%/done: $(TEMPLATES) $(SOURCES) $(VENV)/ready
 
 benches: build/benches/widlar_peaking/done
 
-layouts: $(ARRAYS:%=build/gds/%.gds)
+layouts: $(DRAWN:%=build/gds/%.gds)
 
 # Rewrite the committed netlists and benches after a change of the design, the writer or a template
 cells: $(VENV)/ready
@@ -106,7 +109,7 @@ signoff: netlists benches layouts fresh-design
 
 # The loop predictor's tests read the device tables
 test: $(VENV)/ready tables $(LIBRARY)
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -rx
 
 # The loop predictor against ngspice on one core, which takes several minutes
 bench: $(VENV)/ready tables $(LIBRARY)

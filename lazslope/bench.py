@@ -515,9 +515,8 @@ def deck(title, cell, includes, kit, corner):
 
 
 def netlists(design, path, folder):
-    """Write the sensor and its mirror arrays into the folder and return their paths."""
-    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == design.cell]
-    return [netlist.write(name, path, folder).resolve() for name in (*arrays, design.cell)]
+    """Write the sensor, its mirror arrays and its regions into the folder and return their paths."""
+    return [target.resolve() for target in netlist.write_parts(path, folder)]
 
 
 # One core

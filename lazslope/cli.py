@@ -17,11 +17,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGNS = {"widlar_peaking": "designs/widlar_peaking.toml"}
 
 
-def design_of(cell, built=tuple(designs.ARRAYS)):
-    arrays = designs.EVERY_ARRAY
-    owner = arrays[cell][0] if cell in arrays else cell
+def design_of(cell, built=(*designs.ARRAYS, *designs.REGIONS)):
+    owner = designs.owner(cell)
     if cell not in built or owner not in DESIGNS:
-        built = [name for name in built if (arrays[name][0] if name in arrays else name) in DESIGNS]
+        built = [name for name in built if designs.owner(name) in DESIGNS]
         raise designs.DesignError(f"{cell!r} is not built yet; the cells are {', '.join(built)}")
     return DESIGNS[owner]
 

@@ -19,7 +19,38 @@ UNDRAWN_ARRAYS = {
 }
 EVERY_ARRAY = {**ARRAYS, **UNDRAWN_ARRAYS}
 
+# The other regions of each sensor's layout, a resistor or the start-up each, with the devices that each holds
+REGIONS = {
+    "wp_r1": ("widlar_peaking", "resistor", ("R1",)),
+    "wp_r4": ("widlar_peaking", "resistor", ("R4",)),
+    "wp_startup": ("widlar_peaking", "startup", ("MS1", "MS2", "MS3")),
+}
+UNDRAWN_REGIONS = {
+    "two_diode_r1": ("widlar_peaking_two_diode", "resistor", ("R1",)),
+    "two_diode_r4": ("widlar_peaking_two_diode", "resistor", ("R4",)),
+    "two_diode_startup": ("widlar_peaking_two_diode", "startup", ("MS1", "MS2", "MS3")),
+    "ww_r1a": ("wilson_widlar", "resistor", ("R1a",)),
+    "ww_r1b": ("wilson_widlar", "resistor", ("R1b",)),
+    "ww_r2": ("wilson_widlar", "resistor", ("R2",)),
+    "ww_startup": ("wilson_widlar", "startup", ("MS1", "MS2", "MS3")),
+}
+EVERY_REGION = {**REGIONS, **UNDRAWN_REGIONS}
+
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+
+def owner(cell):
+    """The sensor that a mirror array or a region belongs to, or the cell itself."""
+    for table in (EVERY_ARRAY, EVERY_REGION):
+        if cell in table:
+            return table[cell][0]
+    return cell
+
+
+def parts(sensor):
+    """The mirror arrays and then the regions of a sensor."""
+    return tuple(name for table in (EVERY_ARRAY, EVERY_REGION) for name, (cell, _, _) in table.items()
+                 if cell == sensor)
 
 # Devices outside the arrays (the start-up) with their model, and the resistors of each sensor
 STARTUP = {cell: {"MS1": "sg13_hv_nmos", "MS2": "sg13_hv_nmos", "MS3": "sg13_hv_pmos"}

@@ -352,8 +352,7 @@ def sweep(design, corners=loop.CORNERS, folder=FOLDER, workers=None, startup=Tru
     kit = kits.kit(kit)
 
     base = pathlib.Path(folder) / ("with-startup" if startup else "without-startup")
-    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == design.cell]
-    includes = [netlist.write(name, path, base / "cells", startup).resolve() for name in (*arrays, design.cell)]
+    includes = [target.resolve() for target in netlist.write_parts(path, base / "cells", startup)]
     jobs = []
     (base / "decks").mkdir(parents=True, exist_ok=True)
     for corner in corners:
@@ -461,13 +460,11 @@ def startup_study(design, corners=loop.CORNERS, folder=FOLDER, workers=None, *, 
         raise SchematicError(f"{ngspice} is not on PATH; the start-up study needs ngspice")
     kit = kits.kit(kit)
     base = pathlib.Path(folder) / "startup-study"
-    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == design.cell]
     places = [(corner, temperature) for corner in corners for temperature in loop.VDDMIN_C]
     nodes = {}
     for startup in (True, False):
         state = "with-startup" if startup else "without-startup"
-        includes = [netlist.write(name, path, base / state / "cells", startup).resolve()
-                    for name in (*arrays, design.cell)]
+        includes = [target.resolve() for target in netlist.write_parts(path, base / state / "cells", startup)]
         jobs = [spice.Job(f"{design.cell} at {corner}, {temperature:g} C, {state}",
                           study_deck(design, corner, kit, includes, temperature, startup,
                                      None if startup else nodes[True, corner, temperature]))

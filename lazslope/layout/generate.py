@@ -1,3 +1,4 @@
+import importlib
 import pathlib
 import sys
 
@@ -5,8 +6,12 @@ import sys
 sys.path.insert(0, root)
 
 from lazslope import design as designs
-from lazslope.layout import mirror
 
+# Each kind of cell has its generator, loaded only when drawn, so that one generator's fault stops no other
+KINDS = {"nmos": "mirror", "pmos": "mirror", "resistor": "resistor", "startup": "startup"}
+
+kind = {**designs.ARRAYS, **designs.REGIONS}[cell][1]
+generator = importlib.import_module(f"lazslope.layout.{KINDS[kind]}")
 target = pathlib.Path(gds)
 target.parent.mkdir(parents=True, exist_ok=True)
-mirror.draw(designs.read(design), cell).write(str(target))
+generator.draw(designs.read(design), cell).write(str(target))

@@ -11,7 +11,9 @@ CLOAD VOUT 0 1p
 * Backward Euler with a tight truncation error. The trapezoidal rule and second-order Gear stop some runs at
 * ss_res_wcs, -40 C and 2.7 V with "timestep too small" at node A or INJECT, which the pull-up's strings of
 * nearly-off units cause. The two strings alone fail so with backward Euler at the default trtol of 7, too.
-.option method=gear maxord=1 trtol=1
+* With the sensor written as regions, which changes ngspice's order of equations, ff_res_bcs at -40 C and 2.7 V
+* also stops so at the default chgtol of 1e-14 C. At 1e-15 C every run ends.
+.option method=gear maxord=1 trtol=1 chgtol=1e-15
 
 .control
 set numdgt=7

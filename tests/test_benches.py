@@ -13,7 +13,7 @@ from lazslope.method import loop
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 HEADER = (".param vdd=3.3", ".temp 27")
-CELLS = ("wp_nmos_mirror", "wp_pmos_mirror", "widlar_peaking")
+CELLS = (*design.parts("widlar_peaking"), "widlar_peaking")
 SWEEP_C = numpy.array(loop.SWEEP_C)
 LINE_VDD = numpy.array(loop.LINE_VDD)
 CELL = "widlar_peaking"

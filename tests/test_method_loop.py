@@ -37,8 +37,7 @@ LINES = (("tt", 125.0), ("ff_res_wcs", -40.0))
 def deck(cell, design_path, corner, folder, control):
     kit = kits.kit()
     mos, resistor = loop.CORNERS[corner]
-    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == cell]
-    includes = [netlist.write(name, design_path, folder).resolve() for name in (*arrays, cell)]
+    includes = [path.resolve() for path in netlist.write_parts(design_path, folder)]
     lines = [f"* loop predictor check, {cell} at {corner}", *kit.libraries(mos=mos, resistor=resistor),
              *(f".include {path}" for path in includes), f"X1 VDD 0 VOUT {cell}", "VDD VDD 0 dc 3.3",
              "C1 VOUT 0 1p", ".option abstol=1e-16", ".control", ngspice.NO_TRANSIENT, "set numdgt=10", *control,

@@ -12,7 +12,7 @@ from lazslope.method import MethodError, loop
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = "designs/widlar_peaking.toml"
-CELLS = ("cells/wp_nmos_mirror.spice", "cells/wp_pmos_mirror.spice", "cells/widlar_peaking.spice")
+CELLS = tuple(f"cells/{cell}.spice" for cell in (*design.parts("widlar_peaking"), "widlar_peaking"))
 
 
 def handed(folder, corner="tt", cells=CELLS):

@@ -401,8 +401,9 @@ def test_without_the_start_up_its_devices_and_their_current_are_gone(swept):
     present, absent, folder = swept
     cell = (folder / "without-startup/cells/widlar_peaking.spice").read_text()
     assert "without the start-up" in cell.splitlines()[0]
-    assert not any(line.startswith(("XMS1", "XMS2", "XMS3")) for line in cell.splitlines())
-    assert "XMS3_2" in (folder / "with-startup/cells/widlar_peaking.spice").read_text()
+    assert not any(line.startswith("XSTARTUP") for line in cell.splitlines())
+    assert "XSTARTUP" in (folder / "with-startup/cells/widlar_peaking.spice").read_text()
+    assert "XMS3_2" in (folder / "with-startup/cells/wp_startup.spice").read_text()
     for corner in CORNERS:
         assert absent[corner].idd_ua < present[corner].idd_ua
 

@@ -265,7 +265,7 @@ def test_the_committed_design_written_again_gives_the_same_netlists_and_layouts(
     committed = designs.read("designs/widlar_peaking.toml")
     again = tmp_path / "widlar_peaking.toml"
     again.write_text(designs.text(committed, ["Written again by a test"]))
-    for cell in (*search.arrays("widlar_peaking"), "widlar_peaking"):
+    for cell in (*designs.parts("widlar_peaking"), "widlar_peaking"):
         written = netlist.write(cell, again, tmp_path / "cells").read_text().splitlines()
         assert written[1:] == pathlib.Path(f"cells/{cell}.spice").read_text().splitlines()[1:]
     for array in search.arrays("widlar_peaking"):

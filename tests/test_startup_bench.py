@@ -174,7 +174,7 @@ def instances(design, name):
     """ngspice's names of the PSP devices of each unit of a transistor in the bench."""
     device = design.devices[name]
     arrays = [kind for owner, kind, names in designs.EVERY_ARRAY.values() if owner == design.cell and name in names]
-    inside = f"x{arrays[0]}." if arrays else ""
+    inside = f"x{arrays[0]}." if arrays else "xstartup."
     assert device.unit.series == 1
     return [f"@n.xdut.{inside}x{name.lower()}_{index}.n{device.unit.model}" for index in range(1, device.units + 1)]
 
@@ -214,8 +214,7 @@ def start_up(tmp_path_factory):
     folder = tmp_path_factory.mktemp("startup")
     design = designs.read(DESIGN)
     kit = kits.kit()
-    arrays = [name for name, (owner, _, _) in designs.EVERY_ARRAY.items() if owner == design.cell]
-    includes = [netlist.write(name, DESIGN, folder / "cells").resolve() for name in (*arrays, design.cell)]
+    includes = [path.resolve() for path in netlist.write_parts(DESIGN, folder / "cells")]
 
     # The sensor again with node A held at 0 V
     sensor = netlist.sensor(design, DESIGN).replace(".subckt widlar_peaking ", ".subckt widlar_peaking_held ")

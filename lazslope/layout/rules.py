@@ -20,6 +20,7 @@ RULES = {
     "Act.a": 0.15,   # Activ width
     "Act.b": 0.21,   # Activ space
     "Gat.b": 0.18,   # GatPoly space
+    "Gat.b1": 0.25,  # space between unrelated 3.3 V GatPoly over Activ regions
     "Gat.c": 0.18,   # GatPoly extension over Activ
     "Gat.d": 0.07,   # GatPoly space to Activ
     "Cnt.a": 0.16,   # Cont width, fixed
@@ -27,6 +28,7 @@ RULES = {
     "Cnt.c": 0.07,   # Activ enclosure of Cont
     "Cnt.d": 0.07,   # GatPoly enclosure of Cont
     "Cnt.e": 0.14,   # Cont on GatPoly space to Activ
+    "Cnt.f": 0.11,   # Cont on Activ space to GatPoly
     "M1.a": 0.16,    # Metal1 width
     "M1.b": 0.18,    # Metal1 space
     "M1.c1": 0.05,   # Metal1 endcap enclosure of Cont
@@ -39,8 +41,10 @@ RULES = {
     "M2.b": 0.21,    # Metal2 space
     "M2.c1": 0.05,   # Metal2 endcap enclosure of Via1
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
+    "pSD.i1": 0.40,  # pSD enclosure of PFET gate inside ThickGateOx
     "NW.e1": 0.62,   # NWell enclosure of N+Activ for thick-oxide devices
     "TGO.a": 0.27,   # ThickGateOx enclosure of Activ
+    "TGO.c": 0.34,   # ThickGateOx extension over GatPoly over Activ
     "LU.b": 20.0,    # largest distance from N+Activ in PWell to a substrate tie
 }
 

@@ -20,8 +20,10 @@ PAD = RULES["V1.a"] + 2 * RULES["V1.c1"]
 CHANNEL_GAP = 0.50     # from a gate pad to the first track's centre
 GATE_PAD = 0.34        # GatPoly pad beyond a gate's end cap, which carries the gate's contacts
 OVERLAP = 0.10         # a stub reaches this far into the terminal that it leaves
-THICK_OXIDE_MARGIN = 0.40
-BLOCK_GAP = 1.20       # p+ implant of the NMOS ring to the pull-up's NWell, above NW.f1
+THICK_OXIDE_MARGIN = 0.30
+NMOS_RING_MARGIN = 0.70  # from the row's outermost shape to its ring, the thick oxide's margin and TGO.b
+PMOS_RING_MARGIN = 0.40  # from the strings' implant and thick oxide to their ring, above TGO.b
+BLOCK_GAP = 0.60       # p+ implant of the NMOS ring to the pull-up's NWell, with the implant above NW.f1
 
 # Series strings in um. A row of two 10 um gates keeps the pull-up about as tall as the NMOS row beside it.
 GATES_PER_ROW = 2
@@ -160,7 +162,7 @@ class Region:
             self.track(tracks[net], *ends[net])
 
         inside = self.bounds(self.cell)
-        ring = guard_ring(self.cell, self.layers, inside, "nmos", "VSS")
+        ring = guard_ring(self.cell, self.layers, inside, "nmos", "VSS", NMOS_RING_MARGIN)
 
         # MS2's sources reach the ring below the row
         for x in sources:
@@ -285,7 +287,7 @@ class Region:
         cell.shapes(self.layers["ThickGateOx"]).insert(implant)
 
         inside = self.bounds(cell)
-        ring = guard_ring(cell, self.layers, inside, "pmos", "VDD")
+        ring = guard_ring(cell, self.layers, inside, "pmos", "VDD", PMOS_RING_MARGIN)
 
         # VDD ends run straight out to the ring
         for net, x, y in ends:

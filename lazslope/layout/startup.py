@@ -41,7 +41,7 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-class Region:
+class Startup:
     def __init__(self, layout, name, devices):
         self.layout = layout
         self.name = name
@@ -83,7 +83,7 @@ class Region:
 
     def gate_pad(self, x, gate, above):
         """A GatPoly pad on one end of a unit's gate with a row of contacts and their Metal1. Returns the pad's
-        Metal1 edge that faces away from the Activ and its centre x."""
+        Metal1 edge away from the Activ, its centre x and its Metal1 width."""
         left, bottom, right, high = gate
         size, space = RULES["Cnt.a"], RULES["Cnt.b"]
         count = 2 if right - left - 2 * RULES["Cnt.d"] >= 2 * size + space else 1
@@ -133,14 +133,14 @@ class Region:
                 left += width + UNIT_GAP
 
         # Gate pads: MS1's above the row, MS2's below
-        pads = [self.gate_pad(left, gate, above=name == "MS1") for name, left, _, _, gate, _ in placed]
+        pads = [self.gate_pad(x, gate, above=name == "MS1") for name, x, _, _, gate, _ in placed]
         height = max(height for _, _, _, height, _, _ in placed)
         upper_pad = max(edge for (name, *_), (edge, _, _) in zip(placed, pads) if name == "MS1")
         lower_pad = min(edge for (name, *_), (edge, _, _) in zip(placed, pads) if name == "MS2")
         tracks = {"INJECT": upper_pad + CHANNEL_GAP, "VDD": upper_pad + CHANNEL_GAP + TRACK_PITCH,
                   "A": lower_pad - CHANNEL_GAP}
 
-        # Stubs from the source and drain columns and the gate pads to the tracks
+        # Stubs to the tracks
         stubs = {net: [] for net in tracks}
         column = RULES["M1.a"]
         sources = []
@@ -164,7 +164,7 @@ class Region:
         inside = self.bounds(self.cell)
         ring = guard_ring(self.cell, self.layers, inside, "nmos", "VSS", NMOS_RING_MARGIN)
 
-        # MS2's sources reach the ring below the row
+        # MS2's sources to the ring
         for x in sources:
             self.shape("Metal1", x - column / 2, ring[1] + RING_WIDTH / 2, x + column / 2, OVERLAP)
 
@@ -199,7 +199,7 @@ class Region:
         pad_height = max(width, size + 2 * RULES["Cnt.c"])
         turn = {-1: (-TURN_CLEAR - width, -TURN_CLEAR), 1: (span + TURN_CLEAR, span + TURN_CLEAR + width)}
 
-        # Heights of each row's Activ in the upper string, counted up from the middle
+        # Row heights in the upper string
         bottoms = [FREE_GAP / 2]
         for row in range(1, len(rows)):
             bottoms.append(bottoms[-1] + width + (BAR_GAP if row % 2 else FREE_GAP))
@@ -223,12 +223,13 @@ class Region:
                     gate = rect(left, bottom - RULES["Gat.c"], left + length, top + RULES["Gat.c"])
                     poly.insert(gate)
 
-                # Where the row starts and ends: a contact at the string's ends, a turn between rows
+                # Contacted string ends and turns
                 first, last = lefts[0], lefts[-1]
                 start_side, end_side = -direction, direction
                 edges = []
-                for side, gate_left, is_end in ((start_side, first, row == 0), (end_side, last, row == rows[-1][0])):
-                    if is_end:
+                for side, gate_left, net in ((start_side, first, "INJECT" if row == 0 else None),
+                                             (end_side, last, "VDD" if row == rows[-1][0] else None)):
+                    if net:
                         if side < 0:
                             contact = gate_left - CONTACT_CLEAR - size / 2
                         else:
@@ -237,7 +238,7 @@ class Region:
                         middle = (bottom + top) / 2
                         strip.insert(rect(contact - size / 2 - RULES["Cnt.c"], middle - pad_height / 2,
                                           contact + size / 2 + RULES["Cnt.c"], middle + pad_height / 2))
-                        ends.append(("INJECT" if row == 0 else "VDD", contact, sign * middle))
+                        ends.append((net, contact, sign * middle))
                         edges.append(reach)
                     else:
                         edges.append(turn[side][0] if side < 0 else turn[side][1])
@@ -245,8 +246,7 @@ class Region:
                             strip.insert(rect(turn[side][0], bottom, turn[side][1], bottoms[row + 1] + width))
                 strip.insert(rect(min(edges), bottom, max(edges), top))
 
-                # The bar above each even row joins its gates with those of the row above; a last row of its own
-                # has its bar outside
+                # Bar above each even row
                 if row % 2 == 0:
                     bar = top + RULES["Gat.c"]
                     right = max(left + length for _, _, pair in rows[row:row + 2] for left in pair)
@@ -255,21 +255,21 @@ class Region:
             strip.merge()
             cell.shapes(self.layers["Activ"]).insert(strip)
 
-        # The spine joins every bar, and its contact takes the gates to VSS
-        poly.insert(box(spine[0], min(bars) - BAR / 2, spine[1], max(bars) + BAR / 2))
+        # Spine over every bar, with the gates' VSS contact
+        reach = max(BAR / 2, RULES["Cnt.a"] / 2 + RULES["Cnt.d"])
+        poly.insert(box(spine[0], min(bars) - reach, spine[1], max(bars) + reach))
         poly.merge()
         cell.shapes(self.layers["GatPoly"]).insert(poly)
         spine_x = (spine[0] + spine[1]) / 2
-        vss_y = min(bars)
-        for y in sorted(bars):
-            if y < 0:
-                vss_y = y
+        vss_y = max(y for y in bars if y < 0)
         self.contact(spine_x, vss_y, cell)
         self.via(spine_x, vss_y, cell)
+
+        # A via pad on its own is smaller than M1.d, so it grows along the spine
         half = math.ceil(RULES["M1.d"] / PAD / 2 / GRID) * GRID
         self.shape("Metal1", spine_x - PAD / 2, vss_y - half, spine_x + PAD / 2, vss_y + half, cell)
 
-        # String ends: the two INJECT contacts share a Metal1 strip with a via between them
+        # INJECT contacts joined in the middle
         metal = RULES["M1.c1"]
         injects = [(x, y) for net, x, y in ends if net == "INJECT"]
         for net, x, y in ends:
@@ -280,7 +280,7 @@ class Region:
         inject = (x, (low + high) / 2)
         self.via(*inject, cell)
 
-        # Implant and thick oxide over every string and the spine
+        # Implant and thick oxide
         covered = db.Region(cell.begin_shapes_rec(self.layers["Activ"])) + poly
         implant = covered.bbox().enlarged(nm(max(RULES["pSD.i1"], RULES["TGO.c"])))
         cell.shapes(self.layers["pSD"]).insert(implant)
@@ -289,7 +289,7 @@ class Region:
         inside = self.bounds(cell)
         ring = guard_ring(cell, self.layers, inside, "pmos", "VDD", PMOS_RING_MARGIN)
 
-        # VDD ends run straight out to the ring
+        # VDD ends out to the ring
         for net, x, y in ends:
             if net == "VDD":
                 edge = ring[3] - RING_WIDTH / 2 if y > 0 else ring[1] + RING_WIDTH / 2
@@ -319,7 +319,7 @@ class Region:
         ring, tracks, ends = self.nmos_row()
         pull_up, pull_ring, inject, spine = self.pull_up(self.devices["MS3"].unit)
 
-        # The pull-up beside the NMOS row, centred on it
+        # Pull-up beside the NMOS row
         outside = self.bounds(self.cell)
         well = self.bounds(pull_up, ["NWell"])
         dx = snap(outside[2] + BLOCK_GAP - well[0])
@@ -339,17 +339,21 @@ class Region:
         self.shape("Metal2", jog - half, inject[1] - half, jog + half, tracks["INJECT"] + half)
         self.track(inject[1], jog - half, inject[0] + PAD / 2 + RULES["M2.c1"])
 
-        # VDD of MS1 lands on the pull-up's ring, and the strings' gates on the NMOS ring
+        # MS1's VDD lands on the pull-up's ring, in its upper corner where the ring is lower than the track
         band = pull_ring[0] + RING_WIDTH / 2
-        if not pull_ring[1] + RING_WIDTH < tracks["VDD"] < pull_ring[3] - RING_WIDTH:
-            raise DesignError(f"{self.name}: MS1's VDD track misses the pull-up's ring")
-        self.track(tracks["VDD"], ends["VDD"][1] - PAD, band + PAD / 2 + RULES["M2.c1"])
-        self.via(band, tracks["VDD"])
+        landing = min(tracks["VDD"], pull_ring[3] - RING_WIDTH / 2)
+        if landing < inject[1] + TRACK_PITCH:
+            raise DesignError(f"{self.name}: MS1's VDD track would cross INJECT on its way to the pull-up's ring")
+        self.track(tracks["VDD"], ends["VDD"][1] - PAD, band + half)
+        self.shape("Metal2", band - half, landing - half, band + half, tracks["VDD"] + half)
+        self.via(band, landing)
+
+        # Strings' gates to the NMOS ring
         band = ring[2] - RING_WIDTH / 2
         self.track(spine[1], band - PAD / 2 - RULES["M2.c1"], spine[0] + PAD / 2 + RULES["M2.c1"])
         self.via(band, spine[1])
 
-        # Pins on the region's edge: A and VSS on the left, VDD on the right
+        # Pins: A and VSS left, VDD right
         edge = self.bounds(self.cell)
         self.pin("A", tracks["A"], ends["A"][1], edge[0])
         middle = (ring[1] + ring[3]) / 2
@@ -361,8 +365,8 @@ class Region:
         return self.cell
 
 
-def check(design, name):
-    """Fails for a start-up that this generator does not draw."""
+def drawable(design, name):
+    """Fails for a start-up that this generator cannot draw."""
     devices = EVERY_REGION[name][2]
     wiring = netlist.WIRING[design.cell]
     for device in devices:
@@ -383,9 +387,9 @@ def draw(design, name):
     """Draw the start-up region of a design in a new layout and return the layout."""
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the kit's PCell library SG13_dev is not loaded; KLAYOUT_PATH must name the kit's klayout folder")
-    check(design, name)
+    drawable(design, name)
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    Region(layout, name, design.devices).build()
+    Startup(layout, name, design.devices).build()
     return layout

@@ -75,7 +75,7 @@ def run_check_layout(arguments):
         for report in check.check(path, cells=arguments.cell):
             print("\n".join(report.lines()), flush=True)
             if not report.passed:
-                failed.append(f"{report.array} ({'; '.join(report.faults)})")
+                failed.append(f"{report.cell} ({'; '.join(report.faults)})")
     if failed:
         raise check.CheckError(f"the layout check failed for {', '.join(failed)}")
     step("layout check passed")
@@ -225,11 +225,11 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     command.set_defaults(run=run_layout)
 
-    command = commands.add_parser("check-layout", help="check the mirror arrays of a finished GDS: centroids, "
-                                                      "dummies and guard rings")
+    command = commands.add_parser("check-layout", help="check the mirror arrays and resistor regions of a finished "
+                                                      "GDS: centroids, dummies, guard rings and dummy strips")
     command.add_argument("gds", nargs="+")
-    command.add_argument("--cell", action="append", help="an array that must be in the file (default: every "
-                                                         "array found, at least one)")
+    command.add_argument("--cell", action="append", help="an array or resistor region that must be in the file "
+                                                         "(default: every one found, at least one)")
     command.set_defaults(run=run_check_layout)
 
     command = commands.add_parser("tables", help="simulate the drain and bulk current tables of the designs' unit "

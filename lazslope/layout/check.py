@@ -4,7 +4,7 @@ import pathlib
 
 import klayout.db as db
 
-from ..design import ARRAYS
+from ..design import ARRAYS, REGIONS
 from ..netlist import RING_NET
 from ..pattern import DUMMY
 from .rules import LAYERS
@@ -43,7 +43,7 @@ class Placement:
 
 @dataclasses.dataclass
 class Report:
-    array: str
+    cell: str
     kind: str
     centre: tuple = None
     devices: list = dataclasses.field(default_factory=list)
@@ -61,7 +61,7 @@ class Report:
         return max(self.devices, key=lambda placement: placement.offset, default=None)
 
     def lines(self):
-        out = [f"{self.array} ({self.kind})"]
+        out = [f"{self.cell} ({self.kind})"]
         if self.centre:
             out.append(f"  array centre    ({self.centre[0]:.3f}, {self.centre[1]:.3f}) um")
         if self.devices:
@@ -78,7 +78,7 @@ class Report:
             out.append(f"  worst           {self.worst.device}, {self.worst.offset:.3f} um off centre "
                        f"(limit {TOLERANCE_UM:.3f} um)")
         out += [f"  fault           {fault}" for fault in self.faults]
-        out.append(f"{self.array}: {'PASS' if self.passed else 'FAIL'}")
+        out.append(f"{self.cell}: {'PASS' if self.passed else 'FAIL'}")
         return out
 
 
@@ -326,6 +326,359 @@ class ArrayCheck:
                             f"Metal1 labelled {', '.join(sorted(names)) or 'nothing'}")
 
 
+@dataclasses.dataclass(frozen=True)
+class StripSize:
+    """A resistor strip's PolyRes body in um, its width across the current and its length along it."""
+    width: float
+    length: float
+
+    def __str__(self):
+        return f"{self.width:.3f}/{self.length:.3f} um"
+
+
+@dataclasses.dataclass
+class Strip:
+    """One resistor strip as drawn, in database units. Its ends are the nets of its two heads, lower end first
+    (left end first for a strip that runs across), None where a head is missing."""
+    body: object
+    vertical: bool
+    kind: str
+    ends: tuple
+    number: int = 0
+
+    @property
+    def outline(self):
+        """Width and length of the body in database units."""
+        if self.vertical:
+            return self.body.width(), self.body.height()
+        return self.body.height(), self.body.width()
+
+    @property
+    def position(self):
+        """The body's centre across the strips."""
+        centre = self.body.center()
+        return centre.x if self.vertical else centre.y
+
+    def size(self, um):
+        width, length = self.outline
+        return StripSize(width * um, length * um)
+
+
+@dataclasses.dataclass
+class StripRow:
+    number: int
+    role: str
+    kind: str
+    size: StripSize
+    position: float
+    ends: tuple
+
+
+@dataclasses.dataclass
+class ResistorReport:
+    cell: str
+    device: str
+    kind: str = "resistor"
+    vertical: bool = True
+    strips: list = dataclasses.field(default_factory=list)      # a StripRow each, from the left or the bottom
+    chain: str = "not traced"
+    faults: list = dataclasses.field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    @property
+    def dummies(self):
+        return [row for row in self.strips if row.role == "dummy"]
+
+    def lines(self):
+        out = [f"{self.cell} (resistor {self.device})"]
+        if self.strips:
+            axis = "x" if self.vertical else "y"
+            out.append(f"  {'strip':<7}{'role':<9}{'kind':<7}{'W um':>9}{'L um':>9}{axis + ' um':>11}  ends")
+            for row in self.strips:
+                out.append(f"  {row.number:<7}{row.role:<9}{row.kind or '?':<7}{row.size.width:>9.3f}"
+                           f"{row.size.length:>9.3f}{row.position:>11.3f}  {' / '.join(row.ends)}")
+        out.append(f"  chain           {self.chain}")
+        out += [f"  fault           {fault}" for fault in self.faults]
+        out.append(f"{self.cell}: {'PASS' if self.passed else 'FAIL'}")
+        return out
+
+
+def _numbers(strips):
+    numbers = [str(strip.number) for strip in strips]
+    if len(numbers) == 1:
+        return f"strip {numbers[0]}"
+    return f"strips {', '.join(numbers[:-1])} and {numbers[-1]}"
+
+
+def _inside(polygon):
+    """A point inside a polygon, for probing its net."""
+    if polygon.is_box():
+        return polygon.bbox().center()
+    points = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
+
+
+class ResistorCheck:
+    """The strips of one resistor region. The resistor's own strips must form one series chain from its A pin to
+    its B pin, with one dummy strip outside it on each side, of the same size and kind and with both ends on VSS.
+    LVS drops a device whose terminals share one net, so it cannot tell a missing dummy."""
+
+    IMPLANTS = ("pSD", "nSD", "SalBlock", "RES")
+
+    def __init__(self, layout, cell, device):
+        self.layout = layout
+        self.cell = cell
+        self.device = device
+        self.um = layout.dbu
+        self.report = ResistorReport(cell.name, device)
+        self.names = {}
+
+    def region(self, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.cell.begin_shapes_rec(index))
+
+    def fault(self, text):
+        self.report.faults.append(text)
+
+    def where(self, box):
+        centre = box.center()
+        return f"({centre.x * self.um:.3f}, {centre.y * self.um:.3f}) um"
+
+    def run(self):
+        self.connect()
+        strips = self.strips()
+        if not strips:
+            self.fault("no resistor strip (PolyRes) found in the region")
+            return self.report
+        if len({strip.vertical for strip in strips}) > 1:
+            self.fault("the strips do not run parallel, some along and some across the region")
+            return self.report
+
+        ordered = sorted(strips, key=lambda strip: strip.position)
+        for number, strip in enumerate(ordered, 1):
+            strip.number = number
+        self.report.vertical = ordered[0].vertical
+        self.sides = ("left", "right") if ordered[0].vertical else ("bottom", "top")
+        self.vss = self.nets_named("VSS")
+        if not self.vss:
+            self.fault("no net carries the VSS label")
+
+        chain, complete = self.chain(ordered)
+        dummies = self.dummies(ordered, chain)
+        own = chain or [strip for strip in ordered if strip not in dummies.values()]
+        if own:
+            self.compare(own, dummies)
+        else:
+            self.fault(f"the region holds no strip of {self.device} between its dummies")
+        if complete:
+            self.strays(ordered, chain, dummies)
+
+        for strip in ordered:
+            role = ("dummy" if strip in dummies.values() else
+                    f"{self.device} {chain.index(strip) + 1}" if strip in chain else "-")
+            ends = tuple("none" if end is None else ",".join(sorted(self.names.get(end, ()))) or "-"
+                         for end in strip.ends)
+            self.report.strips.append(StripRow(strip.number, role, strip.kind, strip.size(self.um),
+                                               strip.position * self.um, ends))
+        return self.report
+
+    def connect(self):
+        """Extract the nets of the heads and the wiring from a flat copy of the region, and name them from the
+        labels on Metal1 and Metal2."""
+        self.poly = self.region("GatPoly") - self.region("PolyRes")
+        metal1, metal2 = self.region("Metal1"), self.region("Metal2")
+        self.conductors = [self.poly, self.region("Cont"), metal1, self.region("Via1"), metal2]
+        self.extractor = db.LayoutToNetlist(self.cell.name, self.layout.dbu)
+        for index, layer in enumerate(self.conductors):
+            self.extractor.register(layer, f"conductor{index}")
+            self.extractor.connect(layer)
+        for lower, upper in zip(self.conductors, self.conductors[1:]):
+            self.extractor.connect(lower, upper)
+        self.extractor.extract_netlist()
+
+        for metal, layer in ((metal1, "Metal1"), (metal2, "Metal2")):
+            for text in self.texts(f"{layer}.label").each():
+                net = self.extractor.probe_net(metal, text.position())
+                if net is None:
+                    self.fault(f"the label {text.string} at ({text.x * self.um:.3f}, {text.y * self.um:.3f}) um "
+                               f"lies on no {layer}")
+                    continue
+                self.names.setdefault(net.cluster_id, set()).add(text.string)
+
+    def nets_named(self, name):
+        return {net for net, names in self.names.items() if name in names}
+
+    def describe(self, net, strips):
+        if self.names.get(net):
+            return ", ".join(sorted(self.names[net]))
+        return f"the net of {_numbers([strip for strip in strips if net in strip.ends])}"
+
+    def strips(self):
+        """Each PolyRes body with its kind and the nets of the GatPoly heads at its ends."""
+        implants = {name: self.region(name) for name in self.IMPLANTS}
+        found = []
+        for polygon in self.region("PolyRes").each():
+            body = polygon.bbox()
+            where = self.where(body)
+            if not polygon.is_box():
+                self.fault(f"the PolyRes at {where} is no rectangle, so it is judged by its bounding box")
+
+            # Heads by the side of the body that they touch
+            heads = {}
+            for head in self.poly.interacting(db.Region(body)).each():
+                centre = head.bbox().center()
+                side = ("lower" if centre.y < body.bottom else "upper" if centre.y > body.top else
+                        "left" if centre.x < body.left else "right" if centre.x > body.right else None)
+                heads.setdefault(side, []).append(head)
+            along, across = {"lower", "upper"} & heads.keys(), {"left", "right"} & heads.keys()
+            if along and across:
+                self.fault(f"the strip at {where} has heads on more than two sides")
+            vertical = bool(along) if along != across else body.height() >= body.width()
+            ends = []
+            for end in ("lower", "upper") if vertical else ("left", "right"):
+                shapes = heads.get(end, [])
+                if not shapes:
+                    self.fault(f"the strip at {where} has no head at its {end} end")
+                    ends.append(None)
+                    continue
+                if len(shapes) > 1:
+                    self.fault(f"the strip at {where} has {len(shapes)} heads at its {end} end")
+                ends.append(self.extractor.probe_net(self.poly, _inside(shapes[0])).cluster_id)
+            found.append(Strip(body, vertical, self.kind(body, implants, where), tuple(ends)))
+        return found
+
+    def kind(self, body, implants, where):
+        """rhigh has pSD and nSD over its body, rppd pSD and SalBlock without nSD, rsil RES without SalBlock."""
+        inside = db.Region(body)
+        over = set()
+        for name, layer in implants.items():
+            if (inside - layer).is_empty():
+                over.add(name)
+            elif not (inside & layer).is_empty():
+                self.fault(f"{name} covers only part of the strip at {where}")
+                return None
+        if {"pSD", "nSD"} <= over:
+            return "rhigh"
+        if {"pSD", "SalBlock"} <= over:
+            return "rppd"
+        if "RES" in over and "SalBlock" not in over:
+            return "rsil"
+        named = ", ".join(name for name in self.IMPLANTS if name in over) or "none of " + ", ".join(self.IMPLANTS)
+        self.fault(f"the strip at {where} is of no resistor kind, with {named} over its body")
+        return None
+
+    def chain(self, ordered):
+        """Walk from the A pin through the strips to the B pin. Returns the strips in their order along the chain
+        and whether the walk reached the B pin with every strip on it in series."""
+        start, finish = f"{self.device}_A", f"{self.device}_B"
+        starts, finishes = self.nets_named(start), self.nets_named(finish)
+        for pin, nets in ((start, starts), (finish, finishes)):
+            if not nets:
+                self.fault(f"no net carries the {pin} label")
+            elif len(nets) > 1:
+                self.fault(f"the {pin} label lies on {len(nets)} separate nets")
+        if len(starts) != 1 or len(finishes) != 1:
+            return [], False
+        [net], [end] = starts, finishes
+        if net == end:
+            self.fault(f"{start} and {finish} are one net")
+            return [], False
+
+        chain = []
+        while True:
+            following = [strip for strip in ordered if strip not in chain and net in strip.ends]
+            if net in self.vss:
+                self.fault(f"the chain of {self.device} runs onto VSS at {self.describe(net, ordered)}")
+            elif net == end and following:
+                self.fault(f"{finish} also joins {_numbers(following)} beside the end of the chain")
+            elif net == end:
+                self.report.chain = f"{len(chain)} strip{'s' if len(chain) > 1 else ''} in series from {start} " \
+                                    f"to {finish}"
+                return chain, True
+            elif not following:
+                self.fault(f"the chain of {self.device} stops at {self.describe(net, ordered)} and does not reach "
+                           f"{finish}")
+            elif len(following) > 1:
+                self.fault(f"the chain of {self.device} branches at {self.describe(net, ordered)} into "
+                           f"{_numbers(following)}")
+            else:
+                strip = following[0]
+                chain.append(strip)
+                if None in strip.ends:
+                    self.fault(f"the chain of {self.device} stops at strip {strip.number}, which has one head only")
+                elif strip.ends[0] == strip.ends[1]:
+                    self.fault(f"strip {strip.number} of the chain of {self.device} has both ends on one net")
+                else:
+                    net = strip.ends[1] if strip.ends[0] == net else strip.ends[0]
+                    continue
+            self.report.chain = f"broken after {len(chain)} strip{'' if len(chain) == 1 else 's'} from {start}"
+            return chain, False
+
+    def dummies(self, ordered, chain):
+        """The outermost strip on each side is the dummy there, unless it is one of the resistor's own: a strip of
+        the chain, or a strip with no end on VSS that shares a net with the resistor's strips."""
+        own_nets = {net for strip in (chain or ordered[1:-1]) for net in strip.ends} - {None}
+        found = {}
+        for side, strip in zip(self.sides, (ordered[0], ordered[-1])):
+            on_vss = [end in self.vss for end in strip.ends]
+            if strip in chain or (not any(on_vss) and own_nets & set(strip.ends)):
+                self.fault(f"no dummy strip on the {side} of {self.device}")
+                continue
+            found[side] = strip
+            off = on_vss.count(False)
+            if off:
+                self.fault(f"the dummy on the {side} has {'an end' if off == 1 else 'both ends'} off VSS")
+        return found
+
+    def compare(self, own, dummies):
+        """The resistor's strips among themselves, and each dummy against its nearest strip of the resistor."""
+        sizes = sorted({strip.outline for strip in own})
+        if len(sizes) > 1:
+            shown = [str(StripSize(width * self.um, length * self.um)) for width, length in sizes]
+            self.fault(f"the strips of {self.device} differ in size: {', '.join(shown[:-1])} and {shown[-1]}")
+        kinds = sorted({strip.kind for strip in own if strip.kind})
+        if len(kinds) > 1:
+            self.fault(f"the strips of {self.device} differ in kind: {', '.join(kinds[:-1])} and {kinds[-1]}")
+
+        for side, dummy in dummies.items():
+            neighbour = min(own, key=lambda strip: abs(strip.position - dummy.position))
+            if dummy.outline != neighbour.outline:
+                reference = (f"the strips of {self.device} at" if len(sizes) == 1 else
+                             f"its neighbour, strip {neighbour.number} of {self.device}, at")
+                self.fault(f"the dummy on the {side} is {dummy.size(self.um)}, unlike {reference} "
+                           f"{neighbour.size(self.um)}")
+            if dummy.kind and neighbour.kind and dummy.kind != neighbour.kind:
+                reference = (f"the strips of {self.device}, which are" if len(kinds) == 1 else
+                             f"its neighbour, strip {neighbour.number} of {self.device}, which is")
+                self.fault(f"the dummy on the {side} is {dummy.kind}, unlike {reference} {neighbour.kind}")
+
+    def strays(self, ordered, chain, dummies):
+        """Strips that are neither in the chain nor a dummy, once the chain is complete."""
+        low = min(strip.position for strip in chain)
+        high = max(strip.position for strip in chain)
+        for strip in ordered:
+            if strip in chain or strip in dummies.values():
+                continue
+            if strip.position < low or strip.position > high:
+                side = self.sides[0] if strip.position < low else self.sides[1]
+                self.fault(f"strip {strip.number} is a second strip outside the chain on the {side} of "
+                           f"{self.device}, where one dummy belongs")
+            else:
+                self.fault(f"strip {strip.number} stands among the strips of {self.device} but is no part of its "
+                           f"chain")
+
+
 def load(path):
     """Read a GDS file, refusing one that is missing, empty or unreadable."""
     path = pathlib.Path(path)
@@ -341,28 +694,34 @@ def load(path):
     return layout
 
 
-def check(path, arrays=None, cells=None):
-    """Check the mirror arrays in a GDS file and return one report for each.
+def check(path, arrays=None, resistors=None, cells=None):
+    """Check the mirror arrays and the resistor regions in a GDS file and return one report for each.
 
-    arrays maps an array cell's name to its kind and device names (by default the sensors' arrays). cells
-    names the arrays that must be there; by default every known array in the file is checked, and a file
-    without any fails.
+    arrays maps an array cell's name to its kind and device names, and resistors maps a resistor region's name to
+    its resistor (by default the sensors' drawn arrays and resistor regions). cells names those that must be
+    there; by default every known one in the file is checked, and a file without any fails.
     """
     if arrays is None:
         arrays = {name: (kind, devices) for name, (_, kind, devices) in ARRAYS.items()}
+    if resistors is None:
+        resistors = {name: devices[0] for name, (_, kind, devices) in REGIONS.items() if kind == "resistor"}
+    known = [*arrays, *resistors]
     layout = load(path)
-    present = [name for name in arrays if layout.has_cell(name)]
+    present = [name for name in known if layout.has_cell(name)]
     if cells:
         for name in cells:
-            if name not in arrays:
-                raise CheckError(f"{name} is no mirror array; the arrays are {', '.join(arrays)}")
+            if name not in known:
+                raise CheckError(f"{name} is no mirror array or resistor region; they are {', '.join(known)}")
             if not layout.has_cell(name):
                 raise CheckError(f"{path}: no cell {name}")
         present = list(cells)
     if not present:
-        raise CheckError(f"{path}: holds none of the mirror arrays {', '.join(arrays)}")
+        raise CheckError(f"{path}: holds none of the mirror arrays or resistor regions {', '.join(known)}")
     reports = []
     for name in present:
-        kind, devices = arrays[name]
-        reports.append(ArrayCheck(layout, layout.cell(name), kind, devices).run())
+        if name in arrays:
+            kind, devices = arrays[name]
+            reports.append(ArrayCheck(layout, layout.cell(name), kind, devices).run())
+        else:
+            reports.append(ResistorCheck(layout, layout.cell(name), resistors[name]).run())
     return reports

@@ -10,9 +10,13 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.label": (10, 25),
+    "nSD": (7, 0),
     "pSD": (14, 0),
+    "RES": (24, 0),
+    "SalBlock": (28, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "PolyRes": (128, 0),
 }
 
 # SG13G2 layout rules, in um (um2 for areas), named as in the kit's layout rule manual

@@ -8,7 +8,7 @@ DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
 REGIONS := wp_r1 wp_r4 wp_startup
 # The regions that are drawn so far
-DRAWN := $(ARRAYS)
+DRAWN := $(ARRAYS) wp_r1 wp_r4
 NETLISTS := $(ARRAYS) $(REGIONS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from lazslope import cli, design, netlist
@@ -10,6 +11,7 @@ from lazslope.layout import check
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases" / "check"))
 import arrays  # noqa: E402
+import resistors  # noqa: E402
 
 CASE = {"case": ("nmos", ("A", "B"))}
 PMOS_CASE = {"case": ("pmos", ("A", "B"))}
@@ -310,7 +312,7 @@ def test_a_cut_off_file_fails(tmp_path):
 def test_a_file_without_an_array_fails(tmp_path):
     path = tmp_path / "case.gds"
     arrays.write(path, name="other")
-    with pytest.raises(check.CheckError, match="holds none of the mirror arrays case"):
+    with pytest.raises(check.CheckError, match="holds none of the mirror arrays or resistor regions case, wp_r1"):
         check.check(path, arrays=CASE)
 
 
@@ -324,7 +326,7 @@ def test_a_named_array_missing_from_the_file_fails(tmp_path):
 def test_a_name_that_is_no_array_fails(tmp_path):
     path = tmp_path / "case.gds"
     arrays.write(path, name="wp_pmos_mirror")
-    with pytest.raises(check.CheckError, match="nokit_mirror is no mirror array"):
+    with pytest.raises(check.CheckError, match="nokit_mirror is no mirror array or resistor region"):
         check.check(path, cells=["nokit_mirror"])
 
 
@@ -445,3 +447,313 @@ def test_a_planted_fault_applies_and_is_caught(fault, says, tmp_path):
     [report] = check.check(copy / "gds" / "wp_nmos_mirror.gds")
     assert not report.passed
     assert any(says in line for line in report.faults), report.faults
+
+
+RESISTOR = {"case": "R"}
+STRIP = "0.500/10.000 um"
+
+
+def run_region(tmp_path, **case):
+    path = tmp_path / "region.gds"
+    resistors.write(path, **case)
+    [report] = check.check(path, arrays={}, resistors=RESISTOR)
+    return report
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd", "rsil"])
+def test_clean_region_passes(tmp_path, kind):
+    report = run_region(tmp_path, kind=kind)
+    assert report.passed, report.faults
+    assert [row.role for row in report.strips] == ["dummy", "R 1", "R 2", "R 3", "dummy"]
+    assert {row.kind for row in report.strips} == {kind}
+    assert {str(row.size) for row in report.strips} == {STRIP}
+    assert [row.position for row in report.strips] == pytest.approx([0.25, 2.25, 4.25, 6.25, 8.25], abs=1e-9)
+    assert [row.ends for row in report.dummies] == [("VSS", "VSS"), ("VSS", "VSS")]
+    assert report.chain == "3 strips in series from R_A to R_B"
+    assert report.lines()[-1] == "case: PASS"
+
+
+def test_a_region_of_strips_that_run_across_passes(tmp_path):
+    report = run_region(tmp_path, turn=True, strips=4)
+    assert report.passed, report.faults
+    assert not report.vertical
+    assert report.chain == "4 strips in series from R_A to R_B"
+    assert "y um" in report.lines()[1]
+
+
+@pytest.mark.parametrize("kept, turn, side", [
+    (("right",), False, "left"),
+    (("left",), False, "right"),
+    (("right",), True, "bottom"),
+    (("left",), True, "top"),
+])
+def test_a_missing_dummy_fails(tmp_path, kept, turn, side):
+    report = run_region(tmp_path, dummies=kept, turn=turn)
+    assert report.faults == [f"no dummy strip on the {side} of R"]
+    assert report.lines()[-1] == "case: FAIL"
+
+
+def test_a_region_without_dummies_fails(tmp_path):
+    report = run_region(tmp_path, dummies=())
+    assert report.faults == ["no dummy strip on the left of R", "no dummy strip on the right of R"]
+
+
+@pytest.mark.parametrize("side, length", [("left", 10.001), ("left", 9.999), ("right", 5.0), ("right", 20.0)])
+def test_a_dummy_of_another_length_fails(tmp_path, side, length):
+    report = run_region(tmp_path, dummy={side: {"length": length}})
+    assert report.faults == [f"the dummy on the {side} is 0.500/{length:.3f} um, unlike the strips of R at {STRIP}"]
+
+
+@pytest.mark.parametrize("side, width", [("left", 0.501), ("left", 0.45), ("right", 1.0)])
+def test_a_dummy_of_another_width_fails(tmp_path, side, width):
+    report = run_region(tmp_path, dummy={side: {"width": width}})
+    assert report.faults == [f"the dummy on the {side} is {width:.3f}/10.000 um, unlike the strips of R at {STRIP}"]
+
+
+@pytest.mark.parametrize("kind, other", [("rppd", "rhigh"), ("rhigh", "rppd"), ("rppd", "rsil")])
+def test_a_dummy_of_another_kind_fails(tmp_path, kind, other):
+    report = run_region(tmp_path, kind=kind, dummy={"right": {"kind": other}})
+    assert report.faults == [f"the dummy on the right is {other}, unlike the strips of R, which are {kind}"]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("end", ["lower", "upper"])
+def test_a_dummy_with_an_end_off_vss_fails(tmp_path, side, end):
+    report = run_region(tmp_path, off_vss={side: end})
+    assert report.faults == [f"the dummy on the {side} has an end off VSS"]
+    [row] = [row for row in report.dummies if row.position == pytest.approx(0.25 if side == "left" else 8.25)]
+    assert row.ends == (("-", "VSS") if end == "lower" else ("VSS", "-"))
+
+
+def test_a_dummy_cut_off_vss_at_both_ends_fails(tmp_path):
+    path = tmp_path / "region.gds"
+    resistors.write(path, off_vss={"left": "upper"})
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("case")
+    metal1 = layout.find_layer(*resistors.METAL1)
+    stub = db.Region(resistors.box(0.02, -2.1, 0.48, -0.45))
+    kept = db.Region(top.shapes(metal1)) - stub
+    top.shapes(metal1).clear()
+    top.shapes(metal1).insert(kept)
+    layout.write(str(path))
+    [report] = check.check(path, arrays={}, resistors=RESISTOR)
+    assert report.faults == ["the dummy on the left has both ends off VSS"]
+
+
+@pytest.mark.parametrize("index, side, neighbour", [(0, "left", 2), (2, "right", 4)])
+def test_a_strip_of_another_length_is_caught_in_both_orders(tmp_path, index, side, neighbour):
+    # A dummy is compared with its nearest strip of the resistor, so the long strip's neighbour is reported
+    report = run_region(tmp_path, sizes={index: (0.5, 12.0)})
+    assert report.faults == [
+        "the strips of R differ in size: 0.500/10.000 um and 0.500/12.000 um",
+        f"the dummy on the {side} is {STRIP}, unlike its neighbour, strip {neighbour} of R, at 0.500/12.000 um"]
+
+
+def test_a_broken_chain_fails(tmp_path):
+    report = run_region(tmp_path, broken=0)
+    assert report.faults == ["the chain of R stops at the net of strip 2 and does not reach R_B"]
+    assert report.chain == "broken after 1 strip from R_A"
+
+
+@pytest.mark.parametrize("side, number", [("left", 2), ("right", 5)])
+def test_a_second_dummy_on_one_side_fails(tmp_path, side, number):
+    report = run_region(tmp_path, extra=side)
+    assert report.faults == [f"strip {number} is a second strip outside the chain on the {side} of R, where one "
+                             f"dummy belongs"]
+
+
+def test_a_region_without_the_resistors_pins_fails(tmp_path):
+    report = run_region(tmp_path, device="S")
+    assert report.faults == ["no net carries the R_A label", "no net carries the R_B label"]
+    assert report.chain == "not traced"
+
+
+def test_a_region_without_vss_fails(tmp_path):
+    path = tmp_path / "region.gds"
+    layout = resistors.write(path)
+    layout.clear_layer(layout.find_layer(*resistors.METAL2_LABEL))
+    top = layout.cell("case")
+    top.shapes(layout.find_layer(*resistors.METAL2_LABEL)).insert(db.Text("R_A", db.Trans(2250, -215)))
+    layout.write(str(path))
+    [report] = check.check(path, arrays={}, resistors=RESISTOR)
+    assert report.faults[0] == "no net carries the VSS label"
+    assert "the dummy on the left has both ends off VSS" in report.faults
+
+
+def test_a_label_on_no_metal_fails(tmp_path):
+    path = tmp_path / "region.gds"
+    layout = resistors.write(path)
+    top = layout.cell("case")
+    top.shapes(layout.find_layer(*resistors.METAL1_LABEL)).insert(db.Text("VSS", db.Trans(1250, 5000)))
+    layout.write(str(path))
+    [report] = check.check(path, arrays={}, resistors=RESISTOR)
+    assert report.faults == ["the label VSS at (1.250, 5.000) um lies on no Metal1"]
+
+
+def test_a_region_without_strips_fails(tmp_path):
+    report = run_region(tmp_path, strips=0, dummies=())
+    assert report.faults == ["no resistor strip (PolyRes) found in the region"]
+
+
+def test_a_cut_off_region_file_fails(tmp_path):
+    path = tmp_path / "wp_r4.gds"
+    resistors.write(path, name="wp_r4", device="R4")
+    path.write_bytes(path.read_bytes()[:400])
+    with pytest.raises(check.CheckError, match="not a readable GDS file"):
+        check.check(path)
+
+
+def test_a_named_region_missing_from_the_file_fails(tmp_path):
+    path = tmp_path / "wp_r1.gds"
+    resistors.write(path, name="wp_r1", device="R1")
+    with pytest.raises(check.CheckError, match="no cell wp_r4"):
+        check.check(path, cells=["wp_r4"])
+    assert cli.main(["check-layout", str(path), "--cell", "wp_r4"]) == 1
+
+
+def test_command_checks_arrays_and_regions(tmp_path, capsys):
+    mirror, region = tmp_path / "wp_pmos_mirror.gds", tmp_path / "wp_r4.gds"
+    rows = (("dummy", "M3", "M4", "dummy"), ("dummy", "M4", "M3", "dummy"))
+    arrays.write(mirror, name="wp_pmos_mirror", kind="pmos", rows=rows)
+    resistors.write(region, name="wp_r4", device="R4", strips=11)
+    assert cli.main(["check-layout", str(mirror), str(region)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "wp_pmos_mirror: PASS" in out and "wp_r4: PASS" in out
+    assert "  chain           11 strips in series from R4_A to R4_B" in out
+
+
+def test_command_fails_on_a_region_without_a_dummy(tmp_path, capsys):
+    path = tmp_path / "wp_r4.gds"
+    resistors.write(path, name="wp_r4", device="R4", dummies=("left",))
+    assert cli.main(["check-layout", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "  fault           no dummy strip on the right of R4" in captured.out.splitlines()
+    assert captured.out.splitlines()[-1] == "wp_r4: FAIL"
+    assert "layout check failed for wp_r4 (no dummy strip on the right of R4)" in captured.err
+
+
+REGION_CELLS = ("wp_r1", "wp_r4")
+
+
+@pytest.fixture(scope="module")
+def regions(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("regions")
+    for cell in REGION_CELLS:
+        drawing = subprocess.run([sys.executable, "-m", "lazslope", "layout", cell, "--out", str(folder)],
+                                 cwd=cli.ROOT, capture_output=True, text=True)
+        assert drawing.returncode == 0, drawing.stdout + drawing.stderr
+    return folder
+
+
+def committed_strips(cell):
+    """Model, width and length in um of each strip of a region's committed netlist, and which are dummies."""
+    strips = []
+    for words in (line.split() for line in (pathlib.Path(cli.ROOT) / "cells" / f"{cell}.spice").read_text()
+                  .splitlines() if line.startswith("X")):
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        strips.append(("_DUMMY_" in words[0], words[4], float(size["w"].rstrip("u")), float(size["l"].rstrip("u"))))
+    return strips
+
+
+@pytest.mark.parametrize("cell", REGION_CELLS)
+def test_the_drawn_region_passes_and_agrees_with_its_netlist(regions, cell):
+    [report] = check.check(regions / f"{cell}.gds")
+    assert report.passed, report.faults
+    strips = committed_strips(cell)
+    own = [strip for strip in strips if not strip[0]]
+    assert report.chain == f"{len(own)} strips in series from {report.device}_A to {report.device}_B"
+    assert [row.role for row in report.strips] == ["dummy", *(f"{report.device} {index}"
+                                                              for index in range(1, len(own) + 1)), "dummy"]
+    drawn = sorted((row.role == "dummy", row.kind, round(row.size.width, 3), round(row.size.length, 3))
+                   for row in report.strips)
+    assert drawn == sorted(strips)
+
+
+def test_command_passes_on_every_drawn_cell(drawn, regions, capsys):
+    gds = [str(drawn / f"{cell}.gds") for cell in ("wp_nmos_mirror", "wp_pmos_mirror")]
+    gds += [str(regions / f"{cell}.gds") for cell in REGION_CELLS]
+    assert cli.main(["check-layout", *gds]) == 0
+    out = capsys.readouterr().out.splitlines()
+    for cell in ("wp_nmos_mirror", "wp_pmos_mirror", *REGION_CELLS):
+        assert f"{cell}: PASS" in out
+
+
+def outer_strip(top, side):
+    placed = sorted(top.each_inst(), key=lambda instance: instance.bbox().center().x)
+    return placed[0 if side == "left" else -1]
+
+
+def pads(layout, instance):
+    """The Metal1 pads of a placed strip, lower one first."""
+    metal = db.Region(instance.cell.begin_shapes_rec(layout.find_layer(*resistors.METAL1)))
+    return sorted((polygon.bbox() for polygon in metal.transformed(instance.trans).merged().each()),
+                  key=lambda pad: pad.bottom)
+
+
+def remove_dummy(side):
+    def change(layout, top):
+        outer_strip(top, side).delete()
+    return change
+
+
+def shorten_dummy(side):
+    """The dummy loses half its length from the middle of its body, and its upper head is wired back to the
+    VSS strap that it left."""
+    def change(layout, top):
+        instance = outer_strip(top, side)
+        source = instance.cell
+        short = layout.create_cell(f"{source.name}_short")
+        body = db.Region(source.begin_shapes_rec(layout.find_layer(*resistors.POLYRES))).bbox()
+        middle, cut = body.center().y, body.height() // 2
+        for layer in layout.layer_indexes():
+            for shape in source.shapes(layer).each():
+                if shape.is_text():
+                    short.shapes(layer).insert(shape.text)
+                    continue
+                assert shape.is_box() or shape.polygon.is_box()
+                area = shape.bbox()
+                if area.bottom >= middle:
+                    area = area.moved(0, -cut)
+                elif area.top > middle:
+                    area = db.Box(area.left, area.bottom, area.right, area.top - cut)
+                short.shapes(layer).insert(area)
+        old = pads(layout, instance)[1]
+        instance.cell_index = short.cell_index()
+        new = pads(layout, instance)[1]
+        top.shapes(layout.find_layer(*resistors.METAL1)).insert(db.Box(new.left, new.bottom, new.right, old.top))
+    return change
+
+
+def cut_dummy_off_vss(side):
+    """The Metal1 strap from the ring to the dummy's upper head is cut beside the head."""
+    def change(layout, top):
+        pad = pads(layout, outer_strip(top, side))[1]
+        gap = (db.Box(pad.left - 300, pad.bottom - 100, pad.left - 100, pad.top + 100) if side == "left" else
+               db.Box(pad.right + 100, pad.bottom - 100, pad.right + 300, pad.top + 100))
+        metal1 = top.shapes(layout.find_layer(*resistors.METAL1))
+        kept = db.Region(metal1) - db.Region(gap)
+        metal1.clear()
+        metal1.insert(kept)
+    return change
+
+
+@pytest.mark.parametrize("cell", REGION_CELLS)
+@pytest.mark.parametrize("change, expected", [
+    (remove_dummy("left"), "no dummy strip on the left of {device}"),
+    (remove_dummy("right"), "no dummy strip on the right of {device}"),
+    (shorten_dummy("right"), "the dummy on the right is 0.500/{half:.3f} um, unlike the strips of {device} at "
+                             "0.500/{length:.3f} um"),
+    (cut_dummy_off_vss("left"), "the dummy on the left has an end off VSS"),
+    (cut_dummy_off_vss("right"), "the dummy on the right has an end off VSS"),
+], ids=["no left dummy", "no right dummy", "short right dummy", "left dummy off VSS", "right dummy off VSS"])
+def test_a_changed_copy_of_the_drawn_region_fails(regions, tmp_path, cell, change, expected):
+    layout = db.Layout()
+    layout.read(str(regions / f"{cell}.gds"))
+    change(layout, layout.cell(cell))
+    path = tmp_path / f"{cell}.gds"
+    layout.write(str(path))
+    [report] = check.check(path)
+    device = report.device
+    [length] = {strip[3] for strip in committed_strips(cell)}
+    assert report.faults == [expected.format(device=device, length=length, half=length / 2)]

@@ -1,8 +1,8 @@
 import klayout.db as db
 
 # Kit layers that the cases draw
-GATPOLY, CONT, METAL1, METAL1_LABEL, VIA1, METAL2, METAL2_LABEL = (5, 0), (6, 0), (8, 0), (8, 25), (19, 0), (10, 0), \
-    (10, 25)
+GATPOLY, CONT, METAL1, METAL1_LABEL = (5, 0), (6, 0), (8, 0), (8, 25)
+VIA1, METAL2, METAL2_LABEL = (19, 0), (10, 0), (10, 25)
 NSD, PSD, RES, SALBLOCK, POLYRES = (7, 0), (14, 0), (24, 0), (28, 0), (128, 0)
 
 # Implants over a strip of each kind, as the kit's PCells draw them
@@ -57,7 +57,7 @@ def write(path, name="case", device="R", kind="rppd", strips=3, width=WIDTH, len
     right = [spare("right")] * (("right" in dummies) + (extra == "right"))
     own = [("own", kind, *sizes.get(index, (width, length))) for index in range(strips)]
     row = left + own + right
-    tallest = max(strip[3] for strip in row)
+    tallest = max((strip[3] for strip in row), default=length)
     lower_rail = -RAIL_GAP - RAIL_WIDTH / 2
     upper_rail = tallest + RAIL_GAP + RAIL_WIDTH / 2
 
@@ -84,7 +84,8 @@ def write(path, name="case", device="R", kind="rppd", strips=3, width=WIDTH, len
     for y in (lower_rail, upper_rail):
         metal2.insert(box(span[0], y - RAIL_WIDTH / 2, span[1], y + RAIL_WIDTH / 2))
     for x in span:
-        metal2.insert(box(x - RAIL_WIDTH / 2, lower_rail - RAIL_WIDTH / 2, x + RAIL_WIDTH / 2, upper_rail + RAIL_WIDTH / 2))
+        metal2.insert(box(x - RAIL_WIDTH / 2, lower_rail - RAIL_WIDTH / 2, x + RAIL_WIDTH / 2,
+                          upper_rail + RAIL_WIDTH / 2))
     top.shapes(layers[METAL2_LABEL]).insert(db.Text("VSS", db.Trans(nm(span[0]), nm(lower_rail))))
     sides = ["left"] * len(left) + [None] * len(own) + ["right"] * len(right)
     for (role, *_), side, (x, strip_width, lower, upper) in zip(row, sides, pads):

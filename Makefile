@@ -9,6 +9,8 @@ ARRAYS := wp_nmos_mirror wp_pmos_mirror
 REGIONS := wp_r1 wp_r4 wp_startup
 # The regions that are drawn so far
 DRAWN := $(ARRAYS) wp_r1 wp_r4
+# The cells that the layout check reads: the arrays and the resistor regions
+CHECKED := $(ARRAYS) wp_r1 wp_r4
 NETLISTS := $(ARRAYS) $(REGIONS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
@@ -53,7 +55,7 @@ cells: $(VENV)/ready
 	$(LAZSLOPE) benches widlar_peaking --out benches/widlar_peaking
 
 check-layout: layouts
-	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
+	$(LAZSLOPE) check-layout $(CHECKED:%=build/gds/%.gds)
 
 # Rewrite the committed coefficients after a change of the fit or of the kit
 fit: $(VENV)/ready

@@ -27,7 +27,10 @@ doc/device_data.rst describes the fit and its results.
 The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) are drawn by our own generator, each
 device from its own unit. A layout check of our own reads the drawn arrays back from GDS and confirms that every
 device is common-centroid, that each row ends in dummies and that each array is closed by its guard ring.
-doc/mirror_arrays.rst describes the arrays and the check. The sensor's top cell has a schematic but no layout yet.
+doc/mirror_arrays.rst describes the arrays and the check. The same check reads the resistor regions wp_r1 and
+wp_r4 and confirms that each resistor's strips run in series between its pins, with one dummy strip of the same
+size and kind on each side and both of its ends on VSS, as the document Resistor check describes. The sensor's top
+cell has a schematic but no layout yet.
 
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
@@ -41,7 +44,7 @@ library of our own, and `make bench` times it against ngspice. doc/performance.r
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of the arrays and resistor regions, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
 `make size` sizes the Widlar-peaking sensor again and rewrites designs/widlar_peaking.toml, which takes about half
@@ -49,16 +52,18 @@ a minute on eight cores once the tables of its search space exist (it builds tho
 `make cells` rewrites the committed netlists in cells/ and the benches in benches/ after a change to a design, to
 the netlist writer or to a template. `make fresh-design` sizes the sensor into build/designs/, where sign-off
 compares it with the committed design, because `make` itself never rewrites designs/.
-`make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
-after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
-`make fit-report` rewrites the tables and plots of doc/device_data.rst. `make library` builds the loop
-predictor's table reader into build/lib/, and `make bench` times the loop predictor against ngspice on one core,
-which takes several minutes and is no test. The package also has a command line of its own:
+`make check-layout` draws both arrays and the resistor regions wp_r1 and wp_r4 and runs the layout check on
+them. `make fit` rewrites data/tc/sg13g2.toml after a change to the fit or to the kit, `make tables` builds the
+device tables into build/tables/, and `make fit-report` rewrites the tables and plots of doc/device_data.rst.
+`make library` builds the loop predictor's table reader into build/lib/, and `make bench` times the loop
+predictor against ngspice on one core, which takes several minutes and is no test. The package also has a
+command line of its own:
 
     lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
     lazslope benches widlar_peaking                        # benches/widlar_peaking/*.sp
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
+    lazslope check-layout build/gds/wp_r4.gds              # dummy strips and the series chain
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
     lazslope size widlar_peaking                           # designs/widlar_peaking.toml and build/sizing/
@@ -67,8 +72,8 @@ which takes several minutes and is no test. The package also has a command line 
     lazslope predict --design designs/widlar_peaking.toml  # the predict bench, with sign-off's SIGNOFF_ variables
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
-holds none of the mirror arrays, fails too. The sweep prints the schematic figures of each corner and the worst
-corner of each figure, and exits with 1 when any corner's sweep failed in ngspice.
+holds none of the mirror arrays and resistor regions, fails too. The sweep prints the schematic figures of each
+corner and the worst corner of each figure, and exits with 1 when any corner's sweep failed in ngspice.
 
 ## Tools
 

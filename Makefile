@@ -20,9 +20,9 @@ COEFFICIENTS := data/tc/sg13g2.toml
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists benches cells layouts check-layout fit check-fit fit-report tables library size fresh-design signoff test bench clean
+.PHONY: all netlists benches cells layouts check-layout check-resistance fit check-fit fit-report tables library size fresh-design signoff test bench clean
 
-all: check-layout check-fit tables signoff
+all: check-layout check-resistance check-fit tables signoff
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -54,6 +54,10 @@ cells: $(VENV)/ready
 
 check-layout: layouts
 	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
+
+# Each resistor region as signoff extracts it, against the design's resistance from the device data
+check-resistance: layouts
+	$(LAZSLOPE) check-resistance
 
 # Rewrite the committed coefficients after a change of the fit or of the kit
 fit: $(VENV)/ready

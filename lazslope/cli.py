@@ -8,7 +8,7 @@ import tempfile
 
 from . import bench
 from . import design as designs
-from . import fit, netlist, prediction, schematic, sizing
+from . import fit, netlist, prediction, resistance, schematic, sizing
 from .fit import kit as kits
 from .fit import report, tables
 from .layout import check
@@ -79,6 +79,19 @@ def run_check_layout(arguments):
     if failed:
         raise check.CheckError(f"the layout check failed for {', '.join(failed)}")
     step("layout check passed")
+
+
+def run_check_resistance(arguments):
+    cells = arguments.cell or list(resistance.CELLS)
+    sources = {design_of(cell) for cell in cells}
+    if len(sources) != 1:
+        raise designs.DesignError(f"the regions {', '.join(cells)} belong to more than one design")
+    step(f"extracting {', '.join(cells)} with signoff")
+    resistance.extract(cells)
+    results = resistance.measure(sources.pop(), cells)
+    print("\n".join(resistance.table(results)), flush=True)
+    resistance.judge(results)
+    step(f"resistance check passed, every region within {resistance.LIMIT_PCT:g} % of its design")
 
 
 def run_tables(arguments):
@@ -231,6 +244,12 @@ def main(argv=None):
     command.add_argument("--cell", action="append", help="an array that must be in the file (default: every "
                                                          "array found, at least one)")
     command.set_defaults(run=run_check_layout)
+
+    command = commands.add_parser("check-resistance", help="extract each resistor region with signoff, simulate "
+                                                          "1 V across it and compare its resistance with the design's")
+    command.add_argument("--cell", action="append", choices=resistance.CELLS,
+                         help="a resistor region (default: every one)")
+    command.set_defaults(run=run_check_resistance)
 
     command = commands.add_parser("tables", help="simulate the drain and bulk current tables of the designs' unit "
                                                 "transistors at every MOS corner")

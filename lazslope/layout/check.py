@@ -474,6 +474,7 @@ class ResistorCheck:
         if not self.vss:
             self.fault("no net carries the VSS label")
 
+        # The chain first, since a strip of the chain is no dummy
         chain, complete = self.chain(ordered)
         dummies = self.dummies(ordered, chain)
         own = chain or [strip for strip in ordered if strip not in dummies.values()]
@@ -484,6 +485,7 @@ class ResistorCheck:
         if complete:
             self.strays(ordered, chain, dummies)
 
+        # Report rows
         for strip in ordered:
             role = ("dummy" if strip in dummies.values() else
                     f"{self.device} {chain.index(strip) + 1}" if strip in chain else "-")

@@ -62,8 +62,8 @@ For each region the check prints:
 
 The check fails a region when
 
-- no PolyRes is found, a body is not a rectangle, a strip lacks a head at an end or has two heads at one end, or the strips do
-  not all run the same way,
+- no PolyRes is found, a body is not a rectangle, a strip lacks a head at an end or has two heads at one end,
+  or the strips do not all run the same way,
 - a layer covers only part of a body, or a body is of none of the three kinds,
 - a label lies on no metal of its layer, or no net carries VSS, R4_A or R4_B, or a pin label lies on two nets,
 - the chain branches, stops before R4_B, reaches VSS, passes a strip with both ends on one net, or R4_B joins

@@ -7,8 +7,8 @@ LAZSLOPE := $(BIN)/python -m lazslope
 DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
 REGIONS := wp_r1 wp_r4 wp_startup
-# The regions that are drawn so far
-DRAWN := $(ARRAYS) wp_startup
+# The cells that the layout check reads: the arrays and the resistor regions
+CHECKED := $(ARRAYS) wp_r1 wp_r4
 NETLISTS := $(ARRAYS) $(REGIONS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)
@@ -20,9 +20,9 @@ COEFFICIENTS := data/tc/sg13g2.toml
 LIBRARY := build/lib/liblazslope_interpolate.so
 CFLAGS := -O3 -fPIC -shared -ffp-contract=off -Wall -Wextra -Werror
 
-.PHONY: all netlists benches cells layouts check-layout fit check-fit fit-report tables library size fresh-design signoff test bench clean
+.PHONY: all netlists benches cells layouts check-layout check-resistance fit check-fit fit-report tables library size fresh-design signoff test bench clean
 
-all: check-layout check-fit tables signoff
+all: check-layout check-resistance check-fit tables signoff
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,7 +45,7 @@ build/benches/%/done: $(TEMPLATES) $(SOURCES) $(VENV)/ready
 
 benches: build/benches/widlar_peaking/done
 
-layouts: $(DRAWN:%=build/gds/%.gds)
+layouts: $(ARRAYS:%=build/gds/%.gds) $(REGIONS:%=build/gds/%.gds)
 
 # Rewrite the committed netlists and benches after a change of the design, the writer or a template
 cells: $(VENV)/ready
@@ -53,7 +53,11 @@ cells: $(VENV)/ready
 	$(LAZSLOPE) benches widlar_peaking --out benches/widlar_peaking
 
 check-layout: layouts
-	$(LAZSLOPE) check-layout $(ARRAYS:%=build/gds/%.gds)
+	$(LAZSLOPE) check-layout $(CHECKED:%=build/gds/%.gds)
+
+# Each resistor region as signoff extracts it, against the design's resistance from the device data
+check-resistance: layouts
+	$(LAZSLOPE) check-resistance
 
 # Rewrite the committed coefficients after a change of the fit or of the kit
 fit: $(VENV)/ready

@@ -340,29 +340,51 @@ Area
 ----
 
 The area is an estimate from the units, the strips with their spacing and heads, the start-up's units and the
-overheads of the array generator (end dummies, tracks, guard ring and well), the same that the area budget of the
+overheads of the generators (end dummies, tracks, guard rings and wells), the same that the area budget of the
 search uses. The two arrays of this design, drawn by ``lazslope layout`` at commit 5735050, have bounding boxes of
-4284 µm² and 2876 µm², which the estimate exceeds by 8 % and 4 %. tests/test_sizing_checks.py holds the estimate
-between the drawing and 10 % above it. The sensor's top cell is not laid out yet, so its routing is not in the
-figure.
+4284 µm² and 2876 µm², which the estimate exceeds by 8 % and 4 %. The sensor's top cell is not laid out yet, so
+its routing is not in the figure.
+
+The resistor and start-up regions were first estimated without their guard rings, and the start-up as each unit
+on its own. Against the regions drawn at commit 5abf312, that estimate gave R1 33 % less than its drawing and
+the start-up 15 % more, so both estimates were taken again from the drawn geometry. A resistor region is now its
+strips at the drawn pitch with a dummy on each side, the PCell's blocking layers round them and the p+ ring. The
+start-up is its NMOS row and the pull-up's folded strings side by side, each with the overheads of its block as
+drawn. The new estimates equal the three drawings. The committed design stays the sizing's choice, because it is
+still the only candidate inside every budget, and a fresh sizing with the new estimates writes the same file.
+tests/test_sizing_checks.py holds every estimate between its drawing and 10 % above it.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - area (µm²)
+     - estimate before (µm²)
+     - drawn (µm²)
+     - estimate now (µm²)
    * - NMOS array wp_nmos_mirror (M5, M6, M1, M2)
+     - 4642
+     - 4284
      - 4642
    * - PMOS array wp_pmos_mirror (M3, M4)
      - 2979
-   * - R1
+     - 2876
+     - 2979
+   * - R1, region wp_r1
      - 200
-   * - R4
+     - 299
+     - 299
+   * - R4, region wp_r4
      - 670
-   * - start-up (MS1, MS2, MS3)
+     - 698
+     - 698
+   * - start-up (MS1, MS2, MS3), region wp_startup
      - 859
+     - 747
+     - 747
    * - total
      - 9351
+     - 8904
+     - 9366
 
 The search
 ----------

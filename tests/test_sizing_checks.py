@@ -72,6 +72,28 @@ def test_the_area_estimate_of_an_array_against_its_drawing(array, tmp_path):
     assert drawn <= estimate <= drawn * (1 + AREA)
 
 
+@pytest.mark.parametrize("region", ["wp_r1", "wp_r4", "wp_startup"])
+def test_the_area_estimate_of_a_region_against_its_drawing(region, tmp_path):
+    import klayout.db as db
+
+    from lazslope import cli
+
+    assert cli.main(["layout", region, "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{region}.gds"))
+    box = layout.top_cell().dbbox()
+    drawn = box.width() * box.height()
+    read = designs.read(DESIGN)
+    _, kind, names = designs.REGIONS[region]
+    if kind == "resistor":
+        estimate = area.resistor_area(read.resistors[names[0]])
+    else:
+        estimate = area.startup_area([read.devices[name] for name in names])
+
+    # The estimate is fitted to these drawings, so it may equal them to the rounding of the arithmetic
+    assert drawn * (1 - 1e-9) <= estimate <= drawn * (1 + AREA)
+
+
 def test_the_peaking_mirror_alone_gives_the_predictors_ratio(tmp_path):
     # M3 and M4 of their array with R4 between D and E, fed the loop predictor's I2 at tt and 27 C into E, and
     # M4's drain held at that state's node A

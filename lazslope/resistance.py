@@ -21,6 +21,9 @@ COEFFICIENTS = "data/tc/sg13g2.toml"
 KIT = "sg13g2"
 
 LIMIT_PCT = 1.0
+
+# A difference of exactly 1 % must not fail on the rounding of the float arithmetic
+ROUNDING_PCT = 1e-9
 VOLTAGE_V = 1.0
 MOS_CORNER = "tt"
 RESISTOR_CORNER = "typ"
@@ -47,7 +50,7 @@ class Result:
 
     @property
     def passed(self):
-        return abs(self.difference_pct) <= LIMIT_PCT
+        return abs(self.difference_pct) <= LIMIT_PCT + ROUNDING_PCT
 
 
 def resistor_of(design, cell):

@@ -41,7 +41,7 @@ library of our own, and `make bench` times it against ngspice. doc/performance.r
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of both arrays, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of both arrays, the resistance check of both resistor regions, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
 `make size` sizes the Widlar-peaking sensor again and rewrites designs/widlar_peaking.toml, which takes about half
@@ -49,16 +49,20 @@ a minute on eight cores once the tables of its search space exist (it builds tho
 `make cells` rewrites the committed netlists in cells/ and the benches in benches/ after a change to a design, to
 the netlist writer or to a template. `make fresh-design` sizes the sensor into build/designs/, where sign-off
 compares it with the committed design, because `make` itself never rewrites designs/.
-`make check-layout` draws both arrays and runs the layout check on them. `make fit` rewrites data/tc/sg13g2.toml
-after a change to the fit or to the kit, `make tables` builds the device tables into build/tables/, and
-`make fit-report` rewrites the tables and plots of doc/device_data.rst. `make library` builds the loop
-predictor's table reader into build/lib/, and `make bench` times the loop predictor against ngspice on one core,
-which takes several minutes and is no test. The package also has a command line of its own:
+`make check-layout` draws both arrays and runs the layout check on them. `make check-resistance` has signoff
+extract the resistor regions wp_r1 and wp_r4, simulates each alone with 1 V from end A to end B at tt, typ and
+27 C, and fails where its resistance lies more than 1 % from the design's, which comes from the committed
+coefficients. `make fit` rewrites data/tc/sg13g2.toml after a change to the fit or to the kit, `make tables` builds
+the device tables into build/tables/, and `make fit-report` rewrites the tables and plots of doc/device_data.rst.
+`make library` builds the loop predictor's table reader into build/lib/, and `make bench` times the loop predictor
+against ngspice on one core, which takes several minutes and is no test. The package also has a command line of its
+own:
 
     lazslope netlist wp_nmos_mirror                        # cells/wp_nmos_mirror.spice
     lazslope benches widlar_peaking                        # benches/widlar_peaking/*.sp
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
+    lazslope check-resistance --cell wp_r4                 # extracted against designed resistance
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz
     lazslope size widlar_peaking                           # designs/widlar_peaking.toml and build/sizing/

@@ -76,6 +76,12 @@ The transients of the startup bench use backward Euler with a truncation toleran
 The release starts with a time step of 1 ns, because at ff, 125 °C and 3.6 V, where the injector drives A hard,
 ngspice found no first time point with the step limit alone.
 
+Since the sensor is written as five regions, which changes the order of ngspice's equations, the run at
+ff_res_bcs, -40 °C and 2.7 V also stops with "timestep too small" at node A, 0.2 µs into the 1 µs ramp, at
+ngspice's default charge tolerance of 1e-14 C. ``signoff sim signoff/widlar_peaking.toml startup --schematic``
+showed that on the template of commit 59d4694 with its chgtol removed. The bench therefore sets chgtol to
+1e-15 C, and with it all 60 runs gave their figures in the spec check of commit 0892eb3.
+
 The schematic against the specification
 ---------------------------------------
 

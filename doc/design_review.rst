@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of lazslope was reviewed once before any design work (Design review of the architecture), and again
-after the architecture changed and after the loop predictor landed. This table carries every finding, R1 to R25,
+after the architecture changed and after the loop predictor landed. This table carries every finding, R1 to R30,
 into the project. For each finding it gives the failing case in short,
 the fix that the plan now holds, and the test or run that must cover it. A covering test or run that does not
 exist yet is marked *not built*.
@@ -208,6 +208,41 @@ exist yet is marked *not built*.
        read beyond the tables marks its point
      - INJECT solved from VDD/2 at ss_res_bcs and -40 °C, and a point past the tables' VSB beside one just
        inside it (built, tests/test_method_loop.py)
+   * - R26
+     - an n+ guard ring has no implant layer, so a ring sought as an implant shape is never found
+     - major (plan only)
+     - a ring is an Activ annulus classed by pSD and NWell as the kit's deck classes it
+     - the layout check's tests on both arrays (built, tests/test_layout_check.py); the start-up's closed n+ ring
+       (built, tests/test_startup_layout.py, and drc and lvs of wp_startup in signoff); the same check on the
+       top cell (not built, the top cell is not laid out)
+   * - R27
+     - a router held to width and spacing alone leaves Metal2 below M2.d and two nets' vias 0.12 µm apart
+     - major
+     - a pitch of at least 0.50 µm, the grid point beside another net's via blocked, jogs of two pitches or padded
+       to the minimum area, and the endcap, area and Via2 rules in rules.py
+     - a router test on both cases with the kit's deck, and DRC of the top cell (not built, covered when the top
+       cell is routed)
+   * - R28
+     - a cell signed off twice in one CI run, and a spread command run once per corner
+     - major (plan only for the first)
+     - .ci/run runs ``make test`` and then ``make`` once, and the spread bench sets no_corners
+     - .ci/run itself and the two-core time in doc/runtime.rst (built); the spread bench's entry (not built, the
+       spread bench is not built)
+   * - R29
+     - a flat schematic gives the router 51 nets, 30 of them uncontacted diffusion
+     - major
+     - wp_r1, wp_r4 and wp_startup are subcircuits of their own with their dummies, and the sensor instantiates
+       the five regions only
+     - a netlist test that every net of the sensor reaches two region ports and every region is placed once, and
+       that VOUT matches the flat netlist (built, tests/test_netlist.py); LVS of the three regions (built, signoff);
+       LVS of the top cell (not built, the top cell is not laid out)
+   * - R30
+     - LVS drops shorted dummies, so nothing checks the resistor dummies
+     - minor
+     - the layout check counts one dummy strip on each side of each resistor, of the resistor's width and length
+       with both ends on VSS
+     - layout check tests on copies of the drawn wp_r1 and wp_r4 with a dummy removed, shortened or cut off VSS
+       (built, tests/test_layout_check.py); ``make check-layout`` on both regions in CI (built)
 
 The spec rows named here are written in both configurations, and each fails until its bench exists. They
 stand in signoff/pending with that reason.

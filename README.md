@@ -9,8 +9,8 @@ falls or rises linearly with temperature.
 lazslope.sizing sizes the Widlar-peaking sensor. It fixes the units of every device and the resistor types from
 a search space, solves R1 and R4 for the slope and for dQ/dT = 0 at 42.5 °C with the loop predictor, draws them as
 strips, predicts every candidate at all fifteen corners and keeps the best one inside the sizing budgets. It
-writes designs/widlar_peaking.toml, which is committed. lazslope.netlist writes the sensor and its two mirror
-arrays from that file into cells/, and lazslope.schematic runs the sized schematic through ngspice at every
+writes designs/widlar_peaking.toml, which is committed. lazslope.netlist writes the sensor and its five regions
+from that file into cells/, and lazslope.schematic runs the sized schematic through ngspice at every
 corner. doc/sizing.rst gives the sized design and its figures.
 
 Each row of the sensor's specification is measured by a bench. The decks in benches/widlar_peaking/ are written
@@ -24,13 +24,15 @@ corner and writes them to data/tc/sg13g2.toml, which is committed. It also build
 currents of each unit transistor for the loop predictor, and measures the current ratio of a mirror alone.
 doc/device_data.rst describes the fit and its results.
 
-The arrays wp_nmos_mirror (M1, M5, M6, M2) and wp_pmos_mirror (M3, M4) are drawn by our own generator, each
-device from its own unit. A layout check of our own reads the drawn arrays back from GDS and confirms that every
-device is common-centroid, that each row ends in dummies and that each array is closed by its guard ring.
-doc/mirror_arrays.rst describes the arrays and the check. The same check reads the resistor regions wp_r1 and
-wp_r4 and confirms that each resistor's strips run in series between its pins, with one dummy strip of the same
-size and kind on each side and both of its ends on VSS, as the document Resistor check describes. The sensor's top
-cell has a schematic but no layout yet.
+The sensor is laid out as five regions, each a cell with its own schematic: the arrays wp_nmos_mirror (M1, M5, M6,
+M2) and wp_pmos_mirror (M3, M4), the resistors in wp_r1 and wp_r4, and the start-up in wp_startup. Our own
+generators draw them with the kit's PCells, and signoff checks each in DRC, LVS and extraction. The document
+Regions of the Widlar-peaking sensor describes them and how the sensor's nets join them. A layout check of our own
+reads the drawn arrays back from GDS and confirms that every device is common-centroid, that each row ends in
+dummies and that each array is closed by its guard ring, as Mirror arrays of the Widlar-peaking sensor describes.
+The same check reads the resistor regions and confirms that each resistor's strips run in series between its pins,
+with one dummy strip of the same size and kind on each side and both of its ends on VSS, as Resistor check
+describes. The sensor's top cell, which places the regions and routes them, is not drawn yet.
 
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop

@@ -27,6 +27,14 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4)
 # VGS = 2.4 V, which only the transient fallback had hidden, and at 1e-18 A a PMOS sweep prints a negative current.
 ABSTOL_A = 1e-16
 
+# ngspice prints the bulk current as the difference of two source currents of about the drain current ID, which
+# resolves it only to the spacing of doubles at ID, at most RESOLUTION * ID. A wide, short PMOS at -40 C leaks less
+# than that, and ngspice prints zero or a few spacings either side. A bulk current from zero down to
+# -SCATTER * RESOLUTION * ID is stored at RESOLUTION * ID, and one further below fails. A positive one is kept as
+# printed, so that no table that built before changes.
+RESOLUTION = 2.0 ** -52
+SCATTER = 8
+
 FORMAT = 3
 GENERATOR = "lazslope.fit.tables"
 AXES = ("vgs", "vds", "vsb", "temperature_c")
@@ -103,7 +111,7 @@ def deck(unit, corner, temperature_c, kit):
 
 def parse(output, unit, corner, temperature_c):
     """The drain and bulk currents of one run as two arrays (VGS, VDS, VSB). Every sweep must be printed once and
-    whole for each terminal."""
+    whole for each terminal, and a bulk current that the drain current's rounding hides is stored at the floor."""
     where = f"{describe(unit)} at {corner}, {temperature_c:g} C"
     expected = {(float(temperature_c), vsb, vds): (i, j) for j, vsb in enumerate(VSB) for i, vds in enumerate(VDS)}
     currents = {terminal: numpy.zeros((len(VGS), len(VDS), len(VSB))) for terminal in TERMINALS}
@@ -127,9 +135,11 @@ def parse(output, unit, corner, temperature_c):
             raise FitError(f"ngspice printed the {terminal} sweep at VSB = {key[1]:g} V, VDS = {key[2]:g} V twice "
                            f"for {where}")
         sweep = numpy.array(values[3:])
-        if not numpy.all(numpy.isfinite(sweep) & (sweep > 0)):
-            bad = sweep[~(numpy.isfinite(sweep) & (sweep > 0))][0]
-            raise FitError(f"ngspice printed a {terminal} current of {bad:g} A at VSB = {key[1]:g} V, "
+        valid = numpy.isfinite(sweep)
+        if terminal == "drain":
+            valid &= sweep > 0
+        if not numpy.all(valid):
+            raise FitError(f"ngspice printed a {terminal} current of {sweep[~valid][0]:g} A at VSB = {key[1]:g} V, "
                            f"VDS = {key[2]:g} V for {where}; a table holds positive currents only")
         found[terminal].add(key)
         currents[terminal][(slice(None), *expected[key])] = sweep
@@ -140,7 +150,22 @@ def parse(output, unit, corner, temperature_c):
         more = {1: "", 2: " and 1 more sweep"}.get(len(missing), f" and {len(missing) - 1} more sweeps")
         raise FitError(f"ngspice printed no value for {where} at VSB = {vsb:g} V, VDS = {vds:g} V of the "
                        f"{terminal} current{more}")
-    return currents["drain"], currents["bulk"]
+    return currents["drain"], _floor(currents["drain"], currents["bulk"], where)
+
+
+def _floor(currents, bulk_currents, where):
+    """The bulk currents with those from zero down to -SCATTER * RESOLUTION * ID raised to RESOLUTION * ID. Fails on
+    a bulk current further below zero."""
+    spacing = RESOLUTION * currents
+    low = bulk_currents < -SCATTER * spacing
+    if numpy.any(low):
+        index = tuple(int(place[0]) for place in numpy.nonzero(low))
+        vgs, vds, vsb = VGS[index[0]], VDS[index[1]], VSB[index[2]]
+        raise FitError(f"ngspice printed a bulk current of {bulk_currents[index]:g} A at VSB = {vsb:g} V, "
+                       f"VDS = {vds:g} V, VGS = {vgs:g} V for {where}, below the {-SCATTER * spacing[index]:.3g} A "
+                       f"that the rounding of its drain current of {currents[index]:g} A explains; a table holds "
+                       f"positive currents only")
+    return numpy.where(bulk_currents > 0, bulk_currents, spacing)
 
 
 def _write(path, arrays):

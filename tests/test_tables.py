@@ -19,6 +19,8 @@ PMOS = ("sg13_hv_pmos", 2.0, 5.0, 1, 1)
 STRING = ("sg13_hv_pmos", 0.3, 10.0, 1, 12)
 PULLUP = ("sg13_hv_pmos", 0.3, 10.0, 1, 1)
 PROVISIONAL = "tests/cases/method/provisional_widlar_peaking.toml"
+BELOW_ROUNDING = "tests/cases/tables/bulk_below_rounding.toml"
+WIDEST = "tests/cases/tables/widest_shortest_pmos.toml"
 
 # A few temperatures keep the builds to seconds. Each temperature is a run of its own, so the values are those of a
 # full table.
@@ -445,6 +447,81 @@ def numbers(values):
     return [f"{value:g}" for value in values]
 
 
+# The lowest bulk current that the rounding of the drain current explains, as a fraction of the drain current
+LIMIT = tables.SCATTER * tables.RESOLUTION
+
+
+def test_a_bulk_current_that_the_rounding_hides_is_stored_at_the_floor():
+    # Zero, negative zero and just inside the limit go to the floor, a positive current under the floor stays
+    drains = [float(word) for word in sweep(40, 0, 0.15).split()[4:]]
+    printed = numbers([0.0, -0.0, -0.99 * LIMIT * drains[2], 0.01 * tables.RESOLUTION * drains[3]])
+    printed += numbers([1e-15] * (len(VGS) - len(printed)))
+    floored = [tables.RESOLUTION * drains[0], tables.RESOLUTION * drains[1], tables.RESOLUTION * drains[2],
+               float(printed[3])]
+    _, expected = tables.parse(output(), NMOS, "tt", 40.0)
+    expected[:, VDS.index(0.15), 0] = floored + [1e-15] * (len(VGS) - len(floored))
+
+    # The floor follows the drain current when the bulk line comes first
+    lines = replace(11, bulk(40, 0, 0.15, printed))
+    for run in (lines, [lines[11], *lines[:11], *lines[12:]]):
+        _, bulk_currents = tables.parse(output(run), NMOS, "tt", 40.0)
+        assert bulk_currents[:4, VDS.index(0.15), 0].tolist() == floored
+        assert numpy.array_equal(bulk_currents, expected)
+
+
+def bulk_current(kit, unit, bias, folder):
+    """The bulk current magnitude at one bias, read from an ammeter in the bulk. The bulk sits at 0 V as in the
+    table's deck, because with it at 3.3 V the reading of a PMOS at -40 C came out a hundred times too large."""
+    model, width_um, length_um, fingers, _ = unit
+    vgs, vds, vsb, temperature_c = bias
+    sign = 1 if model == "sg13_hv_nmos" else -1
+    source = -sign * vsb
+    deck = "\n".join(["* bulk current", *kit.libraries(mos="tt"),
+                      f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vb b 0 dc 0",
+                      f"Vs s 0 dc {source:.6f}", f"Vg g 0 dc {source + sign * vgs:.6f}",
+                      f"Vd d 0 dc {source + sign * vds:.6f}", f".temp {temperature_c}", ".option abstol=1e-16",
+                      ".control", "set numdgt=10", "op", "let ib = i(Vb)", "print ib", ".endc", ".end"]) + "\n"
+    output, = ngspice.run([ngspice.Job("bulk current", deck)], kit, folder, workers=1)
+    match = re.search(r"^ib = (\S+)$", output, flags=re.MULTILINE)
+    assert match, output
+    return sign * float(match.group(1))
+
+
+def test_a_bulk_current_printed_as_zero_is_stored_at_the_floor(sg13g2, tmp_path):
+    # The one point of the unit's five corners and 34 temperatures where ngspice prints a bulk current of 0 A
+    unit, = [unit for unit in tables.units([BELOW_ROUNDING]) if unit[1:3] == (7.56, 0.97)]
+    place = (VGS.index(3.525), VDS.index(0.2), VSB.index(0.0))
+    printed, = ngspice.run([ngspice.Job("cold", tables.deck(unit, "tt", -40.0, sg13g2))], sg13g2, tmp_path / "run",
+                           workers=1)
+    raw = numpy.zeros((len(VGS), len(VDS), len(VSB)))
+    for line in printed.splitlines():
+        if line.startswith("bulk "):
+            words = line.split()
+            raw[:, VDS.index(float(words[3])), VSB.index(float(words[2]))] = [float(word) for word in words[4:]]
+    assert raw[place] == 0 and numpy.count_nonzero(raw <= 0) == 1
+
+    currents, bulk_currents = tables.parse(printed, unit, "tt", -40.0)
+    assert numpy.all(bulk_currents > 0)
+    assert bulk_currents[place] == tables.RESOLUTION * currents[place]
+    assert numpy.count_nonzero(bulk_currents != raw) == 1
+
+    # The junction's own current, read by an ammeter, lies above the floor and within the rounding
+    direct = bulk_current(sg13g2, unit, (3.525, 0.2, 0.0, -40.0), tmp_path / "ammeter")
+    assert bulk_currents[place] < direct < tables.SCATTER * bulk_currents[place]
+    assert direct == pytest.approx(bulk_currents[0, place[1], place[2]], rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, raises=FitError, reason="at tt and -20 C, as at five more of its 170 runs, ngspice "
+                   "prints bulk currents of the widest, shortest PMOS down to -2e-12 times its drain current, far "
+                   "beyond its rounding, and a short sweep at one such bias prints it positive")
+def test_the_widest_shortest_pmos_builds(sg13g2, tmp_path):
+    unit, = [unit for unit in tables.units([WIDEST]) if unit[3] == 100]
+    printed, = ngspice.run([ngspice.Job("wide", tables.deck(unit, "tt", -20.0, sg13g2))], sg13g2, tmp_path / "run",
+                           workers=1)
+    _, bulk_currents = tables.parse(printed, unit, "tt", -20.0)
+    assert numpy.all(bulk_currents > 0)
+
+
 # Lines 10 and 11 are the drain and bulk lines of the sweep at VSB = 0 V and VDS = 0.15 V
 BAD_RUNS = {
     "a sweep missing": (good()[:-2], "printed no value .* at VSB = 2.4 V, VDS = 3.6 V of the drain current and 1 "
@@ -464,11 +541,18 @@ BAD_RUNS = {
                    "a drain current of -1e-17 A"),
     "not a number": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [math.nan]))),
                      "a drain current of nan A"),
-    "a bulk zero": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1) + [0]))), "a bulk current of 0 A"),
+    "a bulk current past the rounding": (
+        replace(11, bulk(40, 0, 0.15, numbers([-1.01 * LIMIT * 1.15e-12] + [1e-15] * (len(VGS) - 1)))),
+        r"a bulk current of -2.06\d*e-27 A at VSB = 0 V, VDS = 0.15 V, VGS = 0 V for .*, below the -2.04e-27 A that "
+        r"the rounding of its drain current of 1.15e-12 A explains"),
     "a bulk negative": (replace(11, bulk(40, 0, 0.15, numbers([-2e-17] + [1e-15] * (len(VGS) - 1)))),
                         "a bulk current of -2e-17 A"),
     "unreadable": (replace(10, sweep(40, 0, 0.15, ["1.2.3"] * len(VGS))), "no sweep of numbers"),
     "bulk unreadable": (replace(11, bulk(40, 0, 0.15, ["1e-15"] * (len(VGS) - 1) + ["-"])), "no sweep of numbers"),
+    "bulk not a number": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1) + [math.nan]))),
+                          "a bulk current of nan A"),
+    "bulk infinite": (replace(11, bulk(40, 0, 0.15, numbers([-math.inf] + [1e-15] * (len(VGS) - 1)))),
+                      "a bulk current of -inf A"),
     "another vds": (replace(10, sweep(40, 0, 0.16)), "not asked for"),
     "another temperature": (replace(10, sweep(45, 0, 0.15)), "not asked for"),
     "bulk at another vds": (replace(11, bulk(40, 0, 0.16)), "not asked for"),

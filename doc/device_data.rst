@@ -107,6 +107,24 @@ current. We store the bulk current because it is positive at every point of the 
 logarithm as on that of the drain current, while the source current turns negative where a reverse-biased source
 junction leaks more than the channel carries.
 
+ngspice gives the bulk current as the difference of the currents in the sources at the drain and at the source,
+which both carry about the drain current ID. That difference is resolved only to the spacing of doubles at ID, at
+most 2^-52·ID. A wide, short PMOS at -40 °C can leak less than that. A PMOS of 7.56 by 0.97 µm at tt, VSG = 3.525 V
+and VSD = 0.2 V carries 8.7e-20 A through its junction against 0.16 mA of drain current, and ngspice prints its
+bulk current as 0 A. We store a printed bulk current from zero down to -8·2^-52·ID at the floor of 2^-52·ID, so
+that the table stays positive. In that example the stored value is 2.5 times below the junction current, which an
+ammeter in the bulk reads directly. A bulk current further below zero is no rounding, and the build fails on it. A
+positive bulk current is stored as printed even below 2^-52·ID, so that every table that built before keeps its
+values. The test of this unit is in tests/test_tables.py.
+
+The limit of eight spacings allows for ngspice's solve, which rounds each source current from terms of a few times
+ID. We ran PMOS units of 7.56 by 0.97, 10 by 2, 10 by 0.4, 20 by 0.4 in two fingers and 1000 by 0.4 µm in 100
+fingers at every corner and temperature of a table, with scripts run on the decks of commit 7b376b1 and not kept.
+No printed bulk current lay more than 3.7 spacings below zero, except at six runs of the widest unit. That unit,
+the widest and shortest that a design may hold, still fails at ff at -30, -25 and -15 °C, ss at -15 °C and tt at
+-20 and -15 °C. ngspice prints its bulk current down to -2e-12·ID there, about 9000 spacings, while a short sweep
+at one such bias prints it positive. Its test stands in tests/test_tables.py as an expected failure.
+
 The reader works on log(ID), because the current is exponential in VGS below threshold. Along each axis it lays a
 monotone cubic (Fritsch and Carlson) through the four nearest points. A linear reading was 1.2 % off for the NMOS
 and 5.9 % for the PMOS halfway between two VSB points, where the body effect bends the curve, in the operating
@@ -179,6 +197,10 @@ writes itself. The tests are in tests/test_fit.py, tests/test_mirror.py and test
      - 1 %
      - passes at twelve biases of both devices off the grid in every axis, from 0.9 pA to 2.8 µA, the worst
        at -0.73 % (tests of commit bfbef62)
+   * - a bulk current stored at the floor
+     - an ammeter in the bulk at the same bias
+     - from the floor to eight times the floor
+     - passes for the PMOS of 7.56 by 0.97 µm at tt and -40 °C
 
 kµ is held more loosely than kVT because BEX is fitted over the whole range, while the second simulation sees only
 the slope near 27 °C.

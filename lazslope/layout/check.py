@@ -253,77 +253,110 @@ class ArrayCheck:
 
     def ring(self, units):
         """The guard ring: one closed Activ ring round every unit, of the right implant, contacted and labelled."""
-        inner_active = db.Region()
+        inner = db.Region()
         for unit in units:
-            inner_active += unit.active
-        inner_active.merge()
-        other = self.region("Activ") - inner_active
-        if other.is_empty():
-            self.fault("no guard ring: the array has no Activ outside its units")
-            return
+            inner += unit.active
+        found = judge_ring(self, inner.merged(), self.kind, len(units), RingWords.array(self.kind))
+        if found:
+            self.report.ring = found.summary
 
-        rings = []
-        for polygon in other.each():
-            for hole in range(polygon.holes()):
-                opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-                if (inner_active - opening).is_empty():
-                    rings.append((opening.area(), db.Region(polygon), opening))
-        if not rings:
-            self.fault("no closed guard ring round every unit: the Activ outside the units is open "
-                       "or leaves a unit out")
-            return
-        _, ring, opening = min(rings, key=lambda entry: entry[0])
 
-        # Implant and well
-        wells = self.region("NWell")
-        implant = self.region("pSD")
-        p_plus = (ring - implant).is_empty()
-        in_well = (ring - wells).is_empty()
-        if self.kind == "nmos":
-            described = "p+" if p_plus else "n+" if (ring & implant).is_empty() else "part p+"
-            if not p_plus:
-                self.fault(f"the guard ring is {described}, but an NMOS array needs p+ (pSD over the whole ring)")
-            if not (ring & wells).is_empty():
-                self.fault("the guard ring of an NMOS array lies in NWell")
-        else:
-            described = "n+" if (ring & implant).is_empty() else "p+" if p_plus else "part p+"
-            if described != "n+":
-                self.fault(f"the guard ring is {described}, but a PMOS array needs n+ (no pSD on the ring)")
-            if not in_well:
-                self.fault("the guard ring of a PMOS array is not inside NWell")
-        place = "in NWell" if in_well else "in substrate"
+@dataclasses.dataclass(frozen=True)
+class RingWords:
+    """How the faults name a guard ring, what needs its implant and what it closes round."""
+    ring: str          # guard ring
+    owner: str         # an NMOS array, in the faults on the ring's implant
+    held: str          # " of an NMOS array", in the faults on the ring's well
+    scope: str         # the array
+    unit: str          # unit
+    article: str       # a
 
-        # Contacts on every side, under Metal1
-        contacts = self.region("Cont").inside(ring)
-        inner = opening.bbox()
-        sides = {"left": 0, "right": 0, "bottom": 0, "top": 0}
-        for contact in contacts.each():
-            middle = contact.bbox().center()
-            sides["left"] += middle.x < inner.left
-            sides["right"] += middle.x > inner.right
-            sides["bottom"] += middle.y < inner.bottom
-            sides["top"] += middle.y > inner.top
-        for side, count in sides.items():
-            if not count:
-                self.fault(f"the guard ring has no contact on its {side} side")
-        metal = self.region("Metal1")
-        bare = contacts - metal
-        if not bare.is_empty():
-            self.fault(f"{bare.count()} contacts of the guard ring have no Metal1 over them")
+    @classmethod
+    def array(cls, kind):
+        owner = "an NMOS array" if kind == "nmos" else "a PMOS array"
+        return cls("guard ring", owner, f" of {owner}", "the array", "unit", "a")
 
-        # The net, from the labels on the ring's Metal1
-        net = RING_NET[self.kind]
-        names = set()
-        if self.layers["Metal1.label"] is not None:
-            labels = db.Texts(self.cell.begin_shapes_rec(self.layers["Metal1.label"]))
-            names = {text.string for text in labels.interacting(metal.interacting(contacts)).each()}
-        if net not in names:
-            self.fault(f"the guard ring's Metal1 carries no {net} label" +
-                       (f" but {', '.join(sorted(names))}" if names else ""))
-        elif len(names) > 1:
-            self.fault(f"the guard ring's Metal1 carries {', '.join(sorted(names - {net}))} beside {net}")
-        self.report.ring = (f"{described} {place}, closed round {len(units)} units, {contacts.count()} contacts, "
-                            f"Metal1 labelled {', '.join(sorted(names)) or 'nothing'}")
+
+@dataclasses.dataclass
+class Ring:
+    band: object       # db.Region of the ring's Activ
+    opening: object    # db.Region of the hole that it closes round
+    summary: str
+
+
+def judge_ring(reader, inner, kind, count, words):
+    """The innermost closed Activ ring round the Activ inner, p+ outside NWell for kind "nmos" and n+ in NWell for
+    "pmos", with contacts on every side under Metal1 that carries the label of the ring's net. reader gives the
+    cell's merged layers (region), its Metal1 labels (cell, layers) and takes the faults (fault). Returns the
+    ring, or None where no closed ring is found."""
+    other = reader.region("Activ") - inner
+    if other.is_empty():
+        reader.fault(f"no {words.ring}: {words.scope} has no Activ outside its {words.unit}s")
+        return None
+
+    rings = []
+    for polygon in other.each():
+        for hole in range(polygon.holes()):
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (inner - opening).is_empty():
+                rings.append((opening.area(), db.Region(polygon), opening))
+    if not rings:
+        reader.fault(f"no closed {words.ring} round every {words.unit}: the Activ outside the {words.unit}s is open "
+                     f"or leaves {words.article} {words.unit} out")
+        return None
+    _, ring, opening = min(rings, key=lambda entry: entry[0])
+
+    # Implant and well
+    wells = reader.region("NWell")
+    implant = reader.region("pSD")
+    p_plus = (ring - implant).is_empty()
+    in_well = (ring - wells).is_empty()
+    if kind == "nmos":
+        described = "p+" if p_plus else "n+" if (ring & implant).is_empty() else "part p+"
+        if not p_plus:
+            reader.fault(f"the {words.ring} is {described}, but {words.owner} needs p+ (pSD over the whole ring)")
+        if not (ring & wells).is_empty():
+            reader.fault(f"the {words.ring}{words.held} lies in NWell")
+    else:
+        described = "n+" if (ring & implant).is_empty() else "p+" if p_plus else "part p+"
+        if described != "n+":
+            reader.fault(f"the {words.ring} is {described}, but {words.owner} needs n+ (no pSD on the ring)")
+        if not in_well:
+            reader.fault(f"the {words.ring}{words.held} is not inside NWell")
+    place = "in NWell" if in_well else "in substrate"
+
+    # Contacts on every side, under Metal1
+    contacts = reader.region("Cont").inside(ring)
+    inside = opening.bbox()
+    sides = {"left": 0, "right": 0, "bottom": 0, "top": 0}
+    for contact in contacts.each():
+        middle = contact.bbox().center()
+        sides["left"] += middle.x < inside.left
+        sides["right"] += middle.x > inside.right
+        sides["bottom"] += middle.y < inside.bottom
+        sides["top"] += middle.y > inside.top
+    for side, number in sides.items():
+        if not number:
+            reader.fault(f"the {words.ring} has no contact on its {side} side")
+    metal = reader.region("Metal1")
+    bare = contacts - metal
+    if not bare.is_empty():
+        reader.fault(f"{bare.count()} contacts of the {words.ring} have no Metal1 over them")
+
+    # The net, from the labels on the ring's Metal1
+    net = RING_NET[kind]
+    names = set()
+    if reader.layers["Metal1.label"] is not None:
+        labels = db.Texts(reader.cell.begin_shapes_rec(reader.layers["Metal1.label"]))
+        names = {text.string for text in labels.interacting(metal.interacting(contacts)).each()}
+    if net not in names:
+        reader.fault(f"the {words.ring}'s Metal1 carries no {net} label" +
+                     (f" but {', '.join(sorted(names))}" if names else ""))
+    elif len(names) > 1:
+        reader.fault(f"the {words.ring}'s Metal1 carries {', '.join(sorted(names - {net}))} beside {net}")
+    summary = (f"{described} {place}, closed round {count} {words.unit}{'s' if count != 1 else ''}, "
+               f"{contacts.count()} contacts, Metal1 labelled {', '.join(sorted(names)) or 'nothing'}")
+    return Ring(ring, opening, summary)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -7,8 +7,8 @@ LAZSLOPE := $(BIN)/python -m lazslope
 DESIGN := designs/widlar_peaking.toml
 ARRAYS := wp_nmos_mirror wp_pmos_mirror
 REGIONS := wp_r1 wp_r4 wp_startup
-# The cells that the layout check reads: the arrays and the resistor regions
-CHECKED := $(ARRAYS) wp_r1 wp_r4
+# The cells that the layout check reads: the arrays and every region
+CHECKED := $(ARRAYS) $(REGIONS)
 NETLISTS := $(ARRAYS) $(REGIONS) widlar_peaking
 CONFIGS := widlar_peaking wilson_widlar
 SOURCES := $(wildcard lazslope/*.py lazslope/layout/*.py)

@@ -238,10 +238,11 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     command.set_defaults(run=run_layout)
 
-    command = commands.add_parser("check-layout", help="check the mirror arrays and resistor regions of a finished "
-                                                      "GDS: centroids, dummies, guard rings and dummy strips")
+    command = commands.add_parser("check-layout", help="check the mirror arrays, resistor regions and start-up "
+                                                      "regions of a finished GDS: centroids, dummies, guard rings, "
+                                                      "dummy strips, latch-up distance and series strings")
     command.add_argument("gds", nargs="+")
-    command.add_argument("--cell", action="append", help="an array or resistor region that must be in the file "
+    command.add_argument("--cell", action="append", help="an array or region that must be in the file "
                                                          "(default: every one found, at least one)")
     command.set_defaults(run=run_check_layout)
 

@@ -312,7 +312,7 @@ def test_a_cut_off_file_fails(tmp_path):
 def test_a_file_without_an_array_fails(tmp_path):
     path = tmp_path / "case.gds"
     arrays.write(path, name="other")
-    with pytest.raises(check.CheckError, match="holds none of the mirror arrays or resistor regions case, wp_r1"):
+    with pytest.raises(check.CheckError, match="holds none of the mirror arrays or regions case, wp_r1"):
         check.check(path, arrays=CASE)
 
 
@@ -326,7 +326,7 @@ def test_a_named_array_missing_from_the_file_fails(tmp_path):
 def test_a_name_that_is_no_array_fails(tmp_path):
     path = tmp_path / "case.gds"
     arrays.write(path, name="wp_pmos_mirror")
-    with pytest.raises(check.CheckError, match="nokit_mirror is no mirror array or resistor region"):
+    with pytest.raises(check.CheckError, match="nokit_mirror is no mirror array or region"):
         check.check(path, cells=["nokit_mirror"])
 
 

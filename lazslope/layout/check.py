@@ -7,7 +7,7 @@ import klayout.db as db
 from ..design import ARRAYS, REGIONS
 from ..netlist import RING_NET
 from ..pattern import DUMMY
-from .rules import LAYERS
+from .rules import LAYERS, RULES
 
 TOLERANCE_UM = 0.05
 
@@ -714,6 +714,219 @@ class ResistorCheck:
                            f"chain")
 
 
+@dataclasses.dataclass
+class StringRow:
+    """One series string of the pull-up as drawn. size is the gates' width and length in um, or None where they
+    differ."""
+    number: int
+    gates: int
+    size: Size
+    x: float
+    y: float
+    contacts: int
+
+
+@dataclasses.dataclass
+class StartupReport:
+    cell: str
+    kind: str = "startup"
+    nmos: list = dataclasses.field(default_factory=list)        # Size of each NMOS gate
+    rings: dict = dataclasses.field(default_factory=dict)       # summary of each ring, by "nmos" and "pmos"
+    farthest: tuple = None                                       # (um, x um, y um) of the NMOS gate furthest out
+    strings: list = dataclasses.field(default_factory=list)     # a StringRow each, from the bottom
+    faults: list = dataclasses.field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    def lines(self):
+        out = [f"{self.cell} (start-up)"]
+        sizes = sorted({f"{size.width:.3f}/{size.length:.3f} um" for size in self.nmos})
+        out.append(f"  NMOS gates      {len(self.nmos)}" + (f" of {' and '.join(sizes)}" if sizes else ""))
+        out.append(f"  NMOS ring       {self.rings.get('nmos', 'none found')}")
+        if self.farthest:
+            distance, x, y = self.farthest
+            out.append(f"  farthest gate   {distance:.3f} um from the NMOS ring, at ({x:.3f}, {y:.3f}) um "
+                       f"(limit LU.b {RULES['LU.b']:.3f} um)")
+        out.append(f"  PMOS ring       {self.rings.get('pmos', 'none found')}")
+        if self.strings:
+            out.append(f"  {'string':<8}{'gates':>6}{'W um':>9}{'L um':>9}{'x um':>11}{'y um':>11}{'contacts':>10}")
+            for row in self.strings:
+                width, length = (f"{row.size.width:>9.3f}", f"{row.size.length:>9.3f}") if row.size else \
+                    (f"{'mixed':>9}", f"{'mixed':>9}")
+                out.append(f"  {row.number:<8}{row.gates:>6}{width}{length}{row.x:>11.3f}{row.y:>11.3f}"
+                           f"{row.contacts:>10}")
+        out += [f"  fault           {fault}" for fault in self.faults]
+        out.append(f"{self.cell}: {'PASS' if self.passed else 'FAIL'}")
+        return out
+
+
+class StartupCheck:
+    """The start-up region: its NMOS devices in a closed p+ ring on VSS within LU.b of every gate, and the
+    pull-up's series strings in NWell in a closed n+ ring on VDD. A gate is GatPoly over Activ. As in the kit's
+    LVS deck, it is NMOS without pSD outside NWell, and PMOS under pSD in NWell."""
+
+    NMOS_RING = RingWords("NMOS guard ring", "the NMOS row", "", "the region", "NMOS device", "an")
+    PMOS_RING = RingWords("PMOS guard ring", "the pull-up", "", "the region", "string", "a")
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.um = layout.dbu
+        self.report = StartupReport(cell.name)
+        self.layers = {name: layout.find_layer(*LAYERS[name]) for name in
+                       ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.label", "pSD", "NWell")}
+
+    def region(self, layer):
+        index = self.layers[layer]
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def fault(self, text):
+        self.report.faults.append(text)
+
+    def where(self, box):
+        centre = box.center()
+        return f"({centre.x * self.um:.3f}, {centre.y * self.um:.3f}) um"
+
+    def run(self):
+        activ, poly = self.region("Activ"), self.region("GatPoly")
+        self.diffusion = activ - poly
+        nmos, pmos = self.gates(activ & poly)
+        if not nmos:
+            self.fault("no NMOS gate (GatPoly over Activ without pSD, outside NWell) found")
+        if not pmos:
+            self.fault("no PMOS gate (GatPoly over Activ under pSD, in NWell) found")
+
+        if nmos:
+            self.report.nmos = [self.size(gate) for gate in nmos]
+            inner = activ.interacting(db.Region(nmos))
+            ring = judge_ring(self, inner, "nmos", inner.count(), self.NMOS_RING)
+            if ring:
+                self.report.rings["nmos"] = ring.summary
+                self.latch_up(nmos, ring.band)
+        if pmos:
+            strings = activ.interacting(db.Region(pmos))
+            ring = judge_ring(self, strings, "pmos", strings.count(), self.PMOS_RING)
+            if ring:
+                self.report.rings["pmos"] = ring.summary
+            self.strings(strings, db.Region(pmos))
+        return self.report
+
+    def gates(self, gates):
+        """The gates split into NMOS and PMOS, each as a list of polygons."""
+        implant, wells = self.region("pSD"), self.region("NWell")
+        nmos, pmos = [], []
+        for gate in gates.each():
+            shape = db.Region(gate)
+            if (shape & implant).is_empty() and (shape & wells).is_empty():
+                nmos.append(gate)
+            elif (shape - implant).is_empty() and (shape - wells).is_empty():
+                pmos.append(gate)
+            else:
+                self.fault(f"the gate at {self.where(gate.bbox())} is neither NMOS (no pSD, outside NWell) nor "
+                           f"PMOS (under pSD, in NWell)")
+        return nmos, pmos
+
+    def size(self, gate):
+        """Width and length of a gate, its length running between the diffusion on its two sides."""
+        box = gate.bbox()
+        left = db.Region(db.Box(box.left - 1, box.bottom, box.left, box.top))
+        right = db.Region(db.Box(box.right, box.bottom, box.right + 1, box.top))
+        across = not (left & self.diffusion).is_empty() or not (right & self.diffusion).is_empty()
+        width, length = (box.height(), box.width()) if across else (box.width(), box.height())
+        return Size(width * self.um, length * self.um, 1)
+
+    def latch_up(self, gates, ring):
+        """Each NMOS gate's furthest point from the ring's Activ, against LU.b. The ring is grown nm by nm in a
+        bisection until it covers the gate. Growing a straight edge or an inner corner is exact, which is where a
+        gate inside the ring meets it."""
+        limit = int(round(RULES["LU.b"] / self.um))
+        farthest = None
+        for gate in gates:
+            shape = db.Region(gate)
+            low, high = 0, limit
+            while (shape - ring.sized(high)).count():
+                low, high = high, 2 * high
+            while high - low > 1:
+                middle = (low + high) // 2
+                if (shape - ring.sized(middle)).is_empty():
+                    high = middle
+                else:
+                    low = middle
+            if farthest is None or high > farthest[0]:
+                farthest = (high, gate.bbox())
+            if high > limit:
+                self.fault(f"the NMOS gate at {self.where(gate.bbox())} lies up to {high * self.um:.3f} um from the "
+                           f"NMOS guard ring, beyond LU.b of {RULES['LU.b']:.3f} um")
+        distance, box = farthest
+        self.report.farthest = (distance * self.um, box.center().x * self.um, box.center().y * self.um)
+
+    def strings(self, strings, gates):
+        """Each string is one Activ whose gates of one size run in series, contacted only at its two ends."""
+        contacts = self.region("Cont")
+        ordered = sorted(strings.each(), key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x))
+        for number, polygon in enumerate(ordered, 1):
+            string = db.Region(polygon)
+            own = list((gates & string).each())
+            nodes = [db.Region(node) for node in (string - gates).each()]
+            sizes = sorted({(size.width, size.length) for size in map(self.size, own)})
+            size = Size(*sizes[0], 1) if len(sizes) == 1 else None
+            if size is None:
+                shown = [f"{width:.3f}/{length:.3f} um" for width, length in sizes]
+                self.fault(f"the gates of string {number} differ in size: {', '.join(shown[:-1])} and {shown[-1]}")
+            on = contacts.interacting(string)
+            centre = polygon.bbox().center()
+            self.report.strings.append(StringRow(number, len(own), size, centre.x * self.um, centre.y * self.um,
+                                                 on.count()))
+            order = self.series(number, own, nodes)
+            if order is None:
+                continue
+
+            # Contacts at the two ends only
+            for contact in on.each():
+                shape = db.Region(contact)
+                if not (shape & gates).is_empty():
+                    self.fault(f"string {number} has a contact on a gate at {self.where(contact.bbox())}")
+                    continue
+                for index, node in enumerate(order):
+                    if 0 < index < len(order) - 1 and not (shape & node).is_empty():
+                        self.fault(f"string {number} has a contact on the diffusion between its gates {index} and "
+                                   f"{index + 1} at {self.where(contact.bbox())}")
+            for index, end in ((0, "first"), (len(order) - 1, "last")):
+                if on.interacting(order[index]).is_empty():
+                    self.fault(f"string {number} has no contact at its end beside its {end} gate")
+
+    def series(self, number, gates, nodes):
+        """The diffusion nodes of a string from one end to the other, each gate joining the nodes on its two
+        sides. Returns None, with a fault, where the gates do not form one chain."""
+        touching = [[index for index, node in enumerate(nodes) if not (node.sized(1) & db.Region(gate)).is_empty()]
+                    for gate in gates]
+        joins = {index: [gate for gate, sides in enumerate(touching) if index in sides] for index in range(len(nodes))}
+        ends = sorted((index for index, joined in joins.items() if len(joined) == 1),
+                      key=lambda index: (nodes[index].bbox().bottom, nodes[index].bbox().left))
+        if not gates or any(len(sides) != 2 for sides in touching) or len(ends) != 2 or \
+                any(len(joined) > 2 for joined in joins.values()) or len(nodes) != len(gates) + 1:
+            self.fault(f"string {number} is no single chain of gates in series: {len(gates)} gates and "
+                       f"{len(nodes)} pieces of diffusion between them")
+            return None
+        order, used, node = [ends[0]], set(), ends[0]
+        while True:
+            following = [gate for gate in joins[node] if gate not in used]
+            if not following:
+                break
+            used.add(following[0])
+            node = next(index for index in touching[following[0]] if index != node)
+            order.append(node)
+        if len(order) != len(nodes):
+            self.fault(f"string {number} is no single chain of gates in series: its ends join {len(order) - 1} of "
+                       f"its {len(gates)} gates")
+            return None
+        return [nodes[index] for index in order]
+
+
 def load(path):
     """Read a GDS file, refusing one that is missing, empty or unreadable."""
     path = pathlib.Path(path)
@@ -729,34 +942,39 @@ def load(path):
     return layout
 
 
-def check(path, arrays=None, resistors=None, cells=None):
-    """Check the mirror arrays and the resistor regions in a GDS file and return one report for each.
+def check(path, arrays=None, resistors=None, startups=None, cells=None):
+    """Check the mirror arrays and the regions in a GDS file and return one report for each.
 
-    arrays maps an array cell's name to its kind and device names, and resistors maps a resistor region's name to
-    its resistor (by default the sensors' drawn arrays and resistor regions). cells names those that must be
-    there; by default every known one in the file is checked, and a file without any fails.
+    arrays maps an array cell's name to its kind and device names, resistors maps a resistor region's name to its
+    resistor, and startups lists the start-up regions (by default the sensors' drawn arrays and regions). cells
+    names those that must be there; by default every known one in the file is checked, and a file without any
+    fails.
     """
     if arrays is None:
         arrays = {name: (kind, devices) for name, (_, kind, devices) in ARRAYS.items()}
     if resistors is None:
         resistors = {name: devices[0] for name, (_, kind, devices) in REGIONS.items() if kind == "resistor"}
-    known = [*arrays, *resistors]
+    if startups is None:
+        startups = [name for name, (_, kind, _) in REGIONS.items() if kind == "startup"]
+    known = [*arrays, *resistors, *startups]
     layout = load(path)
     present = [name for name in known if layout.has_cell(name)]
     if cells:
         for name in cells:
             if name not in known:
-                raise CheckError(f"{name} is no mirror array or resistor region; they are {', '.join(known)}")
+                raise CheckError(f"{name} is no mirror array or region; they are {', '.join(known)}")
             if not layout.has_cell(name):
                 raise CheckError(f"{path}: no cell {name}")
         present = list(cells)
     if not present:
-        raise CheckError(f"{path}: holds none of the mirror arrays or resistor regions {', '.join(known)}")
+        raise CheckError(f"{path}: holds none of the mirror arrays or regions {', '.join(known)}")
     reports = []
     for name in present:
         if name in arrays:
             kind, devices = arrays[name]
             reports.append(ArrayCheck(layout, layout.cell(name), kind, devices).run())
-        else:
+        elif name in resistors:
             reports.append(ResistorCheck(layout, layout.cell(name), resistors[name]).run())
+        else:
+            reports.append(StartupCheck(layout, layout.cell(name)).run())
     return reports

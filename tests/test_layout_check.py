@@ -8,10 +8,12 @@ import pytest
 
 from lazslope import cli, design, netlist
 from lazslope.layout import check
+from lazslope.layout.rules import LAYERS
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "cases" / "check"))
 import arrays  # noqa: E402
 import resistors  # noqa: E402
+import startup  # noqa: E402
 
 CASE = {"case": ("nmos", ("A", "B"))}
 PMOS_CASE = {"case": ("pmos", ("A", "B"))}
@@ -757,3 +759,201 @@ def test_a_changed_copy_of_the_drawn_region_fails(regions, tmp_path, cell, chang
     device = report.device
     [length] = {strip[3] for strip in committed_strips(cell)}
     assert report.faults == [expected.format(device=device, length=length, half=length / 2)]
+
+
+def run_startup(tmp_path, **case):
+    path = tmp_path / "startup.gds"
+    startup.write(path, **case)
+    [report] = check.check(path, arrays={}, resistors={}, startups=["case"])
+    return report
+
+
+def test_clean_startup_passes(tmp_path):
+    # The opening is 6 x 4 um and the first gate spans x 1.5 to 2.0 um and y 1.5 to 2.5 um, so its point
+    # furthest from the ring is (2.0, 2.0) um, 2 um from the left and the bottom side
+    report = run_startup(tmp_path)
+    assert report.passed, report.faults
+    assert report.farthest == (pytest.approx(2.0, abs=1e-9), pytest.approx(1.75, abs=1e-9),
+                               pytest.approx(2.0, abs=1e-9))
+    assert [(row.gates, str(row.size), row.contacts) for row in report.strings] == [
+        (3, "0.300/1.000 um with 1 finger", 2)] * 2
+    assert report.rings["nmos"].startswith("p+ in substrate, closed round 2 NMOS devices")
+    assert report.rings["pmos"].startswith("n+ in NWell, closed round 2 strings")
+    assert report.lines()[-1] == "case: PASS"
+
+
+# In a 60 um square opening a gate at (19 + d, 19 + d) um reaches 20 + d um from the lower left corner, and one
+# at (39.5 - d, 40 - d) um as far from the upper right corner
+@pytest.mark.parametrize("step, passes", [(0.0, True), (0.005, False)])
+def test_latch_up_limit(tmp_path, step, passes):
+    report = run_startup(tmp_path, opening=(60, 60), nmos=((19 + step, 19 + step), (39.5, 39.0)))
+    assert report.farthest[0] == pytest.approx(20 + step, abs=1e-9)
+    assert report.passed is passes
+    if not passes:
+        assert report.faults == [f"the NMOS gate at ({19.75 + step:.3f}, {19.5 + step:.3f}) um lies up to 20.005 um "
+                                 f"from the NMOS guard ring, beyond LU.b of 20.000 um"]
+
+
+@pytest.mark.parametrize("lower, upper, centre", [(0.005, 0.0, (19.755, 19.505)), (0.0, 0.005, (40.245, 40.495))])
+def test_the_farthest_gate_is_found_in_both_orders(tmp_path, lower, upper, centre):
+    report = run_startup(tmp_path, opening=(60, 60), nmos=((19 + lower, 19 + lower), (39.5 - upper, 40 - upper)))
+    assert report.farthest == (pytest.approx(20.005, abs=1e-9), *(pytest.approx(value, abs=1e-9) for value in centre))
+    assert len(report.faults) == 1 and "lies up to 20.005 um" in report.faults[0]
+
+
+@pytest.mark.parametrize("gate", [0, 2])
+def test_a_string_with_a_longer_gate_fails(tmp_path, gate):
+    report = run_startup(tmp_path, lengths={(1, gate): 1.001})
+    assert report.faults == ["the gates of string 2 differ in size: 0.300/1.000 um and 0.300/1.001 um"]
+    assert report.strings[1].size is None
+
+
+def test_a_string_end_without_a_contact_fails(tmp_path):
+    path = tmp_path / "startup.gds"
+    layout = startup.write(path)
+    top = layout.cell("case")
+    contacts = top.shapes(layout.find_layer(*startup.CONT))
+    [end] = [shape for shape in contacts.each() if shape.bbox().p1 == db.Point(10170, 70)]
+    contacts.erase(end)
+    layout.write(str(path))
+    [report] = check.check(path, arrays={}, resistors={}, startups=["case"])
+    assert report.faults == ["string 1 has no contact at its end beside its first gate"]
+
+
+def test_a_gate_of_no_kind_fails(tmp_path):
+    path = tmp_path / "startup.gds"
+    layout = startup.write(path)
+    layout.cell("case").shapes(layout.find_layer(*startup.PSD)).insert(startup.box(1.5, 1.5, 1.75, 2.5))
+    layout.write(str(path))
+    [report] = check.check(path, arrays={}, resistors={}, startups=["case"])
+    assert report.faults == ["the gate at (1.750, 2.000) um is neither NMOS (no pSD, outside NWell) nor PMOS "
+                             "(under pSD, in NWell)"]
+
+
+def test_a_startup_without_a_pull_up_fails(tmp_path):
+    report = run_startup(tmp_path, strings=0)
+    assert report.faults == ["no PMOS gate (GatPoly over Activ under pSD, in NWell) found"]
+
+
+@pytest.fixture(scope="module")
+def startup_region(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+    drawing = subprocess.run([sys.executable, "-m", "lazslope", "layout", "wp_startup", "--out", str(folder)],
+                             cwd=cli.ROOT, capture_output=True, text=True)
+    assert drawing.returncode == 0, drawing.stdout + drawing.stderr
+    return folder / "wp_startup.gds"
+
+
+def committed_startup():
+    """Width and length in um of each NMOS instance of the committed start-up netlist, and the gate count and the
+    sizes of each string of MS3."""
+    nmos, strings = [], {}
+    for words in (line.split() for line in (pathlib.Path(cli.ROOT) / "cells" / "wp_startup.spice").read_text()
+                  .splitlines() if line.startswith("X")):
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        width, length = float(size["w"].rstrip("u")), float(size["l"].rstrip("u"))
+        if words[5] == "sg13_hv_nmos":
+            nmos.append((width, length))
+        else:
+            strings.setdefault(words[0].rsplit("_", 1)[0], []).append((width, length))
+    return nmos, strings
+
+
+def test_the_drawn_startup_passes_and_agrees_with_its_netlist(startup_region):
+    [report] = check.check(startup_region)
+    assert report.passed, report.faults
+    nmos, strings = committed_startup()
+    assert sorted((round(size.width, 3), round(size.length, 3)) for size in report.nmos) == sorted(nmos)
+    assert len(report.strings) == len(strings)
+    for row, sizes in zip(report.strings, strings.values()):
+        [size] = set(sizes)
+        assert (row.gates, round(row.size.width, 3), round(row.size.length, 3), row.contacts) == (len(sizes), *size, 2)
+    assert report.farthest[0] < 20
+    assert report.rings["nmos"].endswith("Metal1 labelled VSS")
+    assert report.rings["pmos"].endswith("Metal1 labelled VDD")
+
+
+def startup_shapes(layout, layer):
+    return db.Region(layout.cell("wp_startup").begin_shapes_rec(layout.find_layer(*LAYERS[layer]))).merged()
+
+
+def startup_rings(layout):
+    """The Activ of the p+ ring outside NWell and of the n+ ring in it."""
+    holed = db.Region([polygon for polygon in startup_shapes(layout, "Activ").each() if polygon.holes()])
+    wells = startup_shapes(layout, "NWell")
+    return holed.outside(wells), holed.inside(wells)
+
+
+def replace(layout, layer, region):
+    top = layout.cell("wp_startup")
+    shapes = top.shapes(layout.find_layer(*LAYERS[layer]))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def open_p_ring(layout):
+    """A 1 um gap cut across the p+ ring's left side, with the contacts in it."""
+    [ring], _ = (list(region.each()) for region in startup_rings(layout))
+    outer = ring.bbox()
+    gap = db.Region(db.Box(outer.left - 100, outer.center().y - 500, outer.left + 700, outer.center().y + 500))
+    for layer in ("Activ", "Cont"):
+        replace(layout, layer, startup_shapes(layout, layer) - gap)
+    return "no closed NMOS guard ring round every NMOS device: the Activ outside the NMOS devices is open or leaves " \
+           "an NMOS device out"
+
+
+def implant_n_ring(layout):
+    _, ring = startup_rings(layout)
+    layout.cell("wp_startup").shapes(layout.find_layer(*LAYERS["pSD"])).insert(ring)
+    return "the PMOS guard ring is p+, but the pull-up needs n+ (no pSD on the ring)"
+
+
+def contact_between_gates(layout):
+    """A contact on the diffusion between the first two gates of the lower string's lowest row."""
+    gates = startup_shapes(layout, "Activ") & startup_shapes(layout, "GatPoly")
+    lowest = sorted((gate.bbox() for gate in gates.inside(startup_shapes(layout, "NWell")).each()),
+                    key=lambda gate: (gate.bottom, gate.left))
+    first, second = lowest[:2]
+    x, y = (first.right + second.left) // 2, first.center().y
+    layout.cell("wp_startup").shapes(layout.find_layer(*LAYERS["Cont"])).insert(db.Box(x - 80, y - 80, x + 80, y + 80))
+    return f"string 1 has a contact on the diffusion between its gates 1 and 2 at ({x / 1000:.3f}, {y / 1000:.3f}) um"
+
+
+def remove_vdd_label(layout):
+    top = layout.cell("wp_startup")
+    labels = top.shapes(layout.find_layer(*LAYERS["Metal1.label"]))
+    [vdd] = [shape for shape in labels.each() if shape.text.string == "VDD"]
+    labels.erase(vdd)
+    return "the PMOS guard ring's Metal1 carries no VDD label"
+
+
+@pytest.mark.parametrize("change", [open_p_ring, implant_n_ring, contact_between_gates, remove_vdd_label],
+                         ids=["p+ ring opened", "n+ ring with pSD", "contact between gates", "no VDD label"])
+def test_a_changed_copy_of_the_drawn_startup_fails(startup_region, tmp_path, change):
+    layout = db.Layout()
+    layout.read(str(startup_region))
+    expected = change(layout)
+    path = tmp_path / "wp_startup.gds"
+    layout.write(str(path))
+    [report] = check.check(path)
+    assert report.faults == [expected]
+    assert report.lines()[-1] == "wp_startup: FAIL"
+
+
+def test_a_cut_off_startup_file_fails(startup_region, tmp_path, capsys):
+    path = tmp_path / "wp_startup.gds"
+    path.write_bytes(startup_region.read_bytes()[:2000])
+    with pytest.raises(check.CheckError, match="not a readable GDS file"):
+        check.check(path)
+    assert cli.main(["check-layout", str(path)]) == 1
+    assert cli.main(["check-layout", str(tmp_path / "absent.gds"), "--cell", "wp_startup"]) == 1
+    assert "no such GDS file" in capsys.readouterr().err
+
+
+def test_command_passes_on_every_drawn_cell_with_the_startup(drawn, regions, startup_region, capsys):
+    gds = [str(drawn / f"{cell}.gds") for cell in ("wp_nmos_mirror", "wp_pmos_mirror")]
+    gds += [str(regions / f"{cell}.gds") for cell in REGION_CELLS] + [str(startup_region)]
+    assert cli.main(["check-layout", *gds]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "wp_startup: PASS" in out
+    assert out[-1] == "lazslope: layout check passed"

@@ -106,6 +106,53 @@ bars join the gates of each pair of rows, and a GatPoly spine joins the bars and
 NMOS ring. Folds of 1, 2, 3 and 4 gates a row gave regions of 1009, 747, 832 and 993 µm², so the generator draws
 two. Thick oxide covers all 36 gates.
 
+Layout check
+------------
+
+``lazslope check-layout`` reads wp_startup from the finished GDS alone, as it reads the arrays and the resistor
+regions, and ``make check-layout`` runs it on all five cells. It uses no cell name inside the region. A gate is
+GatPoly over Activ, and it is NMOS where neither pSD nor NWell covers it and PMOS where both cover it whole, as the
+kit's LVS deck tells them apart. The guard rings are judged by the function that judges the rings of the mirror
+arrays (see Mirror arrays of the Widlar-peaking sensor, section Layout check). The NMOS ring must close round the
+Activ of every NMOS gate, be p+ outside NWell and carry VSS. The PMOS ring must close round every string, be n+ in
+NWell and carry VDD. Both need a contact on every side under Metal1.
+
+Every NMOS gate must lie within LU.b, 20 µm, of the p+ ring's Activ. The check grows the ring nm by nm until it
+covers the gate, so the distance is that of the gate's furthest point. A string is an Activ in NWell that PMOS
+gates cross. Its gates must all have one width and length, each joining the diffusion on its two sides, so that
+they form one chain from end to end. Each end needs a contact, and no contact may lie on the diffusion between
+two gates or on a gate. The check takes no design, so it reports the strings and leaves their count to the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - gives
+   * - NMOS gates
+     - the count of NMOS gates and their width and length
+   * - NMOS ring, PMOS ring
+     - the ring's implant, its well, what it closes round, its contacts and the labels on its Metal1
+   * - farthest gate
+     - the largest distance of an NMOS gate from the p+ ring, and where that gate lies
+   * - one line per string
+     - its gate count, the gates' width and length, its centre and its contacts, from the bottom
+   * - fault
+     - one line for each fault, and then PASS or FAIL for the region
+
+``make check-layout`` at commit e2c090f passed wp_startup. It found 4 NMOS gates of 10/2 µm, the farthest
+6.790 µm from the p+ ring, and 2 strings of 16 gates of 0.3/10 µm with 2 contacts each. The p+ ring has 176
+contacts and the n+ ring 228. By hand, that gate's right edge lies 5.82 + 0.97 = 6.79 µm from the left edge of
+the ring's opening and 8.27 µm from its right edge, and the opening is 14.26 µm tall, so the middle of that edge
+is 6.79 µm from the ring.
+
+The tests (tests/test_layout_check.py) draw small start-up regions of their own (tests/cases/check/startup.py).
+A gate whose furthest point lies 20.000 µm from the ring passes and one at 20.005 µm fails, and the farther of two
+gates is reported in both orders. A string with one longer gate, a string end without a contact, a gate under
+part of a pSD and a region without PMOS gates fail. They also draw wp_startup with ``lazslope layout``, which
+must pass with the NMOS sizes and the strings of cells/wp_startup.spice. Copies of it fail, each with its reason
+alone, when the p+ ring is cut open, the n+ ring gets pSD, a contact is added between two gates of a string or
+the VDD label is removed. A cut-off or missing file fails the command.
+
 Sign-off of the regions
 -----------------------
 

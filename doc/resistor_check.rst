@@ -9,7 +9,8 @@ resistor the same surroundings as the inner ones.
 LVS cannot judge the dummies. It drops a device whose terminals all lie on one net, so a region with a dummy
 missing, shortened or left floating at one end still matches its schematic. ``lazslope check-layout`` therefore
 reads the resistor regions as well as the mirror arrays, from the finished GDS alone, and ``make check-layout``
-runs it on wp_r1 and wp_r4 beside both arrays. The check of the arrays is described in Mirror arrays of the
+runs it on wp_r1 and wp_r4 beside both arrays and the start-up region. The check of the arrays is described in
+Mirror arrays of the Widlar-peaking sensor, section Layout check, and that of the start-up in Regions of the
 Widlar-peaking sensor, section Layout check.
 
 How the check reads a region

@@ -54,9 +54,9 @@ a minute on eight cores once the tables of its search space exist (it builds tho
 `make cells` rewrites the committed netlists in cells/ and the benches in benches/ after a change to a design, to
 the netlist writer or to a template. `make fresh-design` sizes the sensor into build/designs/, where sign-off
 compares it with the committed design, because `make` itself never rewrites designs/.
-`make check-layout` draws both arrays and the resistor regions wp_r1 and wp_r4 and runs the layout check on
-them. `make check-resistance` has signoff extract the resistor regions, simulates each alone with 1 V from end A
-to end B at tt, typ and 27 °C, and fails where its resistance lies more than 1 % from the design's, which comes
+`make check-layout` draws both arrays and the regions wp_r1, wp_r4 and wp_startup and runs the layout check
+on them. `make check-resistance` has signoff extract the resistor regions, simulates each alone with 1 V from
+end A to end B at tt, typ and 27 °C, and fails where its resistance lies more than 1 % from the design's, which comes
 from the committed coefficients. `make fit` rewrites data/tc/sg13g2.toml after a change to the fit or to the kit,
 `make tables` builds the device tables into build/tables/, and `make fit-report` rewrites the tables and plots of
 doc/device_data.rst. `make library` builds the loop predictor's table reader into build/lib/, and `make bench`
@@ -68,6 +68,7 @@ also has a command line of its own:
     lazslope layout wp_nmos_mirror                         # build/gds/wp_nmos_mirror.gds
     lazslope check-layout build/gds/wp_nmos_mirror.gds     # centroids, dummies and guard ring
     lazslope check-layout build/gds/wp_r4.gds              # dummy strips and the series chain
+    lazslope check-layout build/gds/wp_startup.gds         # guard rings, LU.b and series strings
     lazslope check-resistance --cell wp_r4                 # extracted against designed resistance
     lazslope fit --corner tt --resistor-corner typ         # coefficients at one corner of each kind
     lazslope tables --design designs/widlar_peaking.toml   # build/tables/sg13g2/UNIT/CORNER.npz

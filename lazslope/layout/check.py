@@ -280,7 +280,6 @@ class RingWords:
 @dataclasses.dataclass
 class Ring:
     band: object       # db.Region of the ring's Activ
-    opening: object    # db.Region of the hole that it closes round
     summary: str
 
 
@@ -356,7 +355,7 @@ def judge_ring(reader, inner, kind, count, words):
         reader.fault(f"the {words.ring}'s Metal1 carries {', '.join(sorted(names - {net}))} beside {net}")
     summary = (f"{described} {place}, closed round {count} {words.unit}{'s' if count != 1 else ''}, "
                f"{contacts.count()} contacts, Metal1 labelled {', '.join(sorted(names)) or 'nothing'}")
-    return Ring(ring, opening, summary)
+    return Ring(ring, summary)
 
 
 @dataclasses.dataclass(frozen=True)

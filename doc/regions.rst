@@ -139,7 +139,7 @@ two gates or on a gate. The check takes no design, so it reports the strings and
    * - fault
      - one line for each fault, and then PASS or FAIL for the region
 
-``make check-layout`` at commit e2c090f passed wp_startup. It found 4 NMOS gates of 10/2 µm, the farthest
+``make check-layout`` at commit 2764d04 passed wp_startup. It found 4 NMOS gates of 10/2 µm, the farthest
 6.790 µm from the p+ ring, and 2 strings of 16 gates of 0.3/10 µm with 2 contacts each. The p+ ring has 176
 contacts and the n+ ring 228. By hand, that gate's right edge lies 5.82 + 0.97 = 6.79 µm from the left edge of
 the ring's opening and 8.27 µm from its right edge, and the opening is 14.26 µm tall, so the middle of that edge

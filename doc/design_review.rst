@@ -212,9 +212,9 @@ exist yet is marked *not built*.
      - an n+ guard ring has no implant layer, so a ring sought as an implant shape is never found
      - major (plan only)
      - a ring is an Activ annulus classed by pSD and NWell as the kit's deck classes it
-     - the layout check's tests on both arrays (built, tests/test_layout_check.py); the start-up's closed n+ ring
-       (built, tests/test_startup_layout.py, and drc and lvs of wp_startup in signoff); the same check on the
-       top cell (not built, the top cell is not laid out)
+     - the layout check's tests on both arrays and on copies of the drawn wp_startup with its n+ ring given pSD
+       (built, tests/test_layout_check.py); drc and lvs of wp_startup (built, signoff); the same check on the top
+       cell (not built, the top cell is not laid out)
    * - R27
      - a router held to width and spacing alone leaves Metal2 below M2.d and two nets' vias 0.12 µm apart
      - major

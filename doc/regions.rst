@@ -141,9 +141,9 @@ two gates or on a gate. The check takes no design, so it reports the strings and
 
 ``make check-layout`` at commit 2764d04 passed wp_startup. It found 4 NMOS gates of 10/2 µm, the farthest
 6.790 µm from the p+ ring, and 2 strings of 16 gates of 0.3/10 µm with 2 contacts each. The p+ ring has 176
-contacts and the n+ ring 228. By hand, that gate's right edge lies 5.82 + 0.97 = 6.79 µm from the left edge of
-the ring's opening and 8.27 µm from its right edge, and the opening is 14.26 µm tall, so the middle of that edge
-is 6.79 µm from the ring.
+contacts and the n+ ring 228. A hand calculation gives the same distance. That gate's right edge lies 5.82 +
+0.97 = 6.79 µm from the left edge of the ring's opening and 8.27 µm from its right edge, and the opening is
+14.26 µm tall, so the middle of that edge is 6.79 µm from the ring.
 
 The tests (tests/test_layout_check.py) draw small start-up regions of their own (tests/cases/check/startup.py).
 A gate whose furthest point lies 20.000 µm from the ring passes and one at 20.005 µm fails, and the farther of two
@@ -223,4 +223,7 @@ Open points
 - Magic's extraction of wp_r1 and wp_r4 puts each strip body's capacitance, about 2.6 fF to VSS and 1.5 fF to the
   next strip, on a floating node of its own instead of on the strip's terminals. pex passes, and the extracted
   regions have not been simulated at high frequency, where that would matter.
+- The layout check of wp_startup takes no design, so it does not compare the number of strings, their gates or
+  the NMOS units with MS1 to MS3. LVS and tests/test_layout_check.py do. It measures LU.b from the NMOS gates, not
+  from all of their N+ Activ.
 - The top cell is not placed or routed yet, so the regions have not been checked together.

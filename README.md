@@ -32,7 +32,8 @@ reads the drawn arrays back from GDS and confirms that every device is common-ce
 dummies and that each array is closed by its guard ring, as Mirror arrays of the Widlar-peaking sensor describes.
 The same check reads the resistor regions and confirms that each resistor's strips run in series between its pins,
 with one dummy strip of the same size and kind on each side and both of its ends on VSS, as Resistor check
-describes. The sensor's top cell, which places the regions and routes them, is not drawn yet.
+describes. It also reads the start-up's guard rings, the distance of its NMOS gates from their substrate tie and
+its series strings. The sensor's top cell, which places the regions and routes them, is not drawn yet.
 
 lazslope.method holds the design method of the thesis: the published predictor (its relations as printed),
 the exact predictor (the same loops with exact derivatives, the third diode, the tap and body effect), the loop
@@ -46,7 +47,7 @@ library of our own, and `make bench` times it against ngspice. doc/performance.r
 
 | command | does |
 |---|---|
-| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of the arrays and resistor regions, the resistance check of both resistor regions, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
+| `make` | the main job: a .venv with the Python dependencies, the netlists, benches and layouts, the layout check of the arrays and the regions, the resistance check of both resistor regions, the fit compared with the committed coefficients, the device tables, a fresh sizing, then `signoff run` for each configuration in signoff/, ending with each verdict line |
 | `make test` | the tests (pytest), after building the device tables and the table reader that the loop predictor uses |
 
 `make size` sizes the Widlar-peaking sensor again and rewrites designs/widlar_peaking.toml, which takes about half
@@ -56,8 +57,8 @@ the netlist writer or to a template. `make fresh-design` sizes the sensor into b
 compares it with the committed design, because `make` itself never rewrites designs/.
 `make check-layout` draws both arrays and the regions wp_r1, wp_r4 and wp_startup and runs the layout check
 on them. `make check-resistance` has signoff extract the resistor regions, simulates each alone with 1 V from
-end A to end B at tt, typ and 27 °C, and fails where its resistance lies more than 1 % from the design's, which comes
-from the committed coefficients. `make fit` rewrites data/tc/sg13g2.toml after a change to the fit or to the kit,
+end A to end B at tt, typ and 27 °C, and fails where its resistance lies more than 1 % from the design's, which
+comes from the committed coefficients. `make fit` rewrites data/tc/sg13g2.toml after a change to the fit or to the kit,
 `make tables` builds the device tables into build/tables/, and `make fit-report` rewrites the tables and plots of
 doc/device_data.rst. `make library` builds the loop predictor's table reader into build/lib/, and `make bench`
 times the loop predictor against ngspice on one core, which takes several minutes and is no test. The package
@@ -78,7 +79,7 @@ also has a command line of its own:
     lazslope predict --design designs/widlar_peaking.toml  # the predict bench, with sign-off's SIGNOFF_ variables
 
 The layout check exits with 1 and names each fault when it fails. A missing or unreadable GDS, or one that
-holds none of the mirror arrays and resistor regions, fails too. The sweep prints the schematic figures of each
+holds none of the mirror arrays and regions, fails too. The sweep prints the schematic figures of each
 corner and the worst corner of each figure, and exits with 1 when any corner's sweep failed in ngspice.
 
 ## Tools

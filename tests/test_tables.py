@@ -112,7 +112,7 @@ def test_a_table_holds_its_axes_and_metadata(out, nmos):
     assert nmos.currents.shape == nmos.bulk_currents.shape == (len(VGS), len(VDS), len(VSB), 4)
     assert nmos.vgs[0] == 0 and nmos.vgs[-1] == 3.6 and nmos.vgs[1] == 0.025
     assert tuple(nmos.vds) == VDS and tuple(nmos.vsb) == VSB and tuple(nmos.temperature_c) == TEMPERATURES_C
-    assert nmos.metadata["generator"].startswith("lazslope.fit.tables") and nmos.metadata["format"] == 3
+    assert nmos.metadata["generator"].startswith("lazslope.fit.tables") and nmos.metadata["format"] == 4
     assert {key: nmos.metadata[key] for key in ("kit", "model", "width_um", "length_um", "fingers", "series",
                                                 "corner")} == {
         "kit": "sg13g2", "model": "sg13_hv_nmos", "width_um": 4.0, "length_um": 5.0, "fingers": 1, "series": 1,
@@ -271,7 +271,7 @@ GARBLED = {
     "array extra": lambda arrays: rewrite(arrays, spare=numpy.zeros(3)),
     "metadata missing": lambda arrays: rewrite(arrays, metadata=None),
     "metadata key missing": lambda arrays: rewrite(arrays, metadata=metadata(arrays, corner=None)),
-    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=4)),
+    "metadata format": lambda arrays: rewrite(arrays, metadata=metadata(arrays, format=5)),
     "metadata generator": lambda arrays: rewrite(arrays, metadata=metadata(arrays, generator="by hand")),
     "metadata model": lambda arrays: rewrite(arrays, metadata=metadata(arrays, model="sg13_lv_nmos")),
     "metadata fingers": lambda arrays: rewrite(arrays, metadata=metadata(arrays, fingers=1.5)),
@@ -293,10 +293,10 @@ def test_a_garbled_table_fails(nmos, tmp_path, case):
         Table.load(path)
 
 
-@pytest.mark.parametrize("held", [1, 2, 4])
+@pytest.mark.parametrize("held", [1, 2, 3, 5])
 def test_a_table_of_another_format_fails_on_its_format(nmos, tmp_path, held):
-    # A table of format 1 holds no bulk current and one of format 2 no key series. Each must fail on its format
-    # rather than on its arrays or its keys.
+    # A table of format 1 holds no bulk current, one of format 2 no key series, and one of format 3 a bulk current
+    # taken as a difference. Each must fail on its format rather than on its arrays or its keys.
     with numpy.load(nmos.path) as archive:
         arrays = {name: archive[name] for name in archive.files}
     if held == 1:
@@ -304,7 +304,7 @@ def test_a_table_of_another_format_fails_on_its_format(nmos, tmp_path, held):
     series = None if held < 3 else 1
     path = tmp_path / "tt.npz"
     numpy.savez(path, **rewrite(arrays, metadata=metadata(arrays, format=held, series=series)))
-    with pytest.raises(TableError, match=f"format {held} is not 3; make tables builds it again"):
+    with pytest.raises(TableError, match=f"format {held} is not 4; make tables builds it again"):
         Table.load(path)
 
 
@@ -373,10 +373,10 @@ def test_the_deck_of_a_string_draws_one_device_of_the_string_length(sg13g2):
     lines = tables.deck(STRING, "tt", 40.0, sg13g2).splitlines()
     assert lines[0] == "* table of sg13_hv_pmos w=0.3 l=10 ng=1, 12 in series at tt, 40 C"
     assert [line.split() for line in lines if line.startswith("XM")] == [
-        ["XM1", "d", "g", "inner", "0", "sg13_hv_pmos", "w=0.3u", "l=120u", "ng=1"]]
+        ["XM1", "d", "g", "s", "b", "sg13_hv_pmos", "w=0.3u", "l=120u", "ng=1"]]
     single = tables.deck(NMOS, "tt", 40.0, sg13g2).splitlines()
     assert [line.split() for line in single if line.startswith("XM")] == [
-        ["XM1", "d", "g", "inner", "0", "sg13_hv_nmos", "w=4u", "l=5u", "ng=1"]]
+        ["XM1", "d", "g", "s", "b", "sg13_hv_nmos", "w=4u", "l=5u", "ng=1"]]
 
 
 # The long device stands for the string's drain current at the pull-up's bias, with the gate on VSS and the
@@ -447,35 +447,26 @@ def numbers(values):
     return [f"{value:g}" for value in values]
 
 
-# The lowest bulk current that the rounding of the drain current explains, as a fraction of the drain current
-LIMIT = tables.SCATTER * tables.RESOLUTION
+# The largest spacing of doubles at a current, as a fraction of it. The difference of two currents of that size
+# resolves no finer, while the ammeter in the bulk reads far below it.
+SPACING = 2.0 ** -52
 
 
-def test_a_bulk_current_that_the_rounding_hides_is_stored_at_the_floor():
-    # Zero, negative zero and just inside the limit go to the floor, a positive current under the floor stays
+def test_a_bulk_current_far_below_the_drain_current_is_stored_as_printed():
     drains = [float(word) for word in sweep(40, 0, 0.15).split()[4:]]
-    printed = numbers([0.0, -0.0, -0.99 * LIMIT * drains[2], 0.01 * tables.RESOLUTION * drains[3]])
-    printed += numbers([1e-15] * (len(VGS) - len(printed)))
-    floored = [tables.RESOLUTION * drains[0], tables.RESOLUTION * drains[1], tables.RESOLUTION * drains[2],
-               float(printed[3])]
-    _, expected = tables.parse(output(), NMOS, "tt", 40.0)
-    expected[:, VDS.index(0.15), 0] = floored + [1e-15] * (len(VGS) - len(floored))
-
-    # The floor follows the drain current when the bulk line comes first
-    lines = replace(11, bulk(40, 0, 0.15, printed))
-    for run in (lines, [lines[11], *lines[:11], *lines[12:]]):
-        _, bulk_currents = tables.parse(output(run), NMOS, "tt", 40.0)
-        assert bulk_currents[:4, VDS.index(0.15), 0].tolist() == floored
-        assert numpy.array_equal(bulk_currents, expected)
+    printed = numbers([1e-300, 1e-3 * SPACING * drains[1]] + [1e-15] * (len(VGS) - 2))
+    bulk_currents = tables.parse(output(replace(11, bulk(40, 0, 0.15, printed))), NMOS, "tt", 40.0)[1]
+    assert bulk_currents[:, VDS.index(0.15), 0].tolist() == [float(word) for word in printed]
 
 
 def bulk_current(kit, unit, bias, folder):
-    """The bulk current magnitude at one bias, read from an ammeter in the bulk. The bulk sits at 0 V as in the
-    table's deck, because with it at 3.3 V the reading of a PMOS at -40 C came out a hundred times too large."""
+    """The bulk current magnitude at one bias, read from an ammeter in the bulk at a lone operating point. The bulk
+    sits at 0 V as in the table's deck, because with it at 3.3 V the reading of a PMOS at -40 C came out a hundred
+    times too large."""
     model, width_um, length_um, fingers, _ = unit
     vgs, vds, vsb, temperature_c = bias
     sign = 1 if model == "sg13_hv_nmos" else -1
-    source = -sign * vsb
+    source = sign * vsb
     deck = "\n".join(["* bulk current", *kit.libraries(mos="tt"),
                       f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vb b 0 dc 0",
                       f"Vs s 0 dc {source:.6f}", f"Vg g 0 dc {source + sign * vgs:.6f}",
@@ -487,39 +478,32 @@ def bulk_current(kit, unit, bias, folder):
     return sign * float(match.group(1))
 
 
-def test_a_bulk_current_printed_as_zero_is_stored_at_the_floor(sg13g2, tmp_path):
-    # The one point of the unit's five corners and 34 temperatures where ngspice prints a bulk current of 0 A
+def test_a_bulk_current_below_the_drain_current_rounding_is_read(sg13g2, tmp_path):
+    # The difference of the drain and source currents printed 0 A at this point of the unit at tt and -40 C
     unit, = [unit for unit in tables.units([BELOW_ROUNDING]) if unit[1:3] == (7.56, 0.97)]
     place = (VGS.index(3.525), VDS.index(0.2), VSB.index(0.0))
     printed, = ngspice.run([ngspice.Job("cold", tables.deck(unit, "tt", -40.0, sg13g2))], sg13g2, tmp_path / "run",
                            workers=1)
-    raw = numpy.zeros((len(VGS), len(VDS), len(VSB)))
-    for line in printed.splitlines():
-        if line.startswith("bulk "):
-            words = line.split()
-            raw[:, VDS.index(float(words[3])), VSB.index(float(words[2]))] = [float(word) for word in words[4:]]
-    assert raw[place] == 0 and numpy.count_nonzero(raw <= 0) == 1
-
     currents, bulk_currents = tables.parse(printed, unit, "tt", -40.0)
     assert numpy.all(bulk_currents > 0)
-    assert bulk_currents[place] == tables.RESOLUTION * currents[place]
-    assert numpy.count_nonzero(bulk_currents != raw) == 1
+    assert bulk_currents[place] < 4 * SPACING * currents[place]
 
-    # The junction's own current, read by an ammeter, lies above the floor and within the rounding
     direct = bulk_current(sg13g2, unit, (3.525, 0.2, 0.0, -40.0), tmp_path / "ammeter")
-    assert bulk_currents[place] < direct < tables.SCATTER * bulk_currents[place]
-    assert direct == pytest.approx(bulk_currents[0, place[1], place[2]], rel=0.01)
+    assert bulk_currents[place] == pytest.approx(direct, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, raises=FitError, reason="at tt and -20 C, as at five more of its 170 runs, ngspice "
-                   "prints bulk currents of the widest, shortest PMOS down to -2e-12 times its drain current, far "
-                   "beyond its rounding, and a short sweep at one such bias prints it positive")
 def test_the_widest_shortest_pmos_builds(sg13g2, tmp_path):
+    # The difference of the drain and source currents printed -3.6e-13 A at this point at tt and -20 C, against
+    # 0.18 A of drain current
     unit, = [unit for unit in tables.units([WIDEST]) if unit[3] == 100]
+    place = (VGS.index(3.6), VDS.index(1.75), VSB.index(1.6))
     printed, = ngspice.run([ngspice.Job("wide", tables.deck(unit, "tt", -20.0, sg13g2))], sg13g2, tmp_path / "run",
                            workers=1)
     _, bulk_currents = tables.parse(printed, unit, "tt", -20.0)
     assert numpy.all(bulk_currents > 0)
+
+    direct = bulk_current(sg13g2, unit, (3.6, 1.75, 1.6, -20.0), tmp_path / "ammeter")
+    assert bulk_currents[place] == pytest.approx(direct, rel=0.01)
 
 
 # Lines 10 and 11 are the drain and bulk lines of the sweep at VSB = 0 V and VDS = 0.15 V
@@ -541,12 +525,11 @@ BAD_RUNS = {
                    "a drain current of -1e-17 A"),
     "not a number": (replace(10, sweep(40, 0, 0.15, numbers([1e-9] * (len(VGS) - 1) + [math.nan]))),
                      "a drain current of nan A"),
-    "a bulk current past the rounding": (
-        replace(11, bulk(40, 0, 0.15, numbers([-1.01 * LIMIT * 1.15e-12] + [1e-15] * (len(VGS) - 1)))),
-        r"a bulk current of -2.06\d*e-27 A at VSB = 0 V, VDS = 0.15 V, VGS = 0 V for .*, below the -2.04e-27 A that "
-        r"the rounding of its drain current of 1.15e-12 A explains"),
-    "a bulk negative": (replace(11, bulk(40, 0, 0.15, numbers([-2e-17] + [1e-15] * (len(VGS) - 1)))),
-                        "a bulk current of -2e-17 A"),
+    "a bulk zero": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1) + [0]))), "a bulk current of 0 A"),
+    "a bulk negative zero": (replace(11, bulk(40, 0, 0.15, numbers([-0.0] + [1e-15] * (len(VGS) - 1)))),
+                             "a bulk current of -0 A"),
+    "a bulk negative": (replace(11, bulk(40, 0, 0.15, numbers([-1e-300] + [1e-15] * (len(VGS) - 1)))),
+                        "a bulk current of -1e-300 A at VSB = 0 V, VDS = 0.15 V"),
     "unreadable": (replace(10, sweep(40, 0, 0.15, ["1.2.3"] * len(VGS))), "no sweep of numbers"),
     "bulk unreadable": (replace(11, bulk(40, 0, 0.15, ["1e-15"] * (len(VGS) - 1) + ["-"])), "no sweep of numbers"),
     "bulk not a number": (replace(11, bulk(40, 0, 0.15, numbers([1e-15] * (len(VGS) - 1) + [math.nan]))),

@@ -27,23 +27,16 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.4)
 # VGS = 2.4 V, which only the transient fallback had hidden, and at 1e-18 A a PMOS sweep prints a negative current.
 ABSTOL_A = 1e-16
 
-# ngspice prints the bulk current as the difference of two source currents of about the drain current ID, which
-# resolves it only to the spacing of doubles at ID, at most RESOLUTION * ID. A wide, short PMOS at -40 C leaks less
-# than that, and ngspice prints zero or a few spacings either side. A bulk current from zero down to
-# -SCATTER * RESOLUTION * ID is stored at RESOLUTION * ID, and one further below fails. A positive one is kept as
-# printed, so that no table that built before changes.
-RESOLUTION = 2.0 ** -52
-SCATTER = 8
-
-FORMAT = 3
+FORMAT = 4
 GENERATOR = "lazslope.fit.tables"
 AXES = ("vgs", "vds", "vsb", "temperature_c")
 
 # A table holds the drain current and the bulk current, the part of the drain current that leaves through the
 # bulk instead of the source, and the source current is their difference. We store the bulk current because it
 # is positive at every point of the grid, while the source current turns negative at a few mV of VDS and some VSB,
-# where the source junction leaks more than the channel carries. ngspice also prints the bulk current to six digits
-# where it is a few parts in 1e4 of the drain current, which the difference of two printed currents cannot resolve.
+# where the source junction leaks more than the channel carries. An ammeter in the bulk reads it to six digits at
+# any fraction of the drain current. The difference of the drain and source currents resolves it only to the
+# spacing of doubles at the drain current, and a PMOS of 1000 by 0.4 um printed it negative that way.
 TERMINALS = ("drain", "bulk")
 ARRAYS = {"drain": "current", "bulk": "bulk_current"}
 READINGS = ("drain", "source", "bulk")
@@ -92,14 +85,14 @@ def deck(unit, corner, temperature_c, kit):
     length_um = length_um * series
 
     # The PMOS sees every bias negated and its drain current flows into Vd, so both devices print magnitudes.
-    # Vd and Vg return to node s, so Vs carries the bulk current, and Vsource measures the source current.
+    # Vb holds the bulk at ground and reads the bulk current itself.
     if model == "sg13_hv_nmos":
-        sign, current, bulk = "", "-i(Vd)", "i(Vsource) - i(Vd)"
+        sign, current, bulk = "", "-i(Vd)", "i(Vb)"
     else:
-        sign, current, bulk = "-", "i(Vd)", "i(Vd) - i(Vsource)"
+        sign, current, bulk = "-", "i(Vd)", "-i(Vb)"
     lines = [f"* table of {describe(unit)} at {corner}, {temperature_c:g} C", *kit.libraries(mos=corner),
-             f"XM1 d g inner 0 {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vsource s inner dc 0",
-             "Vs s 0 dc 0", "Vg g s dc 0", "Vd d s dc 0", f".option abstol={ABSTOL_A:g}",
+             f"XM1 d g s b {model} w={width_um:g}u l={length_um:g}u ng={fingers}", "Vb b 0 dc 0", "Vs s 0 dc 0",
+             "Vg g s dc 0", "Vd d s dc 0", f".option abstol={ABSTOL_A:g}",
              ".control", simulator.NO_TRANSIENT, f"option temp={temperature_c:g}",
              f"foreach vsb {_words(VSB)}", f"alter Vs dc = {sign}$vsb",
              f"foreach vds {_words(VDS)}", f"alter Vd dc = {sign}$vds",
@@ -111,7 +104,7 @@ def deck(unit, corner, temperature_c, kit):
 
 def parse(output, unit, corner, temperature_c):
     """The drain and bulk currents of one run as two arrays (VGS, VDS, VSB). Every sweep must be printed once and
-    whole for each terminal, and a bulk current that the drain current's rounding hides is stored at the floor."""
+    whole for each terminal."""
     where = f"{describe(unit)} at {corner}, {temperature_c:g} C"
     expected = {(float(temperature_c), vsb, vds): (i, j) for j, vsb in enumerate(VSB) for i, vds in enumerate(VDS)}
     currents = {terminal: numpy.zeros((len(VGS), len(VDS), len(VSB))) for terminal in TERMINALS}
@@ -135,9 +128,7 @@ def parse(output, unit, corner, temperature_c):
             raise FitError(f"ngspice printed the {terminal} sweep at VSB = {key[1]:g} V, VDS = {key[2]:g} V twice "
                            f"for {where}")
         sweep = numpy.array(values[3:])
-        valid = numpy.isfinite(sweep)
-        if terminal == "drain":
-            valid &= sweep > 0
+        valid = numpy.isfinite(sweep) & (sweep > 0)
         if not numpy.all(valid):
             raise FitError(f"ngspice printed a {terminal} current of {sweep[~valid][0]:g} A at VSB = {key[1]:g} V, "
                            f"VDS = {key[2]:g} V for {where}; a table holds positive currents only")
@@ -150,22 +141,7 @@ def parse(output, unit, corner, temperature_c):
         more = {1: "", 2: " and 1 more sweep"}.get(len(missing), f" and {len(missing) - 1} more sweeps")
         raise FitError(f"ngspice printed no value for {where} at VSB = {vsb:g} V, VDS = {vds:g} V of the "
                        f"{terminal} current{more}")
-    return currents["drain"], _floor(currents["drain"], currents["bulk"], where)
-
-
-def _floor(currents, bulk_currents, where):
-    """The bulk currents with those from zero down to -SCATTER * RESOLUTION * ID raised to RESOLUTION * ID. Fails on
-    a bulk current further below zero."""
-    spacing = RESOLUTION * currents
-    low = bulk_currents < -SCATTER * spacing
-    if numpy.any(low):
-        index = tuple(int(place[0]) for place in numpy.nonzero(low))
-        vgs, vds, vsb = VGS[index[0]], VDS[index[1]], VSB[index[2]]
-        raise FitError(f"ngspice printed a bulk current of {bulk_currents[index]:g} A at VSB = {vsb:g} V, "
-                       f"VDS = {vds:g} V, VGS = {vgs:g} V for {where}, below the {-SCATTER * spacing[index]:.3g} A "
-                       f"that the rounding of its drain current of {currents[index]:g} A explains; a table holds "
-                       f"positive currents only")
-    return numpy.where(bulk_currents > 0, bulk_currents, spacing)
+    return currents["drain"], currents["bulk"]
 
 
 def _write(path, arrays):

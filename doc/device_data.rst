@@ -107,23 +107,27 @@ current. We store the bulk current because it is positive at every point of the 
 logarithm as on that of the drain current, while the source current turns negative where a reverse-biased source
 junction leaks more than the channel carries.
 
-ngspice gives the bulk current as the difference of the currents in the sources at the drain and at the source,
-which both carry about the drain current ID. That difference is resolved only to the spacing of doubles at ID, at
-most 2^-52·ID. A wide, short PMOS at -40 °C can leak less than that. A PMOS of 7.56 by 0.97 µm at tt, VSG = 3.525 V
-and VSD = 0.2 V carries 8.7e-20 A through its junction against 0.16 mA of drain current, and ngspice prints its
-bulk current as 0 A. We store a printed bulk current from zero down to -8·2^-52·ID at the floor of 2^-52·ID, so
-that the table stays positive. In that example the stored value is 2.5 times below the junction current, which an
-ammeter in the bulk reads directly. A bulk current further below zero is no rounding, and the build fails on it. A
-positive bulk current is stored as printed even below 2^-52·ID, so that every table that built before keeps its
-values. The test of this unit is in tests/test_tables.py.
+Each run holds the bulk at ground through a zero-volt source of its own, and the current of that source is the
+bulk current. We read it there, rather than as the difference of the currents at the drain and at the source,
+because both of those carry about the drain current ID, and their difference is resolved no finer than the
+spacing of doubles at ID, up to 2^-52·ID. A PMOS of 7.56 by 0.97 µm at tt and -40 °C, VSG = 3.525 V and
+VSD = 0.2 V leaks 8.7e-20 A to its bulk against 0.16 mA of drain current, and the difference printed 0 A there.
+The widest and shortest PMOS that a design may hold, 1000 by 0.4 µm in 100 fingers, printed the difference as low
+as -2e-12·ID at six of its 170 runs. The ammeter reads both units positive at every point. A bulk current that is
+zero, negative or no number fails the build.
 
-The limit of eight spacings allows for ngspice's solve, which rounds each source current from terms of a few times
-ID. We ran PMOS units of 7.56 by 0.97, 10 by 2, 10 by 0.4, 20 by 0.4 in two fingers and 1000 by 0.4 µm in 100
-fingers at every corner and temperature of a table, with scripts run on the decks of commit 7b376b1 and not kept.
-No printed bulk current lay more than 3.7 spacings below zero, except at six runs of the widest unit. That unit,
-the widest and shortest that a design may hold, still fails at ff at -30, -25 and -15 °C, ss at -15 °C and tt at
--20 and -15 °C. ngspice prints its bulk current down to -2e-12·ID there, about 9000 spacings, while a short sweep
-at one such bias prints it positive. Its test stands in tests/test_tables.py as an expected failure.
+We ran PMOS units of 7.56 by 0.97, 10 by 2, 10 by 0.4, 20 by 0.4 in two fingers, 1000 by 0.4 in 100 fingers and
+0.3 by 10 µm, a string of sixteen of the last, and NMOS units of 1000 by 0.45 in 100 fingers and 0.3 by 10 µm at
+every corner and temperature of a table on the deck of commit e13a143, with a script that was not kept. Every
+printed bulk current was positive. The lowest was 2.3e-22 A, and the lowest against its drain current was
+7.9e-17·ID, for the widest PMOS at ff and -40 °C. The tests of the two PMOS units above are in
+tests/test_tables.py.
+
+The change moved the tables of the designs very little. We compared the twelve units that ``make tables`` and
+``make fresh-design`` build at commit e13a143 with those of the previous deck. Of the bulk currents above 0.1 pA,
+1.2 % changed, by at most 0.23 %. Where the drain current is at least 1 nA and the source current at least half
+of it, the bulk current moved the source current by at most 4.4e-7 of its value, and the fresh sizing wrote the
+committed design unchanged.
 
 The reader works on log(ID), because the current is exponential in VGS below threshold. Along each axis it lays a
 monotone cubic (Fritsch and Carlson) through the four nearest points. A linear reading was 1.2 % off for the NMOS
@@ -197,10 +201,11 @@ writes itself. The tests are in tests/test_fit.py, tests/test_mirror.py and test
      - 1 %
      - passes at twelve biases of both devices off the grid in every axis, from 0.9 pA to 2.8 µA, the worst
        at -0.73 % (tests of commit bfbef62)
-   * - a bulk current stored at the floor
-     - an ammeter in the bulk at the same bias
-     - from the floor to eight times the floor
-     - passes for the PMOS of 7.56 by 0.97 µm at tt and -40 °C
+   * - a bulk current below the rounding of the drain current, or printed negative as a difference
+     - an ammeter in the bulk at a lone operating point at the same bias
+     - 1 %
+     - passes for the PMOS of 7.56 by 0.97 µm at tt and -40 °C and of 1000 by 0.4 µm at tt and -20 °C, both
+       within 1e-6 (tests of commit e13a143)
 
 kµ is held more loosely than kVT because BEX is fitted over the whole range, while the second simulation sees only
 the slope near 27 °C.

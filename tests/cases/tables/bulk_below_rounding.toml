@@ -1,5 +1,6 @@
 # Device table case: the design reader's good design with M3 a wide, short PMOS of 7.56 by 0.97 um. At tt and
-# -40 C its bulk current lies below the rounding of its drain current, and ngspice prints it as 0 A at one point.
+# -40 C its bulk current lies below the rounding of its drain current, and the difference of its drain and source
+# currents printed 0 A at one point.
 cell = "widlar_peaking"
 
 [device.M1]

@@ -5,6 +5,7 @@ import klayout.db as db
 from .. import netlist
 from ..design import ARRAYS
 from ..pattern import DUMMY, common_centroid, neighbour
+from .kit import new_layout
 from .ring import RING_WIDTH, box, guard_ring, nm
 from .rules import LAYERS, RULES
 
@@ -244,11 +245,7 @@ class Array:
 
 def draw(design, name):
     """Draw one mirror array of a design in a new layout and return the layout."""
-    if db.Library.library_by_name("SG13_dev") is None:
-        raise RuntimeError("the kit's PCell library SG13_dev is not loaded; KLAYOUT_PATH must name the kit's klayout folder")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     _, kind, _ = ARRAYS[name]
     Array(layout, name, design.array(name), kind).build()
     return layout

@@ -2,6 +2,7 @@ import klayout.db as db
 
 from .. import netlist
 from ..design import REGIONS
+from .kit import new_layout
 from .ring import IMPLANT_MARGIN, RING_WIDTH, box, guard_ring
 from .rules import LAYERS, RULES
 
@@ -104,11 +105,7 @@ class Strips:
 
 def draw(design, name):
     """Draw one resistor region of a design in a new layout and return the layout."""
-    if db.Library.library_by_name("SG13_dev") is None:
-        raise RuntimeError("the kit's PCell library SG13_dev is not loaded; KLAYOUT_PATH must name the kit's klayout folder")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     _, _, (resistor,) = REGIONS[name]
     Strips(layout, name, design.resistors[resistor]).build()
     return layout

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from .. import netlist
 from ..design import EVERY_REGION, DesignError
+from .kit import new_layout
 from .ring import RING_WIDTH, box, guard_ring, nm
 from .rules import GRID, LAYERS, RULES
 
@@ -385,11 +386,7 @@ def drawable(design, name):
 
 def draw(design, name):
     """Draw the start-up region of a design in a new layout and return the layout."""
-    if db.Library.library_by_name("SG13_dev") is None:
-        raise RuntimeError("the kit's PCell library SG13_dev is not loaded; KLAYOUT_PATH must name the kit's klayout folder")
     drawable(design, name)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     Startup(layout, name, design.devices).build()
     return layout

@@ -57,41 +57,31 @@ def test_the_committed_design_is_its_candidate_solved_again():
         name: device for name, device in read.devices.items() if name != "MS2"}
 
 
-@pytest.mark.parametrize("array", ["wp_nmos_mirror", "wp_pmos_mirror"])
-def test_the_area_estimate_of_an_array_against_its_drawing(array, tmp_path):
-    import klayout.db as db
-
-    from lazslope import cli
-
-    assert cli.main(["layout", array, "--out", str(tmp_path)]) == 0
-    layout = db.Layout()
-    layout.read(str(tmp_path / f"{array}.gds"))
-    box = layout.top_cell().dbbox()
-    drawn = box.width() * box.height()
-    estimate = area.array_area(designs.read(DESIGN).array(array), "pmos" in array)
-    assert drawn <= estimate <= drawn * (1 + AREA)
-
-
-@pytest.mark.parametrize("region", ["wp_r1", "wp_r4", "wp_startup"])
-def test_the_area_estimate_of_a_region_against_its_drawing(region, tmp_path):
-    import klayout.db as db
-
-    from lazslope import cli
-
-    assert cli.main(["layout", region, "--out", str(tmp_path)]) == 0
-    layout = db.Layout()
-    layout.read(str(tmp_path / f"{region}.gds"))
-    box = layout.top_cell().dbbox()
-    drawn = box.width() * box.height()
+def estimate_of(cell):
+    """The sizing's area estimate of one drawn cell of the committed design."""
     read = designs.read(DESIGN)
-    _, kind, names = designs.REGIONS[region]
+    if cell in designs.ARRAYS:
+        return area.array_area(read.array(cell), "pmos" in cell)
+    _, kind, names = designs.REGIONS[cell]
     if kind == "resistor":
-        estimate = area.resistor_area(read.resistors[names[0]])
-    else:
-        estimate = area.startup_area([read.devices[name] for name in names])
+        return area.resistor_area(read.resistors[names[0]])
+    return area.startup_area([read.devices[name] for name in names])
 
-    # The estimate is fitted to these drawings, so it may equal them to the rounding of the arithmetic
-    assert drawn * (1 - 1e-9) <= estimate <= drawn * (1 + AREA)
+
+@pytest.mark.parametrize("cell", [*designs.ARRAYS, *designs.REGIONS])
+def test_the_area_estimate_of_a_cell_against_its_drawing(cell, tmp_path):
+    import klayout.db as db
+
+    from lazslope import cli
+
+    assert cli.main(["layout", cell, "--out", str(tmp_path)]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{cell}.gds"))
+    box = layout.top_cell().dbbox()
+    drawn = box.width() * box.height()
+
+    # The regions' estimates are fitted to their drawings, so they may equal them to the rounding of the arithmetic
+    assert drawn * (1 - 1e-9) <= estimate_of(cell) <= drawn * (1 + AREA)
 
 
 def test_the_peaking_mirror_alone_gives_the_predictors_ratio(tmp_path):

@@ -126,3 +126,41 @@ the tests. At commit 21322bc, in the clone of the two-core .ci/run, ``make fresh
 two cores after those three units' tables had been removed. The whole of .ci/run at the same commit took 36 min
 9 s confined to two cores, in a fresh clone with an empty HOME, and the tests took 3 min of that. The 8-core time
 is of commit 504491d, likewise in a fresh clone with an empty HOME.
+
+Regions
+-------
+
+The sensor is now written as five regions, and sign-off checks the three new ones in DRC, LVS and extraction and
+plants one more fault, R4 drawn at half its length. ``make`` also runs the resistance check, the layout check
+reads all five cells, and the device tables read the bulk current from an ammeter of their own. The startup bench
+runs at a lower charge tolerance. We timed .ci/run at commit 7753e88, each time in a fresh clone with an empty HOME
+and nothing else running on the machine. The times of each step are read off the output of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step of .ci/run
+     - 8 cores
+     - 2 cores
+   * - ``make tables``, with the Python environment
+     - 7 min 16 s
+     - 18 min 1 s
+   * - the tests
+     - 4 min 5 s
+     - 3 min 43 s
+   * - layouts, layout and resistance checks, ``check-fit``
+     - 34 s
+     - 43 s
+   * - ``make fresh-design``, with the tables of its three further units
+     - 3 min 3 s
+     - 7 min 10 s
+   * - ``signoff run signoff/widlar_peaking.toml``
+     - 5 min 13 s
+     - 9 min 40 s
+   * - ``bash .ci/run``
+     - 20 min 14 s
+     - 39 min 19 s
+
+Of the Widlar-peaking sign-off, the spec check took 104 s on 8 cores and 359 s on two, and the faults check 210 s
+and 221 s. The faults check runs six planted faults in copies of the project, and the new one adds a drawing of
+the layouts and an LVS of the five cells. The two-core run keeps 5 min 41 s against the 45 minutes that we aim for.

@@ -147,20 +147,24 @@ def test_a_wrong_extraction_fails(tmp_path, strips, length, difference):
     assert not result.passed
 
 
+def fake_ngspice(folder, script):
+    """An ngspice on a path of its own that runs the shell script instead."""
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    return fake
+
+
 def test_garbled_ngspice_fails(tmp_path):
     extracted(tmp_path, "wp_r4", 11)
-    fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'current = 3.9e-06 A'\necho 'resistance check done'\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    fake = fake_ngspice(tmp_path, "echo 'current = 3.9e-06 A'\necho 'resistance check done'")
     with pytest.raises(ResistanceError, match="unreadable current line"):
         resistance.measure(DESIGN, ["wp_r4"], extracted=tmp_path, folder=tmp_path / "run", ngspice=str(fake))
 
 
 def test_a_failing_ngspice_fails(tmp_path):
     extracted(tmp_path, "wp_r4", 11)
-    fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
+    fake = fake_ngspice(tmp_path, "echo 'Error: no such model'\nexit 1")
     with pytest.raises(ResistanceError, match="stopped"):
         resistance.measure(DESIGN, ["wp_r4"], extracted=tmp_path, folder=tmp_path / "run", ngspice=str(fake))
 

@@ -103,8 +103,8 @@ folded into 8 rows of 2 gates and turns at the row ends with no contact, so the 
 uncontacted diffusion. Each string has only its two end contacts, INJECT in the middle of the block and VDD at its
 outer row. The second string is the mirror image of the first, so both INJECT contacts share one via. GatPoly
 bars join the gates of each pair of rows, and a GatPoly spine joins the bars and takes all 32 gates to VSS on the
-NMOS ring. Folds of 1, 2, 3 and 4 gates a row gave regions of 1009, 747, 832 and 993 µm², so the generator draws
-two. Thick oxide covers all 36 gates.
+NMOS ring. Two gates a row keep the pull-up about as tall as the NMOS row beside it. Thick oxide covers all 36
+gates.
 
 Layout check
 ------------

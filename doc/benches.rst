@@ -145,8 +145,9 @@ Every schematic item of a binding row passes. The area row has no schematic item
 Of the stretch rows, the published and the exact predictor miss their 10 % by far (178 % to 349 % and 79 % to
 118 %), as the design method note explains in its section The predict bench. The standard deviation of VOUT over
 40 mismatch samples is 2.20 mV at tt. The spread and PSRR benches are not built yet, but the sensor misses both
-rows. Its VOUT at 27 °C spans about 37.5 % of tt's value over the fifteen corners (the sizing note, section
-Figures at every corner), and the drawn sensor's PSRR at 10 kHz falls short at -40 and 27 °C.
+rows. Its VOUT at 27 °C spans about 37.5 % of tt's value over the fifteen corners in the sizing note's section
+Figures at every corner (``lazslope sweep widlar_peaking`` at commit 5735050). The drawn sensor's PSRR at 10 kHz
+falls short at -40 and 27 °C, and the project keeps no run of it.
 
 The slowest start after the 1 µs ramp takes 373 µs, at ss_res_bcs, -40 °C and 2.7 V. The sizing note's section
 Start-up gives the start-up times and why they are set by the loop and not by the injector.
